@@ -1,0 +1,39 @@
+* regulation.sp    Output voltage over line and load
+* ----------------------------------------------------------------------------
+* The whole circuit with test mode off. The load steps slowly from 0 to
+* 10 mA and back, and VOUT is read once settled at each level.
+
+.include circuits/wealdo.spice
+
+* supplies and reference
+vbat  vsrc 0 pwl(0 0 10u {vdd})
+rbat  vsrc vbat 0.5
+vref  vrsrc 0 0.6
+rref  vrsrc vref 10k
+
+* regulator, test mode off
+xdut  vbat 0 vref vout test ten len wen uv ov wealdo
+rten  ten 0 1k
+rlen  len 0 1k
+rwen  wen 0 1k
+rtest test 0 100meg
+ctest test 0 20p
+
+* on-chip load
+.param cload = 200e-12
+.param cside = {sqrt(cload/1.5e-3)}
+xcl   vout 0 cap_cmim w={cside} l={cside}
+iload vout 0 pwl(0 0 50u 0 55u 10m 95u 10m 100u 0)
+
+.control
+save v(vout)
+tran 20n 140u
+meas tran vidle1 avg v(vout) from=44u to=49u
+meas tran vfull  avg v(vout) from=89u to=94u
+meas tran vidle2 avg v(vout) from=134u to=139u
+let vout_min_v = min(min(vidle1, vfull), vidle2)
+let vout_max_v = max(max(vidle1, vfull), vidle2)
+echo "vout_min_v = $&vout_min_v"
+echo "vout_max_v = $&vout_max_v"
+.endc
+.end

@@ -1,0 +1,20 @@
+* ----------------------------------------------------------------------------
+* testload.spice    Switched 10 mA test load on VOUT
+* ----------------------------------------------------------------------------
+
+.subckt wealdo_testload VOUT VSS LOAD_EN
+
+* Gate ramp
+* Both edges go through the RC, so a sudden drop of LOAD_EN still releases
+* the load over about a microsecond and the regulator sees no step.
+xrgate  LOAD_EN GATE VSS rppd w=0.5u l=24u b=39                 $ 500 kohm
+xcgate  GATE    VSS  cap_cmim w=56u l=56u                        $ 4.7 pF, 2.3 us time constant
+
+* Load path
+xswitch DRAIN GATE VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16      $ about 9 ohm, resistor sets the current
+xr1     VOUT DRAIN VSS rppd w=10u l=16.8u                        $ four 445 ohm strips, 0.25 mA/um each
+xr2     VOUT DRAIN VSS rppd w=10u l=16.8u
+xr3     VOUT DRAIN VSS rppd w=10u l=16.8u
+xr4     VOUT DRAIN VSS rppd w=10u l=16.8u
+
+.ends wealdo_testload
