@@ -4,7 +4,7 @@ Wealdo window trip points
 * window.sp    Window trip points on a slow output ramp
 * ----------------------------------------------------------------------------
 
-.include ../circuits/window.spice
+.include circuits/window.spice
 
 * Supplies and reference
 vbat    supply  0       {vdd}

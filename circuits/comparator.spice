@@ -41,8 +41,8 @@ xi2n   OUT   SWING_N VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 * Off state
 * ----------------------------------------------------------------------------
 
-xoff1  STAGE1 EN   VOUT  VOUT  sg13_hv_pmos w=1u  l=0.45u        $ parks the gain stage on, so enabling gives no glitch
+xoff1  STAGE1 EN   VOUT  VOUT  sg13_hv_pmos w=1u  l=0.45u        $ keeps SWING low while the input stage settles after enable
 xoff2  SWING  EN_N VSS   VSS   sg13_hv_nmos w=1u  l=0.45u        $ OUT low while disabled
-xoff3  PCORE  EN   VOUT  VOUT  sg13_hv_pmos w=1u  l=0.45u        $ gate at VBAT when on, so off with margin
+xoff3  PCORE  EN   VOUT  VOUT  sg13_hv_pmos w=1u  l=0.45u        $ gate sits above VOUT when enabled
 
 .ends wealdo_comparator

@@ -15,11 +15,12 @@ LOADS = {"idle": 0.0, "full": 10e-3}
 CLOADS = (50e-12, 200e-12)
 RPPD_SHEET = 260.0
 
-# Bias and booster figures held fixed
+# Bias and booster figures held fixed, at tt
 BIAS_CORE = 8e-6
-BOOSTER_STANDBY = 4e-6
-BOOSTER_CURRENT = 30e-6
+BOOSTER_STANDBY = 7e-6
+BOOSTER_CURRENT = 40e-6
 STEP_TIME = 1e-6
+RAMP_TIME = 10e-6
 TAIL_SATURATION = 0.2
 WIRE_N1 = 5e-15
 WIRE_MIRROR = 5e-15
@@ -74,36 +75,45 @@ def divider_current(corner):
     return DIVIDER_CURRENT / resistor_scale(corner)
 
 
+# The beta multiplier gives I = ln(8) n UT / R, so every bias current follows
+# absolute temperature over the rppd value; n is taken as constant.
+def bias_scale(corner):
+    kelvin = characterise.CORNERS[corner]["temp"] + 273.15
+    return kelvin / 300.15 / resistor_scale(corner)
+
+
 # ----------------------------------------------------------------------------
 # Variables
 # ----------------------------------------------------------------------------
-# Units: um, pF, ohm, uA. The bias currents are set by the no-load tail
-# currents (i1, i2) and one adaptive ratio (boost = current at 10 mA over
-# current at no load), shared by both stages so that M6 and M3/M4 keep equal
-# current density at every load.
+# Units: um, pF, ohm, uA. i1 and i2 are the stage 1 tail and stage 2 load
+# references at tt, which scale with the bias over corners. a1 is the share
+# of the sense current added to the tail reference. a2 follows as a1 i2 / i1,
+# so that M6 and M3/M4 keep equal current per square at every load and
+# corner, which holds the systematic offset at zero.
 BOUNDS = {
     "w_pass": (1000.0, 3000.0), "l_pass": (0.45, 0.6), "cc": (5.0, 15.0),
-    "w1": (1.0, 400.0), "l1": (0.8, 2.0), "w3": (1.0, 400.0), "l3": (0.8, 2.0),
-    "w7": (1.0, 400.0), "l7": (0.8, 2.0),
-    "rs2": (1.0, 1e6), "rd": (1e3, 1e7), "cd": (1.0, 50.0),
-    "i1": (1.0, 40.0), "i2": (1.0, 40.0), "boost": (1.0, 30.0),
+    "w1": (1.0, 400.0), "l1": (0.8, 4.0), "w3": (1.0, 400.0), "l3": (0.8, 4.0),
+    "l6": (0.8, 4.0), "w7": (1.0, 400.0), "l7": (0.8, 4.0),
+    "rd": (1e3, 1e7), "cd": (1.0, 50.0),
+    "i1": (0.25, 40.0), "i2": (0.25, 40.0), "a1": (0.01, 2.0),
 }
 
 
 def bias_split(values):
-    """Fixed parts and adaptive slopes of the two bias currents (A, A/A)."""
-    sense_idle = divider_current("tt") / SENSE_RATIO
-    sense_full = (divider_current("tt") + LOADS["full"]) / SENSE_RATIO
-    out = {}
-    for name in ("i1", "i2"):
-        idle = values[name] * 1e-6
-        slope = idle * (values["boost"] - 1) / (sense_full - sense_idle)
-        out[name] = (idle - slope * sense_idle, slope)
-    return out
+    """Fixed parts at tt and adaptive ratios of the two bias currents (A, A/A)."""
+    a1 = values["a1"]
+    return {"i1": (values["i1"] * 1e-6, a1), "i2": (values["i2"] * 1e-6, a1 * values["i2"] / values["i1"])}
+
+
+def bias_currents(values, corner, sense):
+    split = bias_split(values)
+    scale = bias_scale(corner)
+    return tuple(split[k][0] * scale + split[k][1] * sense for k in ("i1", "i2"))
 
 
 def derived(values):
-    return {"w6": values["w3"] * values["i2"] / (values["i1"] / 2), "l6": values["l3"]}
+    ratio = values["i2"] / (values["i1"] / 2)
+    return {"w6": values["w3"] * ratio * values["l6"] / values["l3"], "l6": values["l6"]}
 
 
 # ----------------------------------------------------------------------------
@@ -116,7 +126,6 @@ def device(fits, region, corner, w, l, current, vds):
 
 def evaluate(values, fits):
     """Figures of the core at every corner and load."""
-    split = bias_split(values)
     extra = derived(values)
     figures = {}
     for corner, info in characterise.CORNERS.items():
@@ -124,15 +133,14 @@ def evaluate(values, fits):
         rscale = resistor_scale(corner)
         cscale = CMIM_CORNER[corner]
         rd = values["rd"] * rscale
-        rs2 = values["rs2"] * rscale
         cd = values["cd"] * 1e-12 * cscale
         cc = values["cc"] * 1e-12 * cscale
         for load, current in LOADS.items():
             f = {}
             pass_current = divider_current(corner) + current
             sense = pass_current / SENSE_RATIO
-            i1 = split["i1"][0] + split["i1"][1] * sense
-            i2 = split["i2"][0] + split["i2"][1] * sense
+            i1, i2 = bias_currents(values, corner, sense)
+            f["sense"] = sense
             f["i1"], f["i2"], f["pass_current"] = i1, i2, pass_current
 
             region = "pass_idle" if load == "idle" else "pass_full"
@@ -141,12 +149,12 @@ def evaluate(values, fits):
             m3 = device(fits, "amp_nmos", corner, values["w3"], values["l3"], i1 / 2, 0.6)
             m3 = device(fits, "amp_nmos", corner, values["w3"], values["l3"], i1 / 2,
                         max(m3["vgs"], 0.3))
-            m1 = device(fits, "amp_pmos", corner, values["w1"], values["l1"], i1 / 2, 0.8)
+            m1 = device(fits, "pair_pmos", corner, values["w1"], values["l1"], i1 / 2, 0.8)
             vsd1 = max(VREF + m1["vgs"] - m3["vgs"], 0.3)
-            m1 = device(fits, "amp_pmos", corner, values["w1"], values["l1"], i1 / 2, vsd1)
+            m1 = device(fits, "pair_pmos", corner, values["w1"], values["l1"], i1 / 2, vsd1)
             vgate = max(vbat - mp["vgs"], 0.3)
             m6 = device(fits, "amp_nmos", corner, extra["w6"], extra["l6"], i2, vgate)
-            m7 = device(fits, "amp_pmos", corner, values["w7"], values["l7"], i2,
+            m7 = device(fits, "load_pmos", corner, values["w7"], values["l7"], i2,
                         max(mp["vgs"], 0.3))
             f.update(vsg_pass=mp["vgs"], vsg1=m1["vgs"], vgs3=m3["vgs"], vsd1=vsd1,
                      vdsat1=m1["vdsat"], vdsat6=m6["vdsat"], vdsat7=m7["vdsat"],
@@ -154,7 +162,7 @@ def evaluate(values, fits):
 
             # stage 1 and stage 2
             g_out1 = m1["gds"] + m3["gds"]
-            gm6_eff = m6["gm"] / (1 + m6["gm"] * rs2)
+            gm6_eff = m6["gm"]
             g_out2 = m6["gds"] + m7["gds"]
             g_high = m1["gm"] * gm6_eff / (g_out1 + 1 / rd)
 
@@ -213,13 +221,20 @@ def evaluate(values, fits):
         idle, full = figures[(corner, "idle")], figures[(corner, "full")]
         charge = (full["cg"] + full["cc_eff"]) * (full["vsg_pass"] - idle["vsg_pass"])
         full["gate_charge"] = charge
+        full["booster"] = BOOSTER_CURRENT * bias_scale(corner)
+
+        # GATE must follow VBAT through Cc during the battery ramp
+        idle["ramp_current"] = cc * vbat / RAMP_TIME
+        idle["booster"] = full["booster"]
     return figures
 
 
+# Stage 1 draws i1 twice (reference and tail), stage 2 draws i2 three times
+# (reference, load and the doublet return replica).
 def quiescent(values):
-    split = bias_split(values)
     sense = divider_current("tt") / SENSE_RATIO
-    amplifier = sum(split[k][0] + split[k][1] * sense for k in ("i1", "i2"))
+    i1, i2 = bias_currents(values, "tt", sense)
+    amplifier = 2 * i1 + 3 * i2
     return BIAS_CORE + BOOSTER_STANDBY + divider_current("tt") + sense + amplifier
 
 
@@ -279,8 +294,7 @@ def build(fits):
             add(f"pair saturation [{tag}]",
                 lambda v, g=get: (g(v)["vgs3"] + g(v)["vdsat1"]) / (VREF + g(v)["vsg1"]))
             add(f"GATE low range [{tag}]",
-                lambda v, g=get, c=corner: (g(v)["vdsat6"] + g(v)["i2"] * v["rs2"] * resistor_scale(c))
-                / g(v)["vgate"])
+                lambda v, g=get: g(v)["vdsat6"] / g(v)["vgate"])
             add(f"GATE high range [{tag}]",
                 lambda v, g=get: (g(v)["vdsat7"] + GATE_HIGH_MARGIN) / g(v)["vsg_pass"])
 
@@ -292,7 +306,7 @@ def build(fits):
         add(f"rejection 100 kHz <= -23 dB [{corner} full]",
             lambda v, g=full: g(v)["rejection_100k"] / REJECTION_100K_AIM)
         add(f"booster gate charge [{corner}]",
-            lambda v, g=full: g(v)["gate_charge"] / (BOOSTER_CURRENT * STEP_TIME))
+            lambda v, g=full: g(v)["gate_charge"] / (g(v)["booster"] * STEP_TIME))
         add(f"stage 1 headroom [{corner}]",
             lambda v, g=full, b=vbat: (TAIL_SATURATION + g(v)["vsg1"] + VREF) / b)
 
@@ -303,7 +317,7 @@ def build(fits):
 
     # fit ranges
     pass_idle, pass_full = REGIONS["pass_idle"], REGIONS["pass_full"]
-    amp_p, amp_n = REGIONS["amp_pmos"], REGIONS["amp_nmos"]
+    pair_p, load_p, amp_n = REGIONS["pair_pmos"], REGIONS["load_pmos"], REGIONS["amp_nmos"]
     for load, region in (("idle", pass_idle), ("full", pass_full)):
         density = lambda v, k=load: model(v)[("tt", k)]["pass_current"] / v["w_pass"]
         add(f"pass density below fit range top [{load}]",
@@ -313,11 +327,11 @@ def build(fits):
     for load in LOADS:
         for corner in characterise.CORNERS:
             get = lambda v, c=corner, k=load: model(v)[(c, k)]
-            for name, width, region, half in (("M1", "w1", amp_p, True), ("M3", "w3", amp_n, True),
-                                              ("M7", "w7", amp_p, False)):
+            for name, width, region, half in (("M1", "w1", pair_p, True), ("M3", "w3", amp_n, True),
+                                              ("M6", "w6", amp_n, False), ("M7", "w7", load_p, False)):
                 def density(v, g=get, w=width, h=half):
                     current = g(v)["i1"] / 2 if h else g(v)["i2"]
-                    return current / v[w]
+                    return current / (derived(v)["w6"] if w == "w6" else v[w])
                 add(f"{name} density below fit range top [{corner} {load}]",
                     lambda v, d=density, r=region: d(v) / r.density[1])
                 add(f"{name} density above fit range floor [{corner} {load}]",
@@ -328,5 +342,6 @@ def build(fits):
 def objective(values):
     """Quiescent current in uA plus a small area term to pick one point."""
     gates = sum(values[w] * values[l] for w, l in (("w1", "l1"), ("w3", "l3"), ("w7", "l7")))
+    gates += derived(values)["w6"] * values["l6"]
     area = gates / 1e4 + values["w_pass"] * values["l_pass"] / 1e5 + (values["cc"] + values["cd"]) / 1e3
     return quiescent(values) * 1e6 + area

@@ -52,7 +52,9 @@ def fit_monomial(variables, target):
 # ----------------------------------------------------------------------------
 # Each region is the span of current density (A per um of width), length and
 # drain voltage that one device role covers in the design. The solver keeps
-# every device inside the region whose fit it uses.
+# every device inside the region whose fit it uses. The input pair runs in
+# weak inversion well below the stage 2 load, so the PMOS has two regions;
+# one fit across both misses gm by up to 50 %.
 @dataclasses.dataclass(frozen=True)
 class Region:
     device: str
@@ -64,8 +66,9 @@ class Region:
 REGIONS = {
     "pass_idle": Region("sg13_hv_pmos", (1.5e-8, 1.0e-7), (0.45, 0.6), (1.0, 2.4)),
     "pass_full": Region("sg13_hv_pmos", (2.5e-6, 1.5e-5), (0.45, 0.6), (1.0, 2.4)),
-    "amp_pmos": Region("sg13_hv_pmos", (1.0e-8, 1.0e-6), (0.8, 2.0), (0.5, 2.4)),
-    "amp_nmos": Region("sg13_hv_nmos", (1.0e-8, 1.0e-6), (0.8, 2.0), (0.5, 2.4)),
+    "pair_pmos": Region("sg13_hv_pmos", (5.0e-9, 1.0e-7), (0.8, 4.0), (0.5, 2.4)),
+    "load_pmos": Region("sg13_hv_pmos", (1.0e-7, 2.0e-6), (0.8, 4.0), (0.5, 2.4)),
+    "amp_nmos": Region("sg13_hv_nmos", (3.0e-8, 2.0e-6), (0.8, 4.0), (0.5, 2.4)),
     "load_lv": Region("sg13_lv_nmos", (1.0e-6, 1.0e-4), (0.13, 0.5), (0.2, 1.2)),
 }
 

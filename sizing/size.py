@@ -5,7 +5,7 @@ import math
 import pathlib
 import sys
 
-from sizing import characterise, constraints, gp, monomial
+from sizing import characterise, compare, constraints, gp, monomial
 
 OUTPUT = pathlib.Path(__file__).resolve().parent / "sizes.txt"
 GRID = 0.005
@@ -17,8 +17,8 @@ STARTS = 16
 SEED = 7
 ACTIVE = 0.98
 
-INITIAL = {"w_pass": 2000, "l_pass": 0.5, "cc": 10, "w1": 20, "l1": 1, "w3": 10, "l3": 1,
-           "w7": 10, "l7": 1, "rs2": 1e4, "rd": 2e5, "cd": 40, "i1": 4, "i2": 4, "boost": 4}
+INITIAL = {"w_pass": 1000, "l_pass": 0.5, "cc": 10, "w1": 16, "l1": 4, "w3": 4, "l3": 4,
+           "l6": 1, "w7": 4, "l7": 2, "rd": 3e5, "cd": 50, "i1": 0.5, "i2": 1, "a1": 0.1}
 
 
 # ----------------------------------------------------------------------------
@@ -57,21 +57,18 @@ def rounded(values):
         "M6": mosfet(extra["w6"], extra["l6"]),
         "M7": mosfet(values["w7"], values["l7"]),
     }
-    degenerated = values["rs2"] >= 100.0
     elements = {
         "Cc": capacitor(values["cc"] * 1e-12),
         "Cd": capacitor(values["cd"] * 1e-12),
         "Rd": resistor(values["rd"]),
-        "Rs2": resistor(values["rs2"]) if degenerated else None,
         "Rdiv": resistor(1.2 / constraints.DIVIDER_CURRENT / 2),
     }
     back = dict(values)
     back.update(w_pass=devices["MP"]["w"], l_pass=devices["MP"]["l"],
                 w1=devices["M1/M2"]["w"], l1=devices["M1/M2"]["l"],
                 w3=devices["M3/M4"]["w"], l3=devices["M3/M4"]["l"],
-                w7=devices["M7"]["w"], l7=devices["M7"]["l"],
-                cc=elements["Cc"]["c"], cd=elements["Cd"]["c"], rd=elements["Rd"]["r"],
-                rs2=elements["Rs2"]["r"] if degenerated else 1.0)
+                l6=devices["M6"]["l"], w7=devices["M7"]["w"], l7=devices["M7"]["l"],
+                cc=elements["Cc"]["c"], cd=elements["Cd"]["c"], rd=elements["Rd"]["r"])
     return devices, elements, back
 
 
@@ -80,9 +77,9 @@ def rounded(values):
 # ----------------------------------------------------------------------------
 OWNERS = {
     "MP": ["w_pass", "l_pass"], "MS": ["w_pass"], "M1/M2": ["w1", "l1"],
-    "M3/M4": ["w3", "l3"], "M6": ["w3", "l3", "i2"], "M7": ["w7", "l7"],
-    "Cc": ["cc"], "Cd": ["cd"], "Rd": ["rd"], "Rs2": ["rs2"], "Rdiv": [],
-    "I1_0, a1": ["i1", "boost"], "I2_0, a2": ["i2", "boost"],
+    "M3/M4": ["w3", "l3"], "M6": ["l6", "i2"], "M7": ["w7", "l7"],
+    "Cc": ["cc"], "Cd": ["cd"], "Rd": ["rd"], "Rdiv": [],
+    "I1_0, a1": ["i1", "a1"], "I2_0, a2": ["i2"],
 }
 
 
@@ -118,7 +115,24 @@ def decibels(ratio):
     return 20 * math.log10(ratio)
 
 
-def write(path, result, devices, elements, back, figures, constraint_set, missed):
+def figure_rows(figures):
+    rows = [("corner", "UGF 0 mA kHz", "UGF 10 mA MHz", "p2 0 mA 200 pF MHz", "p2 0 mA 50 pF MHz",
+             "PM 0 mA deg", "PM 10 mA deg", "rej 1k 0 mA dB", "rej 1k 10 mA dB",
+             "rej 100k 10 mA dB", "offset sigma mV", "Iq uA")]
+    for corner in characterise.CORNERS:
+        idle, full = figures[(corner, "idle")], figures[(corner, "full")]
+        quiescent = (constraints.BIAS_CORE + constraints.BOOSTER_STANDBY
+                     + idle["pass_current"] * (1 + 1 / constraints.SENSE_RATIO) + 2 * idle["i1"] + 3 * idle["i2"])
+        rows.append((corner, f"{idle['ugf'] / 1e3:.1f}", f"{full['ugf'] / 1e6:.3f}",
+                     f"{idle['p2_200'] / 1e6:.3f}", f"{idle['p2_50'] / 1e6:.3f}",
+                     f"{min(idle['pm_50'], idle['pm_200']):.1f}", f"{min(full['pm_50'], full['pm_200']):.1f}",
+                     f"{decibels(idle['rejection_1k']):.1f}", f"{decibels(full['rejection_1k']):.1f}",
+                     f"{decibels(full['rejection_100k']):.1f}", f"{idle['offset'] * 1e3:.2f}",
+                     f"{quiescent * 1e6:.1f}"))
+    return rows
+
+
+def write(path, result, devices, elements, back, figures, constraint_set, missed, fits, comparison):
     split = constraints.bias_split(back)
     lines = [
         "# sizes.txt  solved sizes of the core",
@@ -135,16 +149,13 @@ def write(path, result, devices, elements, back, figures, constraint_set, missed
         reason = "W_pass/1000, sense copy" if name == "MS" else \
             "; ".join(binding(result.values, constraint_set, OWNERS[name]))
         if name == "M6":
-            reason = "equal current density with M3/M4; " + reason
+            reason = "equal current per square with M3/M4; " + reason
         rows.append((name, kinds[name], f"{size['w']:.3f}", f"{size['l']:.3f}", str(size["ng"]), reason))
     lines += table(rows)
 
     lines += ["", "# " + "-" * 76, "# Passives", "# " + "-" * 76]
     rows = [("element", "type", "value", "w um", "l um", "binding constraint")]
     for name, size in elements.items():
-        if size is None:
-            rows.append((name, "none", "0 ohm", "-", "-", "; ".join(binding(result.values, constraint_set, ["rs2"]))))
-            continue
         if "c" in size:
             value = f"{size['c']:.3f} pF"
             kind = "cap_cmim"
@@ -154,58 +165,61 @@ def write(path, result, devices, elements, back, figures, constraint_set, missed
         reason = "two equal strings, 66 uA at 1.2 V" if name == "Rdiv" else \
             "; ".join(binding(result.values, constraint_set, OWNERS[name]))
         rows.append((name, kind, value, f"{size['w']:.3f}", f"{size['l']:.3f}", reason))
-    if elements["Rs2"] is not None:
-        r34 = elements["Rs2"]["r"] * back["i2"] / (back["i1"] / 2)
-        size = resistor(r34)
-        rows.append(("R3/R4", "rppd", f"{size['r'] / 1e3:.2f} kohm", f"{size['w']:.3f}", f"{size['l']:.3f}",
-                     "same drop as Rs2 for zero systematic offset"))
     lines += table(rows)
 
-    lines += ["", "# " + "-" * 76, "# Bias currents (I = I_0 + a * I_sense)", "# " + "-" * 76]
-    rows = [("current", "I_0 uA", "a", "no load uA", "10 mA uA", "binding constraint")]
+    lines += ["", "# " + "-" * 76, "# Bias currents (I = I_0 * k + a * I_sense)", "# " + "-" * 76]
+    lines += ["I_0 is the reference at tt and k the bias scale of the corner"
+              " (" + ", ".join(f"{c} {constraints.bias_scale(c):.2f}" for c in characterise.CORNERS) + ").", ""]
+    rows = [("current", "I_0 uA", "a", "tt 0 mA uA", "tt 10 mA uA", "slow 0 mA uA", "fast 10 mA uA",
+             "binding constraint")]
     for name, key, owner in (("I1 tail", "i1", "I1_0, a1"), ("I2 stage 2", "i2", "I2_0, a2")):
         fixed, slope = split[key]
+        reason = "; ".join(binding(result.values, constraint_set, OWNERS[owner]))
+        if key == "i2":
+            reason = "a2 = a1 I2_0 / I1_0; " + reason
         rows.append((name, f"{fixed * 1e6:.3f}", f"{slope:.3f}",
                      f"{figures[('tt', 'idle')][key] * 1e6:.2f}", f"{figures[('tt', 'full')][key] * 1e6:.2f}",
-                     "; ".join(binding(result.values, constraint_set, OWNERS[owner]))))
+                     f"{figures[('slow', 'idle')][key] * 1e6:.2f}", f"{figures[('fast', 'full')][key] * 1e6:.2f}",
+                     reason))
     rows.append(("booster", f"{constraints.BOOSTER_STANDBY * 1e6:.1f}", "-", "-",
-                 f"{constraints.BOOSTER_CURRENT * 1e6:.0f} active", "fixed"))
+                 f"{constraints.BOOSTER_CURRENT * 1e6:.0f} active", "-", "-", "fixed, standby and full unbalance"))
     lines += table(rows)
 
     lines += ["", "# " + "-" * 76, "# Solved figures after rounding", "# " + "-" * 76]
-    rows = [("corner", "UGF 0 mA kHz", "UGF 10 mA MHz", "p2 0 mA 200 pF MHz", "p2 0 mA 50 pF MHz",
-             "PM 0 mA deg", "PM 10 mA deg", "rej 1k 0 mA dB", "rej 1k 10 mA dB",
-             "rej 100k 10 mA dB", "offset sigma mV", "Iq uA")]
-    for corner in characterise.CORNERS:
-        idle, full = figures[(corner, "idle")], figures[(corner, "full")]
-        quiescent = (constraints.BIAS_CORE + constraints.BOOSTER_STANDBY
-                     + idle["pass_current"] * (1 + 1 / constraints.SENSE_RATIO) + idle["i1"] + idle["i2"])
-        rows.append((corner, f"{idle['ugf'] / 1e3:.1f}", f"{full['ugf'] / 1e6:.3f}",
-                     f"{idle['p2_200'] / 1e6:.3f}", f"{idle['p2_50'] / 1e6:.3f}",
-                     f"{min(idle['pm_50'], idle['pm_200']):.1f}", f"{min(full['pm_50'], full['pm_200']):.1f}",
-                     f"{decibels(idle['rejection_1k']):.1f}", f"{decibels(full['rejection_1k']):.1f}",
-                     f"{decibels(full['rejection_100k']):.1f}", f"{idle['offset'] * 1e3:.2f}",
-                     f"{quiescent * 1e6:.1f}"))
-    lines += table(rows)
+    lines += table(figure_rows(figures))
     area = constraints.capacitor_area(back)
     lines += ["", f"capacitor area (Cc + Cd)   {area:.0f} um2",
               f"quiescent current at tt    {constraints.quiescent(back) * 1e6:.1f} uA "
               f"(limit {constraints.QUIESCENT_MAX * 1e6:.0f} uA)"]
 
+    lines += ["", "# " + "-" * 76, "# Battery ramp (reported, not a constraint)", "# " + "-" * 76]
+    lines += ["GATE must rise with VBAT during the 10 us ramp, which drives Cc dVBAT/dt through stage 2",
+              "or the booster. The design leaves it to the booster and a slower soft-start.", ""]
+    rows = [("corner", "VBAT V", "Cc dVBAT/dt uA", "stage 2 pull-up uA", "ratio", "booster uA")]
+    for corner, info in characterise.CORNERS.items():
+        idle = figures[(corner, "idle")]
+        rows.append((corner, f"{info['vbat']:.1f}", f"{idle['ramp_current'] * 1e6:.2f}", f"{idle['i2'] * 1e6:.2f}",
+                     f"{idle['ramp_current'] / idle['i2']:.2f}", f"{idle['booster'] * 1e6:.0f}"))
+    lines += table(rows)
+
     lines += ["", "# " + "-" * 76, "# Fit ranges and fixed values", "# " + "-" * 76]
     for name, region in monomial.REGIONS.items():
+        worst = {q: max(fits[(name, c, q)].max_percent for c in characterise.CORNERS) for q in ("gm", "gds", "vgs")}
         lines.append(f"fit {name:10s} {region.device}  I/W {region.density[0]:.1e} to {region.density[1]:.1e} A/um,"
-                     f" L {region.length[0]} to {region.length[1]} um, VDS {region.vds[0]} to {region.vds[1]} V")
+                     f" L {region.length[0]} to {region.length[1]} um, VDS {region.vds[0]} to {region.vds[1]} V,"
+                     f" worst error gm {worst['gm']:.0f} %, gds {worst['gds']:.0f} %, VGS {worst['vgs']:.0f} %")
     lines += [f"arctan(x) ~ {constraints.ATAN_COEFFICIENT} x^{constraints.ATAN_EXPONENT}, within"
               f" {constraints.ATAN_ERROR[0]} to +{constraints.ATAN_ERROR[1]} % over"
               f" {constraints.ATAN_RANGE[0]} <= x <= {constraints.ATAN_RANGE[1]}",
-              "fixed: L6 = L3, W6 for equal current density with M3/M4, one adaptive ratio for both stages,",
-              "       bias currents held over corners, booster 30 uA active and 4 uA standby,",
-              "       tail VSD_sat 0.2 V, bias branches at least 1 uA"]
+              "fixed: W6 for equal current per square with M3/M4, a2 = a1 I2_0 / I1_0, no stage 2 or mirror",
+              "       degeneration, bias currents scaled by T / R_rppd over corners, booster 40 uA active and",
+              "       7 uA standby at tt, tail VSD_sat 0.2 V, bias references at least 0.25 uA"]
 
     lines += ["", "# " + "-" * 76, "# Missed constraints", "# " + "-" * 76]
     lines += missed or ["none"]
-    path.write_text("\n".join(lines) + "\n")
+
+    lines += [""] + comparison
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read_sizes(path=OUTPUT):
@@ -288,7 +302,8 @@ def main(output=OUTPUT):
     devices, elements, back = rounded(result.values)
     missed += missed_constraints(constraint_set, back, "after rounding")
     figures = constraints.evaluate(back, fits)
-    write(output, result, devices, elements, back, figures, constraint_set, missed)
+    comparison = compare.report(devices, elements, back, fits, constraint_set, table, figure_rows)
+    write(output, result, devices, elements, back, figures, constraint_set, missed, fits, comparison)
     print(pathlib.Path(output).read_text())
     return 0
 

@@ -1,0 +1,37 @@
+* startup.sp    Battery ramp, 0 to vdd in 10 us
+* ----------------------------------------------------------------------------
+* VREF is a settled DC source before the ramp starts, so the soft-start
+* capacitor must be held by the core itself.
+
+.include circuits/wealdo.spice
+
+* supplies and reference
+vbat  vsrc 0 pwl(0 0 10u {vdd})
+rbat  vsrc vbat 0.5
+vref  vrsrc 0 0.6
+rref  vrsrc vref 10k
+
+* regulator, test mode off, no load
+xdut  vbat 0 vref vout test ten len wen uv ov wealdo
+rten  ten 0 1k
+rlen  len 0 1k
+rwen  wen 0 1k
+rtest test 0 100meg
+ctest test 0 20p
+
+.param cload = 200e-12
+.param cside = {sqrt(cload/1.5e-3)}
+xcl   vout 0 cap_cmim w={cside} l={cside}
+
+.control
+save v(vout) v(vbat) v(xdut.xcore.gate) v(xdut.bias_ok)
+tran 10n 40u
+meas tran vout_20us_v find v(vout) at=20u
+meas tran vout_peak_v max v(vout) from=0 to=40u
+meas tran bias_ok_s when v(xdut.bias_ok)=1.0 rise=1
+let bias_ok_us = bias_ok_s*1e6
+echo "bias_ok_us = $&bias_ok_us"
+let vsg = v(vbat) - v(xdut.xcore.gate)
+meas tran vsg_peak_v max vsg from=0 to=40u
+.endc
+.end
