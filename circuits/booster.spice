@@ -34,6 +34,6 @@ xmdo  GATE   ddn    VSS  VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; x80, 40 uA at fu
 xmb9  dup    sref   VSS  VSS  sg13_hv_nmos w=4u l=4u ng=1     ; sinks the reference-side current
 xmbz  dup    IB_BST VBAT VBAT sg13_hv_pmos w=5.2u l=4u ng=1   ; 1.3 uA threshold, early enough to track a 10 us ramp
 xmud  dup    dup    VBAT VBAT sg13_hv_pmos w=1u l=0.5u ng=1   ; takes only the excess over threshold
-xmuo  GATE   dup    VBAT VBAT sg13_hv_pmos w=80u l=0.5u ng=8  ; x80, 40 uA at full unbalance, small gate
+xmuo  GATE   dup    VBAT VBAT sg13_hv_pmos w=80u l=0.5u ng=8  ; x80, 56 uA at full unbalance, small gate
 
 .ends wealdo_booster

@@ -8,7 +8,7 @@
 * Both edges go through the RC, so a sudden drop of LOAD_EN still releases
 * the load over about a microsecond and the regulator sees no step.
 xrgate  LOAD_EN GATE VSS rppd w=0.5u l=24u b=39                 $ 500 kohm
-xcgate  GATE    VSS  cap_cmim w=56u l=56u                        $ 4.7 pF, 2.3 us time constant
+xcgate  GATE    VSS  cap_cmim w=79u l=79u                        $ 9.4 pF, 4.7 us time constant, keeps VOUT inside 1.08 to 1.32 V
 
 * Load path
 xswitch DRAIN GATE VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16      $ about 9 ohm, resistor sets the current

@@ -81,17 +81,17 @@ class Subcircuit:
 def logical_lines(text):
     """Lines with comments stripped and '+' continuations joined."""
     out = []
-    for number_, raw in enumerate(text.splitlines(), start=1):
+    for index, raw in enumerate(text.splitlines(), start=1):
         line = raw.split(";", 1)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
             if not out:
-                raise NetlistError(f"line {number_}: continuation without a line to continue")
+                raise NetlistError(f"line {index}: continuation without a line to continue")
             out[-1] = (out[-1][0], out[-1][1] + " " + stripped[1:])
             continue
-        out.append((number_, stripped))
+        out.append((index, stripped))
     return out
 
 
@@ -125,7 +125,7 @@ def parse_instance(text, line):
         unknown = set(params) - ALLOWED[model]
         if missing or unknown:
             raise NetlistError(f"line {line}: {name} missing {missing} or unknown {sorted(unknown)}")
-        if any(value <= 0 for value in params.values()):
+        if any(params[key] <= 0 for key in ("w", "l", "c", "ng", "m") if key in params):
             raise NetlistError(f"line {line}: {name} has a size that is not positive")
         if "ng" in params and (params["ng"] != int(params["ng"]) or params["ng"] < 1):
             raise NetlistError(f"line {line}: {name} finger count is not a whole number")

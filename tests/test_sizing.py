@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_sizing.py  fits, solver, arctan monomial and the output pole
+# test_sizing.py  fits, solver, netlist reader and the output pole
 # ----------------------------------------------------------------------------
 import math
+import pathlib
 import shutil
 
 import numpy as np
 import pytest
 
-from sizing import characterise, constraints, gp, monomial, size
+from sizing import characterise, compare, constraints, gp, monomial, netlist, size
 
 
 # ----------------------------------------------------------------------------
@@ -199,3 +200,64 @@ def test_output_pole_within_20_percent_of_ngspice(tmp_path):
     simulated, _ = measure_pole(tmp_path / "pole.txt")
     predicted = sizes["figures"]["tt"]["p2 0 mA 200 pF MHz"] * 1e6
     assert predicted == pytest.approx(simulated, rel=0.2), (predicted, simulated)
+
+
+# ----------------------------------------------------------------------------
+# Netlist reader
+# ----------------------------------------------------------------------------
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "netlist"
+
+
+def test_netlist_reader_known_values():
+    cells = netlist.parse_file(CASES / "cell.spice")
+    assert set(cells) == {"test_leaf", "test_top"}
+    leaf = cells["test_leaf"].elements
+    assert leaf["xm1"].model == "sg13_hv_nmos"
+    assert leaf["xm1"].params["w"] == pytest.approx(12e-6)
+    assert leaf["xm1"].params["l"] == pytest.approx(0.8e-6)
+    assert leaf["xm1"].fingers == 3
+    assert leaf["xm2"].params["l"] == pytest.approx(2e-6)
+    assert leaf["xm2"].fingers == 1
+    # 260 ohm/sq over 52 squares plus 70 ohm of contact at each end
+    assert leaf["xr1"].value() == pytest.approx(260 * 52 + 140)
+    assert leaf["xc1"].value() == pytest.approx(300e-15)
+    assert leaf["xcw1"].value() == pytest.approx(5e-15)
+
+    devices = netlist.flatten(cells, "test_top")
+    paths = [path for path, _, _ in devices]
+    assert paths.count("xa.xm1") == 1 and "xb.xr2" in paths and "xm9" in paths
+    assert len(devices) == 2 * 7 + 1
+
+
+@pytest.mark.parametrize("line", [
+    "xm1 d g s b sg13_hv_nmos w=1u l=",
+    "xm1 d g s b sg13_hv_nmos w=1u l=0.5q",
+    "xm1 d g s sg13_hv_nmos w=1u l=0.5u",
+    "xm1 d g s b sg13_hv_nmos w=1u",
+    "xm1 d g s b sg13_hv_nmos w=1u l=1u ng=2.5",
+    "xm1 d g s b sg13_hv_nmos w=1u l=1u wide=2u",
+    "xm1 d g s b sg13_hv_nmos w=1u l=1u x",
+    "xr1 a b rppd w=0.5u l=10u",
+    "m1 d g s b sg13_hv_nmos w=1u l=1u",
+    "xc1 p m cap_cmim w=-10u l=10u",
+])
+def test_netlist_reader_rejects_garbled_line(line):
+    text = f".subckt cell d g s b\n{line}\n.ends cell\n"
+    with pytest.raises(netlist.NetlistError):
+        netlist.parse_text(text)
+
+
+def test_netlist_reader_rejects_garbled_file():
+    with pytest.raises(netlist.NetlistError, match="line 7"):
+        netlist.parse_file(CASES / "garbled.spice")
+    with pytest.raises(netlist.NetlistError):
+        netlist.parse_text(".subckt cell a b\nxc1 a b cap_cmim w=1u l=1u\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(netlist.parse_text(".subckt top a\nxu a absent\n.ends top\n"), "top")
+
+
+def test_core_netlists_read():
+    cells = compare.load()
+    values, _ = compare.netlist_values(cells)
+    assert 1000 <= values["w_pass"] <= 3000
+    assert values["i1"] > 0 and values["a1"] > 0

@@ -1,0 +1,109 @@
+* system.sp    Whole circuit with the sequencer, self-test at 1 MHz
+* ----------------------------------------------------------------------------
+* The first self-test must pass. Before the second, a bench source through
+* 2 kohm lifts VOUT above the window, and that self-test must fail.
+
+.include circuits/wealdo.spice
+
+* supplies and reference
+vbat   vsrc 0 pwl(0 0 10u {vdd})
+rbat   vsrc vbat 0.5
+vref   vrsrc 0 0.6
+rref   vrsrc vref 10k
+
+* regulator
+xdut   vbat 0 vref vout test mux_en load_en window_en uv ov wealdo
+.param cside = {sqrt(200e-12/1.5e-3)}
+xcl    vout 0 cap_cmim w={cside} l={cside}
+
+* tester pin
+rtest  test 0 100meg
+ctest  test 0 20p
+
+* forced over-voltage before the second self-test
+vforce fsrc 0 pwl(0 1.2 100u 1.2 102u 1.45)
+rforce fsrc vout 2k
+
+* tester clock, reset and test enable, 20 ns edges through 1 kohm
+vclk   clk_src  0 pulse(0 1.2 0.5u 20n 20n 480n 1u)
+vrst   rst_src  0 pwl(0 0 30u 0 30.02u 1.2)
+vten   ten_src  0 pwl(0 0 40u 0 40.02u 1.2 95u 1.2 95.02u 0 105u 0 105.02u 1.2)
+rclk   clk_src  clk     1k
+rrst   rst_src  rst_n   1k
+rten   ten_src  test_en 1k
+cclk   clk      0 20f
+crst   rst_n    0 20f
+cten   test_en  0 20f
+
+* sequencer
+ain    [clk rst_n test_en uv ov] [clk_d rst_d ten_d uv_d ov_d] core_in
+aseq   [clk_d rst_d ten_d uv_d ov_d] [win_d mux_d load_d done_d pass_d] seq_model
+aout   [win_d mux_d load_d done_d pass_d] [win_o mux_o load_o done pass] core_out
+rwin   win_o  window_en 1k
+rmux   mux_o  mux_en    1k
+rload  load_o load_en   1k
+cdone  done   0 20f
+cpass  pass   0 20f
+
+* A single threshold, because a band between in_low and in_high gives every
+* edge an X step that Verilog counts as a second posedge.
+.model core_in   adc_bridge in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n
+.model core_out  dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=20n t_fall=20n
+
+* ngspice lower-cases model strings, so the path is relative to the root
+.model seq_model d_cosim simulation="ivlng" sim_args=["build/wealdo_seq.vvp"] delay=1n
+
+.control
+cd $ROOT
+save v(vout) v(test) v(xdut.vfb) v(done) v(pass) v(load_en) v(mux_en) i(vbat)
+tran 20n 150u
+
+* first self-test
+meas tran vout_idle_v avg v(vout) from=35u to=40u
+meas tran t_mux when v(mux_en)=0.6 rise=1
+meas tran t_load_on when v(load_en)=0.6 rise=1
+meas tran t_load_off when v(load_en)=0.6 fall=1
+let t_load_end = t_load_off - 0.5e-6
+let t_load_read = t_load_off - 3e-6
+meas tran vout_load_v avg v(vout) from=t_load_read to=t_load_end
+meas tran vout_test_min_v min v(vout) from=40u to=94u
+meas tran vout_test_max_v max v(vout) from=40u to=94u
+let t_mux_end = t_mux + 10e-6
+meas tran vout_mux_peak_v max v(vout) from=t_mux to=t_mux_end
+meas tran done_first find v(done) at=94u
+meas tran pass_first find v(pass) at=94u
+let ibat = -i(vbat)
+meas tran ibat_idle avg ibat from=t_mux_end to=t_load_on
+meas tran ibat_load avg ibat from=t_load_read to=t_load_end
+let load_ma = (ibat_load - ibat_idle)*1e3
+echo "load_ma = $&load_ma"
+let tread = t_load_read
+meas tran test_v find v(test) at=tread
+meas tran vfb_v find v(xdut.vfb) at=tread
+let test_error_mv = abs(test_v - vfb_v)*1e3
+echo "test_error_mv = $&test_error_mv"
+
+* second self-test, output forced high
+meas tran vout_forced_v avg v(vout) from=110u to=120u
+meas tran done_second find v(done) at=149u
+meas tran pass_second find v(pass) at=149u
+
+* verdict
+let ok_idle   = abs(vout_idle_v - 1.2) le 0.048
+let ok_load   = abs(vout_load_v - 1.2) le 0.048
+let ok_range  = (vout_test_min_v ge 1.08) and (vout_test_max_v le 1.32)
+let ok_first  = (done_first gt 0.6) and (pass_first gt 0.6)
+let ok_sink   = abs(load_ma - 10) le 1.6
+let ok_test   = test_error_mv le 10
+let ok_second = (done_second gt 0.6) and (pass_second lt 0.6)
+let function_ok = ok_idle and ok_load and ok_range and ok_first and ok_sink and ok_test and ok_second
+echo "ok_idle = $&ok_idle"
+echo "ok_load = $&ok_load"
+echo "ok_range = $&ok_range"
+echo "ok_first = $&ok_first"
+echo "ok_sink = $&ok_sink"
+echo "ok_test = $&ok_test"
+echo "ok_second = $&ok_second"
+echo "function_ok = $&function_ok"
+.endc
+.end
