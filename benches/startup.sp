@@ -30,6 +30,7 @@ meas tran vout_20us_v find v(vout) at=20u
 meas tran vout_peak_v max v(vout) from=0 to=40u
 meas tran bias_ok_s when v(xdut.bias_ok)=1.0 rise=1
 let bias_ok_us = bias_ok_s*1e6
+meas tran vout_dark_v max v(vout) from=0 to=bias_ok_s
 echo "bias_ok_us = $&bias_ok_us"
 let vsg = v(vbat) - v(xdut.xcore.gate)
 meas tran vsg_peak_v max vsg from=0 to=40u

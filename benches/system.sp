@@ -1,7 +1,7 @@
 * system.sp    Whole circuit with the sequencer, self-test at 1 MHz
 * ----------------------------------------------------------------------------
 * The first self-test must pass. Before the second, a bench source through
-* 2 kohm lifts VOUT above the window, and that self-test must fail.
+* 1 kohm lifts VOUT above the window, and that self-test must fail.
 
 .include circuits/wealdo.spice
 
@@ -20,9 +20,11 @@ xcl    vout 0 cap_cmim w={cside} l={cside}
 rtest  test 0 100meg
 ctest  test 0 20p
 
-* forced over-voltage before the second self-test
-vforce fsrc 0 pwl(0 1.2 100u 1.2 102u 1.45)
-rforce fsrc vout 2k
+* forced over-voltage before the second self-test, connected at 100 us
+vforce fsrc 0 1.45
+vfctl  fctl 0 pwl(0 0 100u 0 100.5u 1)
+sforce fsrc vout fctl 0 force_switch
+.model force_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 * tester clock, reset and test enable, 20 ns edges through 1 kohm
 vclk   clk_src  0 pulse(0 1.2 0.5u 20n 20n 480n 1u)

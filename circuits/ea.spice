@@ -8,12 +8,12 @@
 
 * adaptive bias
 xmad  ISENSE ISENSE VSS  VSS sg13_hv_nmos w=10u l=1u ng=1     ; sense diode, 66 nA to 10 uA
-xma1  IB_EA  ISENSE VSS  VSS sg13_hv_nmos w=1u l=1u ng=1      ; 0.1 x sense into the tail reference
-xma2  IB_EA2 ISENSE VSS  VSS sg13_hv_nmos w=2u l=1u ng=1      ; 0.2 x sense into the load reference
+xma1  IB_EA  ISENSE VSS  VSS sg13_hv_nmos w=1.2u l=1u ng=1    ; 0.12 x sense into the tail reference, 22 dB at 100 kHz at fast
+xma2  IB_EA2 ISENSE VSS  VSS sg13_hv_nmos w=2.4u l=1u ng=1    ; 0.24 x sense into the load reference
 
 * stage 1 tail
 xm5d  IB_EA  IB_EA  VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 0.5 uA reference plus adaptive part
-xm5   tail   IB_EA  VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1:1, tail 0.5 to 1.5 uA
+xm5   tail   IB_EA  VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1:1, tail 0.5 to 1.7 uA
 
 * stage 1 pair and mirror
 xm1   mir    VINP   tail VBAT sg13_hv_pmos w=16u l=4u ng=2    ; weak inversion, 64 um2 for offset
@@ -44,7 +44,7 @@ xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=4u l=1u ng=4     ; same density as 
 * stage 2
 xm6   GATE   n1     VSS  VSS  sg13_hv_nmos w=4u l=1u ng=4     ; small Cgs on n1, its offset divides by stage 1 gain
 xm7d  IB_EA2 IB_EA2 VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1 uA reference plus adaptive part
-xm7   GATE   IB_EA2 VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1:1, load 1 to 3 uA
+xm7   GATE   IB_EA2 VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1:1, load 1 to 3.4 uA
 
 * wire loads
 xcw1  n1     VSS    cparasitic c=5f
