@@ -4,7 +4,7 @@
 
 PYTHON ?= .venv/bin/python
 
-.PHONY: all build size test demo check clean
+.PHONY: all build size test sequencer demo check clean
 
 all: build
 
@@ -14,6 +14,15 @@ build: build/wealdo_seq.vvp
 build/wealdo_seq.vvp: rtl/wealdo_seq.sv
 	mkdir -p build
 	iverilog -g2012 -P wealdo_seq.CLOCK_MHZ=1 -o $@ $<
+
+# sequencer testbench and reset test, in Icarus
+SEQ_OUT ?= build/sequencer
+sequencer:
+	mkdir -p $(SEQ_OUT)
+	iverilog -g2012 -o $(SEQ_OUT)/tb.vvp rtl/wealdo_seq.sv rtl/wealdo_seq_tb.sv
+	iverilog -g2012 -o $(SEQ_OUT)/reset_tb.vvp rtl/wealdo_seq.sv rtl/wealdo_seq_reset_tb.sv
+	vvp -n $(SEQ_OUT)/tb.vvp
+	vvp -n $(SEQ_OUT)/reset_tb.vvp
 
 size:
 	$(PYTHON) -m sizing.size
