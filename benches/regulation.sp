@@ -5,6 +5,12 @@
 
 .include circuits/wealdo.spice
 
+* The level shifters flip regeneratively as VOUT crosses the hv threshold
+* during the VBAT ramp. At the default truncation tolerance the 20 ns steps
+* ran into one such flip and a mismatch sample stopped on a time step too
+* small; a tighter tolerance resolves the flip (about 1.7 times the run time).
+.option trtol=1
+
 * supplies and reference
 vbat  vsrc 0 pwl(0 0 10u {vdd})
 rbat  vsrc vbat 0.5

@@ -103,3 +103,14 @@ step, and Verilog counts both 0 to X and X to 1 as a rising edge, so every
 wait came out at half length. Every bridge into the sequencer uses one
 threshold of 0.6 V. ngspice also lower-cases the d_cosim path string, so the
 deck changes to the project root and names the vvp file relatively.
+
+11 Time step too small in one mismatch sample
+=============================================
+
+One of the 30 mismatch samples of the regulation bench (slow, 3.6 V) stopped at
+5.47 us with a time step too small at VBAT. The level shifters flip
+regeneratively when VOUT crosses the hv threshold on the supply ramp, and a
+20 ns step ran into the flip. Limiting the step to 1 ns got through it, but
+tripled the run time. The regulation bench now sets trtol=1, and all 360 runs
+of `signoff sim signoff/wealdo.toml regulation --samples 30` converge at about
+1.7 times the former run time.
