@@ -73,7 +73,10 @@ entry names other runs.
      - False pass of function
      - Test-load gate RC on both edges, function_ok requires the range.
      - system at three corners: VOUT 1.109 to 1.310 V through the self-test,
-       met. The second run that drops test_en with the load on is not built.
+       met. abort drops test_en 6.5 us into the load phase. The load enable
+       falls within 27 ns and VOUT stays within 1.109 to 1.309 V at the three
+       corners (`signoff sim signoff/wealdo.toml abort`), rows abort_low and
+       abort_high.
    * - R7
      - A mirrored test load gives 5.8 to 17 mA.
      - Test coverage
