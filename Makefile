@@ -4,7 +4,7 @@
 
 PYTHON ?= .venv/bin/python
 
-.PHONY: all build size test sequencer demo check clean
+.PHONY: all build size test sequencer demo plots check clean
 
 all: build
 
@@ -32,6 +32,13 @@ test:
 
 demo: build
 	signoff sim signoff/wealdo.toml system --corner tt
+
+# datasheet curves from the tt runs, written to doc/figures
+plots: build
+	signoff sim signoff/wealdo.toml startup --corner tt
+	signoff sim signoff/wealdo.toml load_step --corner tt
+	signoff sim signoff/wealdo.toml psrr --corner tt
+	$(PYTHON) doc/plots.py
 
 check:
 	bash .ci/run
