@@ -65,7 +65,9 @@ The sequencer runs on the tester clock. After test_en it enables the window
 and the mux, waits 20 us, samples UV and OV, turns the 10 mA load on, waits
 10 us, samples, turns the load off, waits 10 us, samples and raises done, with
 pass set when all three samples were inside the window (1.143 to 1.263 V).
-Dropping test_en returns every output low at once.
+Dropping test_en returns every output low at once. The test load's gate RC
+still ramps the 10 mA off over about 5 us, so an aborted self-test keeps VOUT
+within 1.08 to 1.32 V (abort bench).
 
 ## 3 Results
 
@@ -81,6 +83,16 @@ RESULTS_TABLE
 No figure is from an extracted layout or from the model yet. The open items
 are listed in signoff/pending, which CI prints.
 
+The curves below are from the schematic at tt, drawn by `make plots`, which
+runs `signoff sim signoff/wealdo.toml BENCH --corner tt` for startup,
+load_step and psrr and reruns their decks with a data dump.
+
+![Start-up](doc/figures/startup.png)
+
+![Load step](doc/figures/load_step.png)
+
+![Supply rejection](doc/figures/rejection.png)
+
 ## 4 Use
 
 Two commands cover the work:
@@ -91,8 +103,9 @@ Two commands cover the work:
 | `make check` | runs what CI runs (`.ci/run`) |
 
 Other targets are `make build` (the sequencer for ngspice's d_cosim),
-`make size` (the sizing of section 5), `make test` (pytest) and
-`make sequencer` (the sequencer's Icarus testbench and reset test). One
+`make size` (the sizing of section 5), `make test` (pytest),
+`make sequencer` (the sequencer's Icarus testbench and reset test) and
+`make plots` (the curves of section 3). One
 bench at one corner runs with `signoff sim signoff/wealdo.toml BENCH --corner tt`.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus
