@@ -99,8 +99,9 @@ entry names other runs.
      - About 350 ngspice runs in the 30-minute CI aim.
      - Margin
      - Regulation run timed, only needed nodes saved.
-     - A regulation run takes about 12 CPU seconds at tt. The README records
-       the wall time of the CI run.
+     - A regulation run takes 11.8 CPU seconds at tt and 15.0 at slow (2.2
+       V, one core, ngspice on the deck that `signoff sim` leaves). The
+       README records the wall time of the CI run.
 
 2 Later cases
 =============
