@@ -114,3 +114,29 @@ regeneratively when VOUT crosses the hv threshold on the supply ramp, and a
 tripled the run time. The regulation bench now sets trtol=1, and all 360 runs
 of `signoff sim signoff/wealdo.toml regulation --samples 30` converge at about
 1.7 times the former run time.
+
+12 The solved sizes lose the load step and the aborted self-test
+================================================================
+
+The core was run once with the solved sizes of the sizing table, rounded to the
+grid, in place of the sizes tuned by simulation: M1/M2 24.42/1.345 um in 3
+fingers, M3/M4 3.42/4 um, M6 and its replica 1.055/0.8 um, the three M7 devices
+1.005/1.085 um, Rd about 383 kohm, Cc about 6.8 pF, the references 0.324 and
+0.25 uA and the adaptive ratios 0.215 and 0.166. Each bench ran with `signoff
+sim signoff/wealdo.toml BENCH --corner C` at tt, slow and fast, on a copy of
+the project. Rejection at 100 kHz and 10 mA rose to 28.0 to 32.1 dB (22.7 dB
+worst with the tuned sizes), the start-up and regulation rows held at the three
+corners (mismatch 1.175 to 1.220 V at 3 sigma), and the quiescent, system and
+self-test rows held at tt, where they alone were run. But the phase margin fell
+to 45.2 degrees at slow (62.1 tuned), the undershoot fell to 199.9 mV at slow
+but rose to 222 mV at tt and 254 mV at fast, the overshoot to 219 mV at slow,
+and the aborted self-test peaked at 1.322 V at slow, over the 1.32 V that it
+must hold. Two changes on top of it were run at the same three corners.
+Restoring a 1 uA stage 2 reference, with M6 at 4.22/0.8 um for equal current
+per square and an adaptive ratio of 0.66, cut the phase margin at 10 mA and 200
+pF to 11.6 to 23.8 degrees and raised the overshoot to 277 to 305 mV. Restoring
+Cc to 10 pF alone left the undershoot at 201 to 255 mV, the overshoot at 203 to
+247 mV and the abort peak at 1.326 V at slow. The sizing's loop model has no
+row for the large-signal edge (stage 2 slewing, the booster's onset), which
+sets these figures, so the netlist keeps the tuned sizes and the sizing table
+lists both side by side.

@@ -14,8 +14,9 @@ The plan was reviewed before design by reading it against the requirements,
 working concrete cases by hand at the worst corner. The findings, the fixes
 taken into the design and the run that covers each are listed in the table
 below. Results are from the schematic, from the benches under benches/ run
-by ``signoff sim signoff/wealdo.toml BENCH`` at tt, slow and fast unless the
-entry names other runs.
+at tt, slow and fast by the whole ``signoff run signoff/wealdo.toml`` of CI
+or by ``signoff sim signoff/wealdo.toml BENCH``, unless the entry names other
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +51,10 @@ entry names other runs.
        50 pF.
      - Blocks undershoot, overshoot
      - Dead-zone gate booster, 40 to 56 uA beyond its threshold.
-     - load_step prints the gate swing (0.59 V at tt). Undershoot 183 to
-       234 mV, overshoot 197 to 236 mV. Missed, pending.
+     - load_step prints the gate swing (0.59 V at tt). Undershoot 183 mV
+       (slow) to 234 mV (fast), overshoot 197 mV (tt) to 236 mV (fast).
+       Missed, pending after four attempts in the design notes (a larger
+       booster tail, the solved sizes, and two changes on them).
    * - R4
      - VOUT passes 1.32 V during a 3.6 V ramp because GATE floats until the
        bias runs.
@@ -89,7 +92,7 @@ entry names other runs.
      - 200 kohm at the VFB end of the mux.
      - loop with the mux on at tt, no load, 200 pF: 69.3 degrees with 20 pF
        and 69.4 with 50 pF on TEST, against 69.2 without. system: VOUT peak
-       1.221 to 1.224 V after mux enable.
+       1.221 to 1.223 V after mux enable.
    * - R9
      - A 16-cycle settle count is 0.32 us at 50 MHz.
      - Function at speed
@@ -125,7 +128,7 @@ Two further cases were found by reading the plan and the specification.
      - function_ok also requires the load's battery current within 16% of
        10 mA, TEST within 10 mV of VFB with the mux on, and a second
        self-test with VOUT forced above the window that ends in fail.
-     - system at three corners: 9.3 to 11.3 mA, 6.2 to 8.4 mV, second
+     - system at three corners: 9.3 to 11.3 mA, 6.2 to 7.9 mV, second
        self-test fails as it must. Rows selftest_sink, selftest_test_pin and
        selftest_detects.
    * - C2
