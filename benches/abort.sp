@@ -1,6 +1,6 @@
 * abort.sp    Self-test aborted with the test load on
 * ----------------------------------------------------------------------------
-* Test enable drops 7 us into the load phase. The sequencer returns every
+* Test enable drops about 6.5 us into the load phase. The sequencer returns every
 * output low at once, and the test load gate must still ramp off slowly
 * enough that VOUT stays inside 1.08 to 1.32 V.
 
