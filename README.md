@@ -179,5 +179,7 @@ notes, on the solved sizes; signoff/pending, sizing_netlist).
 | doc/design_notes.rst | design failures met in simulation, with cause and fix |
 | signoff/pending | rows not met and parts not built, with reasons |
 
-The CI run of this revision (`.ci/run` on a clean clone with an empty HOME)
-took 595 s of wall time on 8 cores and ended SIGNOFF OPEN.
+The last CI run of these circuits and benches (`.ci/run` on a clean clone
+with an empty HOME) took 386 s of wall time on 8 cores and ended SIGNOFF OPEN.
+An earlier run of the same circuits took 595 s while other simulations
+shared the machine.
