@@ -26,6 +26,9 @@ xcl   vout 0 cap_cmim w={cside} l={cside}
 iload vout 0 dc {iload}
 
 .control
+* At slow and no load, gmin and source stepping fail and ngspice's transient
+* op finds the point (design notes, on the loop bench's operating point);
+* the check below stops the run if this first point is off regulation.
 op
 let vdc = v(vout)
 if abs(vdc - 1.2) > 0.1

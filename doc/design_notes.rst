@@ -140,3 +140,18 @@ Cc to 10 pF alone left the undershoot at 201 to 255 mV, the overshoot at 203 to
 row for the large-signal edge (stage 2 slewing, the booster's onset), which
 sets these figures, so the netlist keeps the tuned sizes and the sizing table
 lists both side by side.
+
+13 The loop bench's operating point at slow and no load needs ngspice's transient op
+====================================================================================
+
+In the CI run of `signoff run signoff/wealdo.toml`, the loop bench at slow with
+no load (both load capacitors) found no operating point by dynamic gmin, true
+gmin or source stepping; ngspice then ran its transient op, which finished, in
+each of the three analyses of the deck. The other ten corner and load points
+converged without the transient op. The cause was not traced; stage 2 and the
+pass device carry their smallest currents at no load, and the beta multiplier
+has a zero-current state, but neither was tested as the cause. This was read
+from the run logs; no change to the circuit or to the bench's analyses was
+tried. The bench stops if its first operating point puts VOUT more than 0.1 V
+from 1.2 V, and it did not stop; the phase margins found there were 69.7 and
+79.9 degrees.
