@@ -47,8 +47,10 @@ module wealdo_seq #(
     // Run and window flag synchronisers
     // ------------------------------------------------------------------------
 
-    // A fall of test_en clears run_sync at once, and its release takes two
-    // edges, so even a drop shorter than a clock period restarts the sequence.
+    // A fall of test_en clears run_sync, and with it the sequence below, at
+    // once; the release takes two edges, so even a drop shorter than a clock
+    // period restarts the sequence, and the sequence flops leave their clear
+    // while running is still low and their next state equals the cleared one.
     logic       clear_n;
     logic [1:0] run_sync;
     logic       running;
@@ -98,8 +100,8 @@ module wealdo_seq #(
     logic   done_q;
     logic   pass_q;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
             state         <= IDLE;
             count         <= '0;
             all_in_window <= 1'b0;
@@ -107,15 +109,7 @@ module wealdo_seq #(
             load_q        <= 1'b0;
             done_q        <= 1'b0;
             pass_q        <= 1'b0;
-        end else if (!running) begin
-            state         <= IDLE;
-            count         <= '0;
-            all_in_window <= 1'b0;
-            window_q      <= 1'b0;
-            load_q        <= 1'b0;
-            done_q        <= 1'b0;
-            pass_q        <= 1'b0;
-        end else begin
+        end else if (running) begin
             case (state)
                 IDLE: begin
                     state         <= SETTLE;
@@ -165,10 +159,10 @@ module wealdo_seq #(
     // Outputs
     // ------------------------------------------------------------------------
 
-    assign window_en = window_q && running;
-    assign mux_en    = window_q && running;
-    assign load_en   = load_q   && running;
-    assign done      = done_q   && running;
-    assign pass      = pass_q   && running;
+    assign window_en = window_q;
+    assign mux_en    = window_q;
+    assign load_en   = load_q;
+    assign done      = done_q;
+    assign pass      = pass_q;
 
 endmodule
