@@ -16,7 +16,6 @@ xd4   win_d  win_d  vbat vbat sg13_hv_pmos w=4u l=2u
 vsense win_d ib_win 0
 cok   bias_ok 0 20f
 
-.options method=gear reltol=1e-4
 .control
 save i(vsense) v(bias_ok) v(vbat)
 tran 20n 40u

@@ -1,6 +1,3 @@
-Wealdo test load sink current and edges
-
-* ----------------------------------------------------------------------------
 * testload.sp    Test load current at three output levels
 * ----------------------------------------------------------------------------
 
@@ -20,8 +17,6 @@ renh    enhsrc  ENH 1k
 xlow    VOUT_LOW  0 ENL wealdo_testload
 xmid    VOUT_MID  0 ENM wealdo_testload
 xhigh   VOUT_HIGH 0 ENH wealdo_testload
-
-.option reltol=1e-4 method=gear
 
 .control
 tran 20n 60u 0 0.1u

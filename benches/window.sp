@@ -1,6 +1,3 @@
-Wealdo window trip points
-
-* ----------------------------------------------------------------------------
 * window.sp    Window trip points on a slow output ramp
 * ----------------------------------------------------------------------------
 
@@ -37,7 +34,6 @@ xcov    OV      0       cparasitic c=10f
 
 xdut    VBAT 0 VOUT VREF IB_WIN EN EN_N UV OV wealdo_window
 
-.option reltol=1e-4 method=gear
 .tran 0.1u 99.5u 0 0.2u
 
 .meas tran high_trip_v find v(VOUT) when v(OV)=0.6 rise=1 td=2u
