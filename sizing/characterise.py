@@ -16,6 +16,11 @@ CACHE = ROOT / "build" / "sizing"
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
 
+# Kit passives at typical, for the sizing and the netlist reader
+RPPD_SHEET = 260.0      # rppd, ohm per square
+RPPD_CONTACT = 35e-6    # rppd, ohm m at each end, divided by the width
+CMIM_DENSITY = 1.5e-15  # cap_cmim, F per um^2
+
 SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
 set norefvalue

@@ -4,6 +4,7 @@
 import math
 
 from sizing import characterise
+from sizing.characterise import CMIM_DENSITY, RPPD_SHEET
 from sizing.monomial import REGIONS
 
 BETA = 0.5
@@ -13,7 +14,6 @@ DIVIDER_CURRENT = 66e-6
 SENSE_RATIO = 1000.0
 LOADS = {"idle": 0.0, "full": 10e-3}
 CLOADS = (50e-12, 200e-12)
-RPPD_SHEET = 260.0
 
 # Bias and booster figures held fixed, at tt
 BIAS_CORE = 8e-6
@@ -239,7 +239,7 @@ def quiescent(values):
 
 
 def capacitor_area(values):
-    return (values["cc"] + values["cd"]) * 1e-12 / 1.5e-15
+    return (values["cc"] + values["cd"]) * 1e-12 / CMIM_DENSITY
 
 
 # ----------------------------------------------------------------------------

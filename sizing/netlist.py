@@ -5,6 +5,8 @@ import dataclasses
 import pathlib
 import re
 
+from sizing.characterise import CMIM_DENSITY, RPPD_CONTACT, RPPD_SHEET
+
 MOSFETS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 NODES = {"rppd": 3, "cap_cmim": 2, "cparasitic": 2}
 NODES.update({name: 4 for name in MOSFETS})
@@ -12,10 +14,6 @@ REQUIRED = {"rppd": ("w", "l"), "cap_cmim": ("w", "l"), "cparasitic": ("c",)}
 REQUIRED.update({name: ("w", "l") for name in MOSFETS})
 ALLOWED = {"rppd": {"w", "l", "b", "m"}, "cap_cmim": {"w", "l", "m"}, "cparasitic": {"c"}}
 ALLOWED.update({name: {"w", "l", "ng", "m", "as", "ad", "ps", "pd"} for name in MOSFETS})
-
-RPPD_SHEET = 260.0
-RPPD_CONTACT = 35e-6
-CMIM_DENSITY = 1.5e-15
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15}

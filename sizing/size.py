@@ -11,8 +11,6 @@ OUTPUT = pathlib.Path(__file__).resolve().parent / "sizes.txt"
 GRID = 0.005
 FINGER_MAX = 10.0
 RPPD_WIDTH = 0.5
-RPPD_CONTACT = 35e-6
-CMIM_DENSITY = 1.5e-15
 STARTS = 16
 SEED = 7
 ACTIVE = 0.98
@@ -35,15 +33,15 @@ def mosfet(width, length):
 
 
 def resistor(ohms):
-    contacts = 2 * RPPD_CONTACT / (RPPD_WIDTH * 1e-6)
-    length = snap(max(ohms - contacts, constraints.RPPD_SHEET) / constraints.RPPD_SHEET * RPPD_WIDTH)
+    contacts = 2 * characterise.RPPD_CONTACT / (RPPD_WIDTH * 1e-6)
+    length = snap(max(ohms - contacts, characterise.RPPD_SHEET) / characterise.RPPD_SHEET * RPPD_WIDTH)
     return {"w": RPPD_WIDTH, "l": length,
-            "r": constraints.RPPD_SHEET * length / RPPD_WIDTH + contacts}
+            "r": characterise.RPPD_SHEET * length / RPPD_WIDTH + contacts}
 
 
 def capacitor(farads):
-    side = snap(math.sqrt(farads / CMIM_DENSITY))
-    return {"w": side, "l": side, "c": CMIM_DENSITY * side * side * 1e12}
+    side = snap(math.sqrt(farads / characterise.CMIM_DENSITY))
+    return {"w": side, "l": side, "c": characterise.CMIM_DENSITY * side * side * 1e12}
 
 
 def rounded(values):

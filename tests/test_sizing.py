@@ -126,7 +126,7 @@ def test_sizes_reader_rejects_garbled_and_missing_file(tmp_path):
 # ----------------------------------------------------------------------------
 def pole_deck(mp, cc, divider):
     models = characterise.MODELS
-    side = math.sqrt(200e-12 / size.CMIM_DENSITY)
+    side = math.sqrt(200e-12 / characterise.CMIM_DENSITY)
     return f"""pass device output pole
 .lib {models}/cornerMOShv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
