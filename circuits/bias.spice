@@ -12,9 +12,9 @@ xmn2  pgate ngate nsrc   VSS sg13_hv_nmos w=80u l=2u ng=8     ; K = 8, 75 mV acr
 xmp1  ngate pgate VBAT   VBAT sg13_hv_pmos w=4u l=4u ng=1     ; long L for mirror accuracy at 2.2 V
 xmp2  pgate pgate VBAT   VBAT sg13_hv_pmos w=4u l=4u ng=1     ; matched to xmp1
 xr1   nsrc  r1    VSS    rppd w=1u l=72u                      ; 4 x 18.7 kohm, nUT ln8 / 1 uA
-xr2   r1    r2    VSS    rppd w=1u l=72u
-xr3   r2    r3    VSS    rppd w=1u l=72u
-xr4   r3    VSS   VSS    rppd w=1u l=72u
+xr2   r1    r2    VSS    rppd w=1u l=72u                      ; unit, as xr1
+xr3   r2    r3    VSS    rppd w=1u l=72u                      ; unit, as xr1
+xr4   r3    VSS   VSS    rppd w=1u l=72u                      ; unit, as xr1
 
 * start-up branch
 xms1  pgate start VSS    VSS sg13_hv_nmos w=1u l=1u ng=1      ; pulls the PMOS gates down until current flows
@@ -31,9 +31,9 @@ xmo4  IB_WIN ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, window ref
 xmk1  ready pgate VBAT   VBAT sg13_hv_pmos w=8u l=4u ng=1     ; 2 uA up
 xmk2  ready ngate VSS    VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA down, so ready rises only with the bias running
 xmi1  readyn ready VBAT  VBAT sg13_hv_pmos w=1u l=0.5u ng=1   ; minimum inverter
-xmi2  readyn ready VSS   VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmi2  readyn ready VSS   VSS sg13_hv_nmos w=1u l=0.5u ng=1    ; minimum inverter, with xmi1
 xmi3  BIAS_OK readyn VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1  ; drives two gates in the core
-xmi4  BIAS_OK readyn VSS  VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmi4  BIAS_OK readyn VSS  VSS sg13_hv_nmos w=1u l=0.5u ng=1   ; half of xmi3, minimum nmos
 
 * wire loads
 xcw1  ngate VSS cparasitic c=10f

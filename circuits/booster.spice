@@ -18,13 +18,13 @@ xmbn  nbias  nbias  VSS  VSS  sg13_hv_nmos w=4u l=4u ng=1     ; NMOS reference f
 * sensing pair
 xmbt  btail  IB_BST VBAT VBAT sg13_hv_pmos w=8u l=4u ng=1     ; 2 uA tail
 xmb1  sfb    VFB    btail VBAT sg13_hv_pmos w=4u l=1u ng=1    ; weak inversion, sharp threshold
-xmb2  sref   VINP   btail VBAT sg13_hv_pmos w=4u l=1u ng=1
-xmb3  sfb    sfb    VSS  VSS  sg13_hv_nmos w=4u l=4u ng=1
-xmb4  sref   sref   VSS  VSS  sg13_hv_nmos w=4u l=4u ng=1
+xmb2  sref   VINP   btail VBAT sg13_hv_pmos w=4u l=1u ng=1    ; matched to xmb1
+xmb3  sfb    sfb    VSS  VSS  sg13_hv_nmos w=4u l=4u ng=1     ; 16 um2 mirror diode, xmb5 copies it
+xmb4  sref   sref   VSS  VSS  sg13_hv_nmos w=4u l=4u ng=1     ; matched to xmb3
 
 * pull-down side, VOUT low
 xmb5  pfold  sfb    VSS  VSS  sg13_hv_nmos w=4u l=4u ng=1     ; copy of the VFB side
-xmb7  pfold  pfold  VBAT VBAT sg13_hv_pmos w=4u l=4u ng=1
+xmb7  pfold  pfold  VBAT VBAT sg13_hv_pmos w=4u l=4u ng=1     ; 16 um2 mirror diode
 xmb8  ddn    pfold  VBAT VBAT sg13_hv_pmos w=4u l=4u ng=1     ; sources the VFB-side current
 xmby  ddn    nbias  VSS  VSS  sg13_hv_nmos w=6u l=4u ng=1     ; 1.5 uA threshold
 xmdd  ddn    ddn    VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1   ; takes only the excess over threshold

@@ -6,15 +6,16 @@
 
 * Gate ramp
 * Both edges go through the RC, so a sudden drop of LOAD_EN still releases
-* the load over about a microsecond and the regulator sees no step.
+* the load over about 2.4 us (10 to 90%, testload bench at tt) and the
+* regulator sees no step.
 xrgate  LOAD_EN GATE VSS rppd w=0.5u l=24u b=39                 $ 500 kohm
 xcgate  GATE    VSS  cap_cmim w=79u l=79u                        $ 9.4 pF, 4.7 us time constant, keeps VOUT inside 1.08 to 1.32 V
 
 * Load path
 xswitch DRAIN GATE VSS VSS sg13_lv_nmos w=160u l=0.13u ng=32     $ about 5 ohm, so the resistor sets the current while the gate ramps
 xr1     VOUT DRAIN VSS rppd w=10u l=16.8u                        $ four 445 ohm strips, 0.25 mA/um each
-xr2     VOUT DRAIN VSS rppd w=10u l=16.8u
-xr3     VOUT DRAIN VSS rppd w=10u l=16.8u
-xr4     VOUT DRAIN VSS rppd w=10u l=16.8u
+xr2     VOUT DRAIN VSS rppd w=10u l=16.8u                       $ unit, as xr1
+xr3     VOUT DRAIN VSS rppd w=10u l=16.8u                       $ unit, as xr1
+xr4     VOUT DRAIN VSS rppd w=10u l=16.8u                       $ unit, as xr1
 
 .ends wealdo_testload
