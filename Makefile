@@ -4,12 +4,12 @@
 
 PYTHON ?= .venv/bin/python
 
-.PHONY: all build size test sequencer demo plots check clean
+.PHONY: all build layout figures size test sequencer demo plots check clean
 
 all: build
 
-# sequencer for ngspice d_cosim
-build: build/wealdo_seq.vvp
+# sequencer for ngspice d_cosim, and the core layout
+build: build/wealdo_seq.vvp layout
 
 build/wealdo_seq.vvp: rtl/wealdo_seq.sv
 	mkdir -p build
@@ -23,6 +23,15 @@ sequencer:
 	iverilog -g2012 -o $(SEQ_OUT)/reset_tb.vvp rtl/wealdo_seq.sv rtl/wealdo_seq_reset_tb.sv
 	vvp -n $(SEQ_OUT)/tb.vvp
 	vvp -n $(SEQ_OUT)/reset_tb.vvp
+
+# core layout from the core netlists
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/core.py
+
+# core layout picture for the datasheet
+figures: layout
+	$(PYTHON) layout/plot.py
 
 size:
 	$(PYTHON) -m sizing.size

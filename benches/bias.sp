@@ -8,10 +8,9 @@ vbat  vsrc 0 pwl(0 0 10u {vdd})
 rbat  vsrc vbat 0.5
 
 * bias and its next-stage loads
-xbias vbat 0 ib_ea ib_ea2 ib_bst ib_win bias_ok wealdo_bias
+xbias vbat 0 ib_ea ib_drv ib_win bias_ok wealdo_bias
 xd1   ib_ea  ib_ea  vbat vbat sg13_hv_pmos w=4u l=2u
-xd2   ib_ea2 ib_ea2 vbat vbat sg13_hv_pmos w=4u l=2u
-xd3   ib_bst ib_bst vbat vbat sg13_hv_pmos w=4u l=2u
+xd3   ib_drv ib_drv vbat vbat sg13_hv_pmos w=4u l=2u
 xd4   win_d  win_d  vbat vbat sg13_hv_pmos w=4u l=2u
 vsense win_d ib_win 0
 cok   bias_ok 0 20f

@@ -23,14 +23,14 @@ xcl   vout 0 cap_cmim w={cside} l={cside}
 iload vout 0 pwl(0 0 50u 0 51u 10m 90u 10m 91u 0)
 
 .control
-save v(vout) v(xdut.xcore.gate)
+save v(vout) v(xdut.xreg.xcore.gate)
 tran 10n 130u
 meas tran vbefore_rise avg v(vout) from=45u to=50u
 meas tran vlow min v(vout) from=50u to=90u
 meas tran vbefore_fall avg v(vout) from=85u to=90u
 meas tran vhigh max v(vout) from=90u to=130u
-meas tran gate_idle avg v(xdut.xcore.gate) from=45u to=50u
-meas tran gate_full avg v(xdut.xcore.gate) from=85u to=90u
+meas tran gate_idle avg v(xdut.xreg.xcore.gate) from=45u to=50u
+meas tran gate_full avg v(xdut.xreg.xcore.gate) from=85u to=90u
 let undershoot_mv = (vbefore_rise - vlow)*1e3
 let overshoot_mv = (vhigh - vbefore_fall)*1e3
 let gate_swing_v = gate_idle - gate_full

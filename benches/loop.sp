@@ -1,19 +1,28 @@
-* loop.sp    Loop gain, broken at VSENSE
+* loop.sp    Loop gain of the top level, broken at VSENSE
 * ----------------------------------------------------------------------------
 * Middlebrook's two injections: a series voltage source and a shunt current
 * source at the break, combined so that neither side's impedance matters.
 
 .include circuits/wealdo.spice
 
+* Every node gets 1 Tohm to ground. Without it, gmin and source stepping
+* hit singular matrices at the rppd models' inner nodes and ngspice falls
+* back to a transient op, whose capacitors have not settled.
+.option rshunt=1e12
+
 * supplies and reference
-vbat  vbat 0 dc {vdd}
+vbat  vsrc 0 dc {vdd}
+rbat  vsrc vbat 0.5
 vref  vrsrc 0 0.6
 rref  vrsrc vref 10k
 
-* bias and core, with the loop opened between VOUT and VSENSE
-xbias vbat 0 ib_ea ib_ea2 ib_bst ib_win bias_ok wealdo_bias
-xwd   ib_win ib_win vbat vbat sg13_hv_pmos w=2u l=4u
-xcore vbat 0 vref ib_ea ib_ea2 ib_bst bias_ok vout vsense vfb wealdo_core
+* regulator, test mode off, loop opened between VOUT and VSENSE
+xdut  vbat 0 vref vout vsense test ten len wen uv ov wealdo_open
+rten  ten 0 1k
+rlen  len 0 1k
+rwen  wen 0 1k
+rtest test 0 100meg
+ctest test 0 20p
 vdrv  brk vout dc 0
 vinj  vsense brk dc 0 ac 1
 iinj  0 brk dc 0 ac 0
@@ -26,36 +35,67 @@ xcl   vout 0 cap_cmim w={cside} l={cside}
 iload vout 0 dc {iload}
 
 .control
-* At slow and no load, gmin and source stepping fail and ngspice's transient
-* op finds the point (design notes, on the loop bench's operating point);
-* the check below stops the run if this first point is off regulation.
 op
 let vdc = v(vout)
-if abs(vdc - 1.2) > 0.1
+echo "vout_op_v = $&vdc"
+if abs(vdc - 1.2) > 0.01
   echo "operating point off regulation: vout $&vdc"
   quit 1
 end
 
 * voltage injection
-ac dec 40 10 100meg
+ac dec 20 1m 100meg
 let tv = -v(brk)/v(vsense)
 
 * current injection
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
-ac dec 40 10 100meg
+ac dec 20 1m 100meg
 let ti = i(vdrv)/(-i(vinj))
 
+* loop gain, phase wrapped into -180 to 180 degrees
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
-let tph = 180/pi*cph(t)
+let tph = 180/pi*ph(t)
+let dc_loop_gain_db = tdb[0]
+let dc_real = real(t[0])
+let dc_loop_gain_sign = dc_real/abs(dc_real)
+echo "dc_loop_gain_db = $&dc_loop_gain_db"
+echo "dc_loop_gain_sign = $&dc_loop_gain_sign"
 meas ac ugf_hz when tdb=0 fall=1
 meas ac phase_deg find tph when tdb=0 fall=1
 let phase_margin_deg = 180 + phase_deg
 echo "phase_margin_deg = $&phase_margin_deg"
-meas ac f180 when tph=-180 fall=1
-meas ac gain_180 find tdb when tph=-180 fall=1
-let gain_margin_db = -gain_180
+
+* T on the negative real axis: -180 degree crossings below the UGF, and the
+* first one above it for the gain margin
+let freq = real(frequency)
+let n = length(t)
+let k = 1
+let crossings = 0
+let lowest = 0
+let gain_margin_db = 1000
+let above = 0
+while k < n
+  if real(t[k]) < 0
+    if imag(t[k])*imag(t[k-1]) <= 0
+      if freq[k] < ugf_hz
+        if crossings = 0
+          let lowest = freq[k]
+        end
+        let crossings = crossings + 1
+      else
+        if above = 0
+          let gain_margin_db = -tdb[k]
+          let above = 1
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+echo "crossings_below_ugf = $&crossings"
+echo "lowest_crossing_hz = $&lowest"
 echo "gain_margin_db = $&gain_margin_db"
 .endc
 .end

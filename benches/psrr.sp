@@ -3,6 +3,11 @@
 
 .include circuits/wealdo.spice
 
+* Every node gets 1 Tohm to ground. Without it, gmin and source stepping
+* hit singular matrices at the rppd models' inner nodes and ngspice falls
+* back to a transient op, whose capacitors have not settled.
+.option rshunt=1e12
+
 * supplies and reference
 vbat  vsrc 0 dc {vdd} ac 1
 rbat  vsrc vbat 0.5
@@ -27,7 +32,8 @@ iload vout 0 dc {iload}
 .control
 op
 let vdc = v(vout)
-if abs(vdc - 1.2) > 0.1
+echo "vout_op_v = $&vdc"
+if abs(vdc - 1.2) > 0.01
   echo "operating point off regulation: vout $&vdc"
   quit 1
 end

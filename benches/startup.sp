@@ -24,15 +24,20 @@ ctest test 0 20p
 xcl   vout 0 cap_cmim w={cside} l={cside}
 
 .control
-save v(vout) v(vbat) v(xdut.xcore.gate) v(xdut.bias_ok)
+save v(vout) v(vbat) v(xdut.xreg.xcore.gate) v(xdut.xreg.bias_ok) v(xdut.xreg.xcore.vref_ss)
 tran 10n 40u
 meas tran vout_20us_v find v(vout) at=20u
 meas tran vout_peak_v max v(vout) from=0 to=40u
-meas tran bias_ok_s when v(xdut.bias_ok)=1.0 rise=1
+meas tran bias_ok_s when v(xdut.xreg.bias_ok)=1.0 rise=1
 let bias_ok_us = bias_ok_s*1e6
 meas tran vout_dark_v max v(vout) from=0 to=bias_ok_s
 echo "bias_ok_us = $&bias_ok_us"
-let vsg = v(vbat) - v(xdut.xcore.gate)
+
+* soft-start time constant, BIAS_OK to 63% of the reference
+meas tran ss_63_s when v(xdut.xreg.xcore.vref_ss)=0.3793 rise=1
+let softstart_us = (ss_63_s - bias_ok_s)*1e6
+echo "softstart_us = $&softstart_us"
+let vsg = v(vbat) - v(xdut.xreg.xcore.gate)
 meas tran vsg_peak_v max vsg from=0 to=40u
 .endc
 .end

@@ -32,7 +32,7 @@ vten   ten_src  0 pwl(0 0 40u 0 40.02u 1.2 95u 1.2 95.02u 0 105u 0 105.02u 1.2)
 
 .control
 cd $ROOT
-save v(vout) v(test) v(xdut.vfb) v(done) v(pass) v(load_en) v(mux_en) i(vbat)
+save v(vout) v(test) v(xdut.xreg.vfb) v(done) v(pass) v(load_en) v(mux_en) i(vbat)
 tran 20n 150u
 
 * first self-test
@@ -56,7 +56,7 @@ let load_ma = (ibat_load - ibat_idle)*1e3
 echo "load_ma = $&load_ma"
 let tread = t_load_read
 meas tran test_v find v(test) at=tread
-meas tran vfb_v find v(xdut.vfb) at=tread
+meas tran vfb_v find v(xdut.xreg.vfb) at=tread
 let test_error_mv = abs(test_v - vfb_v)*1e3
 echo "test_error_mv = $&test_error_mv"
 

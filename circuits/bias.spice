@@ -4,7 +4,7 @@
 * Output currents are sunk from the receiving block's own PMOS diode.
 * Weak inversion makes gm track 1/R, so the loop bandwidth follows rppd only.
 
-.subckt wealdo_bias VBAT VSS IB_EA IB_EA2 IB_BST IB_WIN BIAS_OK
+.subckt wealdo_bias VBAT VSS IB_EA IB_DRV IB_WIN BIAS_OK
 
 * beta multiplier, K = 8, 1 uA at tt
 xmn1  ngate ngate VSS    VSS sg13_hv_nmos w=10u l=2u ng=1     ; weak inversion at 1 uA, sets nUT
@@ -22,14 +22,14 @@ xms2  start VSS   VBAT   VBAT sg13_hv_pmos w=0.3u l=50u ng=1  ; weak pull-up, 0.
 xms3  start ngate VSS    VSS sg13_hv_nmos w=40u l=2u ng=4     ; 4 uA once started, beats xms2
 
 * output mirrors
-xmo1  IB_EA  ngate VSS   VSS sg13_hv_nmos w=5u l=2u ng=1      ; 0.5 uA, stage 1 tail reference
-xmo2  IB_EA2 ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, stage 2 load reference
-xmo3  IB_BST ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, booster reference
+xmo1  IB_EA  ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, stage 1 tail reference
+xmo3  IB_DRV ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, gate driver reference
 xmo4  IB_WIN ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, window reference
 
 * bias-ready flag
 xmk1  ready pgate VBAT   VBAT sg13_hv_pmos w=8u l=4u ng=1     ; 2 uA up
 xmk2  ready ngate VSS    VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA down, so ready rises only with the bias running
+xmk3  ready start VSS    VSS sg13_hv_nmos w=1u l=1u ng=1      ; holds ready low while no current flows and start is high
 xmi1  readyn ready VBAT  VBAT sg13_hv_pmos w=1u l=0.5u ng=1   ; minimum inverter
 xmi2  readyn ready VSS   VSS sg13_hv_nmos w=1u l=0.5u ng=1    ; minimum inverter, with xmi1
 xmi3  BIAS_OK readyn VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1  ; drives two gates in the core

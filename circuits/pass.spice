@@ -1,13 +1,17 @@
 * ----------------------------------------------------------------------------
-* pass.spice    PMOS pass device with sense copy
+* pass.spice    PMOS pass array with sense finger
 * ----------------------------------------------------------------------------
 
-.subckt wealdo_pass VBAT GATE VOUT ISENSE
+.subckt wealdo_pass VBAT GATE VOUT VCAS ISENSE
 
+* pass array and sense copy, one array of 10 um fingers
 xmp   VOUT   GATE VBAT VBAT sg13_hv_pmos w=1000u l=0.5u ng=100  ; 43 mA at slow, 2.2 V, gate 0.3 V
-xms   ISENSE GATE VBAT VBAT sg13_hv_pmos w=1u l=0.5u ng=1       ; 1:1000 sense copy
+xms   sdrain GATE VBAT VBAT sg13_hv_pmos w=10u l=0.5u ng=1      ; one more finger of the array, 1:100
 
-xcw1  GATE   VBAT cparasitic c=50f
-xcw2  VOUT   VBAT cparasitic c=50f
+* sense drain cascode
+* The gate sits at the 0.6 V reference, so the sense drain rests about one
+* VSG above it, near VOUT, and the copy sees the array's own VSD.
+xmc   ISENSE VCAS sdrain VBAT sg13_hv_pmos w=20u l=0.5u ng=2    ; holds sdrain near 1.2 V up to 100 uA
+
 
 .ends wealdo_pass

@@ -20,6 +20,6 @@ xcs2  VREF_SS VSS    cap_cmim w=57.7u l=57.7u                  ; unit, as xcs1
 xmi1  okn    BIAS_OK VBAT VBAT sg13_hv_pmos w=1u l=0.5u ng=1   ; minimum inverter, drives xmh alone
 xmi2  okn    BIAS_OK VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1   ; minimum inverter, with xmi1
 xmh   VREF_SS okn    VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1   ; discharges 10 pF in well under 1 us
-xmpu  GATE   BIAS_OK VBAT VBAT sg13_hv_pmos w=4u l=0.5u ng=1   ; outruns the 40 uA booster pull-down
+xmpu  GATE   BIAS_OK VBAT VBAT sg13_hv_pmos w=4u l=0.5u ng=1   ; holds GATE at VBAT until the bias runs
 
 .ends wealdo_softstart

@@ -13,9 +13,9 @@ xcgate  GATE    VSS  cap_cmim w=79u l=79u                        $ 9.4 pF, 4.7 u
 
 * Load path
 xswitch DRAIN GATE VSS VSS sg13_lv_nmos w=160u l=0.13u ng=32     $ about 5 ohm, so the resistor sets the current while the gate ramps
-xr1     VOUT DRAIN VSS rppd w=10u l=16.8u                        $ four 445 ohm strips, 0.25 mA/um each
-xr2     VOUT DRAIN VSS rppd w=10u l=16.8u                       $ unit, as xr1
-xr3     VOUT DRAIN VSS rppd w=10u l=16.8u                       $ unit, as xr1
-xr4     VOUT DRAIN VSS rppd w=10u l=16.8u                       $ unit, as xr1
+xr1     VOUT DRAIN VSS rppd w=10u l=17.5u                        $ four 463 ohm strips, centred on 10 mA over the five corners
+xr2     VOUT DRAIN VSS rppd w=10u l=17.5u                       $ unit, as xr1
+xr3     VOUT DRAIN VSS rppd w=10u l=17.5u                       $ unit, as xr1
+xr4     VOUT DRAIN VSS rppd w=10u l=17.5u                       $ unit, as xr1
 
 .ends wealdo_testload

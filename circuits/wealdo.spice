@@ -1,16 +1,17 @@
 * ----------------------------------------------------------------------------
 * wealdo.spice    Wealdo top level, wiring only
 * ----------------------------------------------------------------------------
-* VSENSE is tied to VOUT here, at the load. Decks include this file and the
-* two wiring levels below it; the leaf cells come from their own files.
+* Decks include this file and the two wiring levels below it; the leaf cells
+* come from their own files. wealdo_open brings VSENSE out so that the loop
+* bench can break the loop there with every next stage in place.
 
 .include circuits/core.spice
 .include circuits/window.spice
 
-.subckt wealdo VBAT VSS VREF VOUT TEST TEST_EN LOAD_EN WINDOW_EN UV OV
+.subckt wealdo_open VBAT VSS VREF VOUT VSENSE TEST TEST_EN LOAD_EN WINDOW_EN UV OV
 
-xbias VBAT VSS ib_ea ib_ea2 ib_bst ib_win bias_ok    wealdo_bias
-xcore VBAT VSS VREF ib_ea ib_ea2 ib_bst bias_ok VOUT VOUT vfb wealdo_core
+xbias VBAT VSS ib_ea ib_drv ib_win bias_ok           wealdo_bias
+xcore VBAT VSS VREF ib_ea ib_drv bias_ok VOUT VSENSE vfb wealdo_core
 
 * test mode
 xshw  VBAT VOUT VSS WINDOW_EN win_en win_en_n        wealdo_shift
@@ -24,4 +25,9 @@ xcw1  VOUT  VSS cparasitic c=200f
 xcw2  vfb   VSS cparasitic c=20f
 xcw3  VREF  VSS cparasitic c=50f
 
+.ends wealdo_open
+
+* VSENSE tied to VOUT at the load
+.subckt wealdo VBAT VSS VREF VOUT TEST TEST_EN LOAD_EN WINDOW_EN UV OV
+xreg  VBAT VSS VREF VOUT VOUT TEST TEST_EN LOAD_EN WINDOW_EN UV OV wealdo_open
 .ends wealdo

@@ -155,3 +155,96 @@ from the run logs; no change to the circuit or to the bench's analyses was
 tried. The bench stops if its first operating point puts VOUT more than 0.1 V
 from 1.2 V, and it did not stop; the phase margins found there were 69.7 and
 79.9 degrees.
+
+14 Transient driver outputs idling at N times the input bias
+============================================================
+
+The first transient gate driver mirrored the whole current of each
+common-gate input to GATE, x16, so both outputs idled at 4 to 8 uA in series.
+Their drain voltages differ by up to 3 V (GATE against VSS and VBAT), and the
+channel-length modulation of the x16 copies left 1 to 3 uA of net current on
+GATE at no load. Stage 2 carries 1 uA there, so VOUT sat 40 mV low at tt and
+3.6 V 45 us after the ramp, and one mismatch sample of the regulation bench
+at 2.2 V went to 2.19 V. Longer output gates (3 and 5 um) and a x8 output
+halved the error but slowed the onset, and the undershoot rose to 225 mV at
+slow_hot. Each mirror now subtracts a threshold of twice the input bias
+before its output diode, so both outputs idle off and only edge current
+reaches GATE (`signoff sim signoff/wealdo.toml load_step`, every corner).
+
+15 Driver input referred to VBAT
+================================
+
+The pull-up side of the first driver held its common-gate input one VSG
+below VBAT. On the 10 us battery ramp Cf had to follow VBAT and drew more
+than the input bias out of that node, so the pull-up side was cut off for
+about 5 us after the ramp, GATE stayed at 3.02 V and VOUT rose to 1.46 V at
+tt and 3.6 V. The same node put VBAT ripple on GATE against the direction
+that rejection needs. Both inputs now sit at fixed levels above VSS, the
+pull-up side at one VGS plus one VSG, and the start-up peak at tt fell to
+1.23 V.
+
+16 Driver as a Miller load
+==========================
+
+With Cf of 8 and 12 pF behind a x8 mirror that idles on, the driver added
+64 to 96 pF of one-sided Miller capacitance to the small-signal loop, the
+loop slowed by the same factor, and VOUT had not settled 35 us after the
+ramp at any corner at 3.6 V. The threshold of note 14 removes the driver
+from the small-signal loop altogether.
+
+17 Driver mirrors too small for the edge current
+================================================
+
+A 0 to 10 mA edge drives 10 to 30 uA through each common-gate input. The
+first input devices and mirrors were 2 um wide and 2 to 4 um long, so the
+PMOS diode above the pull-down input needed more than 1.5 V and pushed the
+common-gate device out of saturation at 2.2 V. VOUT bottomed 100 ns into the
+edge at 0.97 V at slow_hot (waveform of the load step, GATE and the mirror
+nodes). The inputs and mirrors are now 4 to 16 um wide at 1 um, and the
+undershoot at slow_hot fell from 225 to 173 mV. A x32 output was tried and
+made it worse, because its gate capacitance slowed the onset.
+
+18 Negative DC loop gain with width-ratio shares
+================================================
+
+The loop bench on the top level showed a negative real loop gain at 1 mHz
+(sign -1, 110 to 150 dB) at tt and slow with the stage 2 load's adaptive share
+set 15, 20 and then 38% above the pull-down's share by width ratios. The
+tail's adaptive share raised the pull-down through the mirror and also
+through the common-mode balance of stage 1 at the GOhm n1 node, so width
+ratios did not set the sign. The tail's share is now small (0.04 of the sense
+current), the stage 2 load copies the tail 1.1 times and takes its own share
+(0.1) of the sense current directly, and the loop bench shows a positive DC
+loop gain of 83 to 102 dB at every corner, supply and load
+(`signoff sim signoff/wealdo.toml loop`).
+
+19 Phase margin at the cold corners
+===================================
+
+With more adaptive tail current the UGF at 10 mA reached 5.2 to 6.2 MHz at
+slow and fast_cold, and the phase margin fell to 33 degrees. The pole at n1
+(Rd 300 kohm against the stage 2 gate) sat near 20 MHz. Rd is now 150 kohm
+with a 1 uA tail, and the phase margin at 10 mA and 200 pF is at least 61
+degrees at every corner, with the UGF from 1.9 MHz (slow_hot) to 5.2 MHz
+(fast_cold).
+
+20 Stage 2 short of pull-down at 2.2 V
+======================================
+
+With the stage 2 pull-down at two squares the loop's operating point at
+slow, 2.2 V and 10 mA settled 40 mV low, because GATE had to reach about
+0.3 V against 16 uA of load current. The pull-down is now four squares
+against a mirror of two (xm3 and xm4 at 4/2 um, 8 um2), and the stage 2 load
+devices are 8/1 um so that their reference keeps headroom at 2.2 V.
+
+21 The AC benches' operating point came from ngspice's transient op
+===================================================================
+
+This traces note 13. Gmin and source stepping stop on singular matrices at
+the inner nodes of the rppd models (the run logs name xrd2.nr1 and the
+divider and ladder strings), and ngspice then runs its transient op, whose
+capacitors have not settled. At tt, 2.2 V and 10 mA the soft-start node was
+still 9 mV low and VOUT 11 mV high. A shunt of 1 Tohm from every node to
+ground (`.option rshunt=1e12` in the loop and psrr benches) lets source
+stepping finish, and the operating point is then within 2 mV of 1.2 V. The
+shunt passes 1 pA per volt, against 0.1 to 1 uA in the smallest branches.
