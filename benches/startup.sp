@@ -33,9 +33,10 @@ let bias_ok_us = bias_ok_s*1e6
 meas tran vout_dark_v max v(vout) from=0 to=bias_ok_s
 echo "bias_ok_us = $&bias_ok_us"
 
-* soft-start time constant, BIAS_OK to 63% of the reference
-meas tran ss_63_s when v(xdut.xreg.xcore.vref_ss)=0.3793 rise=1
-let softstart_us = (ss_63_s - bias_ok_s)*1e6
+* soft-start time constant, from the 20% and 80% crossings of the reference
+meas tran ss_20_s when v(xdut.xreg.xcore.vref_ss)=0.12 rise=1
+meas tran ss_80_s when v(xdut.xreg.xcore.vref_ss)=0.48 rise=1
+let softstart_us = (ss_80_s - ss_20_s)*1e6/1.3863
 echo "softstart_us = $&softstart_us"
 let vsg = v(vbat) - v(xdut.xreg.xcore.gate)
 meas tran vsg_peak_v max vsg from=0 to=40u

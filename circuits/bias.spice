@@ -30,10 +30,22 @@ xmo4  IB_WIN ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, window ref
 xmk1  ready pgate VBAT   VBAT sg13_hv_pmos w=8u l=4u ng=1     ; 2 uA up
 xmk2  ready ngate VSS    VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA down, so ready rises only with the bias running
 xmk3  ready start VSS    VSS sg13_hv_nmos w=1u l=1u ng=1      ; holds ready low while no current flows and start is high
+xmk4  ready udn   VSS    VSS sg13_hv_nmos w=1u l=1u ng=1      ; holds ready low until the amplifier has headroom
 xmi1  readyn ready VBAT  VBAT sg13_hv_pmos w=1u l=0.5u ng=1   ; minimum inverter
 xmi2  readyn ready VSS   VSS sg13_hv_nmos w=1u l=0.5u ng=1    ; minimum inverter, with xmi1
 xmi3  BIAS_OK readyn VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1  ; drives two gates in the core
 xmi4  BIAS_OK readyn VSS  VSS sg13_hv_nmos w=1u l=0.5u ng=1   ; half of xmi3, minimum nmos
+
+* supply level for the amplifier
+* A copy of the stage 1 tail feeds a replica of the input pair with its gate
+* near the 0.6 V reference, so ready waits until VBAT can hold the pair in
+* conduction. Below that the loop would sit in dropout with n1 and the
+* doublet at their rail, and overshoot once VBAT passed 1.2 V.
+xmu1  ut    pgate VBAT   VBAT sg13_hv_pmos w=4u l=4u ng=1     ; 1 uA, as the tail
+xmu2  ud    ngate ut     VBAT sg13_hv_pmos w=2u l=4u ng=1     ; pair replica at about ten times its density, for margin
+xmu3  ud    ngate VSS    VSS  sg13_hv_nmos w=5u l=2u ng=1     ; 0.5 uA, so ud rises once the replica conducts
+xmv1  udn   ud    VBAT   VBAT sg13_hv_pmos w=1u l=0.5u ng=1   ; minimum inverter
+xmv2  udn   ud    VSS    VSS  sg13_hv_nmos w=1u l=0.5u ng=1   ; minimum inverter, with xmv1
 
 * wire loads
 xcw1  ngate VSS cparasitic c=10f

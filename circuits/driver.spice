@@ -2,39 +2,40 @@
 * driver.spice    Transient gate driver
 * ----------------------------------------------------------------------------
 * Each Cf feeds the source of a common-gate device, and only the edge current
-* above twice the input bias reaches GATE, through two mirrors and a x24
-* output. The outputs idle off, so the path adds no offset and no Miller
-* load to the small-signal loop, and each side grows without limit in its own
-* direction. Both inputs sit at fixed levels above VSS, so VBAT's ramp and
+* above twice the input bias reaches GATE, through two mirrors and an
+* output of x16 (pull-down) or x24 (pull-up). The outputs idle off, so the
+* path adds no offset and no Miller load to the small-signal loop, and each
+* side grows without limit in its own direction. Both inputs sit at fixed levels above VSS, so VBAT's ramp and
 * ripple do not reach them.
 
 .subckt wealdo_driver VBAT VSS VOUT IB_DRV GATE
 
 * reference
-xmr0  IB_DRV IB_DRV VBAT VBAT sg13_hv_pmos w=2u l=4u ng=1     ; 1 uA from the bias
-xmr1  vbn    IB_DRV VBAT VBAT sg13_hv_pmos w=0.5u l=4u ng=1   ; 0.25 uA into the low replica
+xmr0  IB_DRV IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1 uA from the bias
+xmr1  vbn    IB_DRV VBAT VBAT sg13_hv_pmos w=2u l=8u ng=1     ; 0.5 uA into the low replica, 16 um2 for matching
 xmr2  vbn    vbn    nref VSS  sg13_hv_nmos w=8u l=1u ng=1     ; replica of xmn1, sets x1 one VGS up
-xmr3  nref   nref   VSS  VSS  sg13_hv_nmos w=1u l=4u ng=1     ; replica of the x1 sink
-xmr4  vbp    IB_DRV VBAT VBAT sg13_hv_pmos w=0.5u l=4u ng=1   ; 0.25 uA into the high replica
+xmr3  nref   nref   VSS  VSS  sg13_hv_nmos w=2u l=8u ng=1     ; replica of the x1 sink, 16 um2
+xmr4  vbp    IB_DRV VBAT VBAT sg13_hv_pmos w=2u l=8u ng=1     ; 0.5 uA into the high replica, as xmr1
 xmr5  vbp    vbp    VSS  VSS  sg13_hv_nmos w=4u l=1u ng=1     ; replica of xmd3, x2 sits one VSG above b2
 
 * falling VOUT, pull-down
 xcf1  VOUT   x1     cap_cmim w=63.2u l=63.2u                  ; Cf 6 pF
-xms1  x1     nref   VSS  VSS  sg13_hv_nmos w=1u l=4u ng=1     ; 0.25 uA sink, VDS equal to its diode's
+xms1  x1     nref   VSS  VSS  sg13_hv_nmos w=2u l=8u ng=1     ; 0.5 uA sink, VDS equal to its diode's
 xmn1  a1     vbn    x1   VSS  sg13_hv_nmos w=8u l=1u ng=1     ; common gate, wide for tens of uA on an edge
 xmd1  a1     a1     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; edge current up, wide so a1 keeps xmn1 saturated
 xmm1  d1     a1     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; turned round
-xmt1  d1     nref   VSS  VSS  sg13_hv_nmos w=2u l=4u ng=1     ; 0.5 uA threshold, holds xmo1 off at idle
+xmt1  d1     nref   VSS  VSS  sg13_hv_nmos w=4u l=8u ng=1     ; 1 uA threshold, holds xmo1 off at idle
 xmd2  d1     d1     VSS  VSS  sg13_hv_nmos w=2u l=1u ng=1     ; output diode
 xmo1  GATE   d1     VSS  VSS  sg13_hv_nmos w=32u l=1u ng=4    ; x16
 
 * rising VOUT, pull-up
-xcf2  VOUT   x2     cap_cmim w=63.2u l=63.2u                  ; Cf 6 pF, the release swings GATE further
-xms2  x2     IB_DRV VBAT VBAT sg13_hv_pmos w=0.5u l=4u ng=1   ; 0.25 uA source
+xcf2  VOUT   x2     cap_cmim w=57.7u l=57.7u                  ; Cf 10 pF in 2 units, the release swings GATE further
+xcf3  VOUT   x2     cap_cmim w=57.7u l=57.7u                  ; unit, as xcf2
+xms2  x2     IB_DRV VBAT VBAT sg13_hv_pmos w=2u l=8u ng=1     ; 0.5 uA source, as xmr1
 xmp1  b2     vbp    x2   VBAT sg13_hv_pmos w=16u l=1u ng=2    ; common gate, wide for tens of uA on an edge
 xmd3  b2     b2     VSS  VSS  sg13_hv_nmos w=4u l=1u ng=1     ; edge current down
 xmm3  d3     b2     VSS  VSS  sg13_hv_nmos w=4u l=1u ng=1     ; turned round
-xmt3  d3     IB_DRV VBAT VBAT sg13_hv_pmos w=1u l=4u ng=1     ; 0.5 uA threshold, holds xmo2 off at idle
+xmt3  d3     IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1 uA threshold, holds xmo2 off at idle
 xmd4  d3     d3     VBAT VBAT sg13_hv_pmos w=4u l=1u ng=1     ; output diode
 xmo2  GATE   d3     VBAT VBAT sg13_hv_pmos w=96u l=1u ng=12   ; x24
 

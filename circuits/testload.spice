@@ -6,10 +6,11 @@
 
 * Gate ramp
 * Both edges go through the RC, so a sudden drop of LOAD_EN still releases
-* the load over about 2.4 us (10 to 90%, testload bench at tt) and the
+* the load over about 3.3 us (10 to 90%, testload bench at tt) and the
 * regulator sees no step.
 xrgate  LOAD_EN GATE VSS rppd w=0.5u l=24u b=39                 $ 500 kohm
-xcgate  GATE    VSS  cap_cmim w=79u l=79u                        $ 9.4 pF, 4.7 us time constant, keeps VOUT inside 1.08 to 1.32 V
+xcgate1 GATE    VSS  cap_cmim w=66u l=66u                        $ 13 pF in 2 units, 6.5 us, a current edge of at least 2 us at every corner
+xcgate2 GATE    VSS  cap_cmim w=66u l=66u                        $ unit, as xcgate1
 
 * Load path
 xswitch DRAIN GATE VSS VSS sg13_lv_nmos w=160u l=0.13u ng=32     $ about 5 ohm, so the resistor sets the current while the gate ramps

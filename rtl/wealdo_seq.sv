@@ -9,7 +9,7 @@ module wealdo_seq #(
     // lengthens the waits. Benches that run at 1 MHz override it.
     parameter int CLOCK_MHZ  = 50,
     parameter int SETTLE_US  = 20,
-    parameter int LOAD_US    = 10,
+    parameter int LOAD_US    = 20,
     parameter int RELEASE_US = 10
 ) (
     input  logic clk,
