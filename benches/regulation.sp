@@ -29,14 +29,14 @@ ctest test 0 20p
 .param cload = 200e-12
 .param cside = {sqrt(cload/1.5e-3)}
 xcl   vout 0 cap_cmim w={cside} l={cside}
-iload vout 0 pwl(0 0 50u 0 55u 10m 95u 10m 100u 0)
+iload vout 0 pwl(0 0 40u 0 45u 10m 70u 10m 75u 0)
 
 .control
 save v(vout)
-tran 20n 140u
-meas tran vidle1 avg v(vout) from=44u to=49u
-meas tran vfull  avg v(vout) from=89u to=94u
-meas tran vidle2 avg v(vout) from=134u to=139u
+tran 20n 100u
+meas tran vidle1 avg v(vout) from=35u to=40u
+meas tran vfull  avg v(vout) from=65u to=70u
+meas tran vidle2 avg v(vout) from=95u to=100u
 let vout_min_v = min(min(vidle1, vfull), vidle2)
 let vout_max_v = max(max(vidle1, vfull), vidle2)
 echo "vout_min_v = $&vout_min_v"

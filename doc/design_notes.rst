@@ -240,11 +240,71 @@ devices are 8/1 um so that their reference keeps headroom at 2.2 V.
 21 The AC benches' operating point came from ngspice's transient op
 ===================================================================
 
-This traces note 13. Gmin and source stepping stop on singular matrices at
-the inner nodes of the rppd models (the run logs name xrd2.nr1 and the
-divider and ladder strings), and ngspice then runs its transient op, whose
-capacitors have not settled. At tt, 2.2 V and 10 mA the soft-start node was
-still 9 mV low and VOUT 11 mV high. A shunt of 1 Tohm from every node to
-ground (`.option rshunt=1e12` in the loop and psrr benches) lets source
-stepping finish, and the operating point is then within 2 mV of 1.2 V. The
-shunt passes 1 pA per volt, against 0.1 to 1 uA in the smallest branches.
+This traces note 13. On the schematic core, gmin and source stepping stop
+on singular matrices at the inner nodes of the rppd models (the run logs
+name xrd2.nr1 and the divider and ladder strings), and ngspice then runs its
+short transient op, whose capacitors have not settled. At tt, 2.2 V and
+10 mA the soft-start node was still 9 mV low and VOUT 11 mV high. A shunt of
+1 Tohm from every node (`.option rshunt=1e12` in the loop and psrr decks)
+lets source stepping finish there, and the operating point is then within
+2 mV of 1.2 V.
+
+On the extracted core every point at 2.2 V and 10 mA still fails, at every
+corner: all stepping fails and the fallback leaves VOUT between 1.14 and
+1.38 V, so the deck stops at its 10 mV check and the point gives no value.
+Nodesets on VOUT, GATE, the bias and the reference, 1 Gohm shunts, a load
+that turns resistive below 1 V, the sparse solver and more stepping did not
+help. A DC sweep of the load current from 0 to 10 mA converges at every
+step, so the solution exists and only the starting point is the problem.
+ngspice's transient op with a 100 to 300 us power-up (`optran`) settled at
+slow and slow_bcs but gave VOUT 1.236 to 1.245 V at tt with 10 mA in the
+loop deck and stopped on a time step at 200 pF, so it was not kept. These
+points stay open on the pending list until the deck seeds its operating
+point from a converged sweep.
+
+22 The soft-start capacitor filled before the loop was released
+===============================================================
+
+On a 1 ms supply ramp VOUT peaked at 1.38 to 1.47 V at every corner
+(`signoff sim signoff/wealdo.toml slow_ramp`). The waveform showed the
+soft-start node at 0.6 V from the first microsecond: VREF is present from
+t = 0, and the device that holds the capacitor at VSS is driven from VBAT,
+so it is off while VBAT is below its threshold. The loop was then released
+onto a full reference. The reference now reaches the RC through an NMOS
+switch that BIAS_OK closes, so the capacitor stays empty until release.
+
+A second cause was that BIAS_OK rose at VBAT = 0.7 V on the slow ramp, with
+the loop in dropout and n1 and the doublet at their rail. The bias block
+now holds its ready flag low until a replica of the input pair, fed by a
+copy of the tail, conducts, which puts BIAS_OK near VBAT = 1.6 V on the slow
+ramp at every corner. With both changes the peak fell to 1.34 to 1.35 V.
+The rest is the loop's own recovery: during the 2.4 us soft-start at a
+static VBAT of 1.6 V the stage 2 load (about 1 uA) cannot pull GATE up as
+fast as VOUT rises, n1 charges Cd to about 0.2 V above its replica, and n1
+can only leave that level by the stage 1 current times Rd (75 mV). Two
+further attempts did not help: a replica at four times the density, which
+moved the release to VBAT = 2.1 V and gave 1.333 V (and never released at
+slow_hot, 2.2 V), and a 12 pF pull-up Cf, which gave 1.365 to 1.388 V. The
+row ramp_peak stays on the pending list.
+
+23 Driver threshold against mismatch and onset
+==============================================
+
+Raising the driver's threshold from two to three times the input bias, to
+keep the outputs off in every mismatch sample, delayed the onset, and the
+undershoot at slow_hot rose to 212.6 mV (`signoff sim signoff/wealdo.toml
+load_step --corner slow_hot`, extracted core). The threshold is back at
+twice the bias, with the bias raised to 0.5 uA and the reference devices
+at 16 um2 for matching. The undershoot at slow_hot is 183 mV on the
+extracted core and 154 mV on the schematic, and the pull-down gives 2.5 pC
+and stage 2 0.2 pC in the first 150 ns (`signoff sim
+crossings/crossings.toml gate_charge --corner slow_hot --schematic`).
+
+24 One mismatch sample 50 mV low at no load
+===========================================
+
+In the regulation bench at slow and 3.6 V with 30 mismatch samples, sample 1
+read 1.149 V at no load before and after the load cycle, and 1.195 V at
+10 mA. The three-sigma bound is 1.160 V against 1.152 V, so the row holds,
+but the sample was not traced to a device; the driver's idle state and the
+stage 2 balance at no load are the first suspects.

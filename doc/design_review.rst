@@ -13,10 +13,11 @@ Wealdo design review
 The plan was reviewed before design by reading it against the requirements,
 working concrete cases by hand at the worst corner. The findings, the fixes
 taken into the design and the run that covers each are listed in the table
-below. Results are from the schematic, from the benches under benches/ run
-at tt, slow and fast by the whole ``signoff run signoff/wealdo.toml`` of CI
-or by ``signoff sim signoff/wealdo.toml BENCH``, unless the entry names other
-runs.
+below. Results are from the benches under benches/ run at the five corners
+(tt, slow, fast, slow_hot, fast_cold) by the whole ``signoff run
+signoff/wealdo.toml``, with the core simulated from its extracted layout,
+unless the entry names other runs. Fixes that later findings replaced are
+named as such.
 
 .. list-table::
    :header-rows: 1

@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
-# characterise.py  ngspice operating-point sweeps of the kit's MOSFETs
+# characterise.py  ngspice sweeps and operating points of kit devices
 # ----------------------------------------------------------------------------
 import concurrent.futures
 import hashlib
 import json
+import os
 import pathlib
+import re
 import shutil
 import subprocess
 import tempfile
@@ -13,39 +15,64 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CACHE = ROOT / "build" / "sizing"
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+WORKERS = 2
 
-# Kit passives at typical, for the sizing and the netlist reader
+# Kit passives at typical, for the netlist reader
 RPPD_SHEET = 260.0      # rppd, ohm per square
 RPPD_CONTACT = 35e-6    # rppd, ohm m at each end, divided by the width
 CMIM_DENSITY = 1.5e-15  # cap_cmim, F per um^2
 
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi {OSDI}/mosvar.osdi
-osdi {OSDI}/psp103.osdi
-osdi {OSDI}/psp103_nqs.osdi
-osdi {OSDI}/r3_cmc.osdi
-"""
 
 # ----------------------------------------------------------------------------
-# Corners and devices
+# Kit
+# ----------------------------------------------------------------------------
+def kit(root=None):
+    """Model and OSDI folders of ihp-sg13g2 under PDK_ROOT."""
+    root = root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    base = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    models, osdi = base / "models", base / "osdi"
+    for path in (models / "cornerMOShv.lib", models / "cornerRES.lib", osdi / "psp103.osdi"):
+        if not path.is_file():
+            raise RuntimeError(f"kit file {path} not found under PDK_ROOT={root}")
+    return models, osdi
+
+
+def spiceinit():
+    _, osdi = kit()
+    return (f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+            f"osdi {osdi}/mosvar.osdi\nosdi {osdi}/psp103.osdi\n"
+            f"osdi {osdi}/psp103_nqs.osdi\nosdi {osdi}/r3_cmc.osdi\n")
+
+
+# ----------------------------------------------------------------------------
+# Corners
 # ----------------------------------------------------------------------------
 CORNERS = {
-    "tt":   {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vbat": 3.0, "temp": 27},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vbat": 2.2, "temp": -40},
-    "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vbat": 3.6, "temp": 105},
+    "tt":        {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vbat": 3.0, "temp": 27},
+    "slow":      {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vbat": 2.2, "temp": -40},
+    "fast":      {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vbat": 3.6, "temp": 105},
+    "slow_hot":  {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vbat": 2.2, "temp": 105},
+    "fast_cold": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vbat": 3.6, "temp": -40},
 }
 
+# The transistor check runs tt at 3.6 V, so the model is also evaluated there.
+CHECKS = {"tt_3v6": dict(CORNERS["tt"], vbat=3.6)}
+POINTS = dict(CORNERS, **CHECKS)
+
+VREF = 0.6
+VOUT = 1.2
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
 DEVICES = {
     "sg13_hv_nmos": {"polarity": 1, "lengths": [0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0],
-                     "vds": [0.3, 0.5, 0.8, 1.0, 1.4, 1.8, 2.4], "vgs_max": 2.0},
+                     "vds": [0.3, 0.5, 0.7, 1.0, 1.4, 1.8, 2.4, 3.0], "vgs_max": 2.4},
     "sg13_hv_pmos": {"polarity": -1, "lengths": [0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0],
-                     "vds": [0.3, 0.5, 0.8, 1.0, 1.4, 1.8, 2.4], "vgs_max": 2.0},
-    "sg13_lv_nmos": {"polarity": 1, "lengths": [0.13, 0.18, 0.25, 0.5, 1.0, 2.0],
-                     "vds": [0.2, 0.4, 0.6, 1.2], "vgs_max": 1.2},
+                     "vds": [0.3, 0.5, 0.7, 1.0, 1.4, 1.8, 2.4, 3.0], "vgs_max": 2.4},
 }
 
 # Every sweep device has 10 um fingers and an even finger count, so the
@@ -54,38 +81,33 @@ WIDTH = 20.0
 FINGERS = 2
 VGS_STEP = 0.01
 
-# Operating-point quantities read from the PSP instance
 OP_NAMES = ["ids", "gm", "gds", "cgs", "cgsol", "cgb", "cgd", "cgdol", "cjd", "vdss"]
 QUANTITIES = ["id", "gm", "gds", "cgs", "cgd", "cdb", "vgs", "vdsat"]
+COLUMNS = ["l", "vds"] + QUANTITIES
 
 
-# ----------------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------------
-def deck(device, corner):
+def deck(device, corner, vsb=0.0):
+    models, _ = kit()
     spec = DEVICES[device]
-    info = CORNERS[corner]
+    info = POINTS[corner]
     sign = spec["polarity"]
-    lines = [f"{device} sweep at {corner}",
-             f".lib {MODELS}/cornerMOSlv.lib {info['mos']}",
-             f".lib {MODELS}/cornerMOShv.lib {info['mos']}",
+    lines = [f"{device} sweep at {corner}, body {vsb:.3f} V from the source",
+             f".lib {models}/cornerMOShv.lib {info['mos']}",
              f".temp {info['temp']}",
-             "vg g 0 0"]
+             "vg g 0 0",
+             f"vb b 0 {-sign * vsb:.4f}"]
     vectors = []
     for i, length in enumerate(spec["lengths"]):
         for j, vds in enumerate(spec["vds"]):
             name = f"m{i}{j}"
             lines.append(f"vd{name} d{name} 0 {sign * vds}")
-            lines.append(f"x{name} d{name} g 0 0 {device} w={WIDTH}u l={length}u ng={FINGERS}")
-            inner = "n" + device
-            vectors += [f"@n.x{name}.{inner}[{op}]" for op in OP_NAMES]
-    start, stop = sign * 0.05, sign * spec["vgs_max"]
-    step = sign * VGS_STEP
+            lines.append(f"x{name} d{name} g 0 b {device} w={WIDTH}u l={length}u ng={FINGERS}")
+            vectors += [f"@n.x{name}.n{device}[{op}]" for op in OP_NAMES]
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "save " + " ".join(vectors),
-              f"dc vg {start} {stop} {step}",
+              f"dc vg {sign * 0.05} {sign * spec['vgs_max']} {sign * VGS_STEP}",
               "wrdata sweep.txt " + " ".join(vectors),
               ".endc",
               ".end"]
@@ -94,13 +116,13 @@ def deck(device, corner):
 
 def run_deck(text, folder):
     folder = pathlib.Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(text)
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice not found on PATH")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=600)
-    if result.returncode != 0:
+    if result.returncode != 0 or re.search(r"^\s*Error\b", result.stdout + result.stderr, re.M):
         raise RuntimeError(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return result
 
@@ -110,7 +132,6 @@ def run_deck(text, folder):
 # ----------------------------------------------------------------------------
 def parse_sweep(path, device):
     spec = DEVICES[device]
-    sign = spec["polarity"]
     with open(path) as handle:
         header = handle.readline().split()
         table = np.loadtxt(handle, ndmin=2)
@@ -121,41 +142,20 @@ def parse_sweep(path, device):
     rows = []
     for i, length in enumerate(spec["lengths"]):
         for j, vds in enumerate(spec["vds"]):
-            get = lambda op: table[:, column[f"@n.xm{i}{j}.n{device}[{op}]"]]
-            block = np.column_stack([
-                np.full_like(vgs, length), np.full_like(vgs, vds),
-                np.abs(get("ids")), get("gm"), get("gds"),
-                get("cgs") + get("cgsol") + get("cgb"),
-                get("cgd") + get("cgdol"),
-                get("cjd"), vgs, get("vdss")])
+            try:
+                get = lambda op: table[:, column[f"@n.xm{i}{j}.n{device}[{op}]"]]
+                block = np.column_stack([
+                    np.full_like(vgs, length), np.full_like(vgs, vds),
+                    np.abs(get("ids")), get("gm"), get("gds"),
+                    get("cgs") + get("cgsol") + get("cgb"),
+                    get("cgd") + get("cgdol"),
+                    get("cjd"), vgs, get("vdss")])
+            except KeyError as error:
+                raise ValueError(f"garbled sweep file {path}: no column {error}") from error
             rows.append(block)
     data = np.vstack(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"non-finite values in {path}")
-    return data
-
-
-COLUMNS = ["l", "vds"] + QUANTITIES
-
-
-def cache_key(device, corner):
-    text = deck(device, corner)
-    return hashlib.sha1(text.encode()).hexdigest()[:12]
-
-
-def sweep(device, corner, refresh=False):
-    CACHE.mkdir(parents=True, exist_ok=True)
-    target = CACHE / f"{device}_{corner}.npz"
-    key = cache_key(device, corner)
-    if target.exists() and not refresh:
-        stored = np.load(target)
-        if str(stored["key"]) == key:
-            return stored["data"]
-    with tempfile.TemporaryDirectory(prefix="sizing_") as folder:
-        run_deck(deck(device, corner), folder)
-        data = parse_sweep(pathlib.Path(folder) / "sweep.txt", device)
-    np.savez(target, data=data, key=key, width=WIDTH,
-             columns=json.dumps(COLUMNS))
     return data
 
 
@@ -167,14 +167,71 @@ def table(data):
     return out
 
 
-def sweep_all(refresh=False, workers=2):
-    jobs = [(device, corner) for device in DEVICES for corner in CORNERS]
+# ----------------------------------------------------------------------------
+# Cached runs
+# ----------------------------------------------------------------------------
+def cached(name, text, runner):
+    """Result of runner(text) kept in build/sizing under a hash of the deck."""
+    CACHE.mkdir(parents=True, exist_ok=True)
+    key = hashlib.sha1(text.encode()).hexdigest()[:12]
+    target = CACHE / f"{name}_{key}.npz"
+    if target.exists():
+        stored = np.load(target, allow_pickle=False)
+        if str(stored["key"]) == key:
+            return {k: stored[k] for k in stored.files if k != "key"}
+    with tempfile.TemporaryDirectory(prefix="sizing_", dir=CACHE) as folder:
+        out = runner(text, pathlib.Path(folder))
+    np.savez(target, key=key, **out)
+    return out
+
+
+def sweep(device, corner, vsb=0.0):
+    def runner(text, folder):
+        run_deck(text, folder)
+        return {"data": parse_sweep(folder / "sweep.txt", device), "columns": json.dumps(COLUMNS)}
+
+    tag = f"{device}_{corner}" + (f"_vsb{vsb:.3f}" if vsb else "")
+    return cached(tag, deck(device, corner, vsb), runner)["data"]
+
+
+def parallel(jobs, workers=WORKERS):
+    """Run callables two at a time and return their results in order."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {job: pool.submit(sweep, *job, refresh) for job in jobs}
-        return {job: future.result() for job, future in futures.items()}
+        return [future.result() for future in [pool.submit(job) for job in jobs]]
 
 
-if __name__ == "__main__":
-    results = sweep_all()
-    for (device, corner), data in results.items():
-        print(f"{device:14s} {corner:5s} {data.shape[0]:6d} points")
+# ----------------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------------
+def operating_point(title, corner, body, prints, analysis="op"):
+    """Run one short deck and return the printed values by name.
+
+    prints maps a name to an ngspice expression; every one must come back.
+    """
+    models, _ = kit()
+    info = POINTS[corner]
+    lines = [title,
+             f".lib {models}/cornerMOShv.lib {info['mos']}",
+             f".lib {models}/cornerRES.lib {info['res']}",
+             f".lib {models}/cornerCAP.lib {info['cap']}",
+             f".temp {info['temp']}"]
+    lines += body
+    lines += [".control", analysis]
+    lines += [f"print {expression}" for expression in prints.values()]
+    lines += [".endc", ".end"]
+    text = "\n".join(lines) + "\n"
+
+    def runner(deck_text, folder):
+        result = run_deck(deck_text, folder)
+        values = {}
+        for name, expression in prints.items():
+            pattern = re.escape(expression.lower()) + r"\s*=\s*([-+0-9.eE]+)"
+            match = re.search(pattern, result.stdout.lower())
+            if not match:
+                raise RuntimeError(f"{title}: ngspice printed no value for {expression}")
+            values[name] = np.array(float(match.group(1)))
+        return values
+
+    tag = re.sub(r"[^a-z0-9]+", "_", title.lower()).strip("_")
+    out = cached(f"op_{tag}_{corner}", text, runner)
+    return {name: float(value) for name, value in out.items()}

@@ -1,347 +1,605 @@
 # ----------------------------------------------------------------------------
-# constraints.py  loop, rejection and bias constraints of the core
+# constraints.py  geometric program of the regulator core
 # ----------------------------------------------------------------------------
+import dataclasses
 import math
 
-from sizing import characterise
-from sizing.characterise import CMIM_DENSITY, RPPD_SHEET
+import numpy as np
+
+from sizing import characterise, gp
+from sizing.gp import Constraint, condense, monomial, variable
 from sizing.monomial import REGIONS
 
 BETA = 0.5
-VOUT = 1.2
-VREF = 0.6
-DIVIDER_CURRENT = 66e-6
-SENSE_RATIO = 1000.0
+VREF = characterise.VREF
+VOUT = characterise.VOUT
 LOADS = {"idle": 0.0, "full": 10e-3}
 CLOADS = (50e-12, 200e-12)
+TWO_PI = 2 * math.pi
 
-# Bias and booster figures held fixed, at tt
-BIAS_CORE = 8e-6
-BOOSTER_STANDBY = 7e-6
-BOOSTER_CURRENT = 40e-6
-STEP_TIME = 1e-6
-RAMP_TIME = 10e-6
-TAIL_SATURATION = 0.2
-WIRE_N1 = 5e-15
-WIRE_MIRROR = 5e-15
-
+# ----------------------------------------------------------------------------
 # Limits
+# ----------------------------------------------------------------------------
 UGF_IDLE_MAX = 300e3
-UGF_FULL_MIN = 1.4e6
+UGF_FULL_MIN = 1.6e6
 P2_RATIO = 2.5
 POLE_RATIO = 10.0
+# The n1 pole cannot reach 10 x UGF at 10 mA while the doublet zero stays
+# below 0.1 x UGF at no load with Cd <= 50 pF and the drawn n1 wiring (Cd
+# over C(n1) would need to exceed 100 times the UGF spread, about 2500), so
+# it is held at 3 x UGF and the phase-margin rows carry its lag.
+N1_POLE_RATIO = 3.0
 ZERO_RATIO = 0.1
 PHASE_TARGET = 55.0
 GAIN_RATIO = 100.0
-REJECTION_1K = 10 ** (-40 / 20)
-REJECTION_100K_LIMIT = 10 ** (-22 / 20)
-REJECTION_100K_AIM = 10 ** (-23 / 20)
+REJECTION_1K = 10 ** (-41 / 20)
+REJECTION_100K = 10 ** (-23 / 20)
 QUIESCENT_MAX = 120e-6
+SATURATION_MARGIN = 0.15
 GATE_LOW = 0.3
-GATE_HIGH_MARGIN = 0.05
+START_CHARGE_MAX = 20e-3
+CD_MAX = 50.0
+DRIVE_ERROR = 0.16
+SHARE_LOW = 1.1
 
-# Input offset, one sigma. Three sigma of twice the offset (the divider gain)
-# takes 13 mV of the 15 mV mismatch budget, leaving the rest to the divider.
+# Input offset, one sigma, against three sigma of twice the offset in 13 mV
 OFFSET_SIGMA_MAX = 2.2e-3
 AVT = {"sg13_hv_nmos": 7.0e-3, "sg13_hv_pmos": 4.5e-3}
 
-# arctan(x) ~ 0.8055 x^0.7886 (lies within -0.5 to +8 % of arctan over
-# 0.3 <= x <= 1.3, and within -0.5 to +32 % over 0.1 <= x <= 1.3)
+# arctan(x) ~ 0.8055 x^0.7886, from "Stability and PSR Models for Design
+# Optimization of Capacitor-less LDO Regulators", section III.2, eq. 23. It
+# dips 0.5 % below arctan near x = 0.6, so the lag bound scales it up by
+# ATAN_GUARD and then lies above arctan for every x.
 ATAN_COEFFICIENT = 0.8055
 ATAN_EXPONENT = 0.7886
-ATAN_RANGE = (0.1, 1.3)
-ATAN_ERROR = (-0.5, 32.0)
+ATAN_GUARD = 1.006
 
 
 def atan_monomial(x):
     return ATAN_COEFFICIENT * x ** ATAN_EXPONENT
 
 
-# ----------------------------------------------------------------------------
-# Corner scaling of the passives
-# ----------------------------------------------------------------------------
-RPPD_CORNER = {"tt": 260.0, "slow": 286.0, "fast": 234.0}
-CMIM_CORNER = {"tt": 1.0, "slow": 1.1, "fast": 0.9}
-RPPD_TC1 = 170e-6
-RPPD_TC2 = 0.4e-6
-
-
-def resistor_scale(corner):
-    delta = characterise.CORNERS[corner]["temp"] - 27
-    return RPPD_CORNER[corner] / RPPD_SHEET * (1 + RPPD_TC1 * delta + RPPD_TC2 * delta ** 2)
-
-
-def divider_current(corner):
-    return DIVIDER_CURRENT / resistor_scale(corner)
-
-
-# The beta multiplier gives I = ln(8) n UT / R, so every bias current follows
-# absolute temperature over the rppd value; n is taken as constant.
-def bias_scale(corner):
-    kelvin = characterise.CORNERS[corner]["temp"] + 273.15
-    return kelvin / 300.15 / resistor_scale(corner)
+def atan_bound(x):
+    return ATAN_GUARD * ATAN_COEFFICIENT * x ** ATAN_EXPONENT
 
 
 # ----------------------------------------------------------------------------
 # Variables
 # ----------------------------------------------------------------------------
-# Units: um, pF, ohm, uA. i1 and i2 are the stage 1 tail and stage 2 load
-# references at tt, which scale with the bias over corners. a1 is the share
-# of the sense current added to the tail reference. a2 follows as a1 i2 / i1,
-# so that M6 and M3/M4 keep equal current per square at every load and
-# corner, which holds the systematic offset at zero.
-BOUNDS = {
-    "w_pass": (1000.0, 3000.0), "l_pass": (0.45, 0.6), "cc": (5.0, 15.0),
-    "w1": (1.0, 400.0), "l1": (0.8, 4.0), "w3": (1.0, 400.0), "l3": (0.8, 4.0),
-    "l6": (0.8, 4.0), "w7": (1.0, 400.0), "l7": (0.8, 4.0),
-    "rd": (1e3, 1e7), "cd": (1.0, 50.0),
-    "i1": (0.25, 40.0), "i2": (0.25, 40.0), "a1": (0.01, 2.0),
+# Units: um, pF, kohm, uA. i1 is the fixed part of the tail reference at tt,
+# a1 and a2 the shares of the sense current in the tail and load references,
+# and r the load reference's copy of the tail reference. Cr equals Cc.
+DESIGN_BOUNDS = {
+    "w_pass": (1000.0, 3000.0), "l_pass": (0.45, 0.6),
+    "w1": (2.0, 200.0), "l1": (1.0, 4.0), "w3": (1.0, 100.0), "l3": (1.0, 4.0),
+    "w6": (1.0, 100.0), "l6": (0.5, 4.0), "w7": (1.0, 100.0), "l7": (0.5, 4.0),
+    "cc": (5.0, 15.0), "cd": (1.0, CD_MAX), "rd": (20.0, 5000.0), "cf": (0.3, 8.0),
+    "i1": (0.25, 10.0), "a1": (0.005, 1.0), "a2": (0.005, 1.0), "r": (1.0, 2.0),
 }
+STATE_BOUNDS = (1e-4, 1e4)
 
 
-def bias_split(values):
-    """Fixed parts at tt and adaptive ratios of the two bias currents (A, A/A)."""
-    a1 = values["a1"]
-    return {"i1": (values["i1"] * 1e-6, a1), "i2": (values["i2"] * 1e-6, a1 * values["i2"] / values["i1"])}
+@dataclasses.dataclass
+class Point:
+    """Operating conditions and measured ratios of one corner."""
+    name: str
+    vbat: float
+    temp: float
+    rd_scale: float       # rppd over its tt value
+    cap_scale: float      # cmim over its typical density
+    bias_scale: float     # reference current over tt
+    divider_current: float
+    sense: dict           # load -> sense over array current
+    mirrors: dict         # (name, load) -> measured over width ratio
+    fixed: dict           # quantities of devices the sizing does not set
 
 
-def bias_currents(values, corner, sense):
-    split = bias_split(values)
-    scale = bias_scale(corner)
-    return tuple(split[k][0] * scale + split[k][1] * sense for k in ("i1", "i2"))
-
-
-def derived(values):
-    ratio = values["i2"] / (values["i1"] / 2)
-    return {"w6": values["w3"] * ratio * values["l6"] / values["l3"], "l6": values["l6"]}
+def k(value):
+    return gp.Posynomial.constant(value)
 
 
 # ----------------------------------------------------------------------------
-# Small-signal model
+# Device monomials
 # ----------------------------------------------------------------------------
-def device(fits, region, corner, w, l, current, vds):
-    get = lambda q: fits[(region, corner, q)](w=w, l=l, i=current, vds=vds)
-    return {q: get(q) for q in ("gm", "gds", "cgs", "cgd", "cdb", "vgs", "vdsat")}
+class Devices:
+    """Monomial device quantities from the fits of one point.
+
+    calibration holds, per device, load and quantity, the table value over
+    the fit at the last design point; it scales the fit's coefficient, so
+    the program sees the table exactly there and the fit's slopes around it.
+    """
+
+    def __init__(self, fits, point, calibration=None):
+        self.fits = fits
+        self.point = point
+        self.calibration = calibration or {}
+
+    def value(self, region, quantity, w, l, current, vds):
+        """The fit as a number; w, l in um and current in uA."""
+        return self.fits[(region, self.point, quantity)](w=w, l=l, i=current * 1e-6, vds=vds)
+
+    def __call__(self, region, quantity, w, l, current, vds, label=None):
+        """w, l in um and current in uA, each a monomial or a number."""
+        fit = self.fits[(region, self.point, quantity)]
+        e = fit.exponents
+        scale = self.calibration.get((label, self.point, region.rsplit("_", 1)[1], quantity), 1.0)
+        w, l, current = (x if isinstance(x, gp.Posynomial) else k(x) for x in (w, l, current))
+        return (monomial(scale * fit.coefficient * vds ** e["vds"] * 1e-6 ** e["i"], {})
+                * w ** e["w"] * l ** e["l"] * current ** e["i"])
 
 
-def evaluate(values, fits):
-    """Figures of the core at every corner and load."""
-    extra = derived(values)
-    figures = {}
-    for corner, info in characterise.CORNERS.items():
-        vbat = info["vbat"]
-        rscale = resistor_scale(corner)
-        cscale = CMIM_CORNER[corner]
-        rd = values["rd"] * rscale
-        cd = values["cd"] * 1e-12 * cscale
-        cc = values["cc"] * 1e-12 * cscale
-        for load, current in LOADS.items():
-            f = {}
-            pass_current = divider_current(corner) + current
-            sense = pass_current / SENSE_RATIO
-            i1, i2 = bias_currents(values, corner, sense)
-            f["sense"] = sense
-            f["i1"], f["i2"], f["pass_current"] = i1, i2, pass_current
-
-            region = "pass_idle" if load == "idle" else "pass_full"
-            mp = device(fits, region, corner, values["w_pass"], values["l_pass"],
-                        pass_current, vbat - VOUT)
-            m3 = device(fits, "amp_nmos", corner, values["w3"], values["l3"], i1 / 2, 0.6)
-            m3 = device(fits, "amp_nmos", corner, values["w3"], values["l3"], i1 / 2,
-                        max(m3["vgs"], 0.3))
-            m1 = device(fits, "pair_pmos", corner, values["w1"], values["l1"], i1 / 2, 0.8)
-            vsd1 = max(VREF + m1["vgs"] - m3["vgs"], 0.3)
-            m1 = device(fits, "pair_pmos", corner, values["w1"], values["l1"], i1 / 2, vsd1)
-            vgate = max(vbat - mp["vgs"], 0.3)
-            m6 = device(fits, "amp_nmos", corner, extra["w6"], extra["l6"], i2, vgate)
-            m7 = device(fits, "load_pmos", corner, values["w7"], values["l7"], i2,
-                        max(mp["vgs"], 0.3))
-            f.update(vsg_pass=mp["vgs"], vsg1=m1["vgs"], vgs3=m3["vgs"], vsd1=vsd1,
-                     vdsat1=m1["vdsat"], vdsat6=m6["vdsat"], vdsat7=m7["vdsat"],
-                     vgate=vbat - mp["vgs"])
-
-            # stage 1 and stage 2
-            g_out1 = m1["gds"] + m3["gds"]
-            gm6_eff = m6["gm"]
-            g_out2 = m6["gds"] + m7["gds"]
-            g_high = m1["gm"] * gm6_eff / (g_out1 + 1 / rd)
-
-            def transconductance(frequency):
-                omega = 2 * math.pi * frequency
-                z1 = 1 / (g_out1 + 1 / (rd + 1 / (1j * omega * cd)))
-                return m1["gm"] * z1 * gm6_eff
-
-            # output stage
-            cc_eff = cc + mp["cgd"]
-            cg = mp["cgs"] + m6["cdb"] + m7["cdb"] + m6["cgd"] + m7["cgd"]
-            ugf = BETA * g_high / (2 * math.pi * cc_eff)
-            offset = math.sqrt(2 * AVT["sg13_hv_pmos"] ** 2 / (values["w1"] * values["l1"])
-                               + 2 * AVT["sg13_hv_nmos"] ** 2 / (values["w3"] * values["l3"])
-                               * (m3["gm"] / m1["gm"]) ** 2)
-            f.update(offset=offset, ugf=ugf, cg=cg, cc_eff=cc_eff, gm_pass=mp["gm"], g_out2=g_out2,
-                     g_out1=g_out1, gm1=m1["gm"], gm6_eff=gm6_eff)
-            for cload in CLOADS:
-                cl = cload * cscale + mp["cdb"]
-                p2 = mp["gm"] * cc_eff / (cl * (cc_eff + cg) + cc_eff * cg) / (2 * math.pi)
-                f[f"p2_{int(cload * 1e12)}"] = p2
-            f["zero_rhp"] = mp["gm"] / (2 * math.pi * cc_eff)
-
-            # internal poles and the doublet
-            c_n1 = m1["cdb"] + m1["cgd"] + m3["cdb"] + m3["cgd"] + m6["cgs"] + 2 * m6["cgd"] + WIRE_N1
-            f["pole_n1"] = (g_out1 + 1 / rd) / (2 * math.pi * c_n1)
-            c_mirror = 2 * m3["cgs"] + m3["cdb"] + m1["cdb"] + m1["cgd"] + WIRE_MIRROR
-            f["pole_mirror"] = m3["gm"] / (2 * math.pi * c_mirror)
-            f["zero_doublet"] = 1 / (2 * math.pi * rd * cd)
-            f["pole_doublet"] = 1 / (2 * math.pi * (rd + 1 / g_out1) * cd)
-
-            # phase margin, exact and by the monomial
-            for cload in CLOADS:
-                tag = int(cload * 1e12)
-                ratios = [ugf / f[f"p2_{tag}"], ugf / f["zero_rhp"], ugf / f["pole_n1"],
-                          ugf / f["pole_mirror"]]
-                lag = sum(math.atan(x) for x in ratios)
-                lag += math.atan(ugf / f["pole_doublet"]) - math.atan(ugf / f["zero_doublet"])
-                f[f"pm_{tag}"] = 90 - math.degrees(lag)
-                approximate = sum(atan_monomial(x) for x in ratios)
-                approximate += atan_monomial(f["zero_doublet"] / ugf)
-                f[f"lag_monomial_{tag}"] = approximate
-
-            # rejection
-            for frequency in (1e3, 100e3):
-                omega = 2 * math.pi * frequency
-                g = transconductance(frequency)
-                rejection = abs(g_out2 + 1j * omega * cc_eff) / abs(BETA * g + 1j * omega * cc_eff)
-                f[f"rejection_{int(frequency / 1e3)}k"] = rejection
-                f[f"gain_{int(frequency / 1e3)}k"] = abs(g)
-
-            # gate swing of a load step
-            f["cg_full"] = cg
-            figures[(corner, load)] = f
-
-        idle, full = figures[(corner, "idle")], figures[(corner, "full")]
-        charge = (full["cg"] + full["cc_eff"]) * (full["vsg_pass"] - idle["vsg_pass"])
-        full["gate_charge"] = charge
-        full["booster"] = BOOSTER_CURRENT * bias_scale(corner)
-
-        # GATE must follow VBAT through Cc during the battery ramp
-        idle["ramp_current"] = cc * vbat / RAMP_TIME
-        idle["booster"] = full["booster"]
-    return figures
+def state(name, point, load=None):
+    return variable(f"{name}[{point}{'/' + load if load else ''}]")
 
 
-# Stage 1 draws i1 twice (reference and tail), stage 2 draws i2 three times
-# (reference, load and the doublet return replica).
-def quiescent(values):
-    sense = divider_current("tt") / SENSE_RATIO
-    i1, i2 = bias_currents(values, "tt", sense)
-    amplifier = 2 * i1 + 3 * i2
-    return BIAS_CORE + BOOSTER_STANDBY + divider_current("tt") + sense + amplifier
+# ----------------------------------------------------------------------------
+# Branch currents
+# ----------------------------------------------------------------------------
+def branch_currents(point, load):
+    """Reference and stage currents (uA) as posynomials in i1, a1, a2 and r."""
+    # The sense finger keeps its width, so its share follows 1 / W of the array.
+    sense = ((point.divider_current + LOADS[load]) * point.sense[load] * 1e6 * point.fixed["array_w"]
+             / variable("w_pass"))
+    m = lambda name: point.mirrors[(name, load)]
+    tail_reference = point.bias_scale * variable("i1") + sense * m("a1") * variable("a1")
+    load_reference = m("copy") * variable("r") * tail_reference + sense * m("a2") * variable("a2")
+    return {"tail_reference": tail_reference, "tail": m("tail") * tail_reference,
+            "tail_copy": m("tail") * tail_reference,
+            "load_reference": load_reference, "stage2": m("load") * load_reference, "sense": sense}
 
 
-def capacitor_area(values):
-    return (values["cc"] + values["cd"]) * 1e-12 / CMIM_DENSITY
+def quiescent(point):
+    """Supply current at no load (uA), a posynomial."""
+    c = branch_currents(point, "idle")
+    fixed = point.fixed
+    return (c["tail_reference"] + c["tail"] + c["tail_copy"] + c["load_reference"] + 2 * c["stage2"]
+            + c["sense"] + point.divider_current * 1e6 + fixed["bias_core"] + fixed["driver"])
 
 
 # ----------------------------------------------------------------------------
 # Constraint set
 # ----------------------------------------------------------------------------
-class Model:
-    """Evaluates the figures once per point for every constraint."""
+def build(points, fits, at, calibration=None):
+    """Constraints of every corner, condensed about the point at.
 
-    def __init__(self, fits):
-        self.fits = fits
-        self.key = None
-        self.figures = None
+    Every constraint is a Posynomial at most 1. Sums that have to bound a
+    quantity from below are replaced by their monomial condensation about
+    at, which lies below the sum everywhere, so every constraint stays on
+    the safe side; the caller repeats the solve until at stops moving.
+    """
+    out = []
+    add = lambda name, expression: out.append(Constraint(name, expression))
 
-    def __call__(self, values):
-        key = tuple(sorted(values.items()))
-        if key != self.key:
-            self.key = key
-            self.figures = evaluate(values, self.fits)
-        return self.figures
+    # A power of a posynomial is not a posynomial, so each arctan argument
+    # gets a variable that bounds it from above.
+    def above(name, expression):
+        bound = variable(name)
+        add(f"{name} bound", expression / bound)
+        return bound
 
+    w_pass, l_pass = variable("w_pass"), variable("l_pass")
+    w1, l1, w3, l3 = variable("w1"), variable("l1"), variable("w3"), variable("l3")
+    w6, l6, w7, l7 = variable("w6"), variable("l6"), variable("w7"), variable("l7")
+    cc, cd, rd, cf = variable("cc"), variable("cd"), variable("rd"), variable("cf")
 
-def build(fits):
-    """Constraints as name -> f(values), each to hold as f <= 1."""
-    model = Model(fits)
-    constraints = {}
+    for point in points:
+        p = point.name
+        dev = Devices(fits, p, calibration)
+        fixed = point.fixed
+        vbat = point.vbat
+        scale_c = point.cap_scale
+        cc_f = cc * 1e-12 * scale_c
+        cd_f = cd * 1e-12 * scale_c
+        cf_f = cf * 1e-12 * scale_c
+        rd_ohm = rd * 1e3 * point.rd_scale
+        vsg = {}
+        cg_full = None
 
-    def add(name, function):
-        constraints[name] = function
-
-    for corner, info in characterise.CORNERS.items():
-        vbat = info["vbat"]
-        at = lambda v, c=corner, k="idle": model(v)[(c, k)]
         for load in LOADS:
-            tag = f"{corner} {load}"
-            get = lambda v, c=corner, k=load: model(v)[(c, k)]
-            add(f"internal pole N1 >= 10 UGF [{tag}]",
-                lambda v, g=get: POLE_RATIO * g(v)["ugf"] / g(v)["pole_n1"])
-            add(f"mirror pole >= 10 UGF [{tag}]",
-                lambda v, g=get: POLE_RATIO * g(v)["ugf"] / g(v)["pole_mirror"])
-            add(f"doublet zero <= 0.1 UGF [{tag}]",
-                lambda v, g=get: g(v)["zero_doublet"] / (ZERO_RATIO * g(v)["ugf"]))
+            tag = f"{p} {load}"
+            currents = branch_currents(point, load)
+            pass_current = (point.divider_current + LOADS[load]) * 1e6
+
+            # current bounds
+            t_hi, t_lo = state("t_hi", p, load), state("t_lo", p, load)
+            s_hi, s_lo = state("s_hi", p, load), state("s_lo", p, load)
+            add(f"tail current upper bound [{tag}]", currents["tail"] / t_hi)
+            add(f"tail current lower bound [{tag}]", t_lo / condense(currents["tail"], at))
+            add(f"stage 2 current upper bound [{tag}]", currents["stage2"] / s_hi)
+            add(f"stage 2 current lower bound [{tag}]", s_lo / condense(currents["stage2"], at))
+
+            # devices
+            region = lambda role: f"{role}_{load}"
+            vsd_pass = vbat - VOUT
+            q_pass = lambda q: dev(region("pass"), q, w_pass, l_pass, pass_current, vsd_pass, "MP")
+            vsg[load] = q_pass("vgs")
+            gmp = q_pass("gm")
+            half_hi, half_lo = t_hi / 2, t_lo / 2
+            q1 = lambda q, i: dev(region("pair"), q, w1, l1, i, fixed["vsd1"], "M1")
+            q3 = lambda q, i: dev(region("mirror"), q, w3, l3, i, fixed["vgs3"], "M3")
+            q6 = lambda q, i: dev(region("amp"), q, w6, l6, i, vbat - fixed["vsg_pass"][load], "M6")
+            q6r = lambda q, i: dev(region("amp"), q, w6, l6, i, fixed["vgs3"], "M6r")
+            q7 = lambda q, i: dev(region("load"), q, w7, l7, i, fixed["vsg_pass"][load], "M7")
+            gm1_lo, gm1_hi = q1("gm", half_lo), q1("gm", half_hi)
+            gm6_lo, gm6_hi = q6("gm", s_lo), q6("gm", s_hi)
+            gm3_lo, gm3_hi = q3("gm", half_lo), q3("gm", half_hi)
+            g_out1 = q1("gds", half_hi) + q3("gds", half_hi)
+            g_out2 = q6("gds", s_hi) + q7("gds", s_hi)
+            gm_replica_lo = q6r("gm", s_lo)
+            branch_hi = rd_ohm + 1 / gm_replica_lo
+
+            # fit regions
+            for name, width, current_hi, current_lo, role in (
+                    ("M1/M2", w1, half_hi, half_lo, "pair"), ("M3/M4", w3, half_hi, half_lo, "mirror"),
+                    ("M6", w6, s_hi, s_lo, "amp"), ("M7", w7, s_hi, s_lo, "load")):
+                low, high = REGIONS[region(role)].density
+                add(f"{name} density below region top [{tag}]", current_hi * 1e-6 / (width * high))
+                add(f"{name} density above region floor [{tag}]", width * low / (current_lo * 1e-6))
+            low, high = REGIONS[region("pass")].density
+            add(f"MP density below region top [{tag}]", k(pass_current * 1e-6 / high) / w_pass)
+            add(f"MP density above region floor [{tag}]", w_pass * low / (pass_current * 1e-6))
+
+            # capacitances
+            cgs_pass = q_pass("cgs")
+            cgd_pass = q_pass("cgd")
+            cg = (cgs_pass + q6("cdb", s_hi) + q6("cgd", s_hi) + q7("cdb", s_hi) + q7("cgd", s_hi)
+                  + k(fixed["gate_load"][load]))
+            if load == "full":
+                cg_full = cg
+            miller = cc_f + cgd_pass
+            c_n1 = (q1("cdb", half_hi) + q1("cgd", half_hi) + q3("cdb", half_hi) + q3("cgd", half_hi)
+                    + q6("cgs", s_hi) + q6("cgd", s_hi) + k(fixed["wire_n1"]))
+            c_mirror = 2 * q3("cgs", half_hi) + q3("cdb", half_hi) + q1("cdb", half_hi) + q1("cgd", half_hi)
+
+            # high-frequency stage 1 impedance, a lower bound; the doublet
+            # branch is Rd plus the replica's 1/gm
+            branch = condense(rd_ohm + 1 / q6r("gm", s_hi), at)
+            z1 = state("z1", p, load)
+            add(f"stage 1 impedance, 100 kHz [{tag}]", z1 * 1e6 * (g_out1 + 1 / branch))
+            z1k = state("z1k", p, load)
+            add(f"stage 1 impedance, 1 kHz [{tag}]", z1k * 1e6 * (g_out1 + TWO_PI * 1e3 * cd_f))
+
+            # UGF bounds. The output conductance loads the Miller loop, so the
+            # crossing sees Cc gmp + (Cc + Cg) Go in place of Cc gmp.
+            g_output = q_pass("gds") + point.divider_current / VOUT
+            ugf_hi = (BETA * gm1_hi * gm6_hi * branch_hi * gmp
+                      / (TWO_PI * condense(cc_f * gmp + (cc_f + cg) * g_output, at)))
+            ugf_lo_inverse = (TWO_PI * (miller * gmp + (miller + cg) * g_output)
+                              / (BETA * gm1_lo * gm6_lo * z1 * 1e6 * gmp))
+
+            if load == "idle":
+                add(f"UGF no load <= 300 kHz [{p}]", ugf_hi / UGF_IDLE_MAX)
+            else:
+                add(f"UGF 10 mA >= 1.6 MHz [{p}]", UGF_FULL_MIN * ugf_lo_inverse)
+
+            # output pole and phase margin
             for cload in CLOADS:
-                ctag = int(cload * 1e12)
-                add(f"phase margin >= 55 deg, {ctag} pF [{tag}]",
-                    lambda v, g=get, t=ctag: g(v)[f"lag_monomial_{t}"] / math.radians(90 - PHASE_TARGET))
-            add(f"G(1 kHz) >= 100 gds at GATE [{tag}]",
-                lambda v, g=get: GAIN_RATIO * g(v)["g_out2"] / g(v)["gain_1k"])
-            add(f"rejection 1 kHz <= -40 dB [{tag}]",
-                lambda v, g=get: g(v)["rejection_1k"] / REJECTION_1K)
-            add(f"input offset sigma <= 2.2 mV [{tag}]",
-                lambda v, g=get: g(v)["offset"] / OFFSET_SIGMA_MAX)
-            add(f"pair saturation [{tag}]",
-                lambda v, g=get: (g(v)["vgs3"] + g(v)["vdsat1"]) / (VREF + g(v)["vsg1"]))
-            add(f"GATE low range [{tag}]",
-                lambda v, g=get: g(v)["vdsat6"] / g(v)["vgate"])
-            add(f"GATE high range [{tag}]",
-                lambda v, g=get: (g(v)["vdsat7"] + GATE_HIGH_MARGIN) / g(v)["vsg_pass"])
+                ctag = f"{cload * 1e12:.0f} pF"
+                c_out = cload * scale_c + q_pass("cdb") + 2 * cf_f + k(fixed["wire_vout"])
+                split = (c_out * (cc_f + cg) + cc_f * cg) / (gmp * cc_f)
+                p2_inverse = TWO_PI * split
+                if load == "idle" and cload == max(CLOADS):
+                    add(f"UGF no load <= p2 / 2.5, {ctag} [{p}]", P2_RATIO * ugf_hi * p2_inverse)
+                ratio = lambda name, x: above(f"{name}[{p}/{load}/{ctag}]", x)
+                lag = (atan_bound(ratio("x_p2", ugf_hi * p2_inverse))
+                       + atan_bound(ratio("x_rhp", ugf_hi * TWO_PI * miller / gmp))
+                       + atan_bound(ratio("x_n1", ugf_hi * TWO_PI * branch_hi * c_n1))
+                       + atan_bound(ratio("x_mirror", ugf_hi * TWO_PI * c_mirror / gm3_lo))
+                       + atan_bound(ratio("x_pair", ugf_hi * TWO_PI * fixed["pair_tau"][load]))
+                       + (1 / (TWO_PI * rd_ohm * cd_f)) * ugf_lo_inverse)
+                add(f"phase margin >= 55 deg, {ctag} [{tag}]", lag / math.radians(90 - PHASE_TARGET))
 
-        full = lambda v, c=corner: model(v)[(c, "full")]
-        add(f"UGF no load <= 300 kHz [{corner}]", lambda v, g=at: g(v)["ugf"] / UGF_IDLE_MAX)
-        add(f"UGF no load <= p2/2.5 [{corner}]",
-            lambda v, g=at: P2_RATIO * g(v)["ugf"] / g(v)["p2_200"])
-        add(f"UGF 10 mA >= 1.4 MHz [{corner}]", lambda v, g=full: UGF_FULL_MIN / g(v)["ugf"])
-        add(f"rejection 100 kHz <= -23 dB [{corner} full]",
-            lambda v, g=full: g(v)["rejection_100k"] / REJECTION_100K_AIM)
-        add(f"booster gate charge [{corner}]",
-            lambda v, g=full: g(v)["gate_charge"] / (g(v)["booster"] * STEP_TIME))
-        add(f"stage 1 headroom [{corner}]",
-            lambda v, g=full, b=vbat: (TAIL_SATURATION + g(v)["vsg1"] + VREF) / b)
+            # internal poles
+            add(f"N1 pole >= 3 UGF [{tag}]", N1_POLE_RATIO * ugf_hi * TWO_PI * branch_hi * c_n1)
+            add(f"mirror pole >= 10 UGF [{tag}]", POLE_RATIO * ugf_hi * TWO_PI * c_mirror / gm3_lo)
+            copies = fixed["sense_copy_c"] * (point.mirrors[("a1", load)] * variable("a1")
+                                              + point.mirrors[("a2", load)] * variable("a2"))
+            add(f"sense node pole >= 10 UGF [{tag}]",
+                POLE_RATIO * ugf_hi * TWO_PI * (k(fixed["sense_node_c"][load]) + copies)
+                / fixed["sense_gm"][load])
+            q5 = lambda q, i: dev(region("load"), q, fixed["tail_ref_w"], fixed["tail_ref_l"], i, 0.8)
+            tail_reference_lo = t_lo / point.mirrors[("tail", load)]
+            tail_reference_hi = t_hi / point.mirrors[("tail", load)]
+            add(f"tail reference pole >= 10 UGF [{tag}]",
+                POLE_RATIO * ugf_hi * TWO_PI * (3 * q5("cgs", tail_reference_hi) + k(fixed["tail_ref_c"]))
+                / q5("gm", tail_reference_lo))
+            qc = lambda q, i: dev(region("mirror"), q, fixed["copy_w"], fixed["copy_l"], i, 0.7)
+            add(f"tail copy pole >= 10 UGF [{tag}]",
+                POLE_RATIO * ugf_hi * TWO_PI * ((1 + variable("r")) * qc("cgs", tail_reference_hi)
+                                                + k(fixed["copy_c"]))
+                / qc("gm", tail_reference_lo))
 
-    vbat_slow = characterise.CORNERS["slow"]["vbat"]
-    add("pass drive 10 mA, gate 0.3 V [slow]",
-        lambda v: model(v)[("slow", "full")]["vsg_pass"] / (vbat_slow - GATE_LOW))
-    add("quiescent <= 120 uA [tt]", lambda v: quiescent(v) / QUIESCENT_MAX)
+            # doublet
+            add(f"doublet zero <= 0.1 UGF [{tag}]",
+                (1 / (TWO_PI * rd_ohm * cd_f)) * ugf_lo_inverse / ZERO_RATIO)
+            if load == "idle":
+                add(f"doublet start-up charge <= 20 mV [{p}]",
+                    2 * fixed["doublet_voltage"] / (rd_ohm * gm1_lo * START_CHARGE_MAX))
 
-    # fit ranges
-    pass_idle, pass_full = REGIONS["pass_idle"], REGIONS["pass_full"]
-    pair_p, load_p, amp_n = REGIONS["pair_pmos"], REGIONS["load_pmos"], REGIONS["amp_nmos"]
-    for load, region in (("idle", pass_idle), ("full", pass_full)):
-        density = lambda v, k=load: model(v)[("tt", k)]["pass_current"] / v["w_pass"]
-        add(f"pass density below fit range top [{load}]",
-            lambda v, d=density, r=region: d(v) / r.density[1])
-        add(f"pass density above fit range floor [{load}]",
-            lambda v, d=density, r=region: r.density[0] / d(v))
-    for load in LOADS:
-        for corner in characterise.CORNERS:
-            get = lambda v, c=corner, k=load: model(v)[(c, k)]
-            for name, width, region, half in (("M1", "w1", pair_p, True), ("M3", "w3", amp_n, True),
-                                              ("M6", "w6", amp_n, False), ("M7", "w7", load_p, False)):
-                def density(v, g=get, w=width, h=half):
-                    current = g(v)["i1"] / 2 if h else g(v)["i2"]
-                    return current / (derived(v)["w6"] if w == "w6" else v[w])
-                add(f"{name} density below fit range top [{corner} {load}]",
-                    lambda v, d=density, r=region: d(v) / r.density[1])
-                add(f"{name} density above fit range floor [{corner} {load}]",
-                    lambda v, d=density, r=region: r.density[0] / d(v))
-    return constraints, model
+            # rejection and gain
+            # No credit is taken for Cr. M7r shares the load's gate node with
+            # M7, so the feed-forward current also lifts the doublet's return
+            # and reaches the pull-down through n1, which cancels most of it.
+            denominator = BETA * gm1_lo * gm6_lo
+            add(f"gain at 1 kHz >= 100 gds of stage 2 [{tag}]",
+                GAIN_RATIO * g_out2 / (gm1_lo * gm6_lo * z1k * 1e6))
+            for frequency, impedance, limit, label in ((1e3, z1k, REJECTION_1K, "1 kHz <= -41 dB"),
+                                                       (1e5, z1, REJECTION_100K, "100 kHz <= -23 dB")):
+                omega = TWO_PI * frequency
+                residual = (q6("gds", s_hi) + omega * (miller + k(fixed["gate_load_ground"][load])
+                                                       + q6("cdb", s_hi)))
+                if load == "full" or frequency < 1e4:
+                    add(f"rejection {label} [{tag}]",
+                        residual * (1 + q_pass("gds") / gmp) / (denominator * impedance * 1e6 * limit))
+
+            # local loop through the sense finger stays degenerative
+            m = lambda name: point.mirrors[(name, load)]
+            pull_down = m("a1") * m("tail") * variable("a1") * gm6_hi / (2 * gm3_lo)
+            pull_up = m("load") * (m("copy") * variable("r") * m("a1") * variable("a1")
+                                   + m("a2") * variable("a2"))
+            add(f"load share >= 1.1 x pull-down share [{tag}]", SHARE_LOW * pull_down / condense(pull_up, at))
+
+            # offset
+            offset_squared = (2 * AVT["sg13_hv_pmos"] ** 2 / (w1 * l1)
+                              + 2 * AVT["sg13_hv_nmos"] ** 2 / (w3 * l3) * (gm3_hi / gm1_lo) ** 2)
+            add(f"input offset sigma <= 2.2 mV [{tag}]", offset_squared / OFFSET_SIGMA_MAX ** 2)
+
+            # headroom with slack variables
+            slack = lambda name: state(f"slack_{name}", p, load)
+            vsg1_lo = q1("vgs", half_lo)
+            source_level = condense(VREF + vsg1_lo, at)
+            for name, stack in (("M1 drain", q3("vgs", half_hi) + q1("vdsat", half_hi)),
+                                ("M2 drain", q6("vgs", s_hi) + q1("vdsat", half_hi))):
+                add(f"{name} headroom [{tag}]", (stack + slack(name)) / source_level)
+                add(f"{name} slack >= 0.15 V [{tag}]", SATURATION_MARGIN / slack(name))
+            add(f"tail headroom [{tag}]",
+                (fixed["tail_vdsat"] + q1("vgs", half_hi) + VREF + slack("tail")) / vbat)
+            add(f"tail slack >= 0.15 V [{tag}]", SATURATION_MARGIN / slack("tail"))
+            add(f"M3 saturation [{tag}]", (q3("vdsat", half_hi) + SATURATION_MARGIN) / q3("vgs", half_lo))
+            add(f"M4 saturation [{tag}]", (q3("vdsat", half_hi) + SATURATION_MARGIN) / q6("vgs", s_lo))
+            add(f"M6 headroom [{tag}]", (q6("vdsat", s_hi) + vsg[load] + slack("M6")) / vbat)
+            add(f"M6 slack >= 0.15 V [{tag}]", SATURATION_MARGIN / slack("M6"))
+            add(f"M7 saturation [{tag}]", (q7("vdsat", s_hi) + SATURATION_MARGIN) / vsg[load])
+
+        # gate charge of the 0 to 10 mA edge, credited to the driver alone
+        swing = state("dvsg", p)
+        add(f"pass VSG swing bound [{p}]", vsg["full"] / condense(swing + vsg["idle"], at))
+        add(f"gate charge, driver alone, D <= 160 mV [{p}]",
+            (cc_f + cg_full) * swing / (fixed["driver_gain"] * cf_f * DRIVE_ERROR))
+
+        if vbat <= 2.2 + 1e-9:
+            add(f"pass drive 10 mA, gate 0.3 V [{p}]", vsg["full"] / (vbat - GATE_LOW))
+
+    tt = next(point for point in points if point.name == "tt")
+    add("quiescent <= 120 uA [tt]", quiescent(tt) * 1e-6 / QUIESCENT_MAX)
+    return out
 
 
-def objective(values):
-    """Quiescent current in uA plus a small area term to pick one point."""
-    gates = sum(values[w] * values[l] for w, l in (("w1", "l1"), ("w3", "l3"), ("w7", "l7")))
-    gates += derived(values)["w6"] * values["l6"]
-    area = gates / 1e4 + values["w_pass"] * values["l_pass"] / 1e5 + (values["cc"] + values["cd"]) / 1e3
-    return quiescent(values) * 1e6 + area
+def objective(points):
+    """Quiescent current at tt (uA) with a small capacitor and gate area tie-break."""
+    tt = next(point for point in points if point.name == "tt")
+    area = (variable("cc") + variable("cd") + 2 * variable("cf")) / (characterise.CMIM_DENSITY * 1e12)
+    gates = (2 * variable("w1") * variable("l1") + 2 * variable("w3") * variable("l3")
+             + 2 * variable("w6") * variable("l6") + 3 * variable("w7") * variable("l7"))
+    return quiescent(tt) + 1e-6 * area + 1e-4 * gates
+
+
+def bounds(points):
+    out = dict(DESIGN_BOUNDS)
+    for point in points:
+        for load in LOADS:
+            for name in ("t_hi", "t_lo", "s_hi", "s_lo", "z1", "z1k"):
+                out[f"{name}[{point.name}/{load}]"] = STATE_BOUNDS
+            for name in ("M1 drain", "M2 drain", "tail", "M6"):
+                out[f"slack_{name}[{point.name}/{load}]"] = (1e-3, 5.0)
+        out[f"dvsg[{point.name}]"] = (1e-3, 3.0)
+        for load in LOADS:
+            for cload in CLOADS:
+                for name in ("x_p2", "x_rhp", "x_n1", "x_mirror", "x_pair"):
+                    out[f"{name}[{point.name}/{load}/{cload * 1e12:.0f} pF]"] = (1e-6, 1e3)
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Predicted figures
+# ----------------------------------------------------------------------------
+def true_currents(values, point, load):
+    """Reference and stage currents (A) of a design point."""
+    return {name: (x(values) if isinstance(x, gp.Posynomial) else x) * 1e-6
+            for name, x in branch_currents(point, load).items()}
+
+
+def small_signal(values, point, lookups, load):
+    """Element values of the small-signal network at one load (SI units)."""
+    fixed = point.fixed
+    vbat = point.vbat
+    currents = true_currents(values, point, load)
+    pass_current = point.divider_current + LOADS[load]
+    look = lambda role, q, w, l, i, vds: lookups[(role, point.name)](q, i, w, l, vds)
+    mp = lambda q: look("pass", q, values["w_pass"], values["l_pass"], pass_current, vbat - VOUT)
+    vsg_pass = mp("vgs")
+    half = currents["tail"] / 2
+    stage2 = currents["stage2"]
+    reference = currents["load_reference"]
+    vgs3 = look("mirror", "vgs", values["w3"], values["l3"], half, 0.7)
+    vgs6 = look("amp", "vgs", values["w6"], values["l6"], stage2, vbat - vsg_pass)
+    vsg1 = look("pair", "vgs", values["w1"], values["l1"], half, 0.8)
+    vsd1 = VREF + vsg1 - max(vgs3, vgs6)
+    m1 = lambda q: look("pair", q, values["w1"], values["l1"], half, vsd1)
+    m3 = lambda q: look("mirror", q, values["w3"], values["l3"], half, vgs3)
+    m6 = lambda q: look("amp", q, values["w6"], values["l6"], stage2, vbat - vsg_pass)
+    m6r = lambda q: look("amp", q, values["w6"], values["l6"], stage2, look("amp", "vgs", values["w6"],
+                                                                            values["l6"], stage2, 0.7))
+    m7 = lambda q: look("load", q, values["w7"], values["l7"], stage2, vsg_pass)
+    m7d = lambda q: look("load", q, values["w7"], values["l7"], reference, 1.0)
+    m5 = lambda q: look("load", q, fixed["tail_ref_w"], fixed["tail_ref_l"], currents["tail_reference"], 1.0)
+    mc = lambda q: look("mirror", q, fixed["copy_w"], fixed["copy_l"], currents["tail_reference"], 0.7)
+    scale_c = point.cap_scale
+    m = lambda name: point.mirrors[(name, load)]
+    sense_c = fixed["sense_node_c"][load] + fixed["sense_copy_c"] * (m("a1") * values["a1"] + m("a2") * values["a2"])
+    cc = values["cc"] * 1e-12 * scale_c
+    return {
+        "gm1": m1("gm"), "g1": m1("gds") + m3("gds"), "gm3": m3("gm"), "gm6": m6("gm"),
+        "gds6": m6("gds"), "gds7": m7("gds"), "gm7": m7("gm"), "gm7d": m7d("gm"), "gm_replica": m6r("gm"),
+        "gmp": mp("gm"), "gdsp": mp("gds"), "gm_sense": point.sense[load] * fixed["array_w"] / values["w_pass"] * mp("gm"),
+        "gds_sense": look("pass", "gds", fixed["sense_w"], values["l_pass"], currents["sense"],
+                          vbat - fixed["sense_drain"][load]),
+        "c_n1": m1("cdb") + m1("cgd") + m3("cdb") + m3("cgd") + m6("cgs") + fixed["wire_n1"],
+        "cgd6": m6("cgd"), "pair_tau": fixed["pair_tau"][load],
+        "c_mirror": 2 * m3("cgs") + m3("cdb") + m1("cdb") + m1("cgd"),
+        "cg_vbat": mp("cgs") + m7("cdb") + m7("cgd") + fixed["gate_load_vbat"][load],
+        "cg_ground": m6("cdb") + fixed["gate_load_ground"][load],
+        "c_ld_vbat": 3 * m7d("cgs") + m7d("cdb"), "cr": cc + fixed["wire_ld"],
+        "c_rep": m6r("cgs") + m6r("cdb") + m7("cdb") + m7("cgd") + fixed["wire_nrep"],
+        "c_nd": fixed["wire_nd"],
+        "cgd_pass": mp("cgd"), "cdb_pass": mp("cdb"),
+        "cc": cc, "cd": values["cd"] * 1e-12 * scale_c,
+        "cf": values["cf"] * 1e-12 * scale_c, "rd": values["rd"] * 1e3 * point.rd_scale,
+        "p_sense": fixed["sense_gm"][load] / sense_c,
+        "p_tail": min(m5("gm") / (3 * m5("cgs") + fixed["tail_ref_c"]),
+                      mc("gm") / ((1 + values["r"]) * mc("cgs") + fixed["copy_c"])),
+        "tail_share": m("a1") * values["a1"], "load_share": m("a2") * values["a2"],
+        "copy": m("copy") * values["r"], "tail_mirror": m("tail"), "load_mirror": m("load"),
+        "g_divider": point.divider_current / VOUT,
+        "wire_vout": fixed["wire_vout"],
+        "vsg_pass": vsg_pass, "vsd1": vsd1, "vgs3": vgs3, "vgs6": vgs6, "vsg1": vsg1,
+        "vdsat1": m1("vdsat"), "vdsat3": m3("vdsat"), "vdsat6": m6("vdsat"), "vdsat7": m7("vdsat"),
+        "tail": currents["tail"], "stage2": stage2, "tail_reference": currents["tail_reference"],
+        "load_reference": reference, "sense": currents["sense"],
+        "share_ratio": (m("load") * (m("copy") * values["r"] * m("a1") * values["a1"] + m("a2") * values["a2"]))
+                       / (m("a1") * m("tail") * values["a1"] * m6("gm") / (2 * m3("gm"))),
+        "offset": math.sqrt(2 * AVT["sg13_hv_pmos"] ** 2 / (values["w1"] * values["l1"])
+                            + 2 * AVT["sg13_hv_nmos"] ** 2 / (values["w3"] * values["l3"])
+                            * (m3("gm") / m1("gm")) ** 2),
+    }
+
+
+def network(e, s, cload, supply):
+    """Node voltages (n1, gate, vout, ld, nrep) for a test source.
+
+    supply False: loop opened at the divider, unit test voltage into VFB
+    through the divider, VBAT grounded; supply True: loop closed, unit
+    ripple on VBAT. The sense finger feeds the tail and load references
+    through the sense diode, and the tail reaches the pull-down through the
+    stage 1 mirror level. M7 and the replica M7r share the load's gate node,
+    so Cr drives the doublet's return as well as GATE.
+    """
+    # Rd, the wiring at its foot and Cd as one pi section between n1 and nrep
+    z_rd, y_nd, y_cd = e["rd"], s * e["c_nd"], s * e["cd"]
+    denominator = 1 + z_rd * (y_nd + y_cd)
+    y11 = (y_nd + y_cd) / denominator
+    y12 = -y_cd / denominator
+    y22 = (y_cd * (1 + z_rd * y_nd)) / denominator
+    gm1 = e["gm1"] * (1 + 1 / (1 + s * e["c_mirror"] / e["gm3"])) / 2 / (1 + s * e["pair_tau"])
+    miller = s * (e["cc"] + e["cgd_pass"])
+    c_out = cload + e["cdb_pass"] + 2 * e["cf"] + e["wire_vout"]
+    sense = 1 / (1 + s / e["p_sense"])
+    tail = e["tail_share"] / (1 + s / e["p_tail"])
+    down_per_sense = sense * tail * e["tail_mirror"] * e["gm6"] / (2 * e["gm3"])
+    up_per_sense = sense * (e["load_share"] + e["copy"] * tail)
+    pull_down = e["gm_sense"] * down_per_sense
+    load_reference = e["gm_sense"] * up_per_sense
+    y_ld = e["gm7d"] + s * (e["c_ld_vbat"] + e["cr"])
+    y_rep = e["gm_replica"] + e["gds7"] + s * e["c_rep"]
+    matrix = np.array([
+        [e["g1"] + s * e["c_n1"] + y11 + s * e["cgd6"], -s * e["cgd6"], 0, 0, y12],
+        [e["gm6"] - s * e["cgd6"],
+         e["gds6"] + e["gds7"] - pull_down + s * (e["cg_vbat"] + e["cg_ground"] + e["cgd6"]) + miller,
+         -miller, e["gm7"], 0],
+        [0, e["gmp"] - miller, e["gdsp"] + e["g_divider"] + s * c_out + miller, 0, 0],
+        [0, -load_reference, 0, y_ld, 0],
+        [y12, 0, 0, e["gm7"], y_rep + y22]], dtype=complex)
+    source = np.zeros(5, dtype=complex)
+    if supply:
+        matrix[0, 2] += BETA * gm1
+        # the cascode holds the sense drain, so VBAT also moves the sense
+        # current through the finger's own gds
+        sense_supply = e["gm_sense"] + e["gds_sense"]
+        source[1] = e["gds7"] + e["gm7"] - sense_supply * down_per_sense + s * e["cg_vbat"]
+        source[2] = e["gmp"] + e["gdsp"] + s * e["cdb_pass"]
+        source[3] = e["gm7d"] + s * e["c_ld_vbat"] - sense_supply * up_per_sense
+        source[4] = e["gm7"] + e["gds7"]
+    else:
+        source[0] = -BETA * gm1
+    return np.linalg.solve(matrix, source)
+
+
+def loop_figures(e, cload):
+    frequencies = np.logspace(1, 8, 1401)
+    gain = np.array([-network(e, 2j * math.pi * f, cload, False)[2] for f in frequencies])
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    dc_sign = 1.0 if gain[0].real > 0 else -1.0
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        return {"ugf": math.nan, "pm": math.nan, "dc_gain_db": 20 * math.log10(magnitude[0]), "dc_sign": dc_sign}
+    j = below[0]
+    t = math.log(magnitude[j - 1]) / (math.log(magnitude[j - 1]) - math.log(magnitude[j]))
+    ugf = math.exp(math.log(frequencies[j - 1]) + t * math.log(frequencies[j] / frequencies[j - 1]))
+    crossing = phase[j - 1] + t * (phase[j] - phase[j - 1])
+    pm = 180 + (crossing + 180) % 360 - 180
+    return {"ugf": ugf, "pm": pm, "dc_gain_db": 20 * math.log10(magnitude[0]), "dc_sign": dc_sign}
+
+
+def rejection(e, cload, frequency):
+    v = network(e, 2j * math.pi * frequency, cload, True)
+    return abs(v[2])
+
+
+def predict(values, points, lookups):
+    """Figures of a design at every point, load and load capacitance."""
+    out = {}
+    for point in points:
+        for load in LOADS:
+            e = small_signal(values, point, lookups, load)
+            entry = {"elements": e}
+            for cload in CLOADS:
+                tag = int(round(cload * 1e12))
+                figures = loop_figures(e, cload)
+                entry[f"ugf_{tag}"] = figures["ugf"]
+                entry[f"pm_{tag}"] = figures["pm"]
+                entry[f"dc_gain_{tag}"] = figures["dc_gain_db"] * figures["dc_sign"]
+                entry[f"rejection_1k_{tag}"] = 20 * math.log10(rejection(e, cload, 1e3))
+                entry[f"rejection_100k_{tag}"] = 20 * math.log10(rejection(e, cload, 1e5))
+                c_out = cload + e["cdb_pass"] + 2 * e["cf"] + e["wire_vout"]
+                cg = e["cg_vbat"] + e["cg_ground"]
+                cm = e["cc"] + e["cgd_pass"]
+                entry[f"p2_{tag}"] = e["gmp"] * cm / (c_out * (cm + cg) + cm * cg) / TWO_PI
+            out[(point.name, load)] = entry
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Fit calibration
+# ----------------------------------------------------------------------------
+CALIBRATED = ["gm", "gds", "cgs", "cgd", "cdb", "vgs", "vdsat"]
+
+
+def calibration(values, points, fits, lookups):
+    """Table over fit for every sized device at every point and load."""
+    out = {}
+    for point in points:
+        dev = Devices(fits, point.name)
+        fixed = point.fixed
+        vbat = point.vbat
+        for load in LOADS:
+            currents = true_currents(values, point, load)
+            pass_current = point.divider_current + LOADS[load]
+            half = currents["tail"] / 2
+            stage2 = currents["stage2"]
+            devices = {
+                "MP": ("pass", values["w_pass"], values["l_pass"], pass_current, vbat - VOUT),
+                "M1": ("pair", values["w1"], values["l1"], half, fixed["vsd1"]),
+                "M3": ("mirror", values["w3"], values["l3"], half, fixed["vgs3"]),
+                "M6": ("amp", values["w6"], values["l6"], stage2, vbat - fixed["vsg_pass"][load]),
+                "M6r": ("amp", values["w6"], values["l6"], stage2, fixed["vgs3"]),
+                "M7": ("load", values["w7"], values["l7"], stage2, fixed["vsg_pass"][load]),
+            }
+            for label, (role, w, l, current, vds) in devices.items():
+                table = lookups[(role, point.name)]
+                for quantity in CALIBRATED:
+                    fitted = dev.value(f"{role}_{load}", quantity, w, l, current * 1e6, vds)
+                    looked = table(quantity, current, w, l, vds)
+                    if fitted > 0 and looked > 0:
+                        out[(label, point.name, load, quantity)] = looked / fitted
+    return out

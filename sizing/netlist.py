@@ -208,3 +208,34 @@ def flatten(cells, top):
 
     walk(cells[top], "", 0)
     return out
+
+
+def resolve(cells, top):
+    """(path, element, nets) for every leaf device, nets named from top.
+
+    A net inside a subcircuit that is not a port is named by its path.
+    """
+    if top not in cells:
+        raise NetlistError(f"no subcircuit {top}")
+    out = []
+
+    def walk(cell, prefix, mapping, depth):
+        if depth > 20:
+            raise NetlistError(f"hierarchy under {top} is too deep")
+        name_of = lambda node: mapping.get(node, prefix + node)
+        for element in cell.elements.values():
+            nets = [name_of(node) for node in element.nodes]
+            if element.kind == "subcircuit":
+                child = cells.get(element.model)
+                if child is None:
+                    raise NetlistError(f"{cell.name}.{element.name}: no subcircuit {element.model}")
+                if len(nets) != len(child.ports):
+                    raise NetlistError(f"{cell.name}.{element.name}: {len(nets)} nodes"
+                                       f" for {len(child.ports)} ports of {child.name}")
+                walk(child, prefix + element.name + ".", dict(zip(child.ports, nets)), depth + 1)
+            else:
+                out.append((prefix + element.name, element, nets))
+
+    top_cell = cells[top]
+    walk(top_cell, "", {port: port for port in top_cell.ports}, 0)
+    return out

@@ -1,22 +1,176 @@
 # ----------------------------------------------------------------------------
-# size.py  sweeps, fits and the corner-wide sizing of the core
+# size.py  sizing flow of the core, writes sizes.txt
 # ----------------------------------------------------------------------------
 import math
 import pathlib
 import sys
+import time
 
-from sizing import characterise, compare, constraints, gp, monomial
+from sizing import characterise, circuit, constraints, gp, measure, monomial
 
 OUTPUT = pathlib.Path(__file__).resolve().parent / "sizes.txt"
 GRID = 0.005
 FINGER_MAX = 10.0
-RPPD_WIDTH = 0.5
-STARTS = 16
+STARTS = 3
 SEED = 7
+PASSES = 6
 ACTIVE = 0.98
+SIZED = ["tt", "slow", "fast", "slow_hot", "fast_cold"]
+CHECKED = ["tt_3v6"]
 
-INITIAL = {"w_pass": 1000, "l_pass": 0.5, "cc": 10, "w1": 16, "l1": 4, "w3": 4, "l3": 4,
-           "l6": 1, "w7": 4, "l7": 2, "rd": 3e5, "cd": 50, "i1": 0.5, "i2": 1, "a1": 0.1}
+ROLES = {"pass": ("sg13_hv_pmos", "source"), "pair": ("sg13_hv_pmos", "pair"),
+         "mirror": ("sg13_hv_nmos", "source"), "amp": ("sg13_hv_nmos", "source"),
+         "load": ("sg13_hv_pmos", "source")}
+
+INITIAL = {"w_pass": 1000.0, "l_pass": 0.5, "w1": 32.0, "l1": 4.0, "w3": 4.0, "l3": 2.0,
+           "w6": 4.0, "l6": 1.0, "w7": 8.0, "l7": 1.0, "cc": 10.0, "cd": 50.0, "rd": 150.0,
+           "cf": 1.0, "i1": 1.0, "a1": 0.04, "a2": 0.1, "r": 1.1}
+
+
+# ----------------------------------------------------------------------------
+# Corner points
+# ----------------------------------------------------------------------------
+def lookups_for(corners):
+    out = {}
+    for corner in corners:
+        for role, (device, body) in ROLES.items():
+            vsb = round(monomial.pair_body(corner), 3) if body == "pair" else 0.0
+            out[(role, corner)] = monomial.Lookup(characterise.sweep(device, corner, vsb))
+    return out
+
+
+def unit_mirrors():
+    return {(name, load): 1.0 for name in ("a1", "a2", "tail", "copy", "load") for load in constraints.LOADS}
+
+
+def levels(point, lookups, values, core):
+    """Node levels and branch currents of a design at one point."""
+    keys = ("sense", "tail_gate", "load_gate", "copy_gate", "tail_reference", "load_reference",
+            "tail_vsd", "vsg_pass", "pass_current")
+    out = {key: {} for key in keys}
+    vbat = point.vbat
+    look = lambda role, q, w, l, i, vds: lookups[(role, point.name)](q, i, w, l, vds)
+    rw, rl, _ = circuit.geometry(core.element(circuit.TAIL_REFERENCE))
+    cw, cl, _ = circuit.geometry(core.element(circuit.COPY_DIODE))
+    for load in constraints.LOADS:
+        currents = constraints.true_currents(values, point, load)
+        pass_current = point.divider_current + constraints.LOADS[load]
+        vsg_pass = look("pass", "vgs", values["w_pass"], values["l_pass"], pass_current, vbat - constraints.VOUT)
+        half = currents["tail"] / 2
+        vsg1 = look("pair", "vgs", values["w1"], values["l1"], half, 0.8)
+        out["sense"][load] = currents["sense"]
+        out["pass_current"][load] = pass_current
+        out["vsg_pass"][load] = vsg_pass
+        out["tail_reference"][load] = currents["tail_reference"]
+        out["load_reference"][load] = currents["load_reference"]
+        out["tail_gate"][load] = vbat - look("load", "vgs", rw, rl, currents["tail_reference"], 1.0)
+        out["load_gate"][load] = vbat - look("load", "vgs", values["w7"], values["l7"],
+                                             currents["load_reference"], 1.0)
+        out["copy_gate"][load] = look("mirror", "vgs", cw, cl, currents["tail_reference"], 0.7)
+        out["tail_vsd"][load] = vbat - constraints.VREF - vsg1
+        if load == "idle":
+            vgs3 = look("mirror", "vgs", values["w3"], values["l3"], half, 0.7)
+            stage2 = currents["stage2"]
+            vgs6 = look("amp", "vgs", values["w6"], values["l6"], stage2, vbat - vsg_pass)
+            replica = look("amp", "vgs", values["w6"], values["l6"], stage2, 0.7)
+            out["vsd1"] = constraints.VREF + vsg1 - max(vgs3, vgs6)
+            out["vgs3"] = vgs3
+            out["tail_vdsat"] = look("load", "vdsat", rw, rl, currents["tail"], 1.0)
+            out["doublet_voltage"] = max(abs(vgs6 - replica), 1e-3)
+    out["driver_current"] = circuit.DRIVER_STANDBY
+    return out
+
+
+def build_points(corners, core, lookups, values):
+    """Corner points with measured ratios at the levels of a design."""
+    units_tt = measure.unit_values("tt")
+    points = []
+    for corner in corners:
+        info = characterise.POINTS[corner]
+        units = measure.unit_values(corner)
+        resistor = units["rppd_unit"] / units_tt["rppd_unit"]
+        divider = characterise.VOUT / (core.divider_ohms * units["rppd_unit"] / measure.rd_unit_formula())
+        bias_scale = (info["temp"] + 273.15) / 300.15 / resistor
+        # The array is measured at the design's own finger count, and the
+        # program scales the sense share by 1 / W around it.
+        fingers = max(1, round(values["w_pass"] / FINGER_MAX))
+        array = (FINGER_MAX * fingers, snap(values["l_pass"]), fingers)
+        sense = core.sense_ratio(corner, array)
+        point = constraints.Point(corner, info["vbat"], info["temp"], resistor,
+                                  units["cmim_density"] / characterise.CMIM_DENSITY, bias_scale, divider,
+                                  {load: entry["ratio"] for load, entry in sense.items()},
+                                  unit_mirrors(), {"array_w": array[0]})
+        for _ in range(2):
+            level = levels(point, lookups, values, core)
+            point.mirrors = core.mirror_ratios(corner, level, values)
+        point.fixed = core.fixed(corner, lookups, level, values, sense)
+        point.fixed["array_w"] = array[0]
+        pair = mosfet(values["w1"], values["l1"])
+        point.fixed["pair_tau"] = {
+            load: measure.transit(corner, (pair["w"], pair["l"], pair["ng"]), level["tail_reference"][load] / 2,
+                                  level["vgs3"], f"pair {load}")
+            for load in constraints.LOADS}
+        points.append(point)
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Solve
+# ----------------------------------------------------------------------------
+# Every limit group (one row of the report, all corners and loads) gets a
+# slack s >= 1 that divides its posynomials, and the objective carries
+# s ** PENALTY. The program stays a geometric program, always has a
+# solution, and returns every slack at 1 when the limits can all be met.
+PENALTY = 20.0
+DEFINITIONS = ("bound", "impedance", "swing", "slack >=")
+
+
+def group_of(name):
+    return name.split(" [")[0]
+
+
+def elastic(constraint_set):
+    """Constraints with one slack variable per limit group."""
+    out, groups = [], {}
+    for constraint in constraint_set:
+        group = group_of(constraint.name)
+        if any(word in group for word in DEFINITIONS):
+            out.append(constraint)
+            continue
+        slack = groups.setdefault(group, f"slack {len(groups)}")
+        out.append(gp.Constraint(constraint.name, constraint.posynomial / gp.variable(slack)))
+    return out, groups
+
+
+def solve(points, fits, start, lookups):
+    """Sequence of elastic geometric programs, condensed and calibrated at the last answer."""
+    at = dict(start)
+    bounds = constraints.bounds(points)
+    for name, (low, high) in bounds.items():
+        at.setdefault(name, math.sqrt(low * high))
+    history = []
+    for index in range(PASSES):
+        scales = constraints.calibration(at, points, fits, lookups)
+        constraint_set = constraints.build(points, fits, at, scales)
+        program, groups = elastic(constraint_set)
+        objective = constraints.objective(points)
+        program_bounds = dict(bounds)
+        for slack in groups.values():
+            program_bounds[slack] = (1.0, 1e6)
+            objective = objective * gp.variable(slack) ** PENALTY
+        result = gp.solve(objective, program, program_bounds, starts=STARTS if index == 0 else 1,
+                          seed=SEED + index, initial=at)
+        values = {k: v for k, v in result.values.items() if not k.startswith("slack ")}
+        moved = max(abs(math.log(values[n] / at[n])) for n in constraints.DESIGN_BOUNDS)
+        history.append({"objective": constraints.objective(points)(values), "moved": moved,
+                        "feasible": result.feasible, "agreeing": result.agreeing, "starts": result.starts,
+                        "spread": result.spread})
+        at = values
+        if moved < 2e-3:
+            break
+    slacks = {group: result.values[slack] for group, slack in groups.items()}
+    scales = constraints.calibration(at, points, fits, lookups)
+    return at, constraints.build(points, fits, at, scales), slacks, history
 
 
 # ----------------------------------------------------------------------------
@@ -26,47 +180,58 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def mosfet(width, length):
-    fingers = max(1, math.ceil(width / FINGER_MAX - 1e-9))
-    finger = snap(width / fingers)
-    return {"w": finger * fingers, "l": snap(length), "ng": fingers}
+def mosfet(width, length, finger_max=FINGER_MAX):
+    fingers = max(1, math.ceil(width / finger_max - 1e-9))
+    finger = max(snap(width / fingers), 0.15)
+    return {"w": round(finger * fingers, 3), "l": snap(length), "ng": fingers}
 
 
-def resistor(ohms):
-    contacts = 2 * characterise.RPPD_CONTACT / (RPPD_WIDTH * 1e-6)
-    length = snap(max(ohms - contacts, characterise.RPPD_SHEET) / characterise.RPPD_SHEET * RPPD_WIDTH)
-    return {"w": RPPD_WIDTH, "l": length,
-            "r": characterise.RPPD_SHEET * length / RPPD_WIDTH + contacts}
+def resistor(ohms, unit_length_max=80.0, width=0.5):
+    """Equal rppd units of one width in series (tt kit value)."""
+    per_square = measure.unit_values("tt")["rppd_unit"] / measure.rd_unit_formula() * characterise.RPPD_SHEET
+    contacts = measure.unit_values("tt")["rppd_unit"] / measure.rd_unit_formula() * 2 * characterise.RPPD_CONTACT / (width * 1e-6)
+    units = max(1, math.ceil(ohms / (per_square * unit_length_max / width + contacts)))
+    length = snap((ohms / units - contacts) / per_square * width)
+    return {"w": width, "l": length, "units": units, "r": units * (per_square * length / width + contacts)}
 
 
-def capacitor(farads):
-    side = snap(math.sqrt(farads / characterise.CMIM_DENSITY))
-    return {"w": side, "l": side, "c": characterise.CMIM_DENSITY * side * side * 1e12}
+def capacitor(farads, side_max=80.0):
+    """Equal square cmim units in parallel."""
+    area = farads / characterise.CMIM_DENSITY
+    units = max(1, math.ceil(area / side_max ** 2))
+    side = snap(math.sqrt(area / units))
+    return {"w": side, "l": side, "units": units, "c": units * characterise.CMIM_DENSITY * side * side}
 
 
-def rounded(values):
-    """Sizes on the grid and the variables they give back."""
-    extra = constraints.derived(values)
+def rounded(values, core):
+    """Sizes on the grid and the design point they give back."""
+    diode_w, diode_l, _ = circuit.geometry(core.element(circuit.SENSE_DIODE))
+    copy_w, copy_l, _ = circuit.geometry(core.element(circuit.COPY_DIODE))
     devices = {
-        "MP": mosfet(values["w_pass"], values["l_pass"]),
-        "MS": mosfet(values["w_pass"] / constraints.SENSE_RATIO, values["l_pass"]),
+        "MP": {"w": 10.0 * round(values["w_pass"] / 10.0), "l": snap(values["l_pass"]),
+               "ng": int(round(values["w_pass"] / 10.0))},
         "M1/M2": mosfet(values["w1"], values["l1"]),
         "M3/M4": mosfet(values["w3"], values["l3"]),
-        "M6": mosfet(extra["w6"], extra["l6"]),
+        "M6": mosfet(values["w6"], values["l6"]),
         "M7": mosfet(values["w7"], values["l7"]),
+        "MA1": mosfet(values["a1"] * diode_w / diode_l, 1.0),
+        "MA2": mosfet(values["a2"] * diode_w / diode_l, 1.0),
+        "MCM": mosfet(values["r"] * copy_w / copy_l * 4.0, 4.0),
     }
-    elements = {
-        "Cc": capacitor(values["cc"] * 1e-12),
-        "Cd": capacitor(values["cd"] * 1e-12),
-        "Rd": resistor(values["rd"]),
-        "Rdiv": resistor(1.2 / constraints.DIVIDER_CURRENT / 2),
-    }
+    elements = {"Cc": capacitor(values["cc"] * 1e-12), "Cr": capacitor(values["cc"] * 1e-12),
+                "Cd": capacitor(values["cd"] * 1e-12), "Cf": capacitor(values["cf"] * 1e-12),
+                "Rd": resistor(values["rd"] * 1e3)}
     back = dict(values)
     back.update(w_pass=devices["MP"]["w"], l_pass=devices["MP"]["l"],
                 w1=devices["M1/M2"]["w"], l1=devices["M1/M2"]["l"],
                 w3=devices["M3/M4"]["w"], l3=devices["M3/M4"]["l"],
-                l6=devices["M6"]["l"], w7=devices["M7"]["w"], l7=devices["M7"]["l"],
-                cc=elements["Cc"]["c"], cd=elements["Cd"]["c"], rd=elements["Rd"]["r"])
+                w6=devices["M6"]["w"], l6=devices["M6"]["l"], w7=devices["M7"]["w"], l7=devices["M7"]["l"],
+                a1=devices["MA1"]["w"] / devices["MA1"]["l"] / (diode_w / diode_l),
+                a2=devices["MA2"]["w"] / devices["MA2"]["l"] / (diode_w / diode_l),
+                r=devices["MCM"]["w"] / devices["MCM"]["l"] / (copy_w / copy_l),
+                cc=elements["Cc"]["c"] * 1e12, cd=elements["Cd"]["c"] * 1e12, cf=elements["Cf"]["c"] * 1e12,
+                rd=elements["Rd"]["r"] / 1e3)
+    back["i1"] = round(values["i1"] * 10 / 0.5) * 0.5 / 10
     return devices, elements, back
 
 
@@ -74,30 +239,33 @@ def rounded(values):
 # Binding constraints
 # ----------------------------------------------------------------------------
 OWNERS = {
-    "MP": ["w_pass", "l_pass"], "MS": ["w_pass"], "M1/M2": ["w1", "l1"],
-    "M3/M4": ["w3", "l3"], "M6": ["l6", "i2"], "M7": ["w7", "l7"],
-    "Cc": ["cc"], "Cd": ["cd"], "Rd": ["rd"], "Rdiv": [],
-    "I1_0, a1": ["i1", "a1"], "I2_0, a2": ["i2"],
+    "MP": ["w_pass", "l_pass"], "M1/M2": ["w1", "l1"], "M3/M4": ["w3", "l3"],
+    "M6": ["w6", "l6"], "M7": ["w7", "l7"], "MA1": ["a1"], "MA2": ["a2"], "MCM": ["r"],
+    "Cc": ["cc"], "Cr": ["cc"], "Cd": ["cd"], "Cf": ["cf"], "Rd": ["rd"], "I1_0": ["i1"],
 }
 
 
 def binding(values, constraint_set, names, count=2):
-    active = {n: f for n, f in constraint_set.items() if f(values) >= ACTIVE}
+    """Active limits that move most with the named variables."""
     notes = []
     for name in names:
-        low, high = constraints.BOUNDS[name]
+        low, high = constraints.DESIGN_BOUNDS[name]
         if values[name] <= low * 1.005:
             notes.append((math.inf, f"{name} at its floor"))
         elif values[name] >= high * 0.995:
             notes.append((math.inf, f"{name} at its ceiling"))
-    for cname, function in active.items():
-        base = function(values)
+    for constraint in constraint_set:
+        if any(word in group_of(constraint.name) for word in DEFINITIONS):
+            continue
+        base = constraint(values)
+        if base < ACTIVE:
+            continue
         for name in names:
             moved = dict(values)
             moved[name] = values[name] * 1.01
-            sensitivity = abs(math.log(function(moved) / base) / math.log(1.01))
+            sensitivity = abs(math.log(constraint(moved) / base) / math.log(1.01))
             if sensitivity > 0.05:
-                notes.append((sensitivity, cname))
+                notes.append((sensitivity, constraint.name))
     seen, out = set(), []
     for _, text in sorted(notes, key=lambda t: -t[0]):
         if text not in seen:
@@ -109,159 +277,7 @@ def binding(values, constraint_set, names, count=2):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-def decibels(ratio):
-    return 20 * math.log10(ratio)
-
-
-def figure_rows(figures):
-    rows = [("corner", "UGF 0 mA kHz", "UGF 10 mA MHz", "p2 0 mA 200 pF MHz", "p2 0 mA 50 pF MHz",
-             "PM 0 mA deg", "PM 10 mA deg", "rej 1k 0 mA dB", "rej 1k 10 mA dB",
-             "rej 100k 10 mA dB", "offset sigma mV", "Iq uA")]
-    for corner in characterise.CORNERS:
-        idle, full = figures[(corner, "idle")], figures[(corner, "full")]
-        quiescent = (constraints.BIAS_CORE + constraints.BOOSTER_STANDBY
-                     + idle["pass_current"] * (1 + 1 / constraints.SENSE_RATIO) + 2 * idle["i1"] + 3 * idle["i2"])
-        rows.append((corner, f"{idle['ugf'] / 1e3:.1f}", f"{full['ugf'] / 1e6:.3f}",
-                     f"{idle['p2_200'] / 1e6:.3f}", f"{idle['p2_50'] / 1e6:.3f}",
-                     f"{min(idle['pm_50'], idle['pm_200']):.1f}", f"{min(full['pm_50'], full['pm_200']):.1f}",
-                     f"{decibels(idle['rejection_1k']):.1f}", f"{decibels(full['rejection_1k']):.1f}",
-                     f"{decibels(full['rejection_100k']):.1f}", f"{idle['offset'] * 1e3:.2f}",
-                     f"{quiescent * 1e6:.1f}"))
-    return rows
-
-
-def write(path, result, devices, elements, back, figures, constraint_set, missed, fits, comparison):
-    split = constraints.bias_split(back)
-    lines = [
-        "# sizes.txt  solved sizes of the core",
-        "# Generated by sizing/size.py (make size). Do not edit by hand.",
-        "",
-        "# " + "-" * 76,
-        "# Devices",
-        "# " + "-" * 76,
-    ]
-    rows = [("element", "type", "W um", "L um", "ng", "binding constraint")]
-    kinds = {"MP": "sg13_hv_pmos", "MS": "sg13_hv_pmos", "M1/M2": "sg13_hv_pmos",
-             "M3/M4": "sg13_hv_nmos", "M6": "sg13_hv_nmos", "M7": "sg13_hv_pmos"}
-    for name, size in devices.items():
-        reason = "W_pass/1000, sense copy" if name == "MS" else \
-            "; ".join(binding(result.values, constraint_set, OWNERS[name]))
-        if name == "M6":
-            reason = "equal current per square with M3/M4; " + reason
-        rows.append((name, kinds[name], f"{size['w']:.3f}", f"{size['l']:.3f}", str(size["ng"]), reason))
-    lines += table(rows)
-
-    lines += ["", "# " + "-" * 76, "# Passives", "# " + "-" * 76]
-    rows = [("element", "type", "value", "w um", "l um", "binding constraint")]
-    for name, size in elements.items():
-        if "c" in size:
-            value = f"{size['c']:.3f} pF"
-            kind = "cap_cmim"
-        else:
-            value = f"{size['r'] / 1e3:.2f} kohm"
-            kind = "rppd"
-        reason = "two equal strings, 66 uA at 1.2 V" if name == "Rdiv" else \
-            "; ".join(binding(result.values, constraint_set, OWNERS[name]))
-        rows.append((name, kind, value, f"{size['w']:.3f}", f"{size['l']:.3f}", reason))
-    lines += table(rows)
-
-    lines += ["", "# " + "-" * 76, "# Bias currents (I = I_0 * k + a * I_sense)", "# " + "-" * 76]
-    lines += ["I_0 is the reference at tt and k the bias scale of the corner"
-              " (" + ", ".join(f"{c} {constraints.bias_scale(c):.2f}" for c in characterise.CORNERS) + ").", ""]
-    rows = [("current", "I_0 uA", "a", "tt 0 mA uA", "tt 10 mA uA", "slow 0 mA uA", "fast 10 mA uA",
-             "binding constraint")]
-    for name, key, owner in (("I1 tail", "i1", "I1_0, a1"), ("I2 stage 2", "i2", "I2_0, a2")):
-        fixed, slope = split[key]
-        reason = "; ".join(binding(result.values, constraint_set, OWNERS[owner]))
-        if key == "i2":
-            reason = "a2 = a1 I2_0 / I1_0; " + reason
-        rows.append((name, f"{fixed * 1e6:.3f}", f"{slope:.3f}",
-                     f"{figures[('tt', 'idle')][key] * 1e6:.2f}", f"{figures[('tt', 'full')][key] * 1e6:.2f}",
-                     f"{figures[('slow', 'idle')][key] * 1e6:.2f}", f"{figures[('fast', 'full')][key] * 1e6:.2f}",
-                     reason))
-    rows.append(("booster", f"{constraints.BOOSTER_STANDBY * 1e6:.1f}", "-", "-",
-                 f"{constraints.BOOSTER_CURRENT * 1e6:.0f} active", "-", "-", "fixed, standby and full unbalance"))
-    lines += table(rows)
-
-    lines += ["", "# " + "-" * 76, "# Solved figures after rounding", "# " + "-" * 76]
-    lines += table(figure_rows(figures))
-    area = constraints.capacitor_area(back)
-    lines += ["", f"capacitor area (Cc + Cd)   {area:.0f} um2",
-              f"quiescent current at tt    {constraints.quiescent(back) * 1e6:.1f} uA "
-              f"(limit {constraints.QUIESCENT_MAX * 1e6:.0f} uA)"]
-
-    lines += ["", "# " + "-" * 76, "# Battery ramp (reported, not a constraint)", "# " + "-" * 76]
-    lines += ["GATE must rise with VBAT during the 10 us ramp, which drives Cc dVBAT/dt through stage 2",
-              "or the booster. The design leaves it to the booster and a slower soft-start.", ""]
-    rows = [("corner", "VBAT V", "Cc dVBAT/dt uA", "stage 2 pull-up uA", "ratio", "booster uA")]
-    for corner, info in characterise.CORNERS.items():
-        idle = figures[(corner, "idle")]
-        rows.append((corner, f"{info['vbat']:.1f}", f"{idle['ramp_current'] * 1e6:.2f}", f"{idle['i2'] * 1e6:.2f}",
-                     f"{idle['ramp_current'] / idle['i2']:.2f}", f"{idle['booster'] * 1e6:.0f}"))
-    lines += table(rows)
-
-    lines += ["", "# " + "-" * 76, "# Fit ranges and fixed values", "# " + "-" * 76]
-    for name, region in monomial.REGIONS.items():
-        worst = {q: max(fits[(name, c, q)].max_percent for c in characterise.CORNERS) for q in ("gm", "gds", "vgs")}
-        lines.append(f"fit {name:10s} {region.device}  I/W {region.density[0]:.1e} to {region.density[1]:.1e} A/um,"
-                     f" L {region.length[0]} to {region.length[1]} um, VDS {region.vds[0]} to {region.vds[1]} V,"
-                     f" worst error gm {worst['gm']:.0f} %, gds {worst['gds']:.0f} %, VGS {worst['vgs']:.0f} %")
-    lines += [f"arctan(x) ~ {constraints.ATAN_COEFFICIENT} x^{constraints.ATAN_EXPONENT}, within"
-              f" {constraints.ATAN_ERROR[0]} to +{constraints.ATAN_ERROR[1]} % over"
-              f" {constraints.ATAN_RANGE[0]} <= x <= {constraints.ATAN_RANGE[1]}",
-              "fixed: W6 for equal current per square with M3/M4, a2 = a1 I2_0 / I1_0, no stage 2 or mirror",
-              "       degeneration, bias currents scaled by T / R_rppd over corners, booster 40 uA active and",
-              "       7 uA standby at tt, tail VSD_sat 0.2 V, bias references at least 0.25 uA"]
-
-    lines += ["", "# " + "-" * 76, "# Missed constraints", "# " + "-" * 76]
-    lines += missed or ["none"]
-
-    lines += [""] + comparison
-    pathlib.Path(path).write_text("\n".join(lines) + "\n")
-
-
-def read_sizes(path=OUTPUT):
-    """Devices, passives and per-corner figures of a sizes.txt."""
-    text = pathlib.Path(path).read_text()
-    if "Generated by sizing/size.py" not in text:
-        raise ValueError(f"{path} is not a generated sizes file")
-    sections, current = {}, None
-    for line in text.splitlines():
-        if line.startswith("# ") and not line.startswith("# -") and not line.startswith("# sizes"):
-            current = line[2:].split(" (")[0].strip()
-            sections[current] = []
-        elif current and line.strip() and not line.startswith("#"):
-            sections[current].append(line)
-    try:
-        devices = {}
-        for line in sections["Devices"][1:]:
-            cells = line.split()
-            devices[cells[0]] = {"w": float(cells[2]), "l": float(cells[3]), "ng": int(cells[4])}
-        passives = {}
-        for line in sections["Passives"][1:]:
-            cells = line.split()
-            if cells[1] == "none":
-                passives[cells[0]] = None
-                continue
-            passives[cells[0]] = {"value": float(cells[2]), "unit": cells[3],
-                                  "w": float(cells[4]), "l": float(cells[5])}
-        lines = [l for l in sections["Solved figures after rounding"] if not l.startswith("capacitor")
-                 and not l.startswith("quiescent")]
-        header = [h.strip() for h in lines[0].split("  ") if h.strip()]
-        figures = {}
-        for line in lines[1:]:
-            cells = line.split()
-            if len(cells) != len(header):
-                raise ValueError(f"figure row has {len(cells)} cells, expected {len(header)}")
-            figures[cells[0]] = dict(zip(header[1:], map(float, cells[1:])))
-    except (KeyError, IndexError) as error:
-        raise ValueError(f"garbled sizes file {path}: {error}") from error
-    for name in ("MP", "M1/M2", "M3/M4", "M6", "M7"):
-        if name not in devices:
-            raise ValueError(f"{path} lacks {name}")
-    if "Cc" not in passives or set(figures) != set(characterise.CORNERS):
-        raise ValueError(f"{path} lacks Cc or a corner")
-    return {"devices": devices, "passives": passives, "figures": figures}
+RULE = "# " + "-" * 76
 
 
 def table(rows):
@@ -269,40 +285,254 @@ def table(rows):
     return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
 
 
-def missed_constraints(constraint_set, values, label):
-    out = []
-    for name, function in constraint_set.items():
-        value = function(values)
-        if value > 1.001:
-            out.append(f"{label}: {name} missed by {100 * (value - 1):.1f} % of its limit")
-    return out
+def section(title):
+    return ["", RULE, f"# {title}", RULE]
+
+
+FIGURE_COLUMNS = ["corner", "load", "cload pF", "UGF kHz", "PM deg", "DC gain dB", "rej 1k dB",
+                  "rej 100k dB", "p2 MHz"]
+
+
+def figure_rows(prediction, corners):
+    rows = [tuple(FIGURE_COLUMNS)]
+    for corner in corners:
+        for load in constraints.LOADS:
+            entry = prediction[(corner, load)]
+            for cload in constraints.CLOADS:
+                tag = int(round(cload * 1e12))
+                rows.append((corner, load, str(tag), f"{entry[f'ugf_{tag}'] / 1e3:.1f}", f"{entry[f'pm_{tag}']:.1f}",
+                             f"{entry[f'dc_gain_{tag}']:.1f}", f"{entry[f'rejection_1k_{tag}']:.1f}",
+                             f"{entry[f'rejection_100k_{tag}']:.1f}", f"{entry[f'p2_{tag}'] / 1e6:.2f}"))
+    return rows
+
+
+def write(path, devices, elements, values, rounded_values, constraint_set, slacks, history, points,
+          prediction, fits, core, netlist_prediction):
+    lines = ["# sizes.txt  solved sizes of the core",
+             "# Generated by sizing/size.py (make size). Do not edit by hand."]
+
+    lines += section("Devices")
+    lines += ["Each sized transistor is given with the core instances that carry it and the limits that",
+              "bind it at the solved point.", ""]
+    kinds = {"MP": "sg13_hv_pmos", "M1/M2": "sg13_hv_pmos", "M3/M4": "sg13_hv_nmos", "M6": "sg13_hv_nmos",
+             "M7": "sg13_hv_pmos", "MA1": "sg13_hv_nmos", "MA2": "sg13_hv_nmos", "MCM": "sg13_hv_nmos"}
+    rows = [("element", "type", "W um", "L um", "ng", "instances", "binding constraint")]
+    for name, size in devices.items():
+        reason = "; ".join(binding(values, constraint_set, OWNERS[name]))
+        rows.append((name, kinds[name], f"{size['w']:.3f}", f"{size['l']:.3f}", str(size["ng"]),
+                     ",".join(circuit.TRANSISTORS[name]), reason))
+    lines += table(rows)
+
+    lines += ["", "The transistors below are read from the netlist and not set by the sizing.", ""]
+    rows = [("instance", "type", "W um", "L um", "ng", "role")]
+    sized = {path for name in devices for path in circuit.TRANSISTORS[name]}
+    for instance, (element, _) in core.devices.items():
+        if element.kind != "mosfet" or instance in sized:
+            continue
+        rows.append((instance, element.model, f"{circuit.um(element, 'w'):.3f}", f"{circuit.um(element, 'l'):.3f}",
+                     str(element.fingers), circuit.ROLE_OF.get(instance, "not set by the sizing")))
+    lines += table(rows)
+
+    lines += section("Passives")
+    lines += ["Capacitors are equal cmim units in parallel, Rd equal rppd units in series.", ""]
+    rows = [("element", "type", "value", "units", "unit w um", "unit l um", "instances", "binding constraint")]
+    for name, size in elements.items():
+        if "c" in size:
+            value, kind = f"{size['c'] * 1e12:.3f} pF", "cap_cmim"
+        else:
+            value, kind = f"{size['r'] / 1e3:.2f} kohm", "rppd"
+        reason = "; ".join(binding(values, constraint_set, OWNERS[name]))
+        if name == "Cr":
+            reason = "equal to Cc; " + reason
+        rows.append((name, kind, value, str(size["units"]), f"{size['w']:.3f}", f"{size['l']:.3f}",
+                     circuit.UNIT_GROUPS[name], reason))
+    lines += table(rows)
+
+    lines += section("Bias")
+    lines += ["The tail reference is I1_0 k + a1 x Isense, the load reference r x tail reference +",
+              "a2 x Isense, where k is the corner's bias scale. Ratios are width over length ratios;",
+              "the measured current ratios are listed under Measured ratios.", ""]
+    rows = [("quantity", "value", "set by", "binding constraint")]
+    rows.append(("I1_0 uA", f"{rounded_values['i1']:.3f}", "wealdo_bias xmo1 over xmn1",
+                 "; ".join(binding(values, constraint_set, ["i1"]))))
+    for key, label, source in (("a1", "a1", "xma1 over xmad"), ("a2", "a2", "xma2 over xmad"),
+                               ("r", "r", "xmcm over xmcd")):
+        rows.append((label, f"{rounded_values[key]:.4f}", source, "; ".join(binding(values, constraint_set, [key]))))
+    lines += table(rows)
+
+    lines += section("Currents")
+    lines += ["Branch currents follow from the rounded sizes at each corner.", ""]
+    rows = [("corner", "k", "Isense 0 mA uA", "Isense 10 mA uA", "tail 0 mA uA", "tail 10 mA uA",
+             "stage 2 0 mA uA", "stage 2 10 mA uA", "load/pull-down share 10 mA", "Iq uA")]
+    for point in points:
+        idle, full = prediction[(point.name, "idle")]["elements"], prediction[(point.name, "full")]["elements"]
+        rows.append((point.name, f"{point.bias_scale:.2f}", f"{idle['sense'] * 1e6:.2f}", f"{full['sense'] * 1e6:.1f}",
+                     f"{idle['tail'] * 1e6:.2f}", f"{full['tail'] * 1e6:.2f}", f"{idle['stage2'] * 1e6:.2f}",
+                     f"{full['stage2'] * 1e6:.2f}", f"{full['share_ratio']:.2f}",
+                     f"{constraints.quiescent(point)(rounded_values):.1f}"))
+    lines += table(rows)
+
+    lines += section("Predicted figures")
+    lines += ["The figures below come from the small-signal network of the core with device values",
+              "looked up in the sweeps at the rounded sizes (tt_3v6 is tt at 3.6 V, the transistor check).", ""]
+    lines += table(figure_rows(prediction, [p.name for p in points]))
+
+    lines += section("Netlist figures")
+    lines += ["The same network at the sizes the netlist carries now.", ""]
+    lines += table(figure_rows(netlist_prediction, [p.name for p in points]))
+
+    lines += section("Measured ratios")
+    lines += ["Each ratio is the current ratio measured by an operating point of the real devices at the",
+              "VDS the copy sees, over the width ratio; sense is the sense finger over the array at the",
+              "solved width. The pair delay is the lag of the pair's drain current behind its gate, from",
+              "a short AC run of the solved pair; the quasi-static gm misses it.", ""]
+    names = ["a1", "a2", "tail", "copy", "load"]
+    rows = [("corner", "sense 0 mA", "sense 10 mA") + tuple(f"{n} {l}" for n in names for l in ("0 mA", "10 mA"))
+            + ("pair delay 0 mA ns", "pair delay 10 mA ns")]
+    for point in points:
+        rows.append((point.name, f"{point.sense['idle']:.5f}", f"{point.sense['full']:.5f}")
+                    + tuple(f"{point.mirrors[(n, l)]:.3f}" for n in names for l in ("idle", "full"))
+                    + tuple(f"{point.fixed['pair_tau'][l] * 1e9:.2f}" for l in ("idle", "full")))
+    lines += table(rows)
+
+    lines += section("Fits")
+    lines += [f"Every fit holds inside one region with VDS >= VDSAT + {monomial.SATURATION_MARGIN} V,"
+              " the pair with the body bias it sees.", ""]
+    summary = monomial.summary(fits)
+    rows = [("region", "device", "I/W A/um", "L um", "gm rms/worst %", "gds rms/worst %", "Cgs rms/worst %",
+             "VGS rms/worst %")]
+    for name, region in monomial.REGIONS.items():
+        cell = lambda q: f"{summary[(name, q)][0]:.1f}/{summary[(name, q)][1]:.1f}"
+        rows.append((name, region.device, f"{region.density[0]:.0e}-{region.density[1]:.0e}",
+                     f"{region.length[0]}-{region.length[1]}", cell("gm"), cell("gds"), cell("cgs"), cell("vgs")))
+    lines += table(rows)
+
+    lines += section("Program")
+    first, last = history[0], history[-1]
+    lines += [f"{len(history)} condensation passes, {first['starts']} seeded starts in the first"
+              f" ({first['agreeing']} agreeing), objective {last['objective']:.2f} uA at tt with its"
+              " area tie-break.",
+              "The gate charge of the 0 to 10 mA edge, (Cc + Cg) dVSG / (N Cf D) <= 1 with N = 16 and",
+              "D = 160 mV, credits the transient driver alone, so stage 2's share of the charge is margin.",
+              "Cr is taken equal to Cc and no rejection is credited to it, because M7r shares its node",
+              "and returns most of the feed-forward through the doublet and n1.",
+              f"The n1 pole is held at {constraints.N1_POLE_RATIO:g} x UGF, not 10 x, and the phase-margin"
+              " rows carry its lag.",
+              "The doublet start-up charge takes V(n1) as the level step between n1 and the replica node,",
+              "because Cd returns to the replica and holds no charge in regulation.",
+              f"Held fixed: bias core {circuit.BIAS_CORE:g} uA and driver standby {circuit.DRIVER_STANDBY * 1e6:g} uA"
+              " at tt, bias scale T / R(rppd), wiring per net from the drawn core.",
+              "Limits that cannot all be met carry a slack each; the misses are listed below."]
+
+    lines += section("Missed constraints")
+    missed = [(group, value) for group, value in slacks.items() if value > 1.001]
+    rows = [("limit", "missed by %")] + [(group, f"{100 * (value - 1):.1f}") for group, value in
+                                          sorted(missed, key=lambda item: -item[1])]
+    lines += table(rows) if missed else ["none"]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Reading sizes.txt
+# ----------------------------------------------------------------------------
+def read_sizes(path=OUTPUT):
+    """Devices, passives, bias and predicted figures of a generated sizes file."""
+    path = pathlib.Path(path)
+    text = path.read_text()
+    if "Generated by sizing/size.py" not in text:
+        raise ValueError(f"{path} is not a generated sizes file")
+    sections, current = {}, None
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        ruled = 0 < k < len(lines) - 1 and lines[k - 1] == RULE and lines[k + 1] == RULE
+        if ruled:
+            current = line[2:].strip()
+            sections[current] = []
+        elif current is not None and not line.startswith("#"):
+            sections[current].append(line)
+
+    def rows(name, first):
+        """Rows of the first table in a section whose header starts with first."""
+        body = sections.get(name)
+        if body is None:
+            raise ValueError(f"{path} has no section {name}")
+        for k, line in enumerate(body):
+            if line.split()[:1] == [first]:
+                out = []
+                for row in body[k + 1:]:
+                    if not row.strip():
+                        break
+                    out.append(row.split())
+                if out:
+                    return [out]
+        raise ValueError(f"{path}: section {name} has no table")
+
+    try:
+        devices = {}
+        for cells in rows("Devices", "element")[0]:
+            devices[cells[0]] = {"w": float(cells[2]), "l": float(cells[3]), "ng": int(cells[4])}
+        passives = {}
+        for cells in rows("Passives", "element")[0]:
+            passives[cells[0]] = {"value": float(cells[2]), "unit": cells[3], "units": int(cells[4]),
+                                  "w": float(cells[5]), "l": float(cells[6])}
+        bias = {}
+        for cells in rows("Bias", "quantity")[0]:
+            key = "i1" if cells[0] == "I1_0" else cells[0]
+            bias[key] = float(cells[2] if cells[0] == "I1_0" else cells[1])
+        figures = {name: {} for name in ("Predicted figures", "Netlist figures")}
+        for name, table_of in figures.items():
+            for cells in rows(name, "corner")[0]:
+                if len(cells) != len(FIGURE_COLUMNS):
+                    raise ValueError(f"figure row has {len(cells)} cells, expected {len(FIGURE_COLUMNS)}")
+                table_of[(cells[0], cells[1], int(cells[2]))] = {
+                    "ugf": float(cells[3]) * 1e3, "pm": float(cells[4]), "dc_gain": float(cells[5]),
+                    "rejection_1k": float(cells[6]), "rejection_100k": float(cells[7]),
+                    "p2": float(cells[8]) * 1e6}
+    except (IndexError, KeyError) as error:
+        raise ValueError(f"garbled sizes file {path}: {error!r}") from error
+    for name in ("MP", "M1/M2", "M3/M4", "M6", "M7"):
+        if name not in devices:
+            raise ValueError(f"{path} lacks {name}")
+    for name in ("Cc", "Cd", "Rd"):
+        if name not in passives:
+            raise ValueError(f"{path} lacks {name}")
+    for name, table_of in figures.items():
+        corners = {corner for corner, _, _ in table_of}
+        if not set(SIZED + CHECKED) <= corners:
+            raise ValueError(f"{path}: {name} lacks corners {sorted(set(SIZED + CHECKED) - corners)}")
+    return {"devices": devices, "passives": passives, "bias": bias,
+            "figures": figures["Predicted figures"], "netlist_figures": figures["Netlist figures"]}
 
 
 # ----------------------------------------------------------------------------
 # Flow
 # ----------------------------------------------------------------------------
 def main(output=OUTPUT):
-    sweeps = characterise.sweep_all()
-    fits = monomial.fit_all(sweeps)
+    began = time.time()
+    core = circuit.Circuit()
+    corners = SIZED + CHECKED
+    lookups = lookups_for(corners)
+    fits = monomial.fit_all(corners)
     print(monomial.report(fits))
-    print()
-    for name, region in monomial.REGIONS.items():
-        print(f"fit range {name:10s} {region.device}  I/W {region.density[0]:.1e} to {region.density[1]:.1e} A/um"
-              f"  L {region.length[0]} to {region.length[1]} um  VDS {region.vds[0]} to {region.vds[1]} V")
+    start = circuit.netlist_values(core)
+    points = build_points(corners, core, lookups, start)
+    netlist_prediction = constraints.predict(start, points, lookups)
 
-    constraint_set, _ = constraints.build(fits)
-    result = gp.solve(constraints.objective, constraint_set, constraints.BOUNDS,
-                      starts=STARTS, seed=SEED, initial=INITIAL)
-    print(f"\nsolver: {result.successes} of {result.starts} starts feasible,"
-          f" {'feasible' if result.feasible else 'infeasible'} end point, objective {result.objective:.3f}")
+    # Solve, measure the ratios again at the answer, and solve once more.
+    values = start
+    for _ in range(2):
+        sized = [p for p in points if p.name in SIZED]
+        values, constraint_set, slacks, history = solve(sized, fits, values, lookups)
+        points = build_points(corners, core, lookups, values)
+    sized = [p for p in points if p.name in SIZED]
+    values, constraint_set, slacks, history = solve(sized, fits, values, lookups)
 
-    missed = [] if result.feasible else missed_constraints(constraint_set, result.values, "solved")
-    devices, elements, back = rounded(result.values)
-    missed += missed_constraints(constraint_set, back, "after rounding")
-    figures = constraints.evaluate(back, fits)
-    comparison = compare.report(devices, elements, back, fits, constraint_set, table, figure_rows)
-    write(output, result, devices, elements, back, figures, constraint_set, missed, fits, comparison)
+    devices, elements, back = rounded(values, core)
+    prediction = constraints.predict(back, points, lookups)
+    write(output, devices, elements, values, back, constraint_set, slacks, history, points, prediction,
+          fits, core, netlist_prediction)
     print(pathlib.Path(output).read_text())
+    print(f"sizing took {time.time() - began:.0f} s")
     return 0
 
 

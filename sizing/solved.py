@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# solved.py  loop and psrr runs of the solved sizes
+# ----------------------------------------------------------------------------
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+from sizing import characterise, circuit, size
+
+FOLDER = characterise.ROOT / "build" / "sizing_solved"
+BENCHES = ("loop", "psrr")
+FIGURES = ("vout_op_v", "ugf_hz", "phase_margin_deg", "rejection_1k_db", "rejection_100k_db")
+EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6", "xm6r": "M6",
+            "xm7": "M7", "xm7d": "M7", "xm7r": "M7", "xma1": "MA1", "xma2": "MA2", "xmcm": "MCM"}
+
+
+def mosfet(tokens, sized):
+    return " ".join(tokens[:6]) + f" w={sized['w']:g}u l={sized['l']:g}u ng={sized['ng']}"
+
+
+def capacitor(tokens, sized):
+    return f"{tokens[0]} {tokens[1]} {tokens[2]} cap_cmim w={sized['w']:g}u l={sized['l']:g}u"
+
+
+def patch(text, sizes):
+    """Schematic cells with the solved sizes and the wiring the sizing assumes."""
+    devices, passives = sizes["devices"], sizes["passives"]
+    wires = {"wealdo_ea": [("n1", "xea.n1"), ("nrep", "xea.nrep"), ("nd", "xea.nd"), ("ld", "xea.ld"),
+                           ("GATE", "gate")],
+             "wealdo_pass": []}
+    out, cell = [], None
+    for line in text.splitlines():
+        tokens = line.split()
+        name = tokens[0] if tokens else ""
+        if name == ".subckt":
+            cell = tokens[1]
+        elif name == ".ends":
+            for node, net in wires.get(cell, []):
+                out.append(f"xw{node.lower()} {node} VSS cparasitic c={circuit.WIRE[net] * 1e15:g}f")
+            if cell == "wealdo_pass":
+                # the top level adds its own 200 fF on VOUT
+                out.append(f"xwvout VOUT VSS cparasitic c={(circuit.WIRE['VOUT'] - 200e-15) * 1e15:g}f")
+            cell = None
+        elif cell == "wealdo_ea" and name in EA_ROLES:
+            line = mosfet(tokens, devices[EA_ROLES[name]])
+        elif cell == "wealdo_ea" and re.fullmatch(r"xrd\d+", name):
+            index, units = int(name[3:]), passives["Rd"]["units"]
+            if index > units:
+                continue
+            start = "n1" if index == 1 else f"rd{index - 1}"
+            end = "nd" if index == units else f"rd{index}"
+            rd = passives["Rd"]
+            line = f"{name} {start} {end} VSS rppd w={rd['w']:g}u l={rd['l']:g}u"
+        elif cell == "wealdo_ea" and re.fullmatch(r"xcd\d+", name):
+            line = capacitor(tokens, passives["Cd"])
+        elif cell == "wealdo_ea" and re.fullmatch(r"xcr\d+", name):
+            line = capacitor(tokens, passives["Cr"])
+        elif cell == "wealdo_miller" and re.fullmatch(r"xc\d+", name):
+            line = capacitor(tokens, passives["Cc"])
+        elif cell == "wealdo_driver" and name in ("xcf1", "xcf2"):
+            line = capacitor(tokens, passives["Cf"])
+        elif cell == "wealdo_pass" and name == "xmp":
+            line = mosfet(tokens, devices["MP"])
+        elif cell == "wealdo_bias" and name == "xmo1":
+            reference = re.search(r"w=(\S+)u", next(l for l in text.splitlines() if l.startswith("xmn1 ngate")))
+            width = sizes["bias"]["i1"] / circuit.REFERENCE * float(reference.group(1))
+            line = " ".join(tokens[:6]) + f" w={width:g}u l=2u ng=1"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run(corner="tt", vdd=3.6):
+    """Figures of every loop and psrr run of the solved sizes, by (bench, run)."""
+    sizes = size.read_sizes()
+    shutil.rmtree(FOLDER, ignore_errors=True)
+    results = {}
+    for bench in BENCHES:
+        source = FOLDER / f"{bench}_schematic"
+        command = ["signoff", "sim", "signoff/wealdo.toml", bench, "--corner", corner, "--at", f"vdd={vdd}",
+                   "--schematic", "-j", "2", "--out", str(source.relative_to(characterise.ROOT))]
+        subprocess.run(command, cwd=characterise.ROOT, capture_output=True, text=True, timeout=900)
+        runs = sorted((source / "spec" / bench).glob("*/run.sp"))
+        if not runs:
+            raise RuntimeError(f"signoff wrote no {bench} decks under {source}")
+        for deck in runs:
+            target = FOLDER / bench / deck.parent.name
+            target.mkdir(parents=True)
+            (target / "run.sp").write_text(deck.read_text())
+            (target / "cells.spice").write_text(patch((deck.parent / "cells.spice").read_text(), sizes))
+            (target / ".spiceinit").write_text(characterise.spiceinit())
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, capture_output=True, text=True,
+                                    timeout=600)
+            printed = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M))
+            results[(bench, deck.parent.name)] = {k: float(printed[k]) for k in FIGURES if k in printed}
+    return results
+
+
+NEEDED = {"loop": ("ugf_hz", "phase_margin_deg"), "psrr": ("rejection_1k_db", "rejection_100k_db")}
+
+
+def main():
+    results = run()
+    missing = 0
+    for (bench, name), figures in results.items():
+        text = ", ".join(f"{k}={v:.5g}" for k, v in figures.items())
+        lost = [k for k in NEEDED[bench] if k not in figures]
+        if lost:
+            missing += 1
+            text += f"; no {', '.join(lost)}, see {FOLDER / bench / name}"
+        print(f"{bench} {name}: {text}")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

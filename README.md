@@ -7,45 +7,62 @@ to 105 C, and gives the production tester a self-test mode.
 
 ## 1 Design
 
-A two-stage error amplifier drives the gate of an sg13_hv PMOS pass device
-with a 10 pF Miller capacitor from GATE to VOUT. The loop compares VOUT/2 from
-an rppd divider with a 0.6 V reference (VREF) that the tester drives. A 1:1000
-sense copy of the pass device raises both amplifier stages with load current
-(adaptive bias), so the unity-gain frequency rises from 276 to 285 kHz at no
-load to 1.96 MHz at 10 mA (schematic, `signoff sim signoff/wealdo.toml loop
---corner tt`, 50 and 200 pF). A series RC at the stage 1 output shapes the
-gain, and a dead-zone booster supplies tens of microamperes to GATE only when
-VOUT is far off. Until the bias is running, GATE is held at VBAT and the
-reference soft-start capacitor at VSS.
+A two-stage error amplifier drives the gate of an sg13_hv PMOS pass array
+with a 10 pF Miller capacitor from GATE to VOUT. The loop compares VOUT/2
+from an rppd divider with a 0.6 V reference (VREF) that the tester drives.
+A sense finger of the pass array (1:100, its drain held near VOUT's level
+by a cascode) raises the stage 1 tail and the stage 2 load with load
+current. The stage 2 load copies the tail 1.1 times and takes its own share
+of the sense current, so it always gains more than the pull-down and the
+local loop through the sense finger stays degenerative. The unity-gain
+frequency rises from 0.2 to 0.4 MHz at no load to 1.9 to 5 MHz at 10 mA
+(section 3, row phase_margin and the loop bench's ugf_hz). A series RC at
+the stage 1 output shapes the gain. A capacitor Cr on the stage 2 load's
+gate node draws Cr dVBAT/dt through the load reference, which passes it to
+GATE, so GATE follows supply ripple and the supply ramp without the
+amplifier having to supply the Miller current.
+
+Large load edges are handled by a transient gate driver. Two cmim
+capacitors from VOUT feed common-gate inputs at fixed levels above VSS.
+Only the edge current above twice the input bias is mirrored to GATE, x16
+to pull down when VOUT falls and x24 to pull up when it rises, so the
+driver idles off and plays no part in the small-signal loop or the offset.
+Until the bias runs and VBAT can hold the input pair in conduction (a
+replica of the pair in the bias block, near VBAT = 1.6 V), GATE is held at
+VBAT and the reference soft-start capacitor is held at VSS and cut off from
+VREF.
 
 ```
- VBAT ──┬────────────────┬──────────────────────────────────┬──────────────────────┐
-        │                │                                  │                      │
-     [bias]──IB, BIAS_OK─▶[soft-start]─VREF_SS─▶[error amp + adaptive bias]─GATE─▶[pass PMOS]──┬── VOUT ── core domain
-        │       VREF ────▶                      [booster]──▶ GATE    ▲ sense    Cc (cmim)     │
-        │                                                  VFB ◀─[divider]◀── VSENSE ─────────┤
-        │                                                   └─200k─[test mux]──▶ TEST         │
+ VBAT ──┬────────────────┬─────────────────────────────────────┬────────────────────────┐
+        │                │                                     │                        │
+     [bias]──IB, BIAS_OK─▶[soft-start]─VREF_SS─▶[error amp + adaptive bias + Cr]─GATE─▶[pass array]──┬── VOUT ── core domain
+        │       VREF ────▶                      [transient driver]◀─ Cf ─ VOUT    ▲ sense  Cc (cmim)  │
+        │                                                  VFB ◀─[divider]◀── VSENSE ─────────────────┤
+        │                                                   └─200k─[test mux]──▶ TEST                 │
         └── level shifters ◀── TEST_EN, WINDOW_EN           [window: ladder + 2 comparators]─▶ UV, OV ─▶ [sequencer]
                                                             [test load: lv switch + rppd]◀── LOAD_EN ◀──┘
 ```
 
 Every analog device on VBAT is sg13_hv, resistors are rppd and capacitors
-cap_cmim. The blocks are listed below, one subcircuit a file.
+cap_cmim. The blocks are listed below, one subcircuit a file. The core
+(soft-start, amplifier, driver, pass array, Miller capacitor, divider) is
+drawn by layout/core.py and simulated from its extracted netlist; the other
+blocks are simulated from their schematics with estimated wire loads.
 
 | Cell | File | Contents |
 |---|---|---|
-| wealdo_bias | circuits/bias.spice | beta multiplier (1 uA at tt), start-up branch, bias outputs, BIAS_OK |
-| wealdo_softstart | circuits/softstart.spice | VREF soft-start RC (2.4 us), hold until BIAS_OK, GATE pull-up |
-| wealdo_ea | circuits/ea.spice | PMOS pair with NMOS mirror, doublet, NMOS common source, adaptive bias |
-| wealdo_booster | circuits/booster.spice | dead-zone gate booster |
-| wealdo_pass | circuits/pass.spice | pass device, 1000 um, and its sense copy |
+| wealdo_bias | circuits/bias.spice | beta multiplier (1 uA at tt), start-up branch, bias outputs, BIAS_OK with a supply-level hold |
+| wealdo_softstart | circuits/softstart.spice | VREF switch and soft-start RC, hold until BIAS_OK, GATE pull-up |
+| wealdo_ea | circuits/ea.spice | PMOS pair with NMOS mirror, doublet, NMOS common source, adaptive bias, supply feed-forward |
+| wealdo_driver | circuits/driver.spice | transient gate driver |
+| wealdo_pass | circuits/pass.spice | pass array, 100 fingers of 10 um, sense finger and its cascode |
 | wealdo_miller | circuits/miller.spice | Cc, 10 pF |
 | wealdo_divider | circuits/divider.spice | ratio 0.5, 66 uA |
 | wealdo_windowbias, wealdo_ladder, wealdo_comparator | circuits/windowbias.spice, ladder.spice, comparator.spice | output window for the self-test |
 | wealdo_testmux | circuits/testmux.spice | 200 kohm and transmission gate from VFB to TEST |
 | wealdo_testload | circuits/testload.spice | 10 mA sink, lv switch and rppd, gate ramped both ways |
 | wealdo_shift | circuits/levelshift.spice | core to battery level shifter |
-| wealdo_core, wealdo_window, wealdo | circuits/core.spice, window.spice, wealdo.spice | wiring only |
+| wealdo_core, wealdo_window, wealdo_open, wealdo | circuits/core.spice, window.spice, wealdo.spice | wiring only |
 | wealdo_seq | rtl/wealdo_seq.sv | self-test sequencer, core domain |
 
 The pins of the top cell are given below.
@@ -60,16 +77,26 @@ The pins of the top cell are given below.
 | TEST_EN, WINDOW_EN, LOAD_EN | input | core-domain enables from the sequencer |
 | UV, OV | output | window flags, 0 to VOUT |
 
+wealdo_open is the same circuit with VSENSE brought out, so that the loop
+bench breaks the loop at VSENSE with every next stage in place.
+
+The core layout below is 331 by 417 um (0.138 mm2), drawn by `make layout`
+and pictured by `make figures`.
+
+![Core layout](doc/figures/core_layout.png)
+
 ## 2 Self-test
 
 The sequencer runs on the tester clock. After test_en it enables the window
 and the mux, waits 20 us, samples UV and OV, turns the 10 mA load on, waits
-10 us, samples, turns the load off, waits 10 us, samples and raises done, with
-pass set when all three samples were inside the window, whose trip points
-the rows window_low and window_high of section 3 give. Dropping test_en
-returns every output low at once. The test load's gate RC (4.7 us) still
-ramps the 10 mA off, so an aborted self-test keeps VOUT within 1.08 to
-1.32 V (rows abort_low and abort_high of section 3).
+20 us, samples, turns the load off, waits 10 us, samples and raises done,
+with pass set when all three samples were inside the window, whose trip
+points the rows window_low and window_high of section 3 give. The load
+phase is 20 us because the test load's current edge takes 2.6 to 4.5 us
+and TEST, behind 200 kohm and the tester's 20 pF, must settle before the
+sample. Dropping test_en returns every output low at once. The test load's
+gate RC (6.5 us) still ramps the 10 mA off, so an aborted self-test keeps
+VOUT within 1.08 to 1.32 V (rows abort_low and abort_high of section 3).
 
 ## 3 Results
 
@@ -140,36 +167,63 @@ Two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the sequencer and runs the whole circuit with its self-test at tt, printing its figures |
+| `make demo` | builds the sequencer and the core layout and runs the whole circuit with its self-test at tt, printing its figures |
 | `make check` | runs what CI runs (`.ci/run`) |
 
-Other targets are `make build` (the sequencer for ngspice's d_cosim),
-`make size` (the sizing of section 5), `make test` (pytest),
-`make sequencer` (the sequencer's Icarus testbench and reset test) and
-`make plots` (the curves of section 3). One
-bench at one corner runs with `signoff sim signoff/wealdo.toml BENCH --corner tt`.
+Other targets are `make build` (the sequencer for ngspice's d_cosim and the
+core layout), `make layout` (the core GDS under build/layout),
+`make figures` (the layout picture), `make size` (the sizing of section 5),
+`make test` (pytest), `make sequencer` (the sequencer's Icarus testbench and
+reset test) and `make plots` (the curves of section 3). One bench at one
+corner runs with `signoff sim signoff/wealdo.toml BENCH --corner tt`, and one
+bench at a crossing with `signoff sim crossings/crossings.toml BENCH --corner
+NAME`.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT, Python 3
-with a venv (numpy, scipy, pytest, matplotlib from requirements.txt), and
-`signoff`, the sign-off command that judges every bench against the locked
-limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-While items stand in signoff/pending the verdict is SIGNOFF OPEN.
+bridge (ivlng), Icarus Verilog, KLayout, Magic and netgen, the IHP SG13G2
+kit under PDK_ROOT, Python 3 with a venv (numpy, scipy, pytest, matplotlib
+and klayout from requirements.txt), and `signoff`, the sign-off command that
+judges every bench against the locked limits and checks the drawn core's
+DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS
+is signed off. While items stand in signoff/pending the verdict is SIGNOFF
+OPEN. `.ci/run` installs the Debian packages it calls where they are
+missing and stops on any other missing tool.
 
 ## 5 Sizing
 
-`make size` sweeps sg13_hv_nmos, sg13_hv_pmos and sg13_lv_nmos in ngspice at
-tt, slow and fast, fits gm, gds, Cgs, Cgd, Cdb and VGS to monomials, and solves
-the pole-split loop, the rejection at 1 kHz and 100 kHz, the booster's gate
-charge, the quiescent current, the headroom at 2.2 V and the capacitor area
-against all three corners at once, in log variables with scipy's SLSQP. It
-writes sizing/sizes.txt, which also sets the netlist's value of every core
-device beside the solved one. The netlists were tuned by simulation and do
-not follow the solved values: the core run once with the solved sizes gained
-5 dB of rejection at 100 kHz but fell to 45.2 degrees of phase margin at
-slow, worsened the load step at tt and fast and missed the aborted
-self-test's 1.32 V at slow, edges that the sizing does not model (design
-notes, on the solved sizes; signoff/pending, sizing_netlist).
+`make size` writes sizing/sizes.txt from a geometric program over the
+corners tt, slow, fast, slow_hot and fast_cold. ngspice sweeps of
+sg13_hv_nmos and sg13_hv_pmos at each corner, the input pair at the body
+bias it sees, are fitted to monomials inside one inversion region each with
+VDS at least VDSAT + 0.15 V, and the RMS and worst errors are printed. Sense,
+mirror, rppd and cmim values and the input pair's delay are measured at each
+corner by short runs of the netlist's own devices at the voltages each copy
+sees. Every constraint is a posynomial at most 1, built from one class that
+refuses a difference, a max and a posynomial in a denominator. Lower bounds
+of sums enter by monomial condensation about the last answer, and scipy's
+SLSQP minimises the quiescent current in log variables from seeded starts,
+with one slack on each limit so that limits that cannot be met together are
+listed with the amount missed. The gate charge of a 0 to 10 mA edge credits
+the transient driver alone, and the sizes file says so.
+
+The program is infeasible as posed: the UGF at no load misses 300 kHz by 32%
+at fast_cold, the UGF at 10 mA misses 1.6 MHz by 6% at slow_hot, and the
+doublet's start-up charge misses 20 mV by 5%. The netlists therefore keep
+the sizes set by simulation, and `.venv/bin/python -m sizing.check` lists the
+core elements that differ from sizes.txt (signoff/pending, sizing_netlist).
+At the netlist's sizes, at tt and 3.6 V, the sizing's model gives a UGF of
+254 and 249 kHz at no load (50 and 200 pF) against 291 and 281 kHz of the
+extracted core, 3.26 MHz at 10 mA against 3.31 MHz, and a phase margin at no
+load of 77.7 and 67.6 degrees against 77.6 and 67.0 (`signoff sim
+signoff/wealdo.toml loop --corner tt --at vdd=3.6`). At 10 mA its phase
+margin is 6 degrees optimistic (64.3 and 58.2 against 58.2 and 52.8) and its
+rejection at 100 kHz is 30.6 dB against 27.5 dB (`signoff sim
+signoff/wealdo.toml psrr --corner tt --at vdd=3.6`). With the solved sizes
+patched into copies of the schematic decks, `.venv/bin/python -m
+sizing.solved` gives 2.32 MHz, 72.4 and 69.8 degrees and 26.8 dB at 10 mA
+against the predicted 2.59 MHz, 73.1 and 70.1 degrees and 28.7 dB. These
+comparisons are tests in tests/test_sizing.py; the ones outside their
+bounds are listed there as expected failures with their figures.
 
 ## 6 Documents
 
@@ -178,8 +232,6 @@ notes, on the solved sizes; signoff/pending, sizing_netlist).
 | doc/design_review.rst | the review findings, their fixes and the run that covers each |
 | doc/design_notes.rst | design failures met in simulation, with cause and fix |
 | signoff/pending | rows not met and parts not built, with reasons |
+| crossings/crossings.toml | the corner crossings run outside CI |
 
-The last CI run of these circuits and benches (`.ci/run` on a clean clone
-with an empty HOME) took 386 s of wall time on 8 cores and ended SIGNOFF OPEN.
-An earlier run of the same circuits took 595 s while other simulations
-shared the machine.
+CI_TIME_LINE
