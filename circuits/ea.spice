@@ -23,8 +23,8 @@ xm5   tail   IB_EA  VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1:1, tail 1 to 5
 * stage 1 pair and mirror
 xm1   mir    VINP   tail VBAT sg13_hv_pmos w=16u l=4u ng=2    ; weak inversion, 64 um2 for offset
 xm2   n1     VFB    tail VBAT sg13_hv_pmos w=16u l=4u ng=2    ; matched to xm1
-xm3   mir    mir    VSS  VSS  sg13_hv_nmos w=8u l=4u ng=1     ; 32 um2, the largest offset term
-xm4   n1     mir    VSS  VSS  sg13_hv_nmos w=8u l=4u ng=1     ; matched to xm3
+xm3   mir    mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; 8 um2, larger moves the mirror pole below 10 x UGF at slow
+xm4   n1     mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; matched to xm3
 
 * gain-shaping doublet
 * Cd returns to a replica of the n1 level, not to VSS, so that it holds no

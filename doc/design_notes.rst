@@ -300,11 +300,24 @@ extracted core and 154 mV on the schematic, and the pull-down gives 2.5 pC
 and stage 2 0.2 pC in the first 150 ns (`signoff sim
 crossings/crossings.toml gate_charge --corner slow_hot --schematic`).
 
-24 One mismatch sample 50 mV low at no load
-===========================================
+24 A relaxation oscillation of the driver in one mismatch sample
+===============================================================
 
-In the regulation bench at slow and 3.6 V with 30 mismatch samples, sample 1
-read 1.149 V at no load before and after the load cycle, and 1.195 V at
-10 mA. The three-sigma bound is 1.160 V against 1.152 V, so the row holds,
-but the sample was not traced to a device; the driver's idle state and the
-stage 2 balance at no load are the first suspects.
+In the regulation bench at slow and 3.6 V with 30 mismatch samples, one
+sample read 1.149 V at no load before and after the load cycle, and the
+three-sigma bound fell to 1.1426 V against 1.152 V (`signoff run
+signoff/wealdo.toml`, extracted core). Larger stage 1 mirrors (18 and then
+32 um2) did not move it, and the 32 um2 mirror put its pole low enough that
+the phase margin at 10 mA and 200 pF fell to 40.8 degrees at slow and
+41.0 at fast_cold (3.6 V), so the mirror is back at 8 um2, where the same
+points give 45.2 and 45.8 degrees. The same 30 samples run at no load for 100 us
+(slow_cold_high, which is slow at 3.6 V) showed the cause in sample 7: VOUT
+swings between 1.0 and 1.3 V with a period near 30 us. The pull-up side of
+the driver turns on, GATE goes to 3.5 V and the pass device off, VOUT falls
+through the divider at 0.3 V/us, the pull-down side turns on, and the cycle
+repeats. The driver's thresholds are matched only to a few percent, and at
+no load the pass device in weak inversion turns a small GATE step into a
+large current step, so the two sides drive each other. The nominal corners
+do not oscillate. Raising the threshold cured such cases in note 23's trial
+but cost the undershoot at slow_hot; the fix is not found yet, and
+vout_low_mismatch stays on the pending list.
