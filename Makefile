@@ -46,7 +46,7 @@ demo: build
 plots: build
 	signoff sim signoff/wealdo.toml startup --corner tt
 	signoff sim signoff/wealdo.toml load_step --corner tt
-	signoff sim signoff/wealdo.toml psrr --corner tt
+	signoff sim signoff/wealdo.toml psrr --corner tt --at vdd=3.6
 	$(PYTHON) doc/plots.py
 
 check:

@@ -300,24 +300,41 @@ extracted core and 154 mV on the schematic, and the pull-down gives 2.5 pC
 and stage 2 0.2 pC in the first 150 ns (`signoff sim
 crossings/crossings.toml gate_charge --corner slow_hot --schematic`).
 
-24 A relaxation oscillation of the driver in one mismatch sample
-===============================================================
+24 A relaxation oscillation of the driver under mismatch
+=======================================================
 
 In the regulation bench at slow and 3.6 V with 30 mismatch samples, one
 sample read 1.149 V at no load before and after the load cycle, and the
 three-sigma bound fell to 1.1426 V against 1.152 V (`signoff run
-signoff/wealdo.toml`, extracted core). Larger stage 1 mirrors (18 and then
-32 um2) did not move it, and the 32 um2 mirror put its pole low enough that
-the phase margin at 10 mA and 200 pF fell to 40.8 degrees at slow and
-41.0 at fast_cold (3.6 V), so the mirror is back at 8 um2, where the same
-points give 45.2 and 45.8 degrees. The same 30 samples run at no load for 100 us
-(slow_cold_high, which is slow at 3.6 V) showed the cause in sample 7: VOUT
-swings between 1.0 and 1.3 V with a period near 30 us. The pull-up side of
-the driver turns on, GATE goes to 3.5 V and the pass device off, VOUT falls
-through the divider at 0.3 V/us, the pull-down side turns on, and the cycle
-repeats. The driver's thresholds are matched only to a few percent, and at
-no load the pass device in weak inversion turns a small GATE step into a
-large current step, so the two sides drive each other. The nominal corners
-do not oscillate. Raising the threshold cured such cases in note 23's trial
-but cost the undershoot at slow_hot; the fix is not found yet, and
-vout_low_mismatch stays on the pending list.
+signoff/wealdo.toml`, extracted core, with a 32 um2 stage 1 mirror). The
+same 30 samples run at no load for 100 us at slow_cold_high (slow at 3.6 V)
+showed the cause in sample 7: VOUT swings between 1.0 and 1.3 V with a period
+near 30 us. The pull-up side of the driver turns on, GATE goes to 3.5 V and
+the pass device off, VOUT falls through the divider at 0.3 V/us, the
+pull-down side turns on, and the cycle repeats. The driver's thresholds are
+matched only to a few percent, and at no load the pass device in weak
+inversion turns a small GATE step into a large current step, so the two
+sides drive each other. The nominal corners do not oscillate.
+
+A larger mirror did not help and cost phase margin (40.8 degrees at slow, 10
+mA, 200 pF), so it is back at 8 um2. With it the CI run meets
+vout_low_mismatch (1.168 V at three sigma), but the same no-load run of 30
+samples (`signoff sim` of a 100 us no-load deck at slow_cold_high with
+--samples 30) still shows sample 18 oscillating between 1.015 and 1.305 V.
+The regulation bench averages VOUT over 5 us windows and misses it. The
+fix is not found yet; a damped driver (a smaller pull-up gain with a higher
+threshold, which costs undershoot at slow_hot, note 23) is the next step,
+and a no-load mismatch row on the peak-to-peak VOUT should come with it.
+
+25 Ringing of the driver on the load release
+============================================
+
+The load-step curve of README section 3 (`make plots`, tt, 3.6 V, extracted
+core) shows VOUT ringing on the falling load edge between 1.11 and 1.32 V
+for about 1 us before it settles, and a dip of about 20 ns to 1.06 V at the
+start of the rising edge. The rows hold (overshoot is the highest VOUT
+after the falling edge, undershoot the lowest after the rising one), but the
+dip below 1.2 V on the release is the driver's two sides firing in turn,
+the mechanism of note 24 at a nominal corner. It was seen in the curve only
+and not traced further; a damped pull-up, for example a smaller pull-up
+gain with a higher threshold, is the next thing to try.

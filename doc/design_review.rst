@@ -13,11 +13,10 @@ Wealdo design review
 The plan was reviewed before design by reading it against the requirements,
 working concrete cases by hand at the worst corner. The findings, the fixes
 taken into the design and the run that covers each are listed in the table
-below. Results are from the benches under benches/ run at the five corners
-(tt, slow, fast, slow_hot, fast_cold) by the whole ``signoff run
-signoff/wealdo.toml``, with the core simulated from its extracted layout,
-unless the entry names other runs. Fixes that later findings replaced are
-named as such.
+below. Unless an entry names other runs, results are from the whole
+``signoff run signoff/wealdo.toml`` of CI on a clean clone, at the five
+corners tt, slow, fast, slow_hot and fast_cold, with the core simulated from
+its extracted layout. Fixes that later findings replaced are named as such.
 
 .. list-table::
    :header-rows: 1
@@ -32,68 +31,66 @@ named as such.
      - Rejection at 100 kHz and 10 mA near -10 dB, because it follows
        f/UGF and UGF sat at 250 to 450 kHz.
      - Blocks rejection_100k
-     - Adaptive bias from a 1:1000 sense copy into both amplifier stages.
-     - psrr at 10 mA, 50 and 200 pF: 22.7 dB (fast) to 26.9 dB (slow), met.
-       loop at 10 mA: UGF 1.53 MHz (fast) to 2.62 MHz (slow). Rejection lies
-       1.0 dB (fast), 1.1 dB (tt) and 1.5 dB (slow) below 20 log(100 kHz/UGF),
-       so the 1 dB check holds at fast only to its edge and misses at slow.
+     - Adaptive bias from a sense finger of the pass array into the stage 1
+       tail and the stage 2 load, and a supply feed-forward capacitor on the
+       stage 2 load's gate node.
+     - psrr at 10 mA, 3.6 V: 25.3 dB (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 29.2 dB (fast cold cload 5e-11 iload 0.01 vdd 3.6) (met). The 2.2 V points at 10 mA
+       give no value, because the extracted core's operating point does not
+       converge there (design notes, on the AC benches' operating point);
+       on the schematic, where slow_hot and tt converge at 2.2 V, it is 24.3
+       and 27.1 dB (`signoff sim signoff/wealdo.toml psrr --corner
+       slow_hot,tt --at iload=0.01 --schematic`). loop at 10 mA: UGF 2.20 MHz (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 4.87 MHz (fast cold cload 5e-11 iload 0.01 vdd 3.6).
    * - R2
      - Phase margin 27 to 43 degrees at no load, 200 pF, from a pole rule
        that put the output pole 20 times too low.
      - Blocks phase_margin
      - Pole-split constraints in the sizing, doublet zero below UGF/10.
-     - loop, no load, 200 pF: 66.1 degrees at fast, 69.2 at tt. Crossing
-       runs (ss, 2.2 V, 105 C, wcs and ff, 3.6 V, -40 C, bcs): 70.5 and 65.8
-       degrees, and 57.3 degrees at ff cold with 10 mA. The pytest
-       test_sizing holds the sizing's no-load p2 within 20% of an .ac run of
-       the sized pass device (8% apart).
+     - loop, no load: 67.0 degrees (slow hot cload 2e-10 iload 0.0 vdd 3.6) to 80.6 degrees (fast cload 5e-11 iload 0.0 vdd 3.6). At 10 mA the worst point that converges is
+       45.2 degrees (slow cload 2e-10 iload 0.01 vdd 3.6). The crossing runs are in README section 3.
    * - R3
      - Undershoot and overshoot of 160 to 580 mV for a 1 us load step into
        50 pF.
      - Blocks undershoot, overshoot
-     - Dead-zone gate booster, 40 to 56 uA beyond its threshold.
-     - load_step prints the gate swing (0.59 V at tt). Undershoot 183 mV
-       (slow) to 234 mV (fast), overshoot 197 mV (tt) to 236 mV (fast).
-       Missed, pending after four attempts in the design notes (a larger
-       booster tail, the solved sizes, and two changes on them).
+     - The dead-zone booster of the first circuit, replaced after D1 by the
+       transient gate driver.
+     - load_step: undershoot 183.0 mV at slow_hot vdd=2.2, overshoot 163.2 mV at slow_hot vdd=2.2, met.
    * - R4
      - VOUT passes 1.32 V during a 3.6 V ramp because GATE floats until the
        bias runs.
      - Blocks startup_peak
-     - GATE pull-up until BIAS_OK, soft-start held at VSS until BIAS_OK.
-     - startup at three corners, 2.2 and 3.6 V, 50 and 200 pF: peak 1.31 V
-       at fast, met, with BIAS_OK time and peak VSG printed. A 1 ms ramp at
-       tt and 3.6 V peaks at 1.30 V, but VOUT follows VBAT up to 1.0 V before
-       BIAS_OK there. The planted fault that removes the pull-up is caught
-       by startup_dark (0.66 V against 0.35 V).
+     - GATE pull-up until BIAS_OK, soft-start held at VSS and cut off from
+       VREF until BIAS_OK, BIAS_OK held until VBAT can hold the input pair
+       in conduction.
+     - startup at five corners, 2.2 and 3.6 V, 50 and 200 pF: peak 1.2369 V at fast cload=2e-10 vdd=3.6,
+       met. slow_ramp (1 ms): output before BIAS_OK 0.098 V at fast vdd=3.6, met; peak
+       1.357 V (fast_cold vdd=3.6) to 1.381 V (slow_hot vdd=2.2), missed and pending. The planted fault that removes the
+       pull-up redraws the core from the patched netlist and is caught by
+       startup_dark.
    * - R5
      - A gain-limiting resistor gives -27 dB at 1 kHz.
      - Blocks rejection_1k
      - Series RC doublet at stage 1, capacitor 50 pF.
-     - psrr at 1 kHz: 56.2 to 64.4 dB, met. regulation at every corner:
-       1.199 to 1.202 V. sizes.txt reports the capacitor area.
+     - psrr at 1 kHz: 57.4 to 66.3 dB over the points that converge. regulation:
+       1.1973 V to 1.2020 V.
    * - R6
      - An unramped test load dips and lifts VOUT outside 1.08 to 1.32 V.
      - False pass of function
-     - Test-load gate RC on both edges, function_ok requires the range.
-     - system at three corners: VOUT 1.109 to 1.310 V through the self-test,
-       met. abort drops test_en 6.5 us into the load phase. The load enable
-       falls within 27 ns and VOUT stays within 1.109 to 1.309 V at the three
-       corners (`signoff sim signoff/wealdo.toml abort`), rows abort_low and
-       abort_high.
+     - Test-load gate RC on both edges (6.5 us), function_ok requires the
+       range.
+     - system: function 1 at every corner. abort drops test_en 6.5 us into the load
+       phase: VOUT 1.1258 V to 1.2486 V, met.
    * - R7
      - A mirrored test load gives 5.8 to 17 mA.
      - Test coverage
      - lv switch with rppd.
-     - testload: 9.6 to 11.3 mA at 1.2 V over the corners, row
-       testload_sink met.
+     - testload: 8.97 mA (slow_hot) to 11.24 mA (fast_cold) at 1.2 V, row testload_sink met.
    * - R8
      - The tester pin's capacitance on VFB lifts VOUT and adds a pole.
      - Margin in test mode
      - 200 kohm at the VFB end of the mux.
-     - loop with the mux on at tt, no load, 200 pF: 69.3 degrees with 20 pF
-       and 69.4 with 50 pF on TEST, against 69.2 without. system: VOUT peak
-       1.221 to 1.223 V after mux enable.
+     - system: TEST within 2.4 mV of VFB. The loop with the mux on was run
+       only on the first circuit (69.3 and 69.4 degrees with 20 and 50 pF on
+       TEST); it was not rerun on this one.
    * - R9
      - A 16-cycle settle count is 0.32 us at 50 MHz.
      - Function at speed
@@ -102,10 +99,8 @@ named as such.
    * - R10
      - About 350 ngspice runs in the 30-minute CI aim.
      - Margin
-     - Regulation run timed, only needed nodes saved.
-     - A regulation run takes 11.8 CPU seconds at tt and 15.0 at slow (2.2
-       V, one core, ngspice on the deck that `signoff sim` leaves). The
-       README records the wall time of the CI run.
+     - Regulation deck shortened to 100 us, only needed nodes saved.
+     - The README records the wall time of the CI run (1504 s).
 
 2 Later cases
 =============
@@ -129,14 +124,181 @@ Two further cases were found by reading the plan and the specification.
      - function_ok also requires the load's battery current within 16% of
        10 mA, TEST within 10 mV of VFB with the mux on, and a second
        self-test with VOUT forced above the window that ends in fail.
-     - system at three corners: 9.3 to 11.3 mA, 6.2 to 7.9 mV, second
-       self-test fails as it must. Rows selftest_sink, selftest_test_pin and
-       selftest_detects.
+     - system: 9.04 mA (slow_hot) to 11.41 mA (fast_cold), TEST within 2.4 mV, second self-test fails as it
+       must. Rows selftest_sink, selftest_test_pin and selftest_detects, met.
    * - C2
      - A soft-start RC that is never reset has finished before the loop is
        released, so the loop sees a full 1.2 V step.
      - Blocks startup_peak
-     - The soft-start capacitor is held at VSS until BIAS_OK, the time
-       constant is 2.4 us at tt, and the start-up bench drives a settled DC
-       VREF from t = 0.
-     - startup: peak 1.31 V and settled 1.196 to 1.205 V at 20 us, met.
+     - The soft-start capacitor is held at VSS and cut off from VREF until
+       BIAS_OK, and the start-up bench drives a settled DC VREF from t = 0.
+     - startup: settled 1.1828 V (slow_hot cload=5e-11 vdd=3.6) to 1.2040 V (fast cload=5e-11 vdd=2.2) at 20 us, met.
+
+3 Review of the first circuit
+=============================
+
+The first circuit was measured on the schematic in a clean-clone CI run, at
+the crossings of the specification's ranges and in bench dumps of its
+inner nodes. The findings and the runs that now cover them are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - D1
+     - load_step: undershoot up to 287 mV and overshoot up to 278 mV; GATE
+       moved only through Cc in the first 130 ns.
+     - Blocks undershoot, overshoot
+     - Transient gate driver: Cf 6 and 10 pF from VOUT into common-gate
+       inputs, threshold at twice the input bias, x16 pull-down and x24
+       pull-up, outputs idle off. Extracted GATE wiring 214 fF.
+     - load_step at five corners, 2.2 and 3.6 V, extracted core: undershoot
+       183.0 mV at slow_hot vdd=2.2, overshoot 163.2 mV at slow_hot vdd=2.2, met. On the schematic at slow_hot, 2.2 V the
+       undershoot is 153.8 mV and the pull-down side and stage 2 give
+       2.49 pC and 0.20 pC of gate charge in the first 150 ns (`signoff sim
+       crossings/crossings.toml gate_charge --corner slow_hot --schematic`).
+   * - D2
+     - psrr at 10 mA and 2.2 V when hot: 19.9 to 21.4 dB.
+     - Blocks rejection_100k
+     - More adaptive current (UGF at 10 mA at least 1.6 MHz), supply
+       feed-forward capacitor.
+     - psrr at 10 mA, 3.6 V: 25.3 dB (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 29.2 dB (fast cold cload 5e-11 iload 0.01 vdd 3.6). The 2.2 V points give no value on
+       the extracted core (operating point, pending); 24.3 dB at slow_hot,
+       2.2 V on the schematic. loop: UGF at 10 mA 2.20 MHz (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 4.87 MHz (fast cold cload 5e-11 iload 0.01 vdd 3.6).
+   * - D3
+     - Negative DC loop gain and a right-half-plane pole in the opened loop
+       at tt.
+     - Conditional stability
+     - The stage 2 load copies the tail 1.1 times and takes its own share
+       of the sense current, so it gains more than the pull-down.
+     - loop prints the DC loop gain, its sign and the -180 degree crossings
+       below the UGF: sign +1 at every point that converges, DC gain
+       84 dB (fast cload 2e-10 iload 0.0 vdd 3.6) to 94 dB (slow cload 5e-11 iload 0.01 vdd 3.6). Crossings of -180 degrees below the UGF remain at 10 mA,
+       between 1 and 7 kHz, with positive DC gain. Row loop_gain_positive,
+       pending for the 2.2 V, 10 mA points that do not converge.
+   * - D4
+     - Sizing 35 to 53% low on UGF, not a geometric program, netlists never
+       took its sizes.
+     - The sizing cannot choose the circuit
+     - Posynomial class, measured ratios, five corners, netlist check.
+     - `make size`: the program is infeasible as posed (README section 5);
+       tests/test_sizing.py: two-pole known answer, class refusals, fits,
+       agreement at tt at the netlist's sizes; the netlists do not carry
+       the solved sizes (pending, sizing_netlist).
+   * - D5
+     - Loop and window benches without the real next stage or source
+       impedance; transient operating-point fallback.
+     - Figures not those of the circuit
+     - Loop bench on the top level (wealdo_open) with VBAT through 0.5 ohm
+       and every next stage, operating point within 10 mV; window bench fed
+       by wealdo_bias and the level shifters.
+     - loop and window at five corners. The operating point at 2.2 V and
+       10 mA does not converge on the extracted core (pending).
+   * - D6
+     - The ready node floats at zero current.
+     - Start-up hazard on slow ramps
+     - ready held low by the start-up node while no current flows, and by a
+       supply-level hold until the input pair can conduct.
+     - slow_ramp: output before BIAS_OK 0.098 V at fast vdd=3.6, met; peak 1.357 V (fast_cold vdd=3.6) to 1.381 V (slow_hot vdd=2.2),
+       pending.
+   * - D7
+     - Sense copy of one 1 um finger with its drain at the sense diode.
+     - Ratio drift
+     - One 10 um finger of the pass array, drain held near VOUT by a
+       cascode whose gate is the soft-started reference.
+     - The sizing measures the sense ratio at each corner (sizing/sizes.txt).
+   * - D8
+     - An untrue pending reason, missing caveats, a fixed kit path.
+     - Records
+     - Pending list rewritten row by row; the sizing finds the kit under
+       PDK_ROOT.
+     - signoff/pending as printed by CI.
+   * - D9
+     - At slow_hot and fast_cold: function 0, test-load sink 11.69 mA,
+       TEST 14.1 mV from VFB, abort peak 1.3205 V.
+     - Blocks function and the self-test rows
+     - Test-load resistor centred, gate RC 6.5 us, load phase of the
+       sequence 20 us so that TEST settles.
+     - system, testload and abort at five corners: function 1 at every corner, sink
+       8.97 mA (slow_hot) to 11.24 mA (fast_cold), TEST within 2.4 mV, abort 1.1258 V to 1.2486 V, met.
+
+4 Review of the revised plan
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R11
+     - startup at slow_hot: the soft-start tail and the doublet's charge
+       leave VOUT 57 mV low at 20 us.
+     - Blocks startup_settled
+     - Soft-start RC of 2.4 us at tt; the doublet's start-up charge bounded
+       in the sizing.
+     - startup: settled 1.1828 V (slow_hot cload=5e-11 vdd=3.6) to 1.2040 V (fast cload=5e-11 vdd=2.2), met. The soft-start time constant is
+       1.87 us (fast_cold cload=2e-10 vdd=3.6) to 2.93 us (slow_hot cload=2e-10 vdd=2.2), outside 2 to 3 us at the bcs corners (row softstart_tau,
+       pending).
+   * - R12
+     - A class-AB stage 2 is not the specified current-source load.
+     - Conflicts with the specification
+     - Current-source load kept, its adaptive share above the pull-down's.
+     - loop: DC loop gain sign +1.
+   * - R13
+     - A test-load edge near 1 us takes VOUT outside 1.08 to 1.32 V.
+     - Risks function
+     - Test-load current edge at least 2 us, samples three edge times after
+       each edge.
+     - testload: rise 2.58 us at fast_cold, fall 2.63 us at fast_cold, met; the load phase is 20 us.
+   * - R14
+     - The driver's output pair idles at 13 to 23 uA.
+     - Risks quiescent
+     - The outputs idle off behind a threshold.
+     - quiescent at tt: 84.5 uA, met.
+   * - R15
+     - The shared gate charge is a signomial.
+     - Risks the sizing and the load step
+     - The gate charge credits the driver alone, said in sizes.txt.
+     - `make size`; load_step met at five corners.
+
+5 Review of the layout path
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - L1
+     - Two Metal1 lines 1.0 and 0.6 um wide, 0.2 um apart over 3 um, pass
+       the kit's M1.e.
+     - Wide-line spacing errors can pass sign-off
+     - layout/kit_rules.py measures the spacing beside every wide line.
+     - tests/test_kit_rules.py: both cases in both orders, on Metal1,
+       Metal2 and TopMetal2, clean pairs just outside each rule, all pass;
+       row core_wide_space in signoff/core.toml: 0, met. The kit deck's hole
+       stands on the pending list as a 'tool:' row.
+   * - L2
+     - An NMOS of one 60 um finger with its only tie 3 um from one end
+       passes the kit's LU.b.
+     - Latch-up rule can pass with a far end uncovered
+     - The same script checks every part of N+ outside NWell against the
+       ties grown by 20 um.
+     - tests/test_kit_rules.py: the 60 um finger and an area 25 um from its
+       only tie are flagged; row core_lu_b: 0, met. The planted layout
+       fault (no substrate ties in the NMOS rows) is caught by the kit's
+       DRC in signoff/core.toml.

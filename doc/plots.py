@@ -82,9 +82,9 @@ def startup():
 
 
 def load_step():
-    data = rerun(run_folder("load_step", "tt"), "tran 10n 130u", "v(vout)")
+    data = rerun(run_folder("load_step", "tt_vdd_3.6"), "tran 10n 130u", "v(vout)")
     fig, axes = plt.subplots(1, 2, sharey=True, figsize=(5.0, 3.2), dpi=100)
-    fig.suptitle("Load step 0 to 10 mA, 1 us edges, 50 pF, tt 3.0 V", fontsize=10)
+    fig.suptitle("Load step 0 to 10 mA, 1 us edges, 50 pF, tt 3.6 V", fontsize=10)
     for axis, start, label in ((axes[0], 49, "rising load"), (axes[1], 89, "falling load")):
         axis.plot(data["time"] * 1e6, data["v(vout)"])
         axis.set_xlim(start, start + 6)
@@ -96,9 +96,9 @@ def load_step():
 
 
 def rejection():
-    fig, axis = figure("Supply rejection, 10 mA, tt 3.0 V", "frequency (Hz)", "rejection (dB)")
+    fig, axis = figure("Supply rejection, 10 mA, tt 3.6 V", "frequency (Hz)", "rejection (dB)")
     for cload in ("5e-11", "2e-10"):
-        data = rerun(run_folder("psrr", f"tt_cload_{cload}_iload_0.01"), "ac dec 20 100 10meg",
+        data = rerun(run_folder("psrr", f"tt_cload_{cload}_iload_0.01_vdd_3.6"), "ac dec 20 100 10meg",
                      "vdb(vout)-vdb(vsrc)")
         key = [name for name in data if name != "frequency"][0]
         axis.semilogx(data["frequency"], -data[key], label=f"{float(cload) * 1e12:.0f} pF")

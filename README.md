@@ -100,60 +100,141 @@ VOUT within 1.08 to 1.32 V (rows abort_low and abort_high of section 3).
 
 ## 3 Results
 
-All figures are from the schematic with the kit's models, estimated wire loads
-and junction areas, from one whole run of `signoff run signoff/wealdo.toml`
-in CI on a clean clone of this revision. The corners are tt (3.0 V, 27 C),
-slow (ss, 2.2 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V,
-105 C, bcs). Each row gives the worst value over the corners and over the
-supply, load and capacitance points that it takes, the corner and point of
-that value, and the range of all its values. The rows from testload_sink on
-are the project's own, added for the review findings and cases; the rest are the
-specification's. The stretch row gates nothing. The two sequencer rows are
-Icarus runs of the logic.
+The table below gives every row of the sign-off configuration from one whole
+run of `signoff run signoff/wealdo.toml` by `.ci/run` on a clean clone of
+this revision, at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
+passives), fast (ff, 3.6 V, 105 C, bcs), slow_hot (ss, 2.2 V, 105 C, wcs)
+and fast_cold (ff, 3.6 V, -40 C, bcs). Each row gives the worst value over
+the corners and over the supply, load and capacitance points that it takes,
+the corner and point of that value, and the range of all its values. The
+core (soft-start, amplifier, driver, pass array, Miller capacitor,
+divider) is simulated from its extracted layout in every row whose bench
+contains it, and the View column says so; the bias, window, mux, test load
+and level shifters are schematics with estimated wire loads. The rows from
+testload_sink on are the project's own; the rest are the specification's.
+The stretch row gates nothing. Rows not met stand on signoff/pending, which
+CI prints, with their reasons.
 
 | Row | Description | Limit | Worst | At (corner, point) | Range | View | Status |
 |---|---|---|---|---|---|---|---|
-| vout_low | Output voltage, lowest over 0 to 10 mA | at least 1.152 V | 1.199 V | fast vdd=2.2 | 1.199 to 1.1996 | schematic | met |
-| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.2021 V | slow vdd=2.2 | 1.2003 to 1.2021 | schematic | met |
-| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1825 V | fast vdd=3.6, 3sigma of 30 samples | 1.1825 to 1.213 | schematic | met |
-| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.2167 V | slow vdd=2.2, 3sigma of 30 samples | 1.1836 to 1.2167 | schematic | met |
-| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 56.231 dB | slow cload=2e-10 iload=0.0 | 56.231 to 64.354 | schematic | met |
-| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 22.719 dB | fast cload=2e-10 iload=0.01 | 22.719 to 26.892 | schematic | met |
-| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 22.719 dB | fast cload=2e-10 iload=0.01 | 22.719 to 26.892 | schematic | missed (stretch) |
-| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | 62.125 deg | slow cload=2e-10 iload=0.01 | 62.125 to 79.939 | schematic | met |
-| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 233.84 mV | fast | 182.89 to 233.84 | schematic | missed |
-| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 235.97 mV | fast | 197.17 to 235.97 | schematic | missed |
-| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.2051 V | tt cload=5e-11 vdd=2.2 | 1.1962 to 1.2051 | schematic | met |
-| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.3115 V | fast cload=2e-10 vdd=3.6 | 1.2026 to 1.3115 | schematic | met |
-| bias_start | Reference current at 90% of final, from ramp start | at most 15 us | 5.8064 us | slow | 4.2809 to 5.8064 | schematic | met |
+| vout_low | Output voltage, lowest over 0 to 10 mA | at least 1.152 V | 1.1973 V | fast vdd=2.2 | 1.1973 to 1.1985 | extracted core | met |
+| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.202 V | slow vdd=2.2 | 1.1986 to 1.202 | extracted core | met |
+| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1679 V | slow vdd=3.6, 3sigma of 30 samples | 1.1679 to 1.2289 | extracted core | met |
+| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.2272 V | slow vdd=2.2, 3sigma of 30 samples | 1.177 to 1.2272 | extracted core | met |
+| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | - | not measured | - | - | not measured, pending |
+| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | - | not measured | - | - | not measured, pending |
+| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | - | not measured | - | - | not measured (stretch) |
+| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | - | not measured | - | - | not measured, pending |
+| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 183.03 mV | slow_hot vdd=2.2 | 116.27 to 183.03 | extracted core | met |
+| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 163.19 mV | slow_hot vdd=2.2 | 89.96 to 163.19 | extracted core | met |
+| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.1828 V | slow_hot cload=5e-11 vdd=3.6 | 1.1828 to 1.204 | extracted core | met |
+| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.2369 V | fast cload=2e-10 vdd=3.6 | 1.1984 to 1.2369 | extracted core | met |
+| bias_start | Reference current at 90% of final, from ramp start | at most 15 us | 5.8667 us | slow | 3.5383 to 5.8667 | schematic | met |
 | bias_started | Reference current after start-up | at least 0.5 uA | 0.72296 uA | slow | 0.72296 to 1.5164 | schematic | met |
-| quiescent | Battery current, no load, test mode off | at most 120 uA | 83.289 uA | tt | 83.289 | schematic | met |
-| window_low | Under-voltage trip, falling output, 3 sigma of mismatch | at least 1.11, at most 1.17 V | 1.131 V | fast, 3sigma of 30 samples | 1.131 to 1.1486 | schematic | met |
-| window_high | Over-voltage trip, rising output, 3 sigma of mismatch | at least 1.23, at most 1.29 V | 1.2755 V | fast, 3sigma of 30 samples | 1.2542 to 1.2755 | schematic | met |
-| function_typical | Whole circuit regulates and its self-test passes, typical | at least 1 | 1 | tt | 1 | schematic | met |
-| function | Whole circuit regulates and its self-test passes | at least 1 | 1 | tt | 1 | schematic | met |
-| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | - | not run | - | - | not measured, pending |
+| quiescent | Battery current, no load, test mode off | at most 120 uA | 84.548 uA | tt | 84.548 | extracted core | met |
+| window_low | Under-voltage trip, falling output, 3 sigma of mismatch | at least 1.11, at most 1.17 V | 1.149 V | fast, 3sigma of 30 samples | 1.1312 to 1.149 | schematic | met |
+| window_high | Over-voltage trip, rising output, 3 sigma of mismatch | at least 1.23, at most 1.29 V | 1.2758 V | slow, 3sigma of 30 samples | 1.2538 to 1.2758 | schematic | met |
+| function_typical | Whole circuit regulates and its self-test passes, typical | at least 1 | 1 | tt | 1 | extracted core | met |
+| function | Whole circuit regulates and its self-test passes | at least 1 | 1 | tt | 1 | extracted core | met |
+| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | - | not measured | - | - | not measured, pending |
 | sequencer_bench | Self-checking sequencer testbench, failed checks | at most 0 | 0 | tt | 0 | Icarus (logic) | met |
 | sequencer_reset | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 | Icarus (logic) | met |
-| flow_violations | Sequencer routed by the kit's OpenROAD flow, violations | at most 0 | - | not run | - | - | not measured, pending |
-| slack_setup_slow | Sequencer setup slack, slow library, 5% derate | at least 0 ns | - | not run | - | - | not measured, pending |
-| slack_hold_slow | Sequencer hold slack, slow library, 5% derate | at least 0 ns | - | not run | - | - | not measured, pending |
-| slack_setup_fast | Sequencer setup slack, fast library, 5% derate | at least 0 ns | - | not run | - | - | not measured, pending |
-| slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | - | not run | - | - | not measured, pending |
-| testload_sink | Test load current at VOUT 1.2 V, 10 mA within 16% | at least 8.4, at most 11.6 mA | 11.312 mA | fast | 9.635 to 11.312 | schematic | met |
-| selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.274 mA | fast | 9.2951 to 11.274 | schematic | met |
-| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 7.9282 mV | slow | 6.2492 to 7.9282 | schematic | met |
-| selftest_detects | Self-test with VOUT forced above the window ends in fail | at least 1 | 1 | tt | 1 | schematic | met |
-| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1094 V | fast | 1.1094 to 1.1444 | schematic | met |
-| abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.3094 V | slow | 1.2577 to 1.3094 | schematic | met |
-| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.30294 V | slow cload=5e-11 vdd=3.6 | 0.12045 to 0.30294 | schematic | met |
+| flow_violations | Sequencer routed by the kit's OpenROAD flow, violations | at most 0 | - | not measured | - | - | not measured, pending |
+| slack_setup_slow | Sequencer setup slack, slow library, 5% derate | at least 0 ns | - | not measured | - | - | not measured, pending |
+| slack_hold_slow | Sequencer hold slack, slow library, 5% derate | at least 0 ns | - | not measured | - | - | not measured, pending |
+| slack_setup_fast | Sequencer setup slack, fast library, 5% derate | at least 0 ns | - | not measured | - | - | not measured, pending |
+| slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | - | not measured | - | - | not measured, pending |
+| testload_sink | Test load current at VOUT 1.2 V, 10 mA within 16% | at least 8.4, at most 11.6 mA | 11.24 mA | fast_cold | 8.9688 to 11.24 | schematic | met |
+| selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.408 mA | fast_cold | 9.0351 to 11.408 | extracted core | met |
+| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 2.379 mV | slow_hot | 0.97 to 2.379 | extracted core | met |
+| selftest_detects | Self-test with VOUT forced above the window ends in fail | at least 1 | 1 | tt | 1 | extracted core | met |
+| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1258 V | slow_hot | 1.1258 to 1.1555 | extracted core | met |
+| abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.2486 V | slow_hot | 1.2224 to 1.2486 | extracted core | met |
+| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.22714 V | slow cload=5e-11 vdd=3.6 | 0.10573 to 0.22714 | extracted core | met |
+| loop_gain_positive | Sign of the DC loop gain, no load and 10 mA, 50 and 200 pF | at least 1 | - | not measured | - | - | not measured, pending |
+| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.8664 us | fast_cold cload=2e-10 vdd=3.6 | 1.8664 to 2.9344 | extracted core | missed, pending |
+| testload_rise | Test load current edge, 10 to 90%, turning on | at least 2 us | 2.5762 us | fast_cold | 2.5762 to 4.5013 | schematic | met |
+| testload_fall | Test load current edge, 90 to 10%, turning off | at least 2 us | 2.6317 us | fast_cold | 2.6317 to 4.3035 | schematic | met |
+| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.098122 V | fast vdd=3.6 | 0.01068 to 0.098122 | extracted core | met |
+| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.3812 V | slow_hot vdd=2.2 | 1.3572 to 1.3812 | extracted core | missed, pending |
 
-No figure is from an extracted layout or from the model yet. The open items
-are listed in signoff/pending, which CI prints.
+The rows rejection_1k, rejection_100k, phase_margin and loop_gain_positive
+are not measured at 2.2 V and 10 mA, where the operating point of the
+extracted core does not converge (design notes, on the AC benches'
+operating point). Over the points that converge, the rejection at 1 kHz is
+57.4 to 66.3 dB, the rejection at 100 kHz and 10 mA is 25.3 dB (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 29.2 dB (fast cold cload 5e-11 iload 0.01 vdd 3.6), the phase
+margin is 67.0 degrees (slow hot cload 2e-10 iload 0.0 vdd 3.6) to 80.6 degrees (fast cload 5e-11 iload 0.0 vdd 3.6) at no load and at least 45.2 degrees (slow cload 2e-10 iload 0.01 vdd 3.6) at 10 mA, the UGF at 10 mA is
+2.20 MHz (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 4.87 MHz (fast cold cload 5e-11 iload 0.01 vdd 3.6), and the DC loop gain is positive everywhere (84 dB (fast cload 2e-10 iload 0.0 vdd 3.6) to 94 dB (slow cload 5e-11 iload 0.01 vdd 3.6)). On the schematic
+core, where slow_hot and tt converge at 2.2 V and 10 mA, the rejection at
+100 kHz is 24.3 and 27.1 dB (`signoff sim signoff/wealdo.toml psrr --corner
+slow_hot,tt --at iload=0.01 --schematic`).
 
-The curves below are from the schematic at tt, drawn by `make plots`, which
-runs `signoff sim signoff/wealdo.toml BENCH --corner tt` for startup,
-load_step and psrr and reruns their decks with a data dump.
+Two weaknesses of the transient driver are not caught by any row. In a
+no-load run of 30 mismatch samples at slow and 3.6 V, one sample sits in a
+relaxation oscillation between 1.015 and 1.305 V, which the regulation rows
+average away over their 5 us windows, and the load-step curve below rings
+between 1.11 and 1.32 V for about 1 us on the release at tt (design notes,
+on the driver's relaxation oscillation and its ringing).
+
+The drawn core's own configuration, `signoff run signoff/core.toml` (tt,
+slow, fast), passes DRC, LVS and extraction and holds its rows: the output
+of the extracted core alone at no load and at 10 mA, the extracted GATE
+wiring of 214 fF against 300 fF, and zero violations of the two kit rules
+that the project measures itself (LU.b on every part of every N+ area, and
+the space beside wide lines). Its planted fault, a layout with no substrate
+ties in the NMOS rows, is caught by the kit's DRC.
+
+In the first 150 ns of the 0 to 10 mA edge the driver's pull-down gives
+2.49 pC and stage 2 0.20 pC at slow_hot, 1.91 and 0.19 pC at fast and 1.77
+and 0.21 pC at tt (`signoff sim crossings/crossings.toml gate_charge
+--corner slow_hot,fast,tt --schematic`); on that schematic run the
+undershoot at slow_hot and 2.2 V is 153.8 mV.
+
+The crossings that the five corners miss were run once outside CI, each
+with the command in the last column, with the core extracted. Every row is
+met there except the soft-start time constant at the two crossings with bcs
+passives and the points at 2.2 V and 10 mA that do not converge.
+
+| Bench | Crossing | Figures (worst point) | Result | Command |
+|---|---|---|---|---|
+| psrr | slow_bcs | rejection at 1 kHz 60.6 dB (cload 2e-10 iload 0.0 vdd 2.2), at 100 kHz and 10 mA 28.8 dB (cload 2e-10 iload 0.01 vdd 3.6) | met where measured; 2 of 8 points give no value (2.2 V, 10 mA, operating point) | `signoff sim crossings/crossings.toml psrr --corner slow_bcs` |
+| psrr | fast_wcs | rejection at 1 kHz 57.6 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.8 dB (cload 2e-10 iload 0.01 vdd 3.6) | met where measured; 2 of 8 points give no value (2.2 V, 10 mA, operating point) | `signoff sim crossings/crossings.toml psrr --corner fast_wcs` |
+| psrr | fast_hot_low | rejection at 1 kHz 60.2 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.7 dB (cload 2e-10 iload 0.01 vdd 3.6) | met where measured; 2 of 8 points give no value (2.2 V, 10 mA, operating point) | `signoff sim crossings/crossings.toml psrr --corner fast_hot_low` |
+| psrr | slow_cold_high | rejection at 1 kHz 58.0 dB (cload 2e-10 iload 0.0 vdd 2.2), at 100 kHz and 10 mA 29.0 dB (cload 2e-10 iload 0.01 vdd 3.6) | met where measured; 2 of 8 points give no value (2.2 V, 10 mA, operating point) | `signoff sim crossings/crossings.toml psrr --corner slow_cold_high` |
+| loop | slow_bcs | phase margin 49.1 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at every measured point | met where measured; 2 of 8 points give no value | `signoff sim crossings/crossings.toml loop --corner slow_bcs` |
+| loop | fast_wcs | phase margin 59.7 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at every measured point | met | `signoff sim crossings/crossings.toml loop --corner fast_wcs` |
+| loop | fast_hot_low | phase margin 62.4 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at every measured point | met where measured; 2 of 8 points give no value | `signoff sim crossings/crossings.toml loop --corner fast_hot_low` |
+| loop | slow_cold_high | phase margin 45.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at every measured point | met where measured; 2 of 8 points give no value | `signoff sim crossings/crossings.toml loop --corner slow_cold_high` |
+| load_step | slow_bcs | undershoot 130.6 mV (vdd 2.2), overshoot 110.6 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_bcs` |
+| load_step | fast_wcs | undershoot 171.9 mV (vdd 2.2), overshoot 152.9 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_wcs` |
+| load_step | fast_hot_low | undershoot 160.7 mV (vdd 2.2), overshoot 157.1 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_hot_low` |
+| load_step | slow_cold_high | undershoot 137.4 mV (vdd 2.2), overshoot 119.9 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_cold_high` |
+| startup | slow_bcs | settled 1.1952 V (cload 5e-11 vdd 3.6), peak 1.2040 V, soft-start 1.87 to 1.93 us | softstart_tau missed (1.87 to 1.93 us); the rest met | `signoff sim crossings/crossings.toml startup --corner slow_bcs` |
+| startup | fast_wcs | settled 1.1826 V (cload 2e-10 vdd 3.6), peak 1.2050 V, soft-start 2.81 to 2.91 us | met | `signoff sim crossings/crossings.toml startup --corner fast_wcs` |
+| startup | fast_hot_low | settled 1.1913 V (cload 2e-10 vdd 3.6), peak 1.2369 V, soft-start 1.92 to 1.96 us | softstart_tau missed (1.92 to 1.96 us); the rest met | `signoff sim crossings/crossings.toml startup --corner fast_hot_low` |
+| startup | slow_cold_high | settled 1.1849 V (cload 5e-11 vdd 2.2), peak 1.2037 V, soft-start 2.73 to 2.85 us | met | `signoff sim crossings/crossings.toml startup --corner slow_cold_high` |
+| bias | slow_bcs | start 5.87 us, reference 0.922 uA | met | `signoff sim crossings/crossings.toml bias --corner slow_bcs` |
+| window | slow_bcs | trip points 1.1396 and 1.2647 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner slow_bcs --samples 0` |
+| testload | slow_bcs | sink 11.21 mA, edges 3.06 and 2.16 us | met | `signoff sim crossings/crossings.toml testload --corner slow_bcs` |
+| bias | fast_wcs | start 3.71 us, reference 1.204 uA | met | `signoff sim crossings/crossings.toml bias --corner fast_wcs` |
+| window | fast_wcs | trip points 1.14 and 1.2644 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner fast_wcs --samples 0` |
+| testload | fast_wcs | sink 8.99 mA, edges 3.81 and 5.47 us | met | `signoff sim crossings/crossings.toml testload --corner fast_wcs` |
+| bias | fast_hot_low | start 5.50 us, reference 1.367 uA | met | `signoff sim crossings/crossings.toml bias --corner fast_hot_low` |
+| window | fast_hot_low | trip points 1.1397 and 1.2636 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner fast_hot_low --samples 0` |
+| testload | fast_hot_low | sink 10.88 mA, edges 2.84 and 3.75 us | met | `signoff sim crossings/crossings.toml testload --corner fast_hot_low` |
+| bias | slow_cold_high | start 3.91 us, reference 0.849 uA | met | `signoff sim crossings/crossings.toml bias --corner slow_cold_high` |
+| window | slow_cold_high | trip points 1.1398 and 1.2652 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner slow_cold_high --samples 0` |
+| testload | slow_cold_high | sink 9.25 mA, edges 4.06 and 3.08 us | met | `signoff sim crossings/crossings.toml testload --corner slow_cold_high` |
+| bias | typical_cold | start 4.32 us, reference 0.894 uA | met | `signoff sim crossings/crossings.toml bias --corner typical_cold` |
+| window | typical_cold | trip points 1.1398 and 1.265 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner typical_cold --samples 0` |
+| testload | typical_cold | sink 10.16 mA, edges 3.32 and 2.91 us | met | `signoff sim crossings/crossings.toml testload --corner typical_cold` |
+| bias | typical_hot | start 4.39 us, reference 1.275 uA | met | `signoff sim crossings/crossings.toml bias --corner typical_hot` |
+| window | typical_hot | trip points 1.1399 and 1.2641 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner typical_hot --samples 0` |
+| testload | typical_hot | sink 9.85 mA, edges 3.64 and 4.10 us | met | `signoff sim crossings/crossings.toml testload --corner typical_hot` |
+
+The curves below are from the tt runs, drawn by `make plots`, which runs
+`signoff sim signoff/wealdo.toml BENCH --corner tt` for startup, load_step
+and psrr and reruns their decks with a data dump.
 
 ![Start-up](doc/figures/startup.png)
 
@@ -234,4 +315,7 @@ bounds are listed there as expected failures with their figures.
 | signoff/pending | rows not met and parts not built, with reasons |
 | crossings/crossings.toml | the corner crossings run outside CI |
 
-CI_TIME_LINE
+The last CI run of this revision (`.ci/run` on a clean clone with an empty
+HOME) took 1504 s of wall time on 8 cores, while crossing runs shared the
+machine, and ended SIGNOFF PASS for the core configuration and SIGNOFF OPEN
+for the whole configuration, with the open items of signoff/pending.
