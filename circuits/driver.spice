@@ -5,8 +5,8 @@
 * above twice the input bias reaches GATE, through two mirrors and an
 * output of x16 (pull-down) or x24 (pull-up). The outputs idle off, so the
 * path adds no offset and no Miller load to the small-signal loop, and each
-* side grows without limit in its own direction. Both inputs sit at fixed levels above VSS, so VBAT's ramp and
-* ripple do not reach them.
+* side grows without limit in its own direction. Both inputs sit at fixed
+* levels above VSS, so VBAT's ramp and ripple do not reach them.
 
 .subckt wealdo_driver VBAT VSS VOUT IB_DRV GATE
 

@@ -9,6 +9,8 @@ Wealdo design notes
 
 Each note gives a failure seen in simulation, its cause and the fix. Runs
 are ngspice on the schematic at tt (3.0 V, 27 C) unless a note says otherwise.
+Notes 1 to 13 concern the first circuit, whose dead-zone booster was later
+replaced by the transient gate driver of notes 14 on.
 
 1 Relaxation oscillation at no load
 ===================================

@@ -359,17 +359,8 @@ def test_check_flags_a_passive_unit_group():
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the netlists do not carry the solved sizes yet; sizing.check lists 20 differing elements: MP "
-    "xpass.xmp W 1000 L 0.5 ng 100 against W 3000 L 0.45 ng 300; M1/M2 xea.xm1 W 16 L 4 ng 2 "
-    "against W 42.825 L 1 ng 5; M3/M4 xea.xm3 W 6 L 3 ng 1 against W 5.525 L 2.345 ng 1; M6 "
-    "xea.xm6 W 4 L 1 ng 2 against W 5.95 L 0.87 ng 1; M7 xea.xm7 W 8 L 1 ng 1 against W 2.985 L "
-    "0.5 ng 1; MA1 xea.xma1 W 1.6 L 1 ng 1 against W 3.09 L 1 ng 1; MA2 xea.xma2 W 4 L 1 ng 1 "
-    "against W 4.095 L 1 ng 1; MCM xea.xmcm W 4.4 L 4 ng 1 against W 4 L 4 ng 1; Cc xcc.xc 2 "
-    "units of 57.7 x 57.7 um against 2 units of 70.71 x 70.71 um; Cr xea.xcr 2 units of 57.7 x "
-    "57.7 um against 2 units of 70.71 x 70.71 um; Cd xea.xcd 6 units of 74.5 x 74.5 um against 6 "
-    "units of 74.535 x 74.535 um; Rd xea.xrd 4 units of 0.5 x 72 um against 3 units of 0.5 x "
-    "76.555 um; Cf xdrv.xcf1 1 units of 63.2 x 63.2 um against 1 units of 47.785 x 47.785 um; "
-    "I1_0 wealdo_bias xmo1 W 10 against 11.5"))
+    "the netlists do not carry the solved sizes yet; sizing.check lists 20 differing core elements,"
+    " for example MP at W 1000 L 0.5 against W 3000 L 0.45 and M1/M2 at W 16 L 4 against W 42.825 L 1"))
 def test_netlist_carries_solved_sizes():
     found = check.differences()
     assert not found, "\n".join(found)
@@ -449,10 +440,7 @@ def misses(rows):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the netlists do not carry the solved sizes yet, so the runs are of other sizes; transistors at"
-    " tt, 3.6 V (50/200 pF): UGF 291.0/281.3 kHz at no load and 3.306/3.287 MHz at 10 mA, PM"
-    " 77.6/67.0 deg at no load and 58.2/52.8 deg at 10 mA, rejection at 100 kHz 27.52 dB at 10 mA;"
-    " sizing at the solved sizes: 295/287 kHz, 2.59/2.60 MHz, 77.8/67.6 and 73.1/70.1 deg, 28.7 dB"))
+    "the netlists do not carry the solved sizes yet, so the transistor runs are of other sizes"))
 @pytest.mark.parametrize("quantity", ["ugf", "pm", "rejection_100k"])
 def test_sizing_agrees_with_transistors(transistor_runs, quantity):
     differing = check.differences()
@@ -464,12 +452,12 @@ def test_sizing_agrees_with_transistors(transistor_runs, quantity):
 @pytest.mark.parametrize("quantity", [
     "ugf",
     pytest.param("pm", marks=pytest.mark.xfail(strict=True, reason=(
-        "the model misses lag above 1 MHz, partly in the extracted wiring: at 10 mA it gives"
-        " 64.3/58.2 deg against 58.2/52.8 deg of the transistors (50/200 pF); at no load"
-        " 77.7/67.6 against 77.6/67.0 deg"))),
+        "the model misses lag above 1 MHz, partly in the extracted wiring: at tt, 3.6 V and 10 mA it"
+        " gives 65.8/59.8 deg against 60.2/54.7 deg of the extracted core (50/200 pF); at no load"
+        " 78.0/67.9 against 78.0/67.5 deg"))),
     pytest.param("rejection_100k", marks=pytest.mark.xfail(strict=False, reason=(
-        "marginal: the model gives 30.6 dB at 10 mA against 27.52 dB of the transistors, 3.08 dB"
-        " apart against the 3 dB limit (2.97 dB before the latest driver and bias edits)"))),
+        "marginal: at tt, 3.6 V the model gives 30.6 dB at 10 mA against 27.52 dB of the extracted"
+        " core, 3.08 dB apart against the 3 dB limit"))),
 ])
 def test_model_at_netlist_sizes_agrees_with_transistors(transistor_runs, quantity):
     rows = [row for row in compare(transistor_runs, size.read_sizes()["netlist_figures"]) if row[0] == quantity]
@@ -513,9 +501,9 @@ def solved_rows(runs, load, quantity):
 
 
 @pytest.mark.xfail(strict=False, reason=(
-    "with the solved sizes patched into the present netlists, the 10 mA operating point of the loop"
-    " and psrr decks fails (gmin and source stepping), and the transient op leaves VOUT at 1.233 V at"
-    " tt and 3.6 V, so the decks stop at their regulation check and print no figure"))
+    "the patched decks' operating point depends on ngspice's stepping: with the solved sizes it"
+    " converged and agreed in the last run, but failed at 10 mA (VOUT 1.233 V from the transient"
+    " op at tt, 3.6 V) with a 32 um2 stage 1 mirror, so a pass is not relied on"))
 @pytest.mark.parametrize("quantity", ["ugf", "pm", "rejection_100k"])
 def test_solved_sizes_agree_at_10_ma(solved_runs, quantity):
     rows = solved_rows(solved_runs, "full", quantity)
@@ -523,9 +511,9 @@ def test_solved_sizes_agree_at_10_ma(solved_runs, quantity):
 
 
 @pytest.mark.xfail(strict=False, reason=(
-    "with the solved sizes the loop deck's operating point fails at no load (gmin and source"
-    " stepping), and the transient op leaves VOUT at 1.114 and 1.214 V, so the deck stops at its"
-    " regulation check; the psrr deck's no-load point converges at 1.2000 V"))
+    "the patched loop deck's operating point depends on ngspice's stepping: it converged and agreed"
+    " in the last run, but failed at no load (VOUT 1.114 and 1.214 V from the transient op) with an"
+    " earlier driver, so a pass is not relied on"))
 @pytest.mark.parametrize("quantity", ["ugf", "pm"])
 def test_solved_sizes_agree_at_no_load(solved_runs, quantity):
     rows = solved_rows(solved_runs, "idle", quantity)

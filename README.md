@@ -15,8 +15,8 @@ by a cascode) raises the stage 1 tail and the stage 2 load with load
 current. The stage 2 load copies the tail 1.1 times and takes its own share
 of the sense current, so it always gains more than the pull-down and the
 local loop through the sense finger stays degenerative. The unity-gain
-frequency rises from 0.2 to 0.4 MHz at no load to 1.9 to 5 MHz at 10 mA
-(section 3, row phase_margin and the loop bench's ugf_hz). A series RC at
+frequency rises from 0.18 to 0.41 MHz at no load to 2.2 to 4.9 MHz at 10 mA
+and 3.6 V (the loop bench's ugf_hz in the CI run of section 3). A series RC at
 the stage 1 output shapes the gain. A capacitor Cr on the stage 2 load's
 gate node draws Cr dVBAT/dt through the load reference, which passes it to
 GATE, so GATE follows supply ripple and the supply ramp without the
@@ -293,18 +293,19 @@ doublet's start-up charge misses 20 mV by 5%. The netlists therefore keep
 the sizes set by simulation, and `.venv/bin/python -m sizing.check` lists the
 core elements that differ from sizes.txt (signoff/pending, sizing_netlist).
 At the netlist's sizes, at tt and 3.6 V, the sizing's model gives a UGF of
-254 and 249 kHz at no load (50 and 200 pF) against 291 and 281 kHz of the
-extracted core, 3.26 MHz at 10 mA against 3.31 MHz, and a phase margin at no
-load of 77.7 and 67.6 degrees against 77.6 and 67.0 (`signoff sim
-signoff/wealdo.toml loop --corner tt --at vdd=3.6`). At 10 mA its phase
-margin is 6 degrees optimistic (64.3 and 58.2 against 58.2 and 52.8) and its
-rejection at 100 kHz is 30.6 dB against 27.5 dB (`signoff sim
-signoff/wealdo.toml psrr --corner tt --at vdd=3.6`). With the solved sizes
-patched into copies of the schematic decks, `.venv/bin/python -m
-sizing.solved` gives 2.32 MHz, 72.4 and 69.8 degrees and 26.8 dB at 10 mA
-against the predicted 2.59 MHz, 73.1 and 70.1 degrees and 28.7 dB. These
-comparisons are tests in tests/test_sizing.py; the ones outside their
-bounds are listed there as expected failures with their figures.
+254 and 249 kHz at no load (50 and 200 pF) against 290 and 280 kHz of the
+extracted core, 3.25 MHz at 10 mA against 3.30 and 3.27 MHz, and a phase
+margin at no load of 78.0 and 67.9 degrees against 78.0 and 67.5 (sizes.txt,
+Netlist figures, against the loop bench at tt and 3.6 V in the CI run of
+section 3). At 10 mA its phase margin is 5.1 to 5.6 degrees optimistic
+(65.8 and 59.8 against 60.2 and 54.7) and its rejection at 100 kHz is 30.6 dB
+against 27.5 dB, 3.08 dB apart. These comparisons are tests in
+tests/test_sizing.py, and the two outside their bounds are listed there as
+expected failures with these figures. With the solved sizes patched into
+copies of the schematic decks (`.venv/bin/python -m sizing.solved`), the
+agreement tests passed in the last run, but the patched decks' operating
+point failed with earlier versions of the circuit, so they stay listed as
+tests that may fail.
 
 ## 6 Documents
 
