@@ -316,7 +316,8 @@ tests that may fail.
 | signoff/pending | rows not met and parts not built, with reasons |
 | crossings/crossings.toml | the corner crossings run outside CI |
 
-The last CI run of this revision (`.ci/run` on a clean clone with an empty
-HOME) took 1504 s of wall time on 8 cores, while crossing runs shared the
-machine, and ended SIGNOFF PASS for the core configuration and SIGNOFF OPEN
-for the whole configuration, with the open items of signoff/pending.
+The last CI run of these circuits and benches (`.ci/run` on a clean clone
+with an empty HOME) took 1238 s of wall time on 8 cores and ended SIGNOFF
+PASS for the core configuration and SIGNOFF OPEN for the whole
+configuration, with the open items of signoff/pending. An earlier run of the
+same circuits took 1504 s while crossing runs shared the machine.
