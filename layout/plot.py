@@ -7,7 +7,6 @@ import os
 import pathlib
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 import matplotlib
 
@@ -15,6 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.patches as patches
 import matplotlib.pyplot as plt
 from PIL import Image
+
+import kit_rules
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -48,23 +49,10 @@ def layer_properties():
 
 
 def top_cell(path, name):
-    if not path.is_file():
-        raise PlotError(f"no such GDS file: {path} (run make layout)")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PlotError(f"cannot read {path}: {error}") from None
-
-    if name:
-        cell = layout.cell(name)
-        if cell is None:
-            raise PlotError(f"no cell named {name} in {path}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise PlotError(f"{path} has {len(tops)} top cells, name one with --cell")
-        cell = tops[0]
+        _, cell = kit_rules.load(path, name)
+    except kit_rules.CheckError as error:
+        raise PlotError(f"{error} (run make layout)") from None
     if cell.bbox().empty():
         raise PlotError(f"cell {cell.name} in {path} is empty")
     return cell.name, cell.dbbox()
