@@ -22,7 +22,7 @@ xms2  start VSS   VBAT   VBAT sg13_hv_pmos w=0.3u l=50u ng=1  ; weak pull-up, 0.
 xms3  start ngate VSS    VSS sg13_hv_nmos w=40u l=2u ng=4     ; 4 uA once started, beats xms2
 
 * output mirrors
-xmo1  IB_EA  ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, stage 1 tail reference
+xmo1  IB_EA  ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, stage 1 tail reference, set by simulation (sizes.txt solves 1.15 uA)
 xmo3  IB_DRV ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, gate driver reference
 xmo4  IB_WIN ngate VSS   VSS sg13_hv_nmos w=10u l=2u ng=1     ; 1 uA, window reference
 

@@ -10,5 +10,4 @@ xrt2  t1     VFB  VSS rppd w=2u l=34u                          ; unit, as xrt1
 xrb1  VFB    b1   VSS rppd w=2u l=34u                          ; 2 x 4.5 kohm below
 xrb2  b1     VSS  VSS rppd w=2u l=34u                          ; unit, as xrb1
 
-
 .ends wealdo_divider

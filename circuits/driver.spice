@@ -7,6 +7,11 @@
 * path adds no offset and no Miller load to the small-signal loop, and each
 * side grows without limit in its own direction. Both inputs sit at fixed
 * levels above VSS, so VBAT's ramp and ripple do not reach them.
+*
+* Sizes were set by simulation. sizing/sizes.txt holds a solved Cf, which
+* this netlist does not carry yet because the program is infeasible as posed
+* (python -m sizing.check lists the differences); the other devices are not
+* set by the sizing.
 
 .subckt wealdo_driver VBAT VSS VOUT IB_DRV GATE
 

@@ -8,6 +8,12 @@
 * the tail), and adds its own share of the sense current. The load therefore
 * gains more than the pull-down whenever the sense current rises, and the
 * local loop through the sense finger stays degenerative at every corner.
+*
+* Sizes were set by simulation. sizing/sizes.txt holds the solved sizes of
+* xm1/xm2, xm3/xm4, xm6, the xm7 devices, xma1, xma2, xmcm, Rd, Cd and Cr,
+* which this netlist does not carry yet because the program is infeasible
+* as posed (python -m sizing.check lists the differences); the other
+* devices are not set by the sizing.
 
 .subckt wealdo_ea VBAT VSS VINP VFB IB_EA ISENSE GATE
 
@@ -56,8 +62,10 @@ xmcm  ld     ncp    VSS  VSS  sg13_hv_nmos w=4.4u l=4u ng=1   ; x1.1, 10% above 
 
 * supply feed-forward
 * The load's gate node is held one VSG below VBAT, so Cr draws Cr dVBAT/dt
-* through xm7d and xm7 passes it to GATE. With Cr equal to Cc that is the
-* current GATE needs to follow VBAT, for ripple and for the supply ramp.
+* through xm7d and xm7 passes it to GATE, the current GATE needs to follow
+* VBAT on the supply ramp. The replica xm7r shares the node, so for ripple
+* part of that current returns through the doublet to n1, and the sizing
+* credits Cr with no rejection.
 xcr1  ld     VSS    cap_cmim w=57.7u l=57.7u                  ; Cr 10 pF in 2 units, equal to Cc
 xcr2  ld     VSS    cap_cmim w=57.7u l=57.7u                  ; unit, as xcr1
 
