@@ -7,7 +7,9 @@
 
 * Every node gets 1 Tohm to ground. Without it, gmin and source stepping
 * hit singular matrices at the rppd models' inner nodes and ngspice falls
-* back to a transient op, whose capacitors have not settled.
+* back to a transient op, whose capacitors have not settled. On the extracted
+* core the points at 2.2 V and 10 mA still fall back, and the check below
+* stops them (signoff/pending).
 .option rshunt=1e12
 
 * supplies and reference
