@@ -5,12 +5,17 @@
 
 .include circuits/wealdo.spice
 
-* Every node gets 1 Tohm to ground. Without it, gmin and source stepping
-* hit singular matrices at the rppd models' inner nodes and ngspice falls
-* back to a transient op, whose capacitors have not settled. On the extracted
-* core the points at 2.2 V and 10 mA still fall back, and the check below
-* stops them (signoff/pending).
-.option rshunt=1e12
+* Every node gets 10 Gohm to ground. Without a shunt, gmin and source
+* stepping hit singular matrices at the rppd models' inner nodes. With 1 Tohm
+* the extracted core's disabled window and the driver's input nodes are so
+* weakly held that the seeded solution below drifted by up to 7 mV; 10 Gohm
+* moves the DC loop gain by 0.3 dB (86.2 against 86.5 dB, tt, 2.2 V, 10 mA).
+*
+* signoff runs this deck through benches/seeded_op.py: on the extracted core
+* ngspice's own operating point fails at most loads at 2.2 V, so a DC sweep
+* of the load from zero seeds it as nodesets (design notes). The check below
+* still stops a point whose solution is off regulation.
+.option rshunt=1e10
 
 * supplies and reference
 vbat  vsrc 0 dc {vdd}

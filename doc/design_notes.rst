@@ -260,9 +260,8 @@ help. A DC sweep of the load current from 0 to 10 mA converges at every
 step, so the solution exists and only the starting point is the problem.
 ngspice's transient op with a 100 to 300 us power-up (`optran`) settled at
 slow and slow_bcs but gave VOUT 1.236 to 1.245 V at tt with 10 mA in the
-loop deck and stopped on a time step at 200 pF, so it was not kept. These
-points stay open on the pending list until the deck seeds its operating
-point from a converged sweep.
+loop deck and stopped on a time step at 200 pF, so it was not kept. Note
+26 seeds the operating point from a converged sweep.
 
 22 The soft-start capacitor filled before the loop was released
 ===============================================================
@@ -340,3 +339,79 @@ dip below 1.2 V on the release is the driver's two sides firing in turn,
 the mechanism of note 24 at a nominal corner. It was seen in the curve only
 and not traced further; a damped pull-up, for example a smaller pull-up
 gain with a higher threshold, is the next thing to try.
+
+26 The AC benches' operating point, seeded from a sweep of the load
+===================================================================
+
+Note 21 left the points at 2.2 V and 10 mA open on the extracted core. Traced
+further at tt, 2.2 V, 10 mA, 200 pF (the loop deck run by hand from the run
+folder of `signoff sim signoff/wealdo.toml loop`): the operating point fails
+at every load from 2 mA up at 2.2 V, and at 10 mA up to 2.6 V. The schematic
+core converges there by dynamic gmin stepping, and still does with its pass
+device split into 100 instances, half of them with drain and source swapped,
+or with its cards shuffled. The extracted core still fails with its
+parasitic capacitors, dummy resistors and floating nets taken out, with the
+drawn area and perimeter parameters taken out, with pre_layout=1, with 1
+Gohm shunts, with KLU, with more gmin and source steps and with a looser
+reltol. What in the extracted devices makes the starting point so poor was
+not isolated.
+
+A DC sweep of the load from zero converges at every 0.5 mA step, so the
+deck's operating point is now seeded from its last point: benches/seeded_op.py
+runs the deck's circuit once with `dc iload 0 ILOAD` and then the deck with
+every node's voltage at that point as a `.nodeset`; the loop and psrr benches
+are signoff command benches that call it. Nodesets on subsets of the nodes
+(the core's named nodes, those with the top level's, all but the window's,
+all but the level shifters') did not converge; all 234 did. With the 1 Tohm
+shunt of note 21 the seeded operating point converged at 7 of the 10 points
+and at fast_cold and 50 pF landed 6.8 mV from the sweep, with the driver's
+input node at 1.40 V against 0.78 V and the disabled window's comparators
+at other levels: those nodes are held by leakage alone. With 10 Gohm every
+point converges within 0.1 mV of the sweep, and the DC loop gain moves by
+0.3 dB (86.2 against 86.5 dB at tt). The deck still stops a point more than
+10 mV from 1.2 V, and the command fails if ngspice falls back to its
+transient op.
+
+`signoff sim signoff/wealdo.toml loop psrr -j 6` (all five corners, extracted
+core as drawn before note 27) then measured every point: phase margin 45.2
+to 80.7 degrees (worst slow, 3.6 V, 10 mA, 200 pF, as before), 49.8 degrees
+worst at 2.2 V and 10 mA (fast_cold, 200 pF); the DC loop gain positive at
+all 40 points; rejection at 1 kHz 57.1 dB worst (slow_hot, 2.2 V, no load)
+and at 100 kHz and 10 mA 23.6 dB worst (slow_hot, 2.2 V). tests/
+test_seeded_op.py runs the command on a small deck with ngspice.
+
+27 A -180 degree crossing below the UGF from the reference's wiring
+===================================================================
+
+With every point measured (note 26), 18 of the 20 points at 10 mA (all but
+slow_hot at 2.2 V) show one -180 degree crossing of the loop gain between
+2.5 and 7.1 kHz, where the loop gain is still near 80 dB; no point at no
+load shows one, nor the schematic at tt, 2.2 V, 10 mA. At tt, 2.2 V, 10 mA the loop gain is flat at 86.5 dB to 1
+kHz, peaks at 109.5 dB near 1.8 kHz with the phase turning through +160
+degrees, and falls normally from there to the UGF (2.8 MHz, 58.9 degrees).
+Taking the extracted capacitors off one net at a time from the run's netlist
+removed the crossing only for VOUT and for the soft-start output vref_ss,
+and taking off the single 1.9 fF between those two nets removes it. That
+capacitor is a path from VOUT into the amplifier's reference input that
+the break at VSENSE does not open. With the loop held open at VSENSE, the
+gain around that path alone peaks at -24 dB near 2 kHz, so it cannot by
+itself make the loop unstable; how it turns the measured phase through 180
+degrees was not traced further. The closed loop settles in every transient
+bench.
+
+The layout script now gives the reference GATE's 1.2 um spacing and runs it
+beside VSS, first in every channel and as the outermost spine. On the
+re-extracted core the reference's coupling to VOUT fell to 0.67 fF and to
+VFB, VSENSE and the driver's nodes d1 and d3 from 41, 30, 18 and 13 fF to
+below 0.5 fF each, while its capacitance to VSS rose from 63 to 109 fF.
+The crossing is still there, near 2 kHz (tt, 2.2 V, 10 mA), and goes when
+the 0.67 fF is taken off. Removing it needs the reference routed away from
+every VOUT shape, or a shield over it; until then the loop bench prints the
+crossing, and no row gates it.
+
+Taking the extracted capacitors off n1 (72 fF in all) raises the phase
+margin at tt, 2.2 V, 10 mA from 58.9 to 69.5 degrees, most of the 12.5
+degrees that extraction costs there (71.4 degrees on the schematic). By
+estimate, Rd's 150 kohm with those 72 fF alone puts a pole near 15 MHz at n1,
+where the schematic has the n1 pole above 30 MHz.
+

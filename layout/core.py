@@ -14,6 +14,13 @@ NETLIST = globals().get("netlist", "circuits/core.spice")
 TOP     = globals().get("top", "wealdo_core")
 OUTPUT  = globals().get("output", "build/layout/wealdo_core.gds")
 
+# The amplifier's reference input, the soft-start output: 264 kohm behind
+# 10.6 pF. On the first extraction 1.9 fF from VOUT to it closed a positive
+# loop around the loop bench's break at VSENSE (design notes). Its tracks and
+# spine lie beside VSS, the first in every channel and the outermost spine,
+# with GATE's spacing to every other net.
+REFERENCE = globals().get("reference", "vref_ss")
+
 
 def fail(message):
     print("core.py: " + message, file=sys.stderr)
@@ -653,13 +660,20 @@ def build():
     spined = sorted(set(ports) | {net for net, found_in in where.items() if len(found_in) > 1},
                     key=lambda net: (net not in ports, net))
     # GATE gets the spine nearest the tiles and extra space on every side,
-    # because its wiring capacitance adds to the load-step error.
+    # because its wiring capacitance adds to the load-step error. The
+    # reference gets the same space, and VSS beside it (REFERENCE above).
     def spacing(one, other):
-        if gate in (one, other):
+        if gate in (one, other) or REFERENCE in (one, other):
             return 1.2
         return 0.6 if one in wide or other in wide else 0.34
 
-    spined.sort(key=lambda net: net == gate)
+    if REFERENCE not in where:
+        fail(f"the reference net {REFERENCE} connects to nothing in the drawn core")
+
+    def order(net):
+        return 0 if net == REFERENCE else 1 if net == substrate else 2 if net in wide else 3 if net == gate else 4
+
+    spined.sort(key=lambda net: (order(net) if order(net) < 2 else 2, net == gate))
     spine_x, x = {}, 1.0
     for k, net in enumerate(spined):
         if net not in where:
@@ -686,7 +700,7 @@ def build():
         shelf_top = y + max(tile.height for tile in shelf)
 
         # channel
-        nets = sorted({net for net, _, _ in pins}, key=lambda net: (net not in wide, net != gate, net))
+        nets = sorted({net for net, _, _ in pins}, key=lambda net: (order(net), net))
         level = shelf_top + 1.2
         centre = {}
         for k, net in enumerate(nets):

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # solved.py  loop and psrr runs of the solved sizes
 # ----------------------------------------------------------------------------
+import os
 import pathlib
 import re
 import shutil
@@ -81,19 +82,28 @@ def run(corner="tt", vdd=3.6):
         command = ["signoff", "sim", "signoff/wealdo.toml", bench, "--corner", corner, "--at", f"vdd={vdd}",
                    "--schematic", "-j", "2", "--out", str(source.relative_to(characterise.ROOT))]
         subprocess.run(command, cwd=characterise.ROOT, capture_output=True, text=True, timeout=900)
-        runs = sorted((source / "spec" / bench).glob("*/run.sp"))
+        # the AC benches are command benches (benches/seeded_op.py): each run
+        # folder holds the corner's header and the cells, and the command is
+        # run again here on the patched cells, seeding its own operating point
+        runs = sorted((source / "spec" / bench).glob("*/header.spice"))
         if not runs:
-            raise RuntimeError(f"signoff wrote no {bench} decks under {source}")
-        for deck in runs:
-            target = FOLDER / bench / deck.parent.name
+            raise RuntimeError(f"signoff wrote no {bench} runs under {source}")
+        for header in runs:
+            name = header.parent.name
+            load = re.search(r"_iload_([^_]+)_", name)
+            if not load:
+                raise RuntimeError(f"no load in the run folder {name}")
+            target = FOLDER / bench / name
             target.mkdir(parents=True)
-            (target / "run.sp").write_text(deck.read_text())
-            (target / "cells.spice").write_text(patch((deck.parent / "cells.spice").read_text(), sizes))
+            (target / "cells.spice").write_text(patch((header.parent / "cells.spice").read_text(), sizes))
             (target / ".spiceinit").write_text(characterise.spiceinit())
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, capture_output=True, text=True,
-                                    timeout=600)
+            env = dict(os.environ, SIGNOFF_DIR=str(target), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(target / "cells.spice"), SIGNOFF_ILOAD=load.group(1),
+                       SPICE_USERINIT_DIR=str(target))
+            result = subprocess.run([sys.executable, "benches/seeded_op.py", f"benches/{bench}.sp"],
+                                    cwd=characterise.ROOT, env=env, capture_output=True, text=True, timeout=600)
             printed = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M))
-            results[(bench, deck.parent.name)] = {k: float(printed[k]) for k in FIGURES if k in printed}
+            results[(bench, name)] = {k: float(printed[k]) for k in FIGURES if k in printed}
     return results
 
 

@@ -500,20 +500,15 @@ def solved_rows(runs, load, quantity):
     return rows
 
 
-@pytest.mark.xfail(strict=False, reason=(
-    "the patched decks' operating point depends on ngspice's stepping: with the solved sizes it"
-    " converged and agreed in the last run, but failed at 10 mA (VOUT 1.233 V from the transient"
-    " op at tt, 3.6 V) with a 32 um2 stage 1 mirror, so a pass is not relied on"))
+# The runs seed their operating point from a sweep of the load and fail on
+# ngspice's transient fallback (benches/seeded_op.py), so a pass is a
+# converged operating point.
 @pytest.mark.parametrize("quantity", ["ugf", "pm", "rejection_100k"])
 def test_solved_sizes_agree_at_10_ma(solved_runs, quantity):
     rows = solved_rows(solved_runs, "full", quantity)
     assert rows and not misses(rows), "\n".join(misses(rows))
 
 
-@pytest.mark.xfail(strict=False, reason=(
-    "the patched loop deck's operating point depends on ngspice's stepping: it converged and agreed"
-    " in the last run, but failed at no load (VOUT 1.114 and 1.214 V from the transient op) with an"
-    " earlier driver, so a pass is not relied on"))
 @pytest.mark.parametrize("quantity", ["ugf", "pm"])
 def test_solved_sizes_agree_at_no_load(solved_runs, quantity):
     rows = solved_rows(solved_runs, "idle", quantity)

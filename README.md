@@ -191,28 +191,30 @@ and 0.21 pC at tt (`signoff sim crossings/crossings.toml gate_charge
 undershoot at slow_hot and 2.2 V is 153.8 mV.
 
 The crossings that the five corners miss were run once outside CI, each
-with the command in the last column, with the core extracted. Every row is
-met there except the soft-start time constant at the two crossings with bcs
-passives and the points at 2.2 V and 10 mA that do not converge.
+with the command in the last column, with the core extracted (the psrr,
+loop, load_step and startup runs on the drawn core of this revision, the
+others before the reference's reroute of design note 27, which they do not
+contain). Every row is met there except the soft-start time constant at the
+two crossings with bcs passives.
 
 | Bench | Crossing | Figures (worst point) | Result | Command |
 |---|---|---|---|---|
-| psrr | slow_bcs | rejection at 1 kHz 60.6 dB (cload 2e-10 iload 0.0 vdd 2.2), at 100 kHz and 10 mA 28.8 dB (cload 2e-10 iload 0.01 vdd 3.6) | met where measured; 2 of 8 points give no value (2.2 V, 10 mA, operating point) | `signoff sim crossings/crossings.toml psrr --corner slow_bcs` |
-| psrr | fast_wcs | rejection at 1 kHz 57.6 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.8 dB (cload 2e-10 iload 0.01 vdd 3.6) | met where measured; 2 of 8 points give no value (2.2 V, 10 mA, operating point) | `signoff sim crossings/crossings.toml psrr --corner fast_wcs` |
-| psrr | fast_hot_low | rejection at 1 kHz 60.2 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.7 dB (cload 2e-10 iload 0.01 vdd 3.6) | met where measured; 2 of 8 points give no value (2.2 V, 10 mA, operating point) | `signoff sim crossings/crossings.toml psrr --corner fast_hot_low` |
-| psrr | slow_cold_high | rejection at 1 kHz 58.0 dB (cload 2e-10 iload 0.0 vdd 2.2), at 100 kHz and 10 mA 29.0 dB (cload 2e-10 iload 0.01 vdd 3.6) | met where measured; 2 of 8 points give no value (2.2 V, 10 mA, operating point) | `signoff sim crossings/crossings.toml psrr --corner slow_cold_high` |
-| loop | slow_bcs | phase margin 49.1 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at every measured point | met where measured; 2 of 8 points give no value | `signoff sim crossings/crossings.toml loop --corner slow_bcs` |
-| loop | fast_wcs | phase margin 59.7 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at every measured point | met | `signoff sim crossings/crossings.toml loop --corner fast_wcs` |
-| loop | fast_hot_low | phase margin 62.4 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at every measured point | met where measured; 2 of 8 points give no value | `signoff sim crossings/crossings.toml loop --corner fast_hot_low` |
-| loop | slow_cold_high | phase margin 45.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at every measured point | met where measured; 2 of 8 points give no value | `signoff sim crossings/crossings.toml loop --corner slow_cold_high` |
-| load_step | slow_bcs | undershoot 130.6 mV (vdd 2.2), overshoot 110.6 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_bcs` |
-| load_step | fast_wcs | undershoot 171.9 mV (vdd 2.2), overshoot 152.9 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_wcs` |
-| load_step | fast_hot_low | undershoot 160.7 mV (vdd 2.2), overshoot 157.1 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_hot_low` |
-| load_step | slow_cold_high | undershoot 137.4 mV (vdd 2.2), overshoot 119.9 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_cold_high` |
-| startup | slow_bcs | settled 1.1952 V (cload 5e-11 vdd 3.6), peak 1.2040 V, soft-start 1.87 to 1.93 us | softstart_tau missed (1.87 to 1.93 us); the rest met | `signoff sim crossings/crossings.toml startup --corner slow_bcs` |
-| startup | fast_wcs | settled 1.1826 V (cload 2e-10 vdd 3.6), peak 1.2050 V, soft-start 2.81 to 2.91 us | met | `signoff sim crossings/crossings.toml startup --corner fast_wcs` |
-| startup | fast_hot_low | settled 1.1913 V (cload 2e-10 vdd 3.6), peak 1.2369 V, soft-start 1.92 to 1.96 us | softstart_tau missed (1.92 to 1.96 us); the rest met | `signoff sim crossings/crossings.toml startup --corner fast_hot_low` |
-| startup | slow_cold_high | settled 1.1849 V (cload 5e-11 vdd 2.2), peak 1.2037 V, soft-start 2.73 to 2.85 us | met | `signoff sim crossings/crossings.toml startup --corner slow_cold_high` |
+| psrr | slow_bcs | rejection at 1 kHz 60.8 dB (cload 5e-11 iload 0.0 vdd 2.2), at 100 kHz and 10 mA 28.1 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner slow_bcs` |
+| psrr | fast_wcs | rejection at 1 kHz 57.8 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.2 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner fast_wcs` |
+| psrr | fast_hot_low | rejection at 1 kHz 60.5 dB (cload 5e-11 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.0 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner fast_hot_low` |
+| psrr | slow_cold_high | rejection at 1 kHz 58.2 dB (cload 2e-10 iload 0.0 vdd 2.2), at 100 kHz and 10 mA 28.5 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner slow_cold_high` |
+| loop | slow_bcs | phase margin 49.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner slow_bcs` |
+| loop | fast_wcs | phase margin 59.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner fast_wcs` |
+| loop | fast_hot_low | phase margin 61.7 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner fast_hot_low` |
+| loop | slow_cold_high | phase margin 45.5 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner slow_cold_high` |
+| load_step | slow_bcs | undershoot 130.3 mV (vdd 2.2), overshoot 111.8 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_bcs` |
+| load_step | fast_wcs | undershoot 171.0 mV (vdd 2.2), overshoot 153.2 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_wcs` |
+| load_step | fast_hot_low | undershoot 160.4 mV (vdd 2.2), overshoot 157.5 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_hot_low` |
+| load_step | slow_cold_high | undershoot 137.3 mV (vdd 2.2), overshoot 120.8 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_cold_high` |
+| startup | slow_bcs | settled 1.1955 V (cload 5e-11 vdd 3.6), peak 1.2040 V, soft-start 1.88 to 1.94 us | softstart_tau missed (1.88 to 1.94 us); the rest met | `signoff sim crossings/crossings.toml startup --corner slow_bcs` |
+| startup | fast_wcs | settled 1.1822 V (cload 2e-10 vdd 3.6), peak 1.2048 V, soft-start 2.83 to 2.92 us | met | `signoff sim crossings/crossings.toml startup --corner fast_wcs` |
+| startup | fast_hot_low | settled 1.1911 V (cload 2e-10 vdd 3.6), peak 1.2333 V, soft-start 1.94 to 1.97 us | softstart_tau missed (1.94 to 1.97 us); the rest met | `signoff sim crossings/crossings.toml startup --corner fast_hot_low` |
+| startup | slow_cold_high | settled 1.1848 V (cload 5e-11 vdd 2.2), peak 1.2037 V, soft-start 2.76 to 2.86 us | met | `signoff sim crossings/crossings.toml startup --corner slow_cold_high` |
 | bias | slow_bcs | start 5.87 us, reference 0.922 uA | met | `signoff sim crossings/crossings.toml bias --corner slow_bcs` |
 | window | slow_bcs | trip points 1.1396 and 1.2647 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner slow_bcs --samples 0` |
 | testload | slow_bcs | sink 11.21 mA, edges 3.06 and 2.16 us | met | `signoff sim crossings/crossings.toml testload --corner slow_bcs` |
@@ -302,10 +304,15 @@ section 3). At 10 mA its phase margin is 5.1 to 5.6 degrees optimistic
 against 27.5 dB, 3.08 dB apart. These comparisons are tests in
 tests/test_sizing.py, and the two outside their bounds are listed there as
 expected failures with these figures. With the solved sizes patched into
-copies of the schematic decks (`.venv/bin/python -m sizing.solved`), the
-agreement tests passed in the last run, but the patched decks' operating
-point failed with earlier versions of the circuit, so they stay listed as
-tests that may fail.
+copies of the schematic cells and run through the AC benches' own seeded
+command (`.venv/bin/python -m sizing.solved`, tt, 3.6 V, 50 and 200 pF), the
+sizing's figures agree within the test bounds: UGF 2.59 and 2.60 MHz against
+2.32 MHz at 10 mA and 295 and 287 kHz against 334 and 321 kHz at no load,
+phase margin 73.1 and 70.1 against 72.4 and 69.8 degrees at 10 mA and 77.8
+and 67.6 against 77.0 and 65.7 at no load, and rejection at 100 kHz and 10
+mA 28.7 against 26.8 dB. Those tests are no longer listed as ones that may
+fail: the command seeds the operating point and fails on ngspice's
+transient fallback, which made the earlier runs unreliable.
 
 ## 6 Documents
 
