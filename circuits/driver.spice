@@ -21,7 +21,7 @@ xmr1  vbn    IB_DRV VBAT VBAT sg13_hv_pmos w=2u l=8u ng=1     ; 0.5 uA into the 
 xmr2  vbn    vbn    nref VSS  sg13_hv_nmos w=8u l=1u ng=1     ; replica of xmn1, sets x1 one VGS up
 xmr3  nref   nref   VSS  VSS  sg13_hv_nmos w=2u l=8u ng=1     ; replica of the x1 sink, 16 um2
 xmr4  vbp    IB_DRV VBAT VBAT sg13_hv_pmos w=2u l=8u ng=1     ; 0.5 uA into the high replica, as xmr1
-xmr5  vbp    vbp    VSS  VSS  sg13_hv_nmos w=4u l=1u ng=1     ; replica of xmd3, x2 sits one VSG above b2
+xmr5  vbp    vbp    VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1     ; replica of xmd3, x2 sits one VSG above b2
 
 * falling VOUT, pull-down
 xcf1  VOUT   x1     cap_cmim w=63.2u l=63.2u                  ; Cf 6 pF
@@ -38,8 +38,8 @@ xcf2  VOUT   x2     cap_cmim w=57.7u l=57.7u                  ; Cf 10 pF in 2 un
 xcf3  VOUT   x2     cap_cmim w=57.7u l=57.7u                  ; unit, as xcf2
 xms2  x2     IB_DRV VBAT VBAT sg13_hv_pmos w=2u l=8u ng=1     ; 0.5 uA source, as xmr1
 xmp1  b2     vbp    x2   VBAT sg13_hv_pmos w=16u l=1u ng=2    ; common gate, wide for tens of uA on an edge
-xmd3  b2     b2     VSS  VSS  sg13_hv_nmos w=4u l=1u ng=1     ; edge current down
-xmm3  d3     b2     VSS  VSS  sg13_hv_nmos w=4u l=1u ng=1     ; turned round
+xmd3  b2     b2     VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1     ; edge current down, 16 um2: at 4 um2 a mismatch sample idled with the pull-up on
+xmm3  d3     b2     VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1     ; turned round, matched to xmd3 as above
 xmt3  d3     IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1 uA threshold, holds xmo2 off at idle
 xmd4  d3     d3     VBAT VBAT sg13_hv_pmos w=4u l=1u ng=1     ; output diode
 xmo2  GATE   d3     VBAT VBAT sg13_hv_pmos w=96u l=1u ng=12   ; x24

@@ -322,10 +322,27 @@ mA, 200 pF), so it is back at 8 um2. With it the CI run meets
 vout_low_mismatch (1.168 V at three sigma), but the same no-load run of 30
 samples (`signoff sim` of a 100 us no-load deck at slow_cold_high with
 --samples 30) still shows sample 18 oscillating between 1.015 and 1.305 V.
-The regulation bench averages VOUT over 5 us windows and misses it. The
-fix is not found yet; a damped driver (a smaller pull-up gain with a higher
-threshold, which costs undershoot at slow_hot, note 23) is the next step,
-and a no-load mismatch row on the peak-to-peak VOUT should come with it.
+The regulation bench averages VOUT over 5 us windows and misses it.
+
+Looking at sample 18's waveform (the deck of that run, rerun for 60 us):
+VOUT settles to 1.208 V, and from 22 us the pull-up's output node d3 falls
+from 3.6 V to 3.0 V while VOUT rises by only 3 mV, so the pull-up is
+conducting at idle; from 27 us the oscillation grows to 290 mV peak to peak.
+The pull-up's idle margin (a 1 uA threshold against a 0.5 uA input bias
+copied once through the mirror xmd3/xmm3) is eaten by that mirror, whose two
+devices were 4 um2 each and run in weak inversion at -40 C. With the mirror
+at 16 um2 (8/2 um in place of 4/1 um, and its replica xmr5 with it) sample
+18 settles (VOUT peak-to-peak 1.6 mV from 30 to 60 us, 0.2 mV from 50 to 80
+us; 2.25 times the area, 6/1.5 um, also settles it); changing the
+pull-down's mirror as well cost 11 mV of undershoot at slow_hot and was not
+kept. The new row idle_ripple runs the no-load bench benches/idle.sp with 30
+mismatch samples at slow and 3.6 V; all 30 stay below 0.22 mV peak to peak
+(`signoff sim signoff/wealdo.toml idle --corner slow --samples 30`,
+extracted core).
+The driver's mirrors are not set by the sizing, so the change is in the
+netlist alone. The slower pull-up costs overshoot: 174.3 mV worst (fast,
+2.2 V) against 163.6 mV before (`signoff sim signoff/wealdo.toml load_step`,
+all corners, extracted core); the undershoot is unchanged at 182.7 mV.
 
 25 Ringing of the driver on the load release
 ============================================
@@ -335,10 +352,12 @@ core) shows VOUT ringing on the falling load edge between 1.11 and 1.32 V
 for about 1 us before it settles, and a dip of about 20 ns to 1.06 V at the
 start of the rising edge. The rows hold (overshoot is the highest VOUT
 after the falling edge, undershoot the lowest after the rising one), but the
-dip below 1.2 V on the release is the driver's two sides firing in turn,
-the mechanism of note 24 at a nominal corner. It was seen in the curve only
-and not traced further; a damped pull-up, for example a smaller pull-up
-gain with a higher threshold, is the next thing to try.
+dip below 1.2 V on the release is the driver's two sides firing in turn.
+It was seen in the curve only and not traced further; a damped pull-up, for
+example a smaller pull-up gain with a higher threshold, is the next thing
+to try. The idle margin of note 24 is a different cause: with the pull-up's
+mirror at 16 um2 the curve of this revision (`make plots`) still rings
+between 1.12 and 1.33 V on the release and dips to 1.06 V on the rise.
 
 26 The AC benches' operating point, seeded from a sweep of the load
 ===================================================================

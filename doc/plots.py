@@ -26,19 +26,27 @@ FIGURES = ROOT / "doc" / "figures"
 # Deck rerun
 # ----------------------------------------------------------------------------
 
+def deck_of(folder):
+    """The deck signoff ran there: run.sp for a deck bench, seeded.sp for the AC benches' command."""
+    for name in ("run.sp", "seeded.sp"):
+        if (folder / name).is_file():
+            return folder / name
+    return None
+
+
 def run_folder(bench, point):
     folder = RUNS / f"wealdo.sim.{bench}" / "spec" / bench / point
-    if not (folder / "run.sp").is_file():
+    if deck_of(folder) is None:
         sys.exit(f"plots: no deck at {folder}, run signoff sim {bench} --corner tt first")
     return folder
 
 
 def rerun(folder, analysis, vectors):
-    deck = (folder / "run.sp").read_text()
+    deck = deck_of(folder).read_text()
     control = f".control\n{analysis}\nset wr_vecnames\nset wr_singlescale\nwrdata plot.txt {vectors}\n.endc\n"
     deck, count = re.subn(r"\.control\n.*?\.endc\n", control, deck, flags=re.S)
     if count != 1:
-        sys.exit(f"plots: no single control block in {folder / 'run.sp'}")
+        sys.exit(f"plots: no single control block in {deck_of(folder)}")
     (folder / "plot.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parents[2] / "spice"))
     result = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, env=environment,

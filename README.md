@@ -80,8 +80,10 @@ The pins of the top cell are given below.
 wealdo_open is the same circuit with VSENSE brought out, so that the loop
 bench breaks the loop at VSENSE with every next stage in place.
 
-The core layout below is 331 by 417 um (0.138 mm2), drawn by `make layout`
-and pictured by `make figures`.
+The core layout below is 331 by 420 um (0.139 mm2), drawn by `make layout`
+and pictured by `make figures`. The amplifier's reference (the soft-start
+output) runs beside VSS with GATE's spacing in every channel (design notes,
+on the reference's wiring).
 
 ![Core layout](doc/figures/core_layout.png)
 
@@ -169,12 +171,14 @@ core, where slow_hot and tt converge at 2.2 V and 10 mA, the rejection at
 100 kHz is 24.3 and 27.1 dB (`signoff sim signoff/wealdo.toml psrr --corner
 slow_hot,tt --at iload=0.01 --schematic`).
 
-Two weaknesses of the transient driver are not caught by any row. In a
-no-load run of 30 mismatch samples at slow and 3.6 V, one sample sits in a
-relaxation oscillation between 1.015 and 1.305 V, which the regulation rows
-average away over their 5 us windows, and the load-step curve below rings
-between 1.11 and 1.32 V for about 1 us on the release at tt (design notes,
-on the driver's relaxation oscillation and its ringing).
+One weakness of the transient driver is not caught by any row: the
+load-step curve below rings between 1.12 and 1.33 V for about 1 us on the
+release at tt, its two sides firing in turn (design notes, on its ringing).
+The relaxation oscillation that one of 30 mismatch samples showed at no
+load, slow and 3.6 V came from the pull-up's input mirror, which is now
+four times larger; the row idle_ripple holds every one of those 30 samples
+to 10 mV peak to peak (design notes, on the driver's relaxation
+oscillation).
 
 The drawn core's own configuration, `signoff run signoff/core.toml` (tt,
 slow, fast), passes DRC, LVS and extraction and holds its rows: the output
@@ -192,28 +196,28 @@ undershoot at slow_hot and 2.2 V is 153.8 mV.
 
 The crossings that the five corners miss were run once outside CI, each
 with the command in the last column, with the core extracted (the psrr,
-loop, load_step and startup runs on the drawn core of this revision, the
-others before the reference's reroute of design note 27, which they do not
-contain). Every row is met there except the soft-start time constant at the
+loop, load_step and startup runs on this revision; the bias, testload and
+window runs on an earlier one, whose differences, the core's layout and the
+driver, they do not contain). Every row is met there except the soft-start time constant at the
 two crossings with bcs passives.
 
 | Bench | Crossing | Figures (worst point) | Result | Command |
 |---|---|---|---|---|
 | psrr | slow_bcs | rejection at 1 kHz 60.8 dB (cload 5e-11 iload 0.0 vdd 2.2), at 100 kHz and 10 mA 28.1 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner slow_bcs` |
-| psrr | fast_wcs | rejection at 1 kHz 57.8 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.2 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner fast_wcs` |
-| psrr | fast_hot_low | rejection at 1 kHz 60.5 dB (cload 5e-11 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.0 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner fast_hot_low` |
+| psrr | fast_wcs | rejection at 1 kHz 57.6 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.2 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner fast_wcs` |
+| psrr | fast_hot_low | rejection at 1 kHz 60.2 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.1 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner fast_hot_low` |
 | psrr | slow_cold_high | rejection at 1 kHz 58.2 dB (cload 2e-10 iload 0.0 vdd 2.2), at 100 kHz and 10 mA 28.5 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner slow_cold_high` |
 | loop | slow_bcs | phase margin 49.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner slow_bcs` |
 | loop | fast_wcs | phase margin 59.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner fast_wcs` |
 | loop | fast_hot_low | phase margin 61.7 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner fast_hot_low` |
 | loop | slow_cold_high | phase margin 45.5 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner slow_cold_high` |
-| load_step | slow_bcs | undershoot 130.3 mV (vdd 2.2), overshoot 111.8 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_bcs` |
-| load_step | fast_wcs | undershoot 171.0 mV (vdd 2.2), overshoot 153.2 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_wcs` |
-| load_step | fast_hot_low | undershoot 160.4 mV (vdd 2.2), overshoot 157.5 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_hot_low` |
-| load_step | slow_cold_high | undershoot 137.3 mV (vdd 2.2), overshoot 120.8 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_cold_high` |
-| startup | slow_bcs | settled 1.1955 V (cload 5e-11 vdd 3.6), peak 1.2040 V, soft-start 1.88 to 1.94 us | softstart_tau missed (1.88 to 1.94 us); the rest met | `signoff sim crossings/crossings.toml startup --corner slow_bcs` |
-| startup | fast_wcs | settled 1.1822 V (cload 2e-10 vdd 3.6), peak 1.2048 V, soft-start 2.83 to 2.92 us | met | `signoff sim crossings/crossings.toml startup --corner fast_wcs` |
-| startup | fast_hot_low | settled 1.1911 V (cload 2e-10 vdd 3.6), peak 1.2333 V, soft-start 1.94 to 1.97 us | softstart_tau missed (1.94 to 1.97 us); the rest met | `signoff sim crossings/crossings.toml startup --corner fast_hot_low` |
+| load_step | slow_bcs | undershoot 130.8 mV (vdd 2.2), overshoot 117.2 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_bcs` |
+| load_step | fast_wcs | undershoot 171.5 mV (vdd 2.2), overshoot 166.0 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_wcs` |
+| load_step | fast_hot_low | undershoot 161.0 mV (vdd 2.2), overshoot 174.3 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_hot_low` |
+| load_step | slow_cold_high | undershoot 137.8 mV (vdd 2.2), overshoot 101.4 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_cold_high` |
+| startup | slow_bcs | settled 1.1955 V (cload 5e-11 vdd 3.6), peak 1.2039 V, soft-start 1.88 to 1.94 us | softstart_tau missed (1.88 to 1.94 us); the rest met | `signoff sim crossings/crossings.toml startup --corner slow_bcs` |
+| startup | fast_wcs | settled 1.1827 V (cload 2e-10 vdd 3.6), peak 1.2034 V, soft-start 2.83 to 2.92 us | met | `signoff sim crossings/crossings.toml startup --corner fast_wcs` |
+| startup | fast_hot_low | settled 1.1912 V (cload 2e-10 vdd 3.6), peak 1.2333 V, soft-start 1.94 to 1.97 us | softstart_tau missed (1.94 to 1.97 us); the rest met | `signoff sim crossings/crossings.toml startup --corner fast_hot_low` |
 | startup | slow_cold_high | settled 1.1848 V (cload 5e-11 vdd 2.2), peak 1.2037 V, soft-start 2.76 to 2.86 us | met | `signoff sim crossings/crossings.toml startup --corner slow_cold_high` |
 | bias | slow_bcs | start 5.87 us, reference 0.922 uA | met | `signoff sim crossings/crossings.toml bias --corner slow_bcs` |
 | window | slow_bcs | trip points 1.1396 and 1.2647 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner slow_bcs --samples 0` |
@@ -260,7 +264,11 @@ core layout), `make layout` (the core GDS under build/layout),
 reset test) and `make plots` (the curves of section 3). One bench at one
 corner runs with `signoff sim signoff/wealdo.toml BENCH --corner tt`, and one
 bench at a crossing with `signoff sim crossings/crossings.toml BENCH --corner
-NAME`.
+NAME`. The loop and psrr benches are command benches: benches/seeded_op.py
+runs their deck after a DC sweep of the load from zero, whose last point
+seeds the operating point, because ngspice's own operating point fails on
+the extracted core at most loads at 2.2 V (design notes, on the AC benches'
+operating point).
 
 The project needs these tools on the machine: ngspice 45 with its Icarus
 bridge (ivlng), Icarus Verilog, KLayout, Magic and netgen, the IHP SG13G2
