@@ -12,9 +12,10 @@
 * moves the DC loop gain by 0.3 dB (86.2 against 86.5 dB, tt, 2.2 V, 10 mA).
 *
 * signoff runs this deck through benches/seeded_op.py: on the extracted core
-* ngspice's own operating point fails at most loads at 2.2 V, so a DC sweep
-* of the load from zero seeds it as nodesets (design notes). The check below
-* still stops a point whose solution is off regulation.
+* ngspice's own operating point fails at most loads at 2.2 V and at some
+* corners at no load, so DC sweeps of the reference source vref from 0 V and
+* then of the load from zero seed it as nodesets (design notes). The check
+* below still stops a point whose solution is off regulation.
 .option rshunt=1e10
 
 * supplies and reference

@@ -1,26 +1,28 @@
-"""Run an AC deck from an operating point that a DC sweep of its load reaches.
+"""Run an AC deck from an operating point that DC sweeps reach.
 
 usage: python benches/seeded_op.py benches/loop.sp
 
 On the extracted core, ngspice's own operating point fails at most loads
-between zero and 10 mA at 2.2 V: Newton from its initial guess, gmin stepping
-and source stepping all fail (design notes, on the AC benches' operating
-point). A DC sweep of the load from zero converges at every step, because each
-point starts from the one before. So this command runs the deck twice:
+between zero and 10 mA at 2.2 V, and at some corners at no load: Newton from
+its initial guess, gmin stepping and source stepping all fail (design notes,
+on the AC benches' operating point). DC sweeps converge, because each point
+starts from the one before. So this command runs:
 
-1. the deck's circuit with its control block replaced by
-   ``dc iload 0 ILOAD STEP``, written out as an ASCII raw file;
-2. the deck itself, with every node voltage at the sweep's last point given
-   as a ``.nodeset``. ngspice solves with the nodes held there, then lets
-   them go and solves again, so the point is a converged DC solution, not a
-   guess; the deck still checks VOUT within 10 mV of 1.2 V.
+1. the deck's circuit at no load with the reference source vref swept from
+   0 V to its value, from an output at 0 V, where the operating point is easy;
+2. at a load, the load current iload swept from zero to its value, from the
+   last point of the first sweep given as nodesets;
+3. the deck itself, with every node's voltage at the last point as a
+   ``.nodeset``. ngspice solves with the nodes held there, then lets them go
+   and solves again, so the point is a converged DC solution, not a guess;
+   the deck still checks VOUT within 10 mV of 1.2 V.
 
-At no load the deck runs once, unseeded. The deck is assembled as signoff
-assembles one: its header ($SIGNOFF_HEADER, with the corner's models,
-options and parameters), the cells ($SIGNOFF_NETLIST), the wiring levels that
-are not cells, then the deck's own lines. Everything the second run prints is
-printed, so signoff reads the figures from it; any ngspice failure exits
-non-zero.
+A sweep or the deck that falls back to ngspice's transient op fails the
+command. The deck is assembled as signoff assembles one: its header
+($SIGNOFF_HEADER, with the corner's models, options and parameters), the
+cells ($SIGNOFF_NETLIST), the wiring levels that are not cells, then the
+deck's own lines. Everything the deck's run prints is printed, so signoff
+reads the figures from it; any failure exits non-zero.
 """
 
 import os
@@ -30,6 +32,7 @@ import sys
 from pathlib import Path
 
 STEPS = 20
+REFERENCE = "vref"
 
 
 def subckt_names(text):
@@ -94,6 +97,28 @@ def last_point(raw):
             if name.startswith("v(") and "#" not in name}
 
 
+def seeded_sweep(folder, top, seeds, name, commands):
+    """Run a DC sweep from the given nodesets and return the nodesets of its last point."""
+    lines = ["set filetype=ascii", *commands, f"write {name}.raw"]
+    done = run(folder, f"{name}.sp", "\n".join(top + seeds + [".control", *lines, ".endc", ".end", ""]))
+    raw = folder / f"{name}.raw"
+    if done.returncode or "Transient op started" in done.stdout or not raw.exists():
+        print(done.stdout, done.stderr)
+        raise SystemExit(f"the DC sweep {name} did not converge without ngspice's transient fallback")
+    voltages = last_point(raw)
+    print(f"{name}_vout_v = {voltages['v(vout)']:.6g}")
+    return [f".nodeset {node}={value:.9g}" for node, value in voltages.items()]
+
+
+def source_value(circuit, name):
+    """The DC value of the deck's voltage source NAME, a plain number."""
+    for line in circuit:
+        match = re.match(rf"(?i){name}\s+\S+\s+\S+\s+(?:dc\s+)?([-+0-9.eE]+)\s*$", line.strip())
+        if match:
+            return float(match[1])
+    raise SystemExit(f"the deck has no voltage source {name} with a plain DC value")
+
+
 def main(deck):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -103,18 +128,14 @@ def main(deck):
     circuit, control = split_deck(deck, cells, params)
     top = [f"* {deck}, seeded operating point", header, f'.include "{netlist}"', *circuit]
     iload = float(os.environ.get("SIGNOFF_ILOAD", "0"))
+    vref = source_value(circuit, REFERENCE)
 
-    seeds = []
+    # the reference from 0 V at no load, then the load from zero
+    seeds = seeded_sweep(folder, top, [], "reference_sweep",
+                         ["alter iload dc = 0", f"dc {REFERENCE} 0 {vref:g} {vref / STEPS:g}"])
     if iload > 0:
-        sweep = ["set filetype=ascii", f"dc iload 0 {iload:g} {iload / STEPS:g}", "write seed.raw"]
-        done = run(folder, "sweep.sp", "\n".join(top + [".control", *sweep, ".endc", ".end", ""]))
-        if done.returncode or not (folder / "seed.raw").exists():
-            print(done.stdout, done.stderr)
-            raise SystemExit("the DC sweep of the load did not finish")
-        voltages = last_point(folder / "seed.raw")
-        seeds = [f".nodeset {name}={value:.9g}" for name, value in voltages.items()]
-        print(f"seed_nodes = {len(seeds)}")
-        print(f"seed_vout_v = {voltages['v(vout)']:.6g}")
+        seeds = seeded_sweep(folder, top, seeds, "load_sweep", [f"dc iload 0 {iload:g} {iload / STEPS:g}"])
+    print(f"seed_nodes = {len(seeds)}")
 
     done = run(folder, "seeded.sp", "\n".join(top + seeds + control + [".end", ""]))
     print(done.stdout)

@@ -399,6 +399,16 @@ all 40 points; rejection at 1 kHz 57.1 dB worst (slow_hot, 2.2 V, no load)
 and at 100 kHz and 10 mA 23.6 dB worst (slow_hot, 2.2 V). tests/
 test_seeded_op.py runs the command on a small deck with ngspice.
 
+The clean-clone CI run after the driver change of note 24 then lost the two
+no-load points of the psrr bench at fast_cold and 3.6 V, which were not
+seeded: all stepping failed and the transient op left VOUT at 1.275 V. The
+command now seeds every point from a first sweep of the reference source
+from 0 V to 0.6 V at no load, where the operating point at 0 V is easy, and
+at a load from a second sweep of the load from there. Rerun from that CI
+run's folders, the failing point converges (VOUT 1.1995 V, rejection at 1
+kHz 61.8 dB), and four points that had converged give the same figures to
+the printed digits.
+
 27 A -180 degree crossing below the UGF from the reference's wiring
 ===================================================================
 
@@ -424,8 +434,29 @@ re-extracted core the reference's coupling to VOUT fell to 0.67 fF and to
 VFB, VSENSE and the driver's nodes d1 and d3 from 41, 30, 18 and 13 fF to
 below 0.5 fF each, while its capacitance to VSS rose from 63 to 109 fF.
 The crossing is still there, near 2 kHz (tt, 2.2 V, 10 mA), and goes when
-the 0.67 fF is taken off. Removing it needs the reference routed away from
-every VOUT shape, or a shield over it; until then the loop bench prints the
+the 0.67 fF is taken off, or cut to 0.3 fF.
+
+At 3.6 V and 10 mA the schematic core shows a crossing too (tt, 3.5 kHz,
+`signoff sim signoff/wealdo.toml loop --schematic`), with no wiring at all.
+In that run 1 uF from the reference to ground, an AC short that leaves the
+operating point alone, removes it, as does 1 uF on the doublet's nodes nd or
+nrep; 1 uF on ld, isense, the tail, the mirror, IB_EA, the driver's nodes,
+the sense drain or BIAS_OK does not, and neither does holding the adaptive
+bias's gates at their operating point. So the crossing is a loop through the
+reference input that the break at VSENSE leaves closed. The reference sits
+behind the soft-start's 264 kohm, and the loop gain reaches 120 dB below 100
+Hz with the adaptive bias held, so a path of about a part per million from
+the output side into the reference makes that inner loop regenerative: the
+opened loop then has a pair of right-half-plane poles, and the closed loop
+is stable only because its gain at the crossing, about 79 dB, keeps the
+Nyquist curve round -1 the required twice. Which path carries it in the
+schematic was not found. A second try moved the soft-start capacitors out of
+the pass array's shelf and biased the sense cascode from VFB in place of the
+reference: the VOUT coupling went, the crossing at 2.2 V went, the one at 3.6
+V stayed, and the phase margin fell by 2.2 degrees at tt, which the worst
+point (45.2 degrees at slow, 3.6 V) cannot spare, so it was not kept.
+Shorting the soft-start resistor once the start-up is over would lower the
+reference's impedance 26 times; it was not tried. The loop bench prints the
 crossing, and no row gates it.
 
 Taking the extracted capacitors off n1 (72 fF in all) raises the phase

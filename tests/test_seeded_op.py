@@ -71,7 +71,7 @@ DECK = """\
 * seeded test deck
 .include wiring.spice
 .param iload = 0
-vs in 0 dc 2
+vref in 0 dc 2
 x1 in vout top
 iload vout 0 dc {iload}
 .control
@@ -99,20 +99,34 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
-def test_a_load_seeds_the_deck_from_the_sweep(tmp_path):
+def test_a_load_seeds_the_deck_from_both_sweeps(tmp_path):
     done = command(tmp_path, 1e-4)
     assert done.returncode == 0, done.stdout + done.stderr
     found = figures(done.stdout)
     assert found["seed_nodes"] == 2
-    assert found["vout_op_v"] == pytest.approx(found["seed_vout_v"], abs=1e-4)
+    # 2 V through 1 kohm into a diode, less 0.1 mA of load
+    assert found["reference_sweep_vout_v"] > found["load_sweep_vout_v"]
+    assert found["vout_op_v"] == pytest.approx(found["load_sweep_vout_v"], abs=1e-4)
     assert ".nodeset v(vout)=" in (tmp_path / "seeded.sp").read_text()
+    assert "alter iload dc = 0" in (tmp_path / "reference_sweep.sp").read_text()
 
 
-def test_no_load_runs_the_deck_once_unseeded(tmp_path):
+def test_no_load_seeds_from_the_reference_sweep_alone(tmp_path):
     done = command(tmp_path, 0)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "seed_nodes" not in done.stdout and "vout_op_v" in done.stdout
-    assert not (tmp_path / "sweep.sp").exists()
+    found = figures(done.stdout)
+    assert found["vout_op_v"] == pytest.approx(found["reference_sweep_vout_v"], abs=1e-4)
+    assert not (tmp_path / "load_sweep.sp").exists()
+
+
+def test_a_deck_without_the_reference_source_fails(tmp_path):
+    command(tmp_path, 1e-4)
+    (tmp_path / "deck.sp").write_text(DECK.replace("vref in 0 dc 2", "vsupply in 0 dc 2"))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_ILOAD="1e-4")
+    done = subprocess.run([sys.executable, str(SCRIPT), "deck.sp"], capture_output=True, text=True,
+                          cwd=tmp_path, env=env)
+    assert done.returncode != 0 and "no voltage source vref" in done.stderr
 
 
 def test_a_deck_that_ngspice_rejects_fails_the_command(tmp_path):

@@ -265,10 +265,10 @@ reset test) and `make plots` (the curves of section 3). One bench at one
 corner runs with `signoff sim signoff/wealdo.toml BENCH --corner tt`, and one
 bench at a crossing with `signoff sim crossings/crossings.toml BENCH --corner
 NAME`. The loop and psrr benches are command benches: benches/seeded_op.py
-runs their deck after a DC sweep of the load from zero, whose last point
-seeds the operating point, because ngspice's own operating point fails on
-the extracted core at most loads at 2.2 V (design notes, on the AC benches'
-operating point).
+runs their deck after DC sweeps of the reference from 0 V and of the load
+from zero, whose last point seeds the operating point, because ngspice's own
+operating point fails on the extracted core at most loads at 2.2 V and at
+some corners at no load (design notes, on the AC benches' operating point).
 
 The project needs these tools on the machine: ngspice 45 with its Icarus
 bridge (ivlng), Icarus Verilog, KLayout, Magic and netgen, the IHP SG13G2
