@@ -33,7 +33,10 @@ iload vout 0 pwl(0 0 40u 0 45u 10m 70u 10m 75u 0)
 
 .control
 save v(vout)
-tran 20n 100u
+* ngspice caps its time step at the 50 ns print step; with 20 ns the
+* averages below came out the same to 0.1 mV at slow, 2.2 and 3.6 V, in 60%
+* more time, and this bench runs 190 times in CI
+tran 50n 100u
 meas tran vidle1 avg v(vout) from=35u to=40u
 meas tran vfull  avg v(vout) from=65u to=70u
 meas tran vidle2 avg v(vout) from=95u to=100u

@@ -409,7 +409,7 @@ run's folders, the failing point converges (VOUT 1.1995 V, rejection at 1
 kHz 61.8 dB), and four points that had converged give the same figures to
 the printed digits.
 
-27 A -180 degree crossing below the UGF from the reference's wiring
+27 A -180 degree crossing below the UGF through the reference input
 ===================================================================
 
 With every point measured (note 26), 18 of the 20 points at 10 mA (all but
@@ -457,7 +457,9 @@ V stayed, and the phase margin fell by 2.2 degrees at tt, which the worst
 point (45.2 degrees at slow, 3.6 V) cannot spare, so it was not kept.
 Shorting the soft-start resistor once the start-up is over would lower the
 reference's impedance 26 times; it was not tried. The loop bench prints the
-crossing, and no row gates it.
+crossing, and no row gates it: in the clean-clone CI run of the revision
+with note 24's driver, 16 of the 40 loop points show it, all at 10 mA,
+between 1.8 and 6.3 kHz.
 
 Taking the extracted capacitors off n1 (72 fF in all) raises the phase
 margin at tt, 2.2 V, 10 mA from 58.9 to 69.5 degrees, most of the 12.5

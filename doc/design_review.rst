@@ -34,26 +34,29 @@ its extracted layout. Fixes that later findings replaced are named as such.
      - Adaptive bias from a sense finger of the pass array into the stage 1
        tail and the stage 2 load, and a supply feed-forward capacitor on the
        stage 2 load's gate node.
-     - psrr at 10 mA, 3.6 V: 25.3 dB (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 29.2 dB (fast cold cload 5e-11 iload 0.01 vdd 3.6) (met). The 2.2 V points at 10 mA
-       give no value, because the extracted core's operating point does not
-       converge there (design notes, on the AC benches' operating point);
-       on the schematic, where slow_hot and tt converge at 2.2 V, it is 24.3
-       and 27.1 dB (`signoff sim signoff/wealdo.toml psrr --corner
-       slow_hot,tt --at iload=0.01 --schematic`). loop at 10 mA: UGF 2.20 MHz (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 4.87 MHz (fast cold cload 5e-11 iload 0.01 vdd 3.6).
+     - psrr at 10 mA, extracted core, every corner and both supplies:
+       24.1 dB (slow hot cload 2e-10 iload 0.01 vdd 2.2) to 30.2 dB (fast
+       cold cload 5e-11 iload 0.01 vdd 3.6), met; the 2.2 V points are
+       measured since the operating point is seeded (design notes, on the
+       AC benches' operating point). loop at 10 mA: UGF 1.82 MHz (slow hot
+       cload 2e-10 iload 0.01 vdd 2.2) to 4.82 MHz (fast cold cload 5e-11
+       iload 0.01 vdd 3.6).
    * - R2
      - Phase margin 27 to 43 degrees at no load, 200 pF, from a pole rule
        that put the output pole 20 times too low.
      - Blocks phase_margin
      - Pole-split constraints in the sizing, doublet zero below UGF/10.
-     - loop, no load: 67.0 degrees (slow hot cload 2e-10 iload 0.0 vdd 3.6) to 80.6 degrees (fast cload 5e-11 iload 0.0 vdd 3.6). At 10 mA the worst point that converges is
-       45.2 degrees (slow cload 2e-10 iload 0.01 vdd 3.6). The crossing runs are in README section 3.
+     - loop, no load: 66.2 degrees (slow hot cload 2e-10 iload 0.0 vdd 3.6)
+       to 79.1 degrees (slow cload 5e-11 iload 0.0 vdd 2.2). At 10 mA the
+       worst point is 45.5 degrees (slow cload 2e-10 iload 0.01 vdd 3.6),
+       met at all 40 points. The crossing runs are in README section 3.
    * - R3
      - Undershoot and overshoot of 160 to 580 mV for a 1 us load step into
        50 pF.
      - Blocks undershoot, overshoot
      - The dead-zone booster of the first circuit, replaced after D1 by the
        transient gate driver.
-     - load_step: undershoot 183.0 mV at slow_hot vdd=2.2, overshoot 163.2 mV at slow_hot vdd=2.2, met.
+     - load_step: undershoot 182.7 mV at slow_hot vdd=2.2, overshoot 174.3 mV at fast vdd=2.2, met.
    * - R4
      - VOUT passes 1.32 V during a 3.6 V ramp because GATE floats until the
        bias runs.
@@ -157,9 +160,13 @@ below.
      - Blocks undershoot, overshoot
      - Transient gate driver: Cf 6 and 10 pF from VOUT into common-gate
        inputs, threshold at twice the input bias, x16 pull-down and x24
-       pull-up, outputs idle off. Extracted GATE wiring 214 fF.
+       pull-up, outputs idle off; the pull-up's input mirror at 16 um2, so
+       that no mismatch sample idles with the pull-up on. Extracted GATE
+       wiring 215 fF.
      - load_step at five corners, 2.2 and 3.6 V, extracted core: undershoot
-       183.0 mV at slow_hot vdd=2.2, overshoot 163.2 mV at slow_hot vdd=2.2, met. On the schematic at slow_hot, 2.2 V the
+       182.7 mV at slow_hot vdd=2.2, overshoot 174.3 mV at fast vdd=2.2,
+       met; idle_ripple, 30 mismatch samples at slow, 3.6 V, no load: met
+       (design notes, on the driver's relaxation oscillation). On the schematic at slow_hot, 2.2 V the
        undershoot is 153.8 mV and the pull-down side and stage 2 give
        2.49 pC and 0.20 pC of gate charge in the first 150 ns (`signoff sim
        crossings/crossings.toml gate_charge --corner slow_hot --schematic`).
@@ -168,9 +175,11 @@ below.
      - Blocks rejection_100k
      - More adaptive current (UGF at 10 mA at least 1.6 MHz), supply
        feed-forward capacitor.
-     - psrr at 10 mA, 3.6 V: 25.3 dB (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 29.2 dB (fast cold cload 5e-11 iload 0.01 vdd 3.6). The 2.2 V points give no value on
-       the extracted core (operating point, pending); 24.3 dB at slow_hot,
-       2.2 V on the schematic. loop: UGF at 10 mA 2.20 MHz (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 4.87 MHz (fast cold cload 5e-11 iload 0.01 vdd 3.6).
+     - psrr at 10 mA and 2.2 V, extracted core: 24.1 dB (slow hot cload
+       2e-10 iload 0.01 vdd 2.2) to 28.9 dB (fast cold cload 5e-11 iload
+       0.01 vdd 2.2), met. loop: UGF at 10 mA 1.82 MHz (slow hot cload 2e-10
+       iload 0.01 vdd 2.2) to 4.82 MHz (fast cold cload 5e-11 iload 0.01 vdd
+       3.6).
    * - D3
      - Negative DC loop gain and a right-half-plane pole in the opened loop
        at tt.
@@ -178,10 +187,16 @@ below.
      - The stage 2 load copies the tail 1.1 times and takes its own share
        of the sense current, so it gains more than the pull-down.
      - loop prints the DC loop gain, its sign and the -180 degree crossings
-       below the UGF: sign +1 at every point that converges, DC gain
-       84 dB (fast cload 2e-10 iload 0.0 vdd 3.6) to 94 dB (slow cload 5e-11 iload 0.01 vdd 3.6). Crossings of -180 degrees below the UGF remain at 10 mA,
-       between 1 and 7 kHz, with positive DC gain. Row loop_gain_positive,
-       pending for the 2.2 V, 10 mA points that do not converge.
+       below the UGF: sign +1 at all 40 points, DC gain 83 dB (fast cload
+       2e-10 iload 0.01 vdd 2.2) to 95 dB (slow cload 5e-11 iload 0.01 vdd
+       3.6); row loop_gain_positive met. 16 of the 40 points, all at 10 mA,
+       still cross -180 degrees once, between 1.8 and 6.3 kHz with about 80
+       dB of loop gain there: a pair of right-half-plane poles of the opened
+       loop, from a loop through the reference input behind the soft-start's
+       264 kohm that the break at VSENSE leaves closed (design notes, on a
+       -180 degree crossing below the UGF). It is not the adaptive bias:
+       holding its gates fixed leaves the crossing. Open, not gated by a
+       row.
    * - D4
      - Sizing 35 to 53% low on UGF, not a geometric program, netlists never
        took its sizes.
@@ -198,8 +213,13 @@ below.
      - Loop bench on the top level (wealdo_open) with VBAT through 0.5 ohm
        and every next stage, operating point within 10 mV; window bench fed
        by wealdo_bias and the level shifters.
-     - loop and window at five corners. The operating point at 2.2 V and
-       10 mA does not converge on the extracted core (pending).
+     - loop and window at five corners. On the extracted core ngspice's own
+       operating point fails at most loads at 2.2 V and at some corners at
+       no load; benches/seeded_op.py seeds every AC point from DC sweeps of
+       the reference and the load, fails on ngspice's transient fallback,
+       and all 80 loop and psrr points converge within 10 mV of 1.2 V
+       (tests/test_seeded_op.py; design notes, on the AC benches' operating
+       point).
    * - D6
      - The ready node floats at zero current.
      - Start-up hazard on slow ramps
@@ -264,7 +284,7 @@ below.
      - The driver's output pair idles at 13 to 23 uA.
      - Risks quiescent
      - The outputs idle off behind a threshold.
-     - quiescent at tt: 84.5 uA, met.
+     - quiescent at tt: 84.4 uA, met.
    * - R15
      - The shared gate charge is a signomial.
      - Risks the sizing and the load step

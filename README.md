@@ -83,7 +83,7 @@ bench breaks the loop at VSENSE with every next stage in place.
 The core layout below is 331 by 420 um (0.139 mm2), drawn by `make layout`
 and pictured by `make figures`. The amplifier's reference (the soft-start
 output) runs beside VSS with GATE's spacing in every channel (design notes,
-on the reference's wiring).
+on a -180 degree crossing below the UGF).
 
 ![Core layout](doc/figures/core_layout.png)
 
@@ -160,16 +160,25 @@ CI prints, with their reasons.
 | ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.098122 V | fast vdd=3.6 | 0.01068 to 0.098122 | extracted core | met |
 | ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.3812 V | slow_hot vdd=2.2 | 1.3572 to 1.3812 | extracted core | missed, pending |
 
-The rows rejection_1k, rejection_100k, phase_margin and loop_gain_positive
-are not measured at 2.2 V and 10 mA, where the operating point of the
-extracted core does not converge (design notes, on the AC benches'
-operating point). Over the points that converge, the rejection at 1 kHz is
-57.4 to 66.3 dB, the rejection at 100 kHz and 10 mA is 25.3 dB (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 29.2 dB (fast cold cload 5e-11 iload 0.01 vdd 3.6), the phase
-margin is 67.0 degrees (slow hot cload 2e-10 iload 0.0 vdd 3.6) to 80.6 degrees (fast cload 5e-11 iload 0.0 vdd 3.6) at no load and at least 45.2 degrees (slow cload 2e-10 iload 0.01 vdd 3.6) at 10 mA, the UGF at 10 mA is
-2.20 MHz (slow hot cload 2e-10 iload 0.01 vdd 3.6) to 4.87 MHz (fast cold cload 5e-11 iload 0.01 vdd 3.6), and the DC loop gain is positive everywhere (84 dB (fast cload 2e-10 iload 0.0 vdd 3.6) to 94 dB (slow cload 5e-11 iload 0.01 vdd 3.6)). On the schematic
-core, where slow_hot and tt converge at 2.2 V and 10 mA, the rejection at
-100 kHz is 24.3 and 27.1 dB (`signoff sim signoff/wealdo.toml psrr --corner
-slow_hot,tt --at iload=0.01 --schematic`).
+The AC rows are measured at all 40 points on the extracted core, each from
+an operating point seeded by DC sweeps of the reference and the load (section
+4; design notes, on the AC benches' operating point). The rejection at 1 kHz
+is 57.5 to 67.1 dB, and at 100 kHz and 10 mA 24.1 dB (slow hot cload 2e-10
+iload 0.01 vdd 2.2) to 30.2 dB (fast cold cload 5e-11 iload 0.01 vdd 3.6).
+The phase margin is 66.2 degrees (slow hot cload 2e-10 iload 0.0 vdd 3.6)
+to 79.1 degrees (slow cload 5e-11 iload 0.0 vdd 2.2) at no load and at least
+45.5 degrees (slow cload 2e-10 iload 0.01 vdd 3.6) at 10 mA, 49.7 degrees at
+worst at 2.2 V (fast cold cload 2e-10 iload 0.01). The UGF at 10 mA is 1.82
+MHz (slow hot cload 2e-10 iload 0.01 vdd 2.2) to 4.82 MHz (fast cold cload
+5e-11 iload 0.01 vdd 3.6), and the DC loop gain is positive everywhere, 83
+dB (fast cload 2e-10 iload 0.01 vdd 2.2) to 95 dB (slow cload 5e-11 iload
+0.01 vdd 3.6). 16 of the 40 points, all at 10 mA, show one -180 degree
+crossing of the loop gain between 1.8 and 6.3 kHz, where the loop gain is
+still near 80 dB: the opened loop has a pair of right-half-plane poles from
+a loop through the reference input that the break at VSENSE leaves closed,
+and the closed loop is stable because of that gain (design notes, on a -180
+degree crossing below the UGF). No row gates it. These figures are the
+loop and psrr runs of the CI run of this section.
 
 One weakness of the transient driver is not caught by any row: the
 load-step curve below rings between 1.12 and 1.33 V for about 1 us on the
@@ -183,7 +192,7 @@ oscillation).
 The drawn core's own configuration, `signoff run signoff/core.toml` (tt,
 slow, fast), passes DRC, LVS and extraction and holds its rows: the output
 of the extracted core alone at no load and at 10 mA, the extracted GATE
-wiring of 214 fF against 300 fF, and zero violations of the two kit rules
+wiring of 215 fF against 300 fF, and zero violations of the two kit rules
 that the project measures itself (LU.b on every part of every N+ area, and
 the space beside wide lines). Its planted fault, a layout with no substrate
 ties in the NMOS rows, is caught by the kit's DRC.
