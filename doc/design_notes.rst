@@ -467,3 +467,22 @@ degrees that extraction costs there (71.4 degrees on the schematic). By
 estimate, Rd's 150 kohm with those 72 fF alone puts a pole near 15 MHz at n1,
 where the schematic has the n1 pole above 30 MHz.
 
+
+28 The soft-start time constant against its window
+==================================================
+
+softstart_tau misses its 2 to 3 us window at the bcs corners. In the
+clean-clone CI run of this revision it is 2.32 to 2.39 us at tt, 2.76 to
+2.86 us at slow and 2.83 to 2.94 us at slow_hot (wcs passives), and 1.94
+to 1.97 us at fast and 1.88 to 1.92 us at fast_cold (bcs passives). The
+passive corner moves it by +19 to +23% and -17 to -19% from typical, the
+temperature by about 3% between -40 and 105 C, and the supply by 3 to 4%
+between 3.6 and 2.2 V. The passive corner alone at one temperature and
+supply spans 1.49 to 1 (slow_hot against fast at 105 C and 2.2 V), about
+the whole 1.5 to 1 of the window, and temperature and supply add 6 to 7%
+to it, so no choice of R and C, and no centring, brings every corner inside
+while the time constant is an rppd against a cmim. A time base that these
+corners do not move (a trimmed resistor, or steps of the reference timed by
+a clock) is outside the plan. This is analysis from the CI figures, not a
+design attempt; the row stays on the pending list with its worst figure,
+1.88 us at fast_cold (the other end, 2.94 us at slow_hot, is inside).

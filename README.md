@@ -120,20 +120,20 @@ CI prints, with their reasons.
 | Row | Description | Limit | Worst | At (corner, point) | Range | View | Status |
 |---|---|---|---|---|---|---|---|
 | vout_low | Output voltage, lowest over 0 to 10 mA | at least 1.152 V | 1.1973 V | fast vdd=2.2 | 1.1973 to 1.1985 | extracted core | met |
-| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.202 V | slow vdd=2.2 | 1.1986 to 1.202 | extracted core | met |
-| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1679 V | slow vdd=3.6, 3sigma of 30 samples | 1.1679 to 1.2289 | extracted core | met |
-| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.2272 V | slow vdd=2.2, 3sigma of 30 samples | 1.177 to 1.2272 | extracted core | met |
-| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | - | not measured | - | - | not measured, pending |
-| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | - | not measured | - | - | not measured, pending |
-| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | - | not measured | - | - | not measured (stretch) |
-| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | - | not measured | - | - | not measured, pending |
-| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 183.03 mV | slow_hot vdd=2.2 | 116.27 to 183.03 | extracted core | met |
-| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 163.19 mV | slow_hot vdd=2.2 | 89.96 to 163.19 | extracted core | met |
-| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.1828 V | slow_hot cload=5e-11 vdd=3.6 | 1.1828 to 1.204 | extracted core | met |
-| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.2369 V | fast cload=2e-10 vdd=3.6 | 1.1984 to 1.2369 | extracted core | met |
+| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.202 V | slow vdd=2.2 | 1.1983 to 1.202 | extracted core | met |
+| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1725 V | fast vdd=3.6, 3sigma of 30 samples | 1.1725 to 1.218 | extracted core | met |
+| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.2204 V | slow vdd=2.2, 3sigma of 30 samples | 1.1757 to 1.2204 | extracted core | met |
+| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 57.483 dB | slow_hot cload=2e-10 iload=0.0 vdd=2.2 | 57.483 to 67.06 | extracted core | met |
+| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 24.097 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.097 to 30.2 | extracted core | met |
+| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 24.097 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.097 to 30.2 | extracted core | missed (stretch) |
+| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | 45.516 deg | slow cload=2e-10 iload=0.01 vdd=3.6 | 45.516 to 79.058 | extracted core | met |
+| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 182.73 mV | slow_hot vdd=2.2 | 116.57 to 182.73 | extracted core | met |
+| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 174.33 mV | fast vdd=2.2 | 93.407 to 174.33 | extracted core | met |
+| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.1827 V | slow_hot cload=5e-11 vdd=3.6 | 1.1827 to 1.2028 | extracted core | met |
+| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.2333 V | fast cload=2e-10 vdd=3.6 | 1.1984 to 1.2333 | extracted core | met |
 | bias_start | Reference current at 90% of final, from ramp start | at most 15 us | 5.8667 us | slow | 3.5383 to 5.8667 | schematic | met |
 | bias_started | Reference current after start-up | at least 0.5 uA | 0.72296 uA | slow | 0.72296 to 1.5164 | schematic | met |
-| quiescent | Battery current, no load, test mode off | at most 120 uA | 84.548 uA | tt | 84.548 | extracted core | met |
+| quiescent | Battery current, no load, test mode off | at most 120 uA | 84.409 uA | tt | 84.409 | extracted core | met |
 | window_low | Under-voltage trip, falling output, 3 sigma of mismatch | at least 1.11, at most 1.17 V | 1.149 V | fast, 3sigma of 30 samples | 1.1312 to 1.149 | schematic | met |
 | window_high | Over-voltage trip, rising output, 3 sigma of mismatch | at least 1.23, at most 1.29 V | 1.2758 V | slow, 3sigma of 30 samples | 1.2538 to 1.2758 | schematic | met |
 | function_typical | Whole circuit regulates and its self-test passes, typical | at least 1 | 1 | tt | 1 | extracted core | met |
@@ -147,18 +147,19 @@ CI prints, with their reasons.
 | slack_setup_fast | Sequencer setup slack, fast library, 5% derate | at least 0 ns | - | not measured | - | - | not measured, pending |
 | slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | - | not measured | - | - | not measured, pending |
 | testload_sink | Test load current at VOUT 1.2 V, 10 mA within 16% | at least 8.4, at most 11.6 mA | 11.24 mA | fast_cold | 8.9688 to 11.24 | schematic | met |
-| selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.408 mA | fast_cold | 9.0351 to 11.408 | extracted core | met |
-| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 2.379 mV | slow_hot | 0.97 to 2.379 | extracted core | met |
+| selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.408 mA | fast_cold | 9.035 to 11.408 | extracted core | met |
+| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 2.4238 mV | slow_hot | 1.002 to 2.4238 | extracted core | met |
 | selftest_detects | Self-test with VOUT forced above the window ends in fail | at least 1 | 1 | tt | 1 | extracted core | met |
-| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1258 V | slow_hot | 1.1258 to 1.1555 | extracted core | met |
-| abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.2486 V | slow_hot | 1.2224 to 1.2486 | extracted core | met |
-| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.22714 V | slow cload=5e-11 vdd=3.6 | 0.10573 to 0.22714 | extracted core | met |
-| loop_gain_positive | Sign of the DC loop gain, no load and 10 mA, 50 and 200 pF | at least 1 | - | not measured | - | - | not measured, pending |
-| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.8664 us | fast_cold cload=2e-10 vdd=3.6 | 1.8664 to 2.9344 | extracted core | missed, pending |
+| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1258 V | slow_hot | 1.1258 to 1.1553 | extracted core | met |
+| abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.2483 V | slow_hot | 1.2235 to 1.2483 | extracted core | met |
+| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.22768 V | slow cload=5e-11 vdd=3.6 | 0.10601 to 0.22768 | extracted core | met |
+| loop_gain_positive | Sign of the DC loop gain, no load and 10 mA, 50 and 200 pF | at least 1 | 1 | tt cload=5e-11 iload=0.0 vdd=2.2 | 1 | extracted core | met |
+| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.882 us | fast_cold cload=2e-10 vdd=3.6 | 1.882 to 2.9382 | extracted core | missed, pending |
 | testload_rise | Test load current edge, 10 to 90%, turning on | at least 2 us | 2.5762 us | fast_cold | 2.5762 to 4.5013 | schematic | met |
 | testload_fall | Test load current edge, 90 to 10%, turning off | at least 2 us | 2.6317 us | fast_cold | 2.6317 to 4.3035 | schematic | met |
-| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.098122 V | fast vdd=3.6 | 0.01068 to 0.098122 | extracted core | met |
-| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.3812 V | slow_hot vdd=2.2 | 1.3572 to 1.3812 | extracted core | missed, pending |
+| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.093375 V | fast vdd=3.6 | 0.010715 to 0.093375 | extracted core | met |
+| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.3792 V | slow_hot vdd=2.2 | 1.352 to 1.3792 | extracted core | missed, pending |
+| idle_ripple | Output peak-to-peak at no load, 50 to 80 us after power-up, every mismatch sample | at most 10 mV | 0.21816 mV | slow vdd=3.6 sample 6 | 0.0015086 to 0.21816 | extracted core | met |
 
 The AC rows are measured at all 40 points on the extracted core, each from
 an operating point seeded by DC sweeps of the reference and the load (section
@@ -306,9 +307,11 @@ with one slack on each limit so that limits that cannot be met together are
 listed with the amount missed. The gate charge of a 0 to 10 mA edge credits
 the transient driver alone, and the sizes file says so.
 
-The program is infeasible as posed: the UGF at no load misses 300 kHz by 32%
-at fast_cold, the UGF at 10 mA misses 1.6 MHz by 6% at slow_hot, and the
-doublet's start-up charge misses 20 mV by 5%. The netlists therefore keep
+The program is infeasible as posed (`make size`, its table of missed
+constraints): the UGF at no load misses 300 kHz by 32% at fast_cold, the
+doublet's start-up charge misses 20 mV by 6%, the UGF at 10 mA misses 1.6
+MHz by 6% at slow_hot, and the phase margin at 200 pF misses 55 degrees by
+4%. The netlists therefore keep
 the sizes set by simulation, and `.venv/bin/python -m sizing.check` lists the
 core elements that differ from sizes.txt (signoff/pending, sizing_netlist).
 At the netlist's sizes, at tt and 3.6 V, the sizing's model gives a UGF of
@@ -341,7 +344,7 @@ transient fallback, which made the earlier runs unreliable.
 | crossings/crossings.toml | the corner crossings run outside CI |
 
 The last CI run of these circuits and benches (`.ci/run` on a clean clone
-with an empty HOME) took 1238 s of wall time on 8 cores and ended SIGNOFF
+with an empty HOME) took 1514 s of wall time on 8 cores and ended SIGNOFF
 PASS for the core configuration and SIGNOFF OPEN for the whole
-configuration, with the open items of signoff/pending. An earlier run of the
-same circuits took 1504 s while crossing runs shared the machine.
+configuration, with the open items of signoff/pending. The run before it,
+with the regulation bench at a 20 ns print step, took 1781 s.
