@@ -6,7 +6,9 @@
 * driver's relaxation oscillation). The regulation bench averages VOUT over
 * 5 us windows and misses it, so this deck powers up at no load with 200 pF
 * and prints VOUT's peak-to-peak over the last 30 us, where a settled output
-* moves by about a millivolt.
+* moves by about a millivolt. The operating point at t = 0 has VBAT at 0 V;
+* where ngspice reaches it only by its transient op under mismatch, signoff
+* notes so, and the run starts from that unpowered state.
 
 .include circuits/wealdo.spice
 

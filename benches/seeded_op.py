@@ -18,10 +18,10 @@ starts from the one before. So this command runs:
    the deck still checks VOUT within 10 mV of 1.2 V.
 
 A sweep or the deck that falls back to ngspice's transient op fails the
-command. The deck is assembled as signoff assembles one: its header
-($SIGNOFF_HEADER, with the corner's models, options and parameters), the
-cells ($SIGNOFF_NETLIST), the wiring levels that are not cells, then the
-deck's own lines. Everything the deck's run prints is printed, so signoff
+command. The deck is put together from the same parts as a deck bench's
+run: its header ($SIGNOFF_HEADER, with the corner's models, options and
+parameters), the cells ($SIGNOFF_NETLIST), the wiring levels that are not
+cells, then the deck's own lines. Everything the deck's run prints is printed, so signoff
 reads the figures from it; any failure exits non-zero.
 """
 

@@ -359,8 +359,8 @@ to try. The idle margin of note 24 is a different cause: with the pull-up's
 mirror at 16 um2 the curve of this revision (`make plots`) still rings
 between 1.12 and 1.33 V on the release and dips to 1.06 V on the rise.
 
-26 The AC benches' operating point, seeded from a sweep of the load
-===================================================================
+26 The AC benches' operating point, seeded from DC sweeps
+========================================================
 
 Note 21 left the points at 2.2 V and 10 mA open on the extracted core. Traced
 further at tt, 2.2 V, 10 mA, 200 pF (the loop deck run by hand from the run
@@ -415,18 +415,19 @@ the printed digits.
 With every point measured (note 26), 18 of the 20 points at 10 mA (all but
 slow_hot at 2.2 V) show one -180 degree crossing of the loop gain between
 2.5 and 7.1 kHz, where the loop gain is still near 80 dB; no point at no
-load shows one, nor the schematic at tt, 2.2 V, 10 mA. At tt, 2.2 V, 10 mA the loop gain is flat at 86.5 dB to 1
-kHz, peaks at 109.5 dB near 1.8 kHz with the phase turning through +160
-degrees, and falls normally from there to the UGF (2.8 MHz, 58.9 degrees).
+load shows one, nor the schematic at tt, 2.2 V, 10 mA. At tt, 2.2 V, 10 mA
+the loop gain is flat at 86.5 dB to 1 kHz, peaks at 109.5 dB near 1.8 kHz
+with the phase turning through +160 degrees, and falls normally from there
+to the UGF (2.8 MHz, 58.9 degrees).
 Taking the extracted capacitors off one net at a time from the run's netlist
 removed the crossing only for VOUT and for the soft-start output vref_ss,
 and taking off the single 1.9 fF between those two nets removes it. That
 capacitor is a path from VOUT into the amplifier's reference input that
-the break at VSENSE does not open. With the loop held open at VSENSE, the
-gain around that path alone peaks at -24 dB near 2 kHz, so it cannot by
-itself make the loop unstable; how it turns the measured phase through 180
-degrees was not traced further. The closed loop settles in every transient
-bench.
+the break at VSENSE does not open. With VSENSE held at a fixed voltage the
+gain around that path alone peaked at -24 dB near 2 kHz, but there the
+operating point had moved (VOUT 1.251 V), so that figure does not bound
+the gain at the regulating point; the paragraphs below trace it. The closed
+loop settles in every transient bench.
 
 The layout script now gives the reference GATE's 1.2 um spacing and runs it
 beside VSS, first in every channel and as the outermost spine. On the
@@ -466,7 +467,6 @@ margin at tt, 2.2 V, 10 mA from 58.9 to 69.5 degrees, most of the 12.5
 degrees that extraction costs there (71.4 degrees on the schematic). By
 estimate, Rd's 150 kohm with those 72 fF alone puts a pole near 15 MHz at n1,
 where the schematic has the n1 pole above 30 MHz.
-
 
 28 The soft-start time constant against its window
 ==================================================

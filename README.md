@@ -326,11 +326,11 @@ tests/test_sizing.py, and the two outside their bounds are listed there as
 expected failures with these figures. With the solved sizes patched into
 copies of the schematic cells and run through the AC benches' own seeded
 command (`.venv/bin/python -m sizing.solved`, tt, 3.6 V, 50 and 200 pF), the
-sizing's figures agree within the test bounds: UGF 2.59 and 2.60 MHz against
-2.32 MHz at 10 mA and 295 and 287 kHz against 334 and 321 kHz at no load,
-phase margin 73.1 and 70.1 against 72.4 and 69.8 degrees at 10 mA and 77.8
-and 67.6 against 77.0 and 65.7 at no load, and rejection at 100 kHz and 10
-mA 28.7 against 26.8 dB. Those tests are no longer listed as ones that may
+sizing's figures agree within the test bounds (50 and 200 pF): UGF 2.59
+and 2.60 MHz against 2.32 MHz at 10 mA and 295 and 287 kHz against 334 and
+321 kHz at no load, phase margin 73.1 and 70.1 against 72.5 and 69.9
+degrees at 10 mA and 77.8 and 67.6 against 77.0 and 65.7 at no load, and
+rejection at 100 kHz and 10 mA 28.7 against 26.8 dB. Those tests are no longer listed as ones that may
 fail: the command seeds the operating point and fails on ngspice's
 transient fallback, which made the earlier runs unreliable.
 
