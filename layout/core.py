@@ -673,7 +673,8 @@ def build():
     def order(net):
         return 0 if net == REFERENCE else 1 if net == substrate else 2 if net in wide else 3 if net == gate else 4
 
-    spined.sort(key=lambda net: (order(net) if order(net) < 2 else 2, net == gate))
+    # reference outermost, VSS beside it, GATE nearest the tiles, the rest as sorted above
+    spined.sort(key=lambda net: (min(order(net), 2), net == gate))
     spine_x, x = {}, 1.0
     for k, net in enumerate(spined):
         if net not in where:

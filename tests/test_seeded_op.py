@@ -83,16 +83,24 @@ echo "vout_op_v = $&vdc"
 """
 
 
-def command(tmp_path, iload):
-    (tmp_path / "cells.spice").write_text(".subckt leaf a b\nr1 a b 1k\n.ends leaf\n")
-    (tmp_path / "wiring.spice").write_text(".include cells.spice\n.subckt top a b\nx1 a b leaf\nd1 b 0 dx\n"
-                                           ".model dx d is=1e-14\n.ends top\n")
-    (tmp_path / "deck.sp").write_text(DECK)
-    (tmp_path / "header.spice").write_text(f".param vdd=2\n.param iload={iload}\n")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_ILOAD=str(iload))
+def write_case(folder, iload, deck=DECK):
+    (folder / "cells.spice").write_text(".subckt leaf a b\nr1 a b 1k\n.ends leaf\n")
+    (folder / "wiring.spice").write_text(".include cells.spice\n.subckt top a b\nx1 a b leaf\nd1 b 0 dx\n"
+                                         ".model dx d is=1e-14\n.ends top\n")
+    (folder / "deck.sp").write_text(deck)
+    (folder / "header.spice").write_text(f".param vdd=2\n.param iload={iload}\n")
+
+
+def run_command(folder, iload):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+               SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_ILOAD=str(iload))
     return subprocess.run([sys.executable, str(SCRIPT), "deck.sp"], capture_output=True, text=True,
-                          cwd=tmp_path, env=env)
+                          cwd=folder, env=env)
+
+
+def command(folder, iload, deck=DECK):
+    write_case(folder, iload, deck)
+    return run_command(folder, iload)
 
 
 def figures(text):
@@ -120,22 +128,10 @@ def test_no_load_seeds_from_the_reference_sweep_alone(tmp_path):
 
 
 def test_a_deck_without_the_reference_source_fails(tmp_path):
-    command(tmp_path, 1e-4)
-    (tmp_path / "deck.sp").write_text(DECK.replace("vref in 0 dc 2", "vsupply in 0 dc 2"))
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_ILOAD="1e-4")
-    done = subprocess.run([sys.executable, str(SCRIPT), "deck.sp"], capture_output=True, text=True,
-                          cwd=tmp_path, env=env)
+    done = command(tmp_path, 1e-4, DECK.replace("vref in 0 dc 2", "vsupply in 0 dc 2"))
     assert done.returncode != 0 and "no voltage source vref" in done.stderr
 
 
 def test_a_deck_that_ngspice_rejects_fails_the_command(tmp_path):
-    (tmp_path / "broken").mkdir()
-    folder = tmp_path / "broken"
-    command(folder, 1e-4)
-    (folder / "deck.sp").write_text(DECK.replace("x1 in vout top", "x1 in vout nosuchcell"))
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-               SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_ILOAD="1e-4")
-    done = subprocess.run([sys.executable, str(SCRIPT), "deck.sp"], capture_output=True, text=True,
-                          cwd=folder, env=env)
+    done = command(tmp_path, 1e-4, DECK.replace("x1 in vout top", "x1 in vout nosuchcell"))
     assert done.returncode != 0
