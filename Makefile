@@ -4,7 +4,7 @@
 
 PYTHON ?= .venv/bin/python
 
-.PHONY: all build layout figures size test sequencer demo plots check clean
+.PHONY: all build layout figures size test sequencer flow model-records demo plots check clean
 
 all: build
 
@@ -23,6 +23,19 @@ sequencer:
 	iverilog -g2012 -o $(SEQ_OUT)/reset_tb.vvp rtl/wealdo_seq.sv rtl/wealdo_seq_reset_tb.sv
 	vvp -n $(SEQ_OUT)/tb.vvp
 	vvp -n $(SEQ_OUT)/reset_tb.vvp
+
+# sequencer through the kit's OpenROAD flow, with its slack
+FLOW_OUT ?= build/flow
+flow:
+	bash flow/run.sh $(FLOW_OUT)
+
+# model against the transistors at the five corners, and at the temperature
+# ends at typical, with the records and curves of the datasheet
+RECORDS ?= build/model_records
+model-records: build
+	signoff sim signoff/wealdo.toml model --corner tt,slow,fast,slow_hot,fast_cold --out $(RECORDS)/corners
+	signoff sim crossings/crossings.toml model --corner typical_cold,typical_hot --out $(RECORDS)/temperature
+	$(PYTHON) -m model.records $(RECORDS) --figures
 
 # core layout from the core netlists
 layout:

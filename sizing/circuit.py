@@ -45,7 +45,7 @@ DIVIDER = ["xdiv.xrt", "xdiv.xrb"]
 # Wiring per net (F), from the extraction of the drawn core at this revision;
 # VOUT adds the top level's 200 fF
 WIRE = {"gate": 214e-15, "xea.n1": 76e-15, "VOUT": 456e-15, "xea.nrep": 466e-15,
-        "xea.nd": 235e-15, "xea.ld": 145e-15}
+        "xea.nd": 235e-15, "xea.ld": 145e-15, "vref_ss": 227e-15}
 
 # Fixed figures of blocks outside the program, at tt (uA)
 BIAS_CORE = 8.0
@@ -211,6 +211,10 @@ class Circuit:
         out.update(sense_w=um(self.element("xpass.xms"), "w"),
                    sense_drain={load: sense[load]["sdrain"] for load in sense},
                    wire_nrep=self.wire("xea.nrep"), wire_nd=self.wire("xea.nd"), wire_ld=self.wire("xea.ld"),
+                   reference_r=sum(unit.value() for unit in self.group("xss.xrs")) * measure.kit_over_formula(),
+                   reference_c=sum(unit.value() for unit in self.group("xss.xcs")),
+                   wire_ref=self.wire("vref_ss"),
+                   cascode_w=um(self.element(CASCODE), "w"), cascode_l=um(self.element(CASCODE), "l"),
                    gate_load=gate_load, gate_load_vbat=gate_vbat, gate_load_ground=gate_ground,
                    sense_node_c=sense_node, sense_gm=sense_gm,
                    sense_copy_c=nmos("cgs", levels["sense"]["idle"], w, l, 1.0),

@@ -13,6 +13,12 @@ from sizing.monomial import REGIONS
 BETA = 0.5
 VREF = characterise.VREF
 VOUT = characterise.VOUT
+REFERENCE_SOURCE = 10e3     # the tester's reference source, in series with the soft-start
+BODY = 0.38                 # gmb / gm of a PMOS whose well sits on VBAT (0.30 to 0.42 in the model's runs)
+SINK_WIDTH = 4.0            # um, for the sense and bias sinks' gds
+SINK_VSG = 1.0              # V below VBAT, where those sinks' drains sit
+CASCODE_VSD = 0.9           # the sense cascode's VSD, sense drain to the sense diode
+PAIR_WELL_SHARE = 0.17      # the pair's gate-to-well share of its gate capacitance, as above
 LOADS = {"idle": 0.0, "full": 10e-3}
 CLOADS = (50e-12, 200e-12)
 TWO_PI = 2 * math.pi
@@ -435,6 +441,10 @@ def small_signal(values, point, lookups, load):
     m5 = lambda q: look("load", q, fixed["tail_ref_w"], fixed["tail_ref_l"], currents["tail_reference"], 1.0)
     mc = lambda q: look("mirror", q, fixed["copy_w"], fixed["copy_l"], currents["tail_reference"], 0.7)
     scale_c = point.cap_scale
+    cascode_gm = look("pass", "gm", fixed["cascode_w"], fixed["cascode_l"], currents["sense"], CASCODE_VSD)
+    # output conductance of an NMOS sink one VSG below VBAT, at a nominal width
+    sink = lambda role, length, current: look(role, "gds", SINK_WIDTH, length, max(current, 1e-9),
+                                              vbat - SINK_VSG)
     m = lambda name: point.mirrors[(name, load)]
     sense_c = fixed["sense_node_c"][load] + fixed["sense_copy_c"] * (m("a1") * values["a1"] + m("a2") * values["a2"])
     cc = values["cc"] * 1e-12 * scale_c
@@ -444,6 +454,11 @@ def small_signal(values, point, lookups, load):
         "gmp": mp("gm"), "gdsp": mp("gds"), "gm_sense": point.sense[load] * fixed["array_w"] / values["w_pass"] * mp("gm"),
         "gds_sense": look("pass", "gds", fixed["sense_w"], values["l_pass"], currents["sense"],
                           vbat - fixed["sense_drain"][load]),
+        "gm_cascode": cascode_gm, "gmb_cascode": BODY * cascode_gm,
+        "g_ld": sink("amp", 1.0, m("a2") * values["a2"] * currents["sense"])
+                + sink("mirror", fixed["copy_l"], m("copy") * values["r"] * currents["tail_reference"]),
+        "g_tail_reference": sink("amp", 1.0, m("a1") * values["a1"] * currents["sense"])
+                            + sink("mirror", 2.0, currents["tail_reference"]),
         "c_n1": m1("cdb") + m1("cgd") + m3("cdb") + m3("cgd") + m6("cgs") + fixed["wire_n1"],
         "cgd6": m6("cgd"), "pair_tau": fixed["pair_tau"][load],
         "c_mirror": 2 * m3("cgs") + m3("cdb") + m1("cdb") + m1("cgd"),
@@ -452,6 +467,12 @@ def small_signal(values, point, lookups, load):
         "c_ld_vbat": 3 * m7d("cgs") + m7d("cdb"), "cr": cc + fixed["wire_ld"],
         "c_rep": m6r("cgs") + m6r("cdb") + m7("cdb") + m7("cgd") + fixed["wire_nrep"],
         "c_nd": fixed["wire_nd"],
+        "gds5": m5("gds"), "cgs1": (1 - PAIR_WELL_SHARE) * m1("cgs"), "gmb1": BODY * m1("gm"),
+        "c_ref_vbat": PAIR_WELL_SHARE * m1("cgs"),
+        "c_tail_vbat": 2 * m1("cdb") + m5("cdb"),
+        "c_tail": 2 * m1("cdb") + m5("cdb") + 2 * (1 - PAIR_WELL_SHARE) * m1("cgs"),
+        "g_ref": 1 / (fixed["reference_r"] * point.rd_scale + REFERENCE_SOURCE),
+        "c_ref": fixed["reference_c"] * scale_c + fixed["wire_ref"],
         "cgd_pass": mp("cgd"), "cdb_pass": mp("cdb"),
         "cc": cc, "cd": values["cd"] * 1e-12 * scale_c,
         "cf": values["cf"] * 1e-12 * scale_c, "rd": values["rd"] * 1e3 * point.rd_scale,
@@ -475,7 +496,7 @@ def small_signal(values, point, lookups, load):
 
 
 def network(e, s, cload, supply):
-    """Node voltages (n1, gate, vout, ld, nrep) for a test source.
+    """Node voltages (n1, gate, vout, ld, nrep, tail, ref) for a test source.
 
     supply False: loop opened at the divider, unit test voltage into VFB
     through the divider, VBAT grounded; supply True: loop closed, unit
@@ -483,6 +504,12 @@ def network(e, s, cload, supply):
     through the sense diode, and the tail reaches the pull-down through the
     stage 1 mirror level. M7 and the replica M7r share the load's gate node,
     so Cr drives the doublet's return as well as GATE.
+
+    The pair's wells sit on VBAT, so the tail follows VBAT by the pair's
+    body transconductance, and through its junctions and the tail source.
+    The tail's ripple reaches the soft-started reference through the pair's
+    own gate capacitance; the reference is held only by the soft-start RC,
+    so its ripple passes to VOUT at the closed loop's gain.
     """
     # Rd, the wiring at its foot and Cd as one pi section between n1 and nrep
     z_rd, y_nd, y_cd = e["rd"], s * e["c_nd"], s * e["cd"]
@@ -497,30 +524,53 @@ def network(e, s, cload, supply):
     tail = e["tail_share"] / (1 + s / e["p_tail"])
     down_per_sense = sense * tail * e["tail_mirror"] * e["gm6"] / (2 * e["gm3"])
     up_per_sense = sense * (e["load_share"] + e["copy"] * tail)
-    pull_down = e["gm_sense"] * down_per_sense
-    load_reference = e["gm_sense"] * up_per_sense
-    y_ld = e["gm7d"] + s * (e["c_ld_vbat"] + e["cr"])
+    # the cascode's source follows VBAT by its own body effect, which eases
+    # the finger's VSD swing when the finger runs near triode at a low VBAT
+    follow = e["gm_cascode"] + e["gmb_cascode"] + e["gds_sense"]
+    gm_sense = e["gm_sense"] * (e["gm_cascode"] + e["gmb_cascode"]) / follow
+    gds_sense = e["gds_sense"] * e["gm_cascode"] / follow
+    pull_down = gm_sense * down_per_sense
+    load_reference = gm_sense * up_per_sense
+    y_ld = e["gm7d"] + e["g_ld"] + s * (e["c_ld_vbat"] + e["cr"])
     y_rep = e["gm_replica"] + e["gds7"] + s * e["c_rep"]
+    # tail and reference: the tail's common mode leaks into n1 only past the
+    # mirror's pole
+    gm_pair = e["gm1"]
+    mirror_leak = gm_pair * (1 - 1 / (1 + s * e["c_mirror"] / e["gm3"]))
+    y_tail = 2 * (gm_pair + e["gmb1"]) + e["gds5"] + s * e["c_tail"]
+    y_ref = e["g_ref"] + s * (e["c_ref"] + e["cgs1"])
     matrix = np.array([
-        [e["g1"] + s * e["c_n1"] + y11 + s * e["cgd6"], -s * e["cgd6"], 0, 0, y12],
+        [e["g1"] + s * e["c_n1"] + y11 + s * e["cgd6"], -s * e["cgd6"], 0, 0, y12, -mirror_leak, -gm1],
         [e["gm6"] - s * e["cgd6"],
          e["gds6"] + e["gds7"] - pull_down + s * (e["cg_vbat"] + e["cg_ground"] + e["cgd6"]) + miller,
-         -miller, e["gm7"], 0],
-        [0, e["gmp"] - miller, e["gdsp"] + e["g_divider"] + s * c_out + miller, 0, 0],
-        [0, -load_reference, 0, y_ld, 0],
-        [y12, 0, 0, e["gm7"], y_rep + y22]], dtype=complex)
-    source = np.zeros(5, dtype=complex)
+         -miller, e["gm7"], 0, 0, 0],
+        [0, e["gmp"] - miller, e["gdsp"] + e["g_divider"] + s * c_out + miller, 0, 0, 0, 0],
+        [0, -load_reference, 0, y_ld, 0, 0, 0],
+        [y12, 0, 0, e["gm7"], y_rep + y22, 0, 0],
+        [0, 0, 0, 0, 0, y_tail, -(gm_pair + s * e["cgs1"])],
+        [0, 0, 0, 0, 0, -s * e["cgs1"], y_ref]], dtype=complex)
+    source = np.zeros(7, dtype=complex)
+    feedback = gm_pair + s * e["cgs1"]
     if supply:
         matrix[0, 2] += BETA * gm1
+        matrix[5, 2] -= BETA * feedback
         # the cascode holds the sense drain, so VBAT also moves the sense
         # current through the finger's own gds
-        sense_supply = e["gm_sense"] + e["gds_sense"]
+        sense_supply = gm_sense + gds_sense
         source[1] = e["gds7"] + e["gm7"] - sense_supply * down_per_sense + s * e["cg_vbat"]
         source[2] = e["gmp"] + e["gdsp"] + s * e["cdb_pass"]
         source[3] = e["gm7d"] + s * e["c_ld_vbat"] - sense_supply * up_per_sense
+        # the tail reference sits one VSG below VBAT, so its sinks' output
+        # conductance draws a supply current that the tail and the load copy
+        reference = e["g_tail_reference"] / (1 + s / e["p_tail"])
+        source[1] -= reference * e["tail_mirror"] * e["gm6"] / (2 * e["gm3"])
+        source[3] -= reference * e["copy"]
         source[4] = e["gm7"] + e["gds7"]
+        source[5] = 2 * e["gmb1"] + e["gds5"] + s * e["c_tail_vbat"]
+        source[6] = s * e["c_ref_vbat"]
     else:
         source[0] = -BETA * gm1
+        source[5] = BETA * feedback
     return np.linalg.solve(matrix, source)
 
 

@@ -189,6 +189,9 @@ TWO_POLE = {
     "cg_vbat": 2e-12, "cg_ground": 0.0, "cf": 0.0, "wire_vout": 0.0,
     "gm_sense": 0.0, "gds_sense": 0.0, "p_sense": 1.0, "p_tail": 1.0, "tail_share": 0.0,
     "load_share": 0.0, "copy": 0.0, "tail_mirror": 1.0, "pair_tau": 0.0,
+    "gm_cascode": 1.0, "gmb_cascode": 0.0, "g_ld": 0.0, "g_tail_reference": 0.0,
+    "gds5": 0.0, "gmb1": 0.0, "cgs1": 0.0, "c_tail": 0.0, "c_tail_vbat": 0.0,
+    "g_ref": 1.0, "c_ref": 0.0, "c_ref_vbat": 0.0,
 }
 TWO_POLE_CLOAD = 100e-12
 
@@ -453,11 +456,9 @@ def test_sizing_agrees_with_transistors(transistor_runs, quantity):
     "ugf",
     pytest.param("pm", marks=pytest.mark.xfail(strict=True, reason=(
         "the model misses lag above 1 MHz, partly in the extracted wiring: at tt, 3.6 V and 10 mA it"
-        " gives 65.8/59.8 deg against 60.2/54.7 deg of the extracted core (50/200 pF); at no load"
-        " 78.0/67.9 against 78.0/67.5 deg"))),
-    pytest.param("rejection_100k", marks=pytest.mark.xfail(strict=False, reason=(
-        "marginal: at tt, 3.6 V the model gives 30.6 dB at 10 mA against 27.52 dB of the extracted"
-        " core, 3.08 dB apart against the 3 dB limit"))),
+        " gives 65.2/59.2 deg against 59.8/54.5 deg of the extracted core (50/200 pF); at no load"
+        " 77.8/67.8 against 77.4/66.7 deg"))),
+    "rejection_100k",
 ])
 def test_model_at_netlist_sizes_agrees_with_transistors(transistor_runs, quantity):
     rows = [row for row in compare(transistor_runs, size.read_sizes()["netlist_figures"]) if row[0] == quantity]
