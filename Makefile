@@ -60,6 +60,7 @@ plots: build
 	signoff sim signoff/wealdo.toml startup --corner tt
 	signoff sim signoff/wealdo.toml load_step --corner tt
 	signoff sim signoff/wealdo.toml psrr --corner tt --at vdd=3.6
+	signoff sim signoff/wealdo.toml loop --corner tt --at vdd=3.6
 	$(PYTHON) doc/plots.py
 
 check:

@@ -486,3 +486,78 @@ corners do not move (a trimmed resistor, or steps of the reference timed by
 a clock) is outside the plan. This is analysis from the CI figures, not a
 design attempt; the row stays on the pending list with its worst figure,
 1.88 us at fast_cold (the other end, 2.94 us at slow_hot, is inside).
+
+29 The model's rejection against the transistors
+================================================
+
+The first run of the model bench (tt, 3.0 V, 10 mA, extracted core) gave
+30.7 dB of rejection at 100 kHz against 27.9 dB of the transistors, 2.8 dB
+apart, with the sizing's network fed by the regulator's own operating point.
+Node by node at 100 kHz, the transistors' tail moved by 0.27 V per volt of
+VBAT and the soft-started reference by 8 mV, where the network had neither
+node. The pair's wells sit on VBAT, so VBAT moves the pair's threshold and
+the tail follows it by gmb / (gm + gmb); the pair's own gate capacitance
+(157 fF) then carries that ripple into the reference, which only the
+soft-start's 264 kohm and 10 pF hold, and the loop passes the reference's
+ripple to VOUT at twice its size. The network now has the tail and the
+reference as nodes, with the pair's body transconductance and its
+gate-to-well capacitance; the model then gives 27.9 dB at tt and the
+sizing's figure at the netlist's sizes moved from 30.6 to 27.6 dB against
+28.3 dB of the transistors (tt, 3.6 V).
+
+At 2.2 V the model was still 2.4 to 2.9 dB pessimistic. At slow the sense
+finger runs with 0.36 V across it, near triode (gds 60 uS), because the
+cascode holds its drain one VSG above the reference, 1.84 V, and the
+cascode's own source follows VBAT by its body effect, which eases the
+finger's VSD swing to 0.66 V per volt. The NMOS sinks of the sense mirrors
+and the bias output, whose drains sit one VSG below VBAT, also draw a supply
+current through their gds. With both in the network the error is 0.2 to
+0.4 dB at tt, fast and fast_cold and 1.8 and 2.4 dB at slow_hot and slow
+(`signoff sim signoff/wealdo.toml model`, each corner). What is left at 2.2
+V is the network's pull-down credit: it sends the tail's share of the sense
+current straight to GATE through the mirror level, while in the transistors
+n1 rises instead (48 mV per volt at 1 kHz against 6 mV in the network), so
+the model is 8 dB pessimistic at 1 to 10 kHz at slow and slow_hot and
+agrees within 1 dB from 100 kHz up. It was not changed, because that credit
+is the sizing's account of the local loop through the sense finger (design
+review, D3).
+
+Tying the pair's wells to the tail removes the body path. On the schematic
+(`signoff sim signoff/wealdo.toml psrr --corner slow_hot,tt,fast --schematic
+--at iload=0.01`) the rejection at 100 kHz rose from 24.3 to 25.2 dB at
+slow_hot and 2.2 V, and by 1.7 to 2.3 dB at tt and fast. It was not kept in
+this revision: the worst point still misses the 26 dB of the stretch row,
+and the change redraws the pair's wells and the sizing's fits.
+
+30 The sequencer's flow
+=======================
+
+Three faults of the first flow script (`make flow`). The router's report is
+empty when routing ends clean, so a count of its markers could not tell a
+clean route from a missing report; the count now comes from the route step's
+metrics, and the report must exist and hold as many markers. The kit has two
+slow Liberty files (1.08 and 1.35 V), so a pattern matched neither by name
+and OpenROAD could not read it; the script names each file. The flow writes
+its own copy of the constraints, in which the cell and net derates become one
+derate that also scales setup and hold times, 3 ps more pessimistic at the
+fast library; the timing script reads the committed constraints. The routed
+sequencer has 123 cells (25 flops), no route violation, and setup and hold
+slack of 14.78 and 0.36 ns at the slow library and 15.36 and 0.12 ns at the
+fast one, with the 5% derate.
+
+31 The -180 degree crossing in the model
+========================================
+
+The model's loop gain at 10 mA (the sizing's network with the regulator's
+own parameters, tt, 3.0 V, 200 pF) has its phase rise from 0 through +180
+degrees between 1 and 16 kHz with 72 to 51 dB of gain, the shape of the
+crossing that note 27 traces in the transistors (1.8 to 6.3 kHz, and near 4
+kHz in the loop gain curve of ``make plots`` at tt and 3.6 V). With the
+adaptive shares of the sense current set to zero the model's phase falls
+normally and crosses nowhere below the UGF; with the pair's body effect and
+its coupling into the reference removed it still crosses. In the model the
+crossing therefore comes from the local loop through the sense finger and
+the doublet, not from the reference input that note 27 names. No
+transistor run has tested this yet, and the model's pull-down credit is the
+part of its network that fits the transistors worst (note 29), so the cause
+stays open.

@@ -114,8 +114,38 @@ def rejection():
     save(fig, "rejection.png")
 
 
+LOOP_GAIN = """op
+ac dec 20 10 100meg
+let tv = -v(brk)/v(vsense)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 10 100meg
+let ti = i(vdrv)/(-i(vinj))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let gain = db(t)
+let phase = 180/pi*ph(t)"""
+
+
+def loop_gain():
+    fig, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5.0, 4.2), dpi=100)
+    fig.suptitle("Loop gain, 200 pF, tt 3.6 V", fontsize=10)
+    for load, label in (("0.0", "no load"), ("0.01", "10 mA")):
+        data = rerun(run_folder("loop", f"tt_cload_2e-10_iload_{load}_vdd_3.6"), LOOP_GAIN, "gain phase")
+        upper.semilogx(data["frequency"], data["gain"], label=label)
+        lower.semilogx(data["frequency"], data["phase"], label=label)
+    upper.axhline(0, color="grey", linestyle=":")
+    upper.set_ylabel("gain (dB)")
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.3)
+    upper.legend(fontsize=8)
+    save(fig, "loop_gain.png")
+
+
 if __name__ == "__main__":
     FIGURES.mkdir(parents=True, exist_ok=True)
     startup()
     load_step()
     rejection()
+    loop_gain()

@@ -3,7 +3,8 @@
 Wealdo is a capacitor-less low-dropout regulator for the 1.2 V core domain of
 a microcontroller on IHP SG13G2. It turns a 2.2 to 3.6 V battery rail (VBAT)
 into 1.20 V (VOUT) at 0 to 10 mA with 50 to 200 pF of on-chip load, from -40
-to 105 C, and gives the production tester a self-test mode.
+to 105 C, and gives the production tester a self-test mode. Its datasheet
+is doc/datasheet.rst.
 
 ## 1 Design
 
@@ -63,7 +64,7 @@ blocks are simulated from their schematics with estimated wire loads.
 | wealdo_testload | circuits/testload.spice | 10 mA sink, lv switch and rppd, gate ramped both ways |
 | wealdo_shift | circuits/levelshift.spice | core to battery level shifter |
 | wealdo_core, wealdo_window, wealdo_open, wealdo | circuits/core.spice, window.spice, wealdo.spice | wiring only |
-| wealdo_seq | rtl/wealdo_seq.sv | self-test sequencer, core domain |
+| wealdo_seq | rtl/wealdo_seq.sv | self-test sequencer, core domain; flow/ runs it through the kit's OpenROAD flow |
 
 The pins of the top cell are given below.
 
@@ -271,7 +272,9 @@ Other targets are `make build` (the sequencer for ngspice's d_cosim and the
 core layout), `make layout` (the core GDS under build/layout),
 `make figures` (the layout picture), `make size` (the sizing of section 5),
 `make test` (pytest), `make sequencer` (the sequencer's Icarus testbench and
-reset test) and `make plots` (the curves of section 3). One bench at one
+reset test), `make flow` (the sequencer through the kit's OpenROAD flow),
+`make model-records` (the model's records of section 6) and `make plots`
+(the curves of section 3). One bench at one
 corner runs with `signoff sim signoff/wealdo.toml BENCH --corner tt`, and one
 bench at a crossing with `signoff sim crossings/crossings.toml BENCH --corner
 NAME`. The loop and psrr benches are command benches: benches/seeded_op.py
@@ -281,8 +284,9 @@ operating point fails on the extracted core at most loads at 2.2 V and at
 some corners at no load (design notes, on the AC benches' operating point).
 
 The project needs these tools on the machine: ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, KLayout, Magic and netgen, the IHP SG13G2
-kit under PDK_ROOT, Python 3 with a venv (numpy, scipy, pytest, matplotlib
+bridge (ivlng), Icarus Verilog, KLayout, Magic and netgen, OpenROAD and Yosys
+with the OpenROAD flow scripts under FLOW_HOME, the IHP SG13G2 kit under
+PDK_ROOT, Python 3 with a venv (numpy, scipy, pytest, matplotlib
 and klayout from requirements.txt), and `signoff`, the sign-off command that
 judges every bench against the locked limits and checks the drawn core's
 DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS
@@ -314,30 +318,89 @@ MHz by 6% at slow_hot, and the phase margin at 200 pF misses 55 degrees by
 4%. The netlists therefore keep
 the sizes set by simulation, and `.venv/bin/python -m sizing.check` lists the
 core elements that differ from sizes.txt (signoff/pending, sizing_netlist).
-At the netlist's sizes, at tt and 3.6 V, the sizing's model gives a UGF of
-254 and 249 kHz at no load (50 and 200 pF) against 290 and 280 kHz of the
-extracted core, 3.25 MHz at 10 mA against 3.30 and 3.27 MHz, and a phase
-margin at no load of 78.0 and 67.9 degrees against 78.0 and 67.5 (sizes.txt,
-Netlist figures, against the loop bench at tt and 3.6 V in the CI run of
-section 3). At 10 mA its phase margin is 5.1 to 5.6 degrees optimistic
-(65.8 and 59.8 against 60.2 and 54.7) and its rejection at 100 kHz is 30.6 dB
-against 27.5 dB, 3.08 dB apart. These comparisons are tests in
-tests/test_sizing.py, and the two outside their bounds are listed there as
-expected failures with these figures. With the solved sizes patched into
-copies of the schematic cells and run through the AC benches' own seeded
-command (`.venv/bin/python -m sizing.solved`, tt, 3.6 V, 50 and 200 pF), the
-sizing's figures agree within the test bounds (50 and 200 pF): UGF 2.59
-and 2.60 MHz against 2.32 MHz at 10 mA and 295 and 287 kHz against 334 and
-321 kHz at no load, phase margin 73.1 and 70.1 against 72.5 and 69.9
-degrees at 10 mA and 77.8 and 67.6 against 77.0 and 65.7 at no load, and
-rejection at 100 kHz and 10 mA 28.7 against 26.8 dB. Those tests are no longer listed as ones that may
-fail: the command seeds the operating point and fails on ngspice's
-transient fallback, which made the earlier runs unreliable.
+The small-signal network behind the figures has the tail and the
+soft-started reference as nodes, with the input pair's body effect (its
+wells sit on VBAT), the sense cascode's follow of VBAT and the supply
+current of the NMOS sinks one VSG below VBAT (design notes, on the model's
+rejection against the transistors). At the netlist's sizes, at tt and 3.6
+V, it gives a UGF of 253 and 248 kHz at no load (50 and 200 pF) against 292
+and 281 kHz of the extracted core, 3.23 and 3.24 MHz at 10 mA against 3.28
+and 3.25 MHz, a phase margin at no load of 77.8 and 67.8 degrees against
+77.4 and 66.7, and a rejection at 100 kHz and 10 mA of 27.6 dB against
+28.3 dB (sizes.txt, Netlist figures, against the loop and psrr runs that
+pytest makes at tt and 3.6 V). At 10 mA its phase margin is 4.7 to 5.4
+degrees optimistic (65.2 and 59.2 against 59.8 and 54.5); these
+comparisons are tests in tests/test_sizing.py, and the phase margin, outside
+its 5 degree bound, is listed there as an expected failure with these
+figures. With the solved sizes patched into copies of the schematic cells
+and run through the AC benches' own seeded command (`.venv/bin/python -m
+sizing.solved`, tt, 3.6 V), the sizing's figures agree within the test
+bounds (50 and 200 pF): UGF 2.58 and 2.59 MHz against 2.32 MHz at 10 mA
+and 294 and 286 kHz against 334 and 321 kHz at no load, phase margin 72.0
+and 69.0 against 72.5 and 69.9 degrees at 10 mA and 77.5 and 67.3 against
+77.0 and 65.7 at no load, and rejection at 100 kHz and 10 mA 27.7 against
+26.8 dB.
 
-## 6 Documents
+## 6 Model
+
+The model (model/) gives the output accuracy, the supply rejection from 10
+Hz to 10 MHz and the output noise of the regulator at one corner. It
+evaluates the sizing's own small-signal network (sizing/constraints.py,
+imported) with parameters from block runs that it makes at the corner
+through the sign-off header and netlist, on the extracted core:
+
+| Block run | Gives |
+|---|---|
+| regulator at 10 mA, from the AC benches' seeded operating point | gm, gmb, gds and capacitances of every core device, node levels, bias and adaptive currents, and the transistors' rejection and output noise |
+| passive units | each cap_cmim and rppd size at the corner |
+| input pair, source held | the pair's delay behind its gate at 1 MHz |
+| input stage and divider, 30 mismatch copies in one run | input offset and divider ratio of each copy, and the nominal offset |
+| input stage, .noise | input-referred noise, fitted as white plus flicker |
+
+The output noise is the input stage's noise, the divider's and the
+soft-start resistor's (with the reference source's 10 kohm) through the
+closed loop's gain from the amplifier's input. It is an estimate from
+.noise, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The model is the command bench `model` of
+signoff/wealdo.toml, and the row model_rejection_100k holds its rejection
+at 100 kHz and 10 mA within 3 dB of the transistors' psrr deck at the same
+corner, the worse of 50 and 200 pF.
+
+Its records, too long for CI, come from `make model-records` (the five
+corners, and typical process at -40 and 105 C), which also draws
+doc/figures/model_rejection.png and doc/figures/noise.png. The run of this
+revision gave the rejection at 10 mA and 200 pF below, model against
+transistors (dB).
+
+| Corner | 1 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|
+| tt | 62.3 / 64.9 | 27.5 / 27.9 | 10.7 / 11.0 |
+| slow | 55.1 / 62.9 | 26.1 / 28.5 | 11.8 / 12.3 |
+| fast | 62.9 / 65.4 | 26.2 / 26.4 | 8.9 / 9.1 |
+| slow_hot | 51.9 / 60.5 | 22.3 / 24.1 | 6.1 / 6.3 |
+| fast_cold | 64.9 / 67.1 | 29.9 / 30.2 | 14.7 / 15.0 |
+
+At 2.2 V the model is 8 dB pessimistic between 1 and 10 kHz, because its
+network credits the tail's share of the sense current to GATE directly
+where the transistors' n1 rises instead (design notes, on the model's
+rejection). The output noise at 10 mA and 50 pF is 131 to 187 nV/rtHz at
+100 kHz against 134 to 195 of the transistors, and 249 to 295 uV RMS from
+10 Hz to 10 MHz against 262 to 313. The transistors' noise is ngspice's .noise of the
+whole regulator in the same run. The output at 10 mA is 1.1968 to 1.1980 V
+systematic, with 24.0 to 25.3 mV at three sigma, from -40 to 105 C at
+typical, against the transistors' operating point of 1.1967 to 1.1979 V.
+Its three sigma comes from the mismatch copies of the input stage and the
+divider alone; the mismatch runs of the whole regulator are the rows
+vout_low_mismatch and vout_high_mismatch of section 3.
+
+## 7 Documents
+
+The documents of the design are listed below.
 
 | File | Contents |
 |---|---|
+| doc/datasheet.rst | the datasheet: pins, electrical characteristics over the five corners, self-test, curves, open items |
+| doc/characteristics.rst | the datasheet's electrical table, written by doc/characteristics.py from a sign-off run |
 | doc/design_review.rst | the review findings, their fixes and the run that covers each |
 | doc/design_notes.rst | design failures met in simulation, with cause and fix |
 | signoff/pending | rows not met and parts not built, with reasons |
