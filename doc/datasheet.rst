@@ -185,8 +185,7 @@ vdd=3.6`` through ``make plots``).
 .. image:: figures/rejection.png
 
 The model's rejection against the transistors' at every corner, at 10 mA
-and 200 pF, is shown below (``make model-records``, extracted core). Between
-1 and 10 kHz at 2.2 V the model is up to 8 dB pessimistic (section 7).
+and 200 pF, is shown below (``make model-records``, extracted core).
 
 .. image:: figures/model_rejection.png
 
@@ -237,21 +236,20 @@ below, model against transistors, at 10 mA (rejection at 200 pF, noise at
 Corner     Rejection at 1 kHz  Rejection at 100 kHz  Noise at 100 kHz  Noise, 10 Hz to 10 MHz
            dB                  dB                    nV/rtHz           uV RMS
 =========  ==================  ====================  ================  ======================
-tt         62.3 / 64.9         27.5 / 27.9           155 / 160         278 / 293
-slow       55.1 / 62.9         26.1 / 28.5           131 / 134         249 / 262
-fast       62.9 / 65.4         26.2 / 26.4           181 / 189         295 / 313
-slow_hot   51.9 / 60.5         22.3 / 24.1           187 / 195         275 / 290
-fast_cold  64.9 / 67.1         29.9 / 30.2           131 / 134         267 / 284
+tt         65.2 / 64.9         28.0 / 27.9           155 / 160         277 / 293
+slow       63.5 / 62.9         28.7 / 28.5           130 / 134         248 / 262
+fast       65.5 / 65.4         26.6 / 26.4           181 / 189         294 / 313
+slow_hot   60.9 / 60.5         24.1 / 24.1           187 / 195         274 / 290
+fast_cold  67.3 / 67.1         30.5 / 30.2           131 / 134         266 / 284
 =========  ==================  ====================  ================  ======================
 
 The output accuracy at 10 mA from the model is 1.1968 to 1.1980 V
 systematic and 24.0 to 25.3 mV at three sigma of the input stage's and
 divider's mismatch, at typical process from -40 to 105 C. The model's
 rejection at 100 kHz is held within 3 dB of the transistors at every corner
-by the row model_rejection_100k. At 2.2 V, between 1 and 10 kHz, it is up
-to 8 dB pessimistic, because its network sends the tail's share of the
-sense current straight to the gate, where in the transistors the
-amplifier's first-stage output rises instead.
+by the row model_rejection_100k; from 1 kHz to 10 MHz it lies within 0.6 dB
+of them at every corner, and below 100 Hz, where the rejection rests on the
+DC loop gain, within 5 dB.
 
 8 Special cases
 ===============

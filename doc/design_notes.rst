@@ -512,15 +512,19 @@ cascode's own source follows VBAT by its body effect, which eases the
 finger's VSD swing to 0.66 V per volt. The NMOS sinks of the sense mirrors
 and the bias output, whose drains sit one VSG below VBAT, also draw a supply
 current through their gds. With both in the network the error is 0.2 to
-0.4 dB at tt, fast and fast_cold and 1.8 and 2.4 dB at slow_hot and slow
-(`signoff sim signoff/wealdo.toml model`, each corner). What is left at 2.2
-V is the network's pull-down credit: it sends the tail's share of the sense
-current straight to GATE through the mirror level, while in the transistors
-n1 rises instead (48 mV per volt at 1 kHz against 6 mV in the network), so
-the model is 8 dB pessimistic at 1 to 10 kHz at slow and slow_hot and
-agrees within 1 dB from 100 kHz up. It was not changed, because that credit
-is the sizing's account of the local loop through the sense finger (design
-review, D3).
+0.4 dB at tt, fast and fast_cold and 1.8 and 2.4 dB at slow_hot and slow,
+and the model was 8 dB pessimistic at 1 to 10 kHz at 2.2 V. The rest was
+the network's pull-down credit: it sent the tail's share of the sense
+current straight to GATE through the mirror level, while in the
+transistors n1 rose instead (48 mV per volt of VBAT at 1 kHz at slow,
+against 6 mV in the network). The mirror level reaches n1 only through the
+pair's and mirror's output conductance (0.1 uS): at DC with the loop open
+n1 follows it, which is the credit of the design review's D3, but once the
+doublet or the loop holds n1 the share hardly moves it. The network now
+injects the mirror level into n1 through that conductance. The model then
+lies within 0.6 dB of the transistors at 1 kHz, 10 kHz and 100 kHz at
+every corner (``make model-records``), and the sizing's rejection at the
+netlist's sizes agrees with the transistors to 0.1 dB at tt and 3.6 V.
 
 Tying the pair's wells to the tail removes the body path. On the schematic
 (`signoff sim signoff/wealdo.toml psrr --corner slow_hot,tt,fast --schematic
@@ -548,16 +552,17 @@ fast one, with the 5% derate.
 31 The -180 degree crossing in the model
 ========================================
 
-The model's loop gain at 10 mA (the sizing's network with the regulator's
-own parameters, tt, 3.0 V, 200 pF) has its phase rise from 0 through +180
-degrees between 1 and 16 kHz with 72 to 51 dB of gain, the shape of the
-crossing that note 27 traces in the transistors (1.8 to 6.3 kHz, and near 4
-kHz in the loop gain curve of ``make plots`` at tt and 3.6 V). With the
-adaptive shares of the sense current set to zero the model's phase falls
-normally and crosses nowhere below the UGF; with the pair's body effect and
-its coupling into the reference removed it still crosses. In the model the
-crossing therefore comes from the local loop through the sense finger and
-the doublet, not from the reference input that note 27 names. No
-transistor run has tested this yet, and the model's pull-down credit is the
-part of its network that fits the transistors worst (note 29), so the cause
-stays open.
+At 10 mA the transistors' loop gain peaks near 1 kHz (97.6 dB at tt, 3.6
+V, 200 pF, ``make plots``) and its phase rises through +180 degrees by 4
+kHz: an opened loop with a right-half-plane pole pair (note 27). The
+model's loop gain at the same point (``signoff sim signoff/wealdo.toml
+model --corner tt --at vdd=3.6``) has the same peak, 97.6 dB at 1 kHz, and
+within 2 dB the same magnitude from 100 Hz to 3 MHz, but its phase falls to
+-156 degrees at 4 kHz and recovers: the same high-Q pole pair, in the left
+half-plane. With the adaptive shares of the sense current at zero, the peak
+and the pair go; with the pair's body effect and the reference coupling
+removed they stay. In the model the pair therefore comes from the local
+loop through the sense finger, the mirror level and the doublet, and its
+damping is near zero, so small differences set the side of the axis it
+lies on. Note 27 names the reference input for the transistors' crossing;
+no transistor run has yet tested the local loop as its cause.

@@ -522,14 +522,17 @@ def network(e, s, cload, supply):
     c_out = cload + e["cdb_pass"] + 2 * e["cf"] + e["wire_vout"]
     sense = 1 / (1 + s / e["p_sense"])
     tail = e["tail_share"] / (1 + s / e["p_tail"])
-    down_per_sense = sense * tail * e["tail_mirror"] * e["gm6"] / (2 * e["gm3"])
+    # the tail's share lifts the mirror level; n1 follows it only through
+    # the pair's and mirror's output conductance g1, so the share reaches
+    # the pull-down at DC with the loop open and hardly once n1 is held
+    mirror_per_sense = sense * tail * e["tail_mirror"] / (2 * e["gm3"])
     up_per_sense = sense * (e["load_share"] + e["copy"] * tail)
     # the cascode's source follows VBAT by its own body effect, which eases
     # the finger's VSD swing when the finger runs near triode at a low VBAT
     follow = e["gm_cascode"] + e["gmb_cascode"] + e["gds_sense"]
     gm_sense = e["gm_sense"] * (e["gm_cascode"] + e["gmb_cascode"]) / follow
     gds_sense = e["gds_sense"] * e["gm_cascode"] / follow
-    pull_down = gm_sense * down_per_sense
+    mirror_level = e["g1"] * gm_sense * mirror_per_sense
     load_reference = gm_sense * up_per_sense
     y_ld = e["gm7d"] + e["g_ld"] + s * (e["c_ld_vbat"] + e["cr"])
     y_rep = e["gm_replica"] + e["gds7"] + s * e["c_rep"]
@@ -540,9 +543,10 @@ def network(e, s, cload, supply):
     y_tail = 2 * (gm_pair + e["gmb1"]) + e["gds5"] + s * e["c_tail"]
     y_ref = e["g_ref"] + s * (e["c_ref"] + e["cgs1"])
     matrix = np.array([
-        [e["g1"] + s * e["c_n1"] + y11 + s * e["cgd6"], -s * e["cgd6"], 0, 0, y12, -mirror_leak, -gm1],
+        [e["g1"] + s * e["c_n1"] + y11 + s * e["cgd6"], -s * e["cgd6"] + mirror_level, 0, 0, y12,
+         -mirror_leak, -gm1],
         [e["gm6"] - s * e["cgd6"],
-         e["gds6"] + e["gds7"] - pull_down + s * (e["cg_vbat"] + e["cg_ground"] + e["cgd6"]) + miller,
+         e["gds6"] + e["gds7"] + s * (e["cg_vbat"] + e["cg_ground"] + e["cgd6"]) + miller,
          -miller, e["gm7"], 0, 0, 0],
         [0, e["gmp"] - miller, e["gdsp"] + e["g_divider"] + s * c_out + miller, 0, 0, 0, 0],
         [0, -load_reference, 0, y_ld, 0, 0, 0],
@@ -557,13 +561,14 @@ def network(e, s, cload, supply):
         # the cascode holds the sense drain, so VBAT also moves the sense
         # current through the finger's own gds
         sense_supply = gm_sense + gds_sense
-        source[1] = e["gds7"] + e["gm7"] - sense_supply * down_per_sense + s * e["cg_vbat"]
+        source[0] = e["g1"] * sense_supply * mirror_per_sense
+        source[1] = e["gds7"] + e["gm7"] + s * e["cg_vbat"]
         source[2] = e["gmp"] + e["gdsp"] + s * e["cdb_pass"]
         source[3] = e["gm7d"] + s * e["c_ld_vbat"] - sense_supply * up_per_sense
         # the tail reference sits one VSG below VBAT, so its sinks' output
         # conductance draws a supply current that the tail and the load copy
         reference = e["g_tail_reference"] / (1 + s / e["p_tail"])
-        source[1] -= reference * e["tail_mirror"] * e["gm6"] / (2 * e["gm3"])
+        source[0] += e["g1"] * reference * e["tail_mirror"] / (2 * e["gm3"])
         source[3] -= reference * e["copy"]
         source[4] = e["gm7"] + e["gds7"]
         source[5] = 2 * e["gmb1"] + e["gds5"] + s * e["c_tail_vbat"]

@@ -321,25 +321,26 @@ core elements that differ from sizes.txt (signoff/pending, sizing_netlist).
 The small-signal network behind the figures has the tail and the
 soft-started reference as nodes, with the input pair's body effect (its
 wells sit on VBAT), the sense cascode's follow of VBAT and the supply
-current of the NMOS sinks one VSG below VBAT (design notes, on the model's
-rejection against the transistors). At the netlist's sizes, at tt and 3.6
-V, it gives a UGF of 253 and 248 kHz at no load (50 and 200 pF) against 292
-and 281 kHz of the extracted core, 3.23 and 3.24 MHz at 10 mA against 3.28
-and 3.25 MHz, a phase margin at no load of 77.8 and 67.8 degrees against
-77.4 and 66.7, and a rejection at 100 kHz and 10 mA of 27.6 dB against
-28.3 dB (sizes.txt, Netlist figures, against the loop and psrr runs that
-pytest makes at tt and 3.6 V). At 10 mA its phase margin is 4.7 to 5.4
-degrees optimistic (65.2 and 59.2 against 59.8 and 54.5); these
-comparisons are tests in tests/test_sizing.py, and the phase margin, outside
-its 5 degree bound, is listed there as an expected failure with these
-figures. With the solved sizes patched into copies of the schematic cells
-and run through the AC benches' own seeded command (`.venv/bin/python -m
-sizing.solved`, tt, 3.6 V), the sizing's figures agree within the test
-bounds (50 and 200 pF): UGF 2.58 and 2.59 MHz against 2.32 MHz at 10 mA
-and 294 and 286 kHz against 334 and 321 kHz at no load, phase margin 72.0
-and 69.0 against 72.5 and 69.9 degrees at 10 mA and 77.5 and 67.3 against
-77.0 and 65.7 at no load, and rejection at 100 kHz and 10 mA 27.7 against
-26.8 dB.
+current of the NMOS sinks one VSG below VBAT, and the tail's share of the
+sense current reaches n1 through the mirror level and the stage 1 output
+conductance (design notes, on the model's rejection against the
+transistors). At the netlist's sizes, at tt and 3.6 V, it gives a UGF of
+251 and 244 kHz at no load (50 and 200 pF) against 292 and 281 kHz of the
+extracted core, 3.21 and 3.17 MHz at 10 mA against 3.28 and 3.25 MHz, a
+phase margin at no load of 78.0 and 68.4 degrees against 77.4 and 66.7, and
+a rejection at 100 kHz and 10 mA of 28.3 dB against 28.3 dB (sizes.txt,
+Netlist figures, against the loop and psrr runs that pytest makes at tt and
+3.6 V). At 10 mA its phase margin is 5.6 degrees optimistic (65.4 and 60.1
+against 59.8 and 54.5); these comparisons are tests in
+tests/test_sizing.py, and the phase margin, outside its 5 degree bound, is
+listed there as an expected failure with these figures. With the solved
+sizes patched into copies of the schematic cells and run through the AC
+benches' own seeded command (`.venv/bin/python -m sizing.solved`, tt, 3.6
+V), the sizing's figures agree within the test bounds (50 and 200 pF): UGF
+2.58 and 2.57 MHz against 2.32 MHz at 10 mA and 294 and 285 kHz against 334
+and 321 kHz at no load, phase margin 72.1 and 69.3 against 72.5 and 69.9
+degrees at 10 mA and 77.6 and 67.5 against 77.0 and 65.7 at no load, and
+rejection at 100 kHz and 10 mA 27.7 against 26.8 dB.
 
 ## 6 Model
 
@@ -372,20 +373,19 @@ doc/figures/model_rejection.png and doc/figures/noise.png. The run of this
 revision gave the rejection at 10 mA and 200 pF below, model against
 transistors (dB).
 
-| Corner | 1 kHz | 100 kHz | 1 MHz |
-|---|---|---|---|
-| tt | 62.3 / 64.9 | 27.5 / 27.9 | 10.7 / 11.0 |
-| slow | 55.1 / 62.9 | 26.1 / 28.5 | 11.8 / 12.3 |
-| fast | 62.9 / 65.4 | 26.2 / 26.4 | 8.9 / 9.1 |
-| slow_hot | 51.9 / 60.5 | 22.3 / 24.1 | 6.1 / 6.3 |
-| fast_cold | 64.9 / 67.1 | 29.9 / 30.2 | 14.7 / 15.0 |
+| Corner | 10 Hz | 1 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|---|
+| tt | 81.4 / 85.0 | 65.2 / 64.9 | 28.0 / 27.9 | 10.8 / 11.0 |
+| slow | 80.3 / 76.9 | 63.5 / 62.9 | 28.7 / 28.5 | 11.9 / 12.3 |
+| fast | 81.8 / 85.8 | 65.5 / 65.4 | 26.6 / 26.4 | 9.0 / 9.1 |
+| slow_hot | 72.1 / 71.2 | 60.9 / 60.5 | 24.1 / 24.1 | 6.2 / 6.3 |
+| fast_cold | 79.9 / 84.9 | 67.3 / 67.1 | 30.5 / 30.2 | 14.7 / 15.0 |
 
-At 2.2 V the model is 8 dB pessimistic between 1 and 10 kHz, because its
-network credits the tail's share of the sense current to GATE directly
-where the transistors' n1 rises instead (design notes, on the model's
-rejection). The output noise at 10 mA and 50 pF is 131 to 187 nV/rtHz at
-100 kHz against 134 to 195 of the transistors, and 249 to 295 uV RMS from
-10 Hz to 10 MHz against 262 to 313. The transistors' noise is ngspice's .noise of the
+From 1 kHz to 10 MHz the model lies within 0.6 dB of the transistors at
+every corner; below 100 Hz, where the rejection rests on the DC loop gain,
+it is 0.9 to 5.0 dB apart. The output noise at 10 mA and 50 pF is 130 to
+187 nV/rtHz at 100 kHz against 134 to 195 of the transistors, and 248 to
+294 uV RMS from 10 Hz to 10 MHz against 262 to 313. The transistors' noise is ngspice's .noise of the
 whole regulator in the same run. The output at 10 mA is 1.1968 to 1.1980 V
 systematic, with 24.0 to 25.3 mV at three sigma, from -40 to 105 C at
 typical, against the transistors' operating point of 1.1967 to 1.1979 V.
