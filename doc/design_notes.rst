@@ -487,6 +487,16 @@ a clock) is outside the plan. This is analysis from the CI figures, not a
 design attempt; the row stays on the pending list with its worst figure,
 1.88 us at fast_cold (the other end, 2.94 us at slow_hot, is inside).
 
+Three attempts on the schematic followed, each run with ``signoff sim
+signoff/wealdo.toml startup --corner fast_cold,slow_hot,fast,slow
+--schematic`` on a copy of the project (the schematic reads 1.86 us at
+fast_cold and 2.91 us at slow_hot before any change). With the soft-start
+units 3% longer (113.3 um) the time constant spans 1.91 to 2.99 us, missing
+at fast_cold; 6.4% longer (117 um) it spans 1.97 to 3.08 us, missing at both
+ends; 4% longer with a switch four times wider (8 um), to take out the
+switch's share of the supply and temperature spread, it spans 1.92 to 2.99
+us. The spread stays 1.56 to 1, above the window's 1.5, so none was kept.
+
 29 The model's rejection against the transistors
 ================================================
 
