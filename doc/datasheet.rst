@@ -289,7 +289,6 @@ softstart_tau     1.88 us at fast_cold against 2 to 3 us; the passive corners
                   alone span the whole window (design notes)
 sizing_netlist    the netlists keep their simulated sizes, because the geometric
                   program over five corners is infeasible as posed
-fault_model       the second planted circuit fault
 kit_deck_holes    two holes in the kit's DRC deck, checked by the project's own
                   rules script instead
 ================  ==============================================================

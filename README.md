@@ -199,6 +199,24 @@ that the project measures itself (LU.b on every part of every N+ area, and
 the space beside wide lines). Its planted fault, a layout with no substrate
 ties in the NMOS rows, is caught by the kit's DRC.
 
+The planted faults are patches that the sign-off command applies to a copy
+of the project, each caught by the row or check named below.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/no_gate_pullup.patch | the GATE pull-up of the soft-start left out | startup_dark |
+| tests/faults/adaptive_bias_swapped.patch | the widths of the adaptive-bias mirrors xma1 and xma2 swapped | phase_margin (37.5 deg at slow and 38.5 deg at fast_cold, 3.6 V, 10 mA, 200 pF) |
+| tests/faults/no_substrate_tie.patch | no substrate ties in the core's NMOS rows | the kit's DRC (signoff/core.toml) |
+| tests/faults/window_one_flop.patch | the window flags read from the first synchroniser flop | sequencer_bench (4 failed checks) |
+
+The swapped mirrors move the model's figures too: at tt its tail share of
+the sense current goes from 0.051 to 0.108, its load share from 0.110 to
+0.051, and its phase margin at 10 mA and 200 pF from 59.4 to 51.8 degrees,
+while its rejection at 100 kHz still lies 0.2 dB from the transistors'
+(`signoff sim signoff/wealdo.toml model --corner tt` on a patched copy).
+The phase margin figures are from `signoff sim signoff/wealdo.toml loop
+--corner slow,fast_cold` on a patched copy with the core drawn again.
+
 In the first 150 ns of the 0 to 10 mA edge the driver's pull-down gives
 2.49 pC and stage 2 0.20 pC at slow_hot, 1.91 and 0.19 pC at fast and 1.77
 and 0.21 pC at tt (`signoff sim crossings/crossings.toml gate_charge
