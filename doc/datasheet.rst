@@ -74,7 +74,11 @@ UV, OV     output     window flags, 0 to VOUT
 Each row below holds at the five corners of the table that follows it, over
 the supply, load and load-capacitance points that the row names, with
 offsets untrimmed. Min and Max are the least and greatest values over every
-corner and point, and Typ is the median of the points at tt. A row under
+corner and point, and Typ is the median of the points at tt. A few rows run
+at fewer corners: the quiescent current at tt alone, as the specification
+sets it, the idle ripple at slow alone, where the driver matches worst, and
+the sequencer's rows once, since no process corner bears on them (the flow
+times its slow and fast libraries in its one run). A row under
 mismatch gives mean less (or plus) three sigma of 30 fixed-seed samples.
 The view says whether a figure comes from the extracted core layout (with
 the bias, window, mux, test load and level shifters as schematics with

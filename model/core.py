@@ -174,10 +174,9 @@ def devices(text, top=CORE):
 # Roles
 # ----------------------------------------------------------------------------
 def is_dummy(device):
-    """A device whose channel or terminals are all on one net."""
+    """A device whose channel, or whose two terminals, sit on one net."""
     if device.model in MOSFETS:
-        drain, gate, source, _ = device.nets
-        return drain == source or (drain == gate == source)
+        return device.nets[0] == device.nets[2]
     return device.nets[0] == device.nets[1]
 
 

@@ -7,6 +7,8 @@ import pathlib
 import re
 import subprocess
 
+import numpy as np
+
 from model import core
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -64,6 +66,9 @@ def need(values, keys, name):
     if missing:
         raise RunError(f"{name}: ngspice printed no value for {', '.join(missing[:5])}"
                        + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+    broken = [key for key in keys if not math.isfinite(values[key.lower()])]
+    if broken:
+        raise RunError(f"{name}: ngspice printed no finite value for {', '.join(broken[:5])}")
     return {key: values[key.lower()] for key in keys}
 
 
@@ -304,8 +309,6 @@ def amplifier_noise(folder, header, roles, levels):
 
 def read_columns(path):
     """Frequency and value columns of an ngspice wrdata file."""
-    import numpy as np
-
     if not path.exists():
         raise RunError(f"{path.name} was not written")
     try:

@@ -195,6 +195,11 @@ def test_missing_printed_value_fails():
         runs.need({"a": 1.0}, ["a", "b"], "deck")
 
 
+def test_printed_nan_fails():
+    with pytest.raises(runs.RunError, match="no finite value for a"):
+        runs.need({"a": float("nan")}, ["a"], "deck")
+
+
 HEADER = """* tt
 .lib /kit/models/cornerMOShv.lib mos_tt
 .lib /kit/models/cornerRES.lib res_typ

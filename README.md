@@ -139,14 +139,14 @@ CI prints, with their reasons.
 | window_high | Over-voltage trip, rising output, 3 sigma of mismatch | at least 1.23, at most 1.29 V | 1.2758 V | slow, 3sigma of 30 samples | 1.2538 to 1.2758 | schematic | met |
 | function_typical | Whole circuit regulates and its self-test passes, typical | at least 1 | 1 | tt | 1 | extracted core | met |
 | function | Whole circuit regulates and its self-test passes | at least 1 | 1 | tt | 1 | extracted core | met |
-| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | - | not measured | - | - | not measured, pending |
+| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | 0.2867 dB | fast_cold | 0.03377 to 0.2867 | model, extracted core | met |
 | sequencer_bench | Self-checking sequencer testbench, failed checks | at most 0 | 0 | tt | 0 | Icarus (logic) | met |
 | sequencer_reset | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 | Icarus (logic) | met |
-| flow_violations | Sequencer routed by the kit's OpenROAD flow, violations | at most 0 | - | not measured | - | - | not measured, pending |
-| slack_setup_slow | Sequencer setup slack, slow library, 5% derate | at least 0 ns | - | not measured | - | - | not measured, pending |
-| slack_hold_slow | Sequencer hold slack, slow library, 5% derate | at least 0 ns | - | not measured | - | - | not measured, pending |
-| slack_setup_fast | Sequencer setup slack, fast library, 5% derate | at least 0 ns | - | not measured | - | - | not measured, pending |
-| slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | - | not measured | - | - | not measured, pending |
+| flow_violations | Sequencer routed by the kit's OpenROAD flow, violations | at most 0 | 0 | tt | 0 | OpenROAD (logic) | met |
+| slack_setup_slow | Sequencer setup slack, slow library, 5% derate | at least 0 ns | 14.775 ns | tt | 14.775 | OpenROAD (logic) | met |
+| slack_hold_slow | Sequencer hold slack, slow library, 5% derate | at least 0 ns | 0.3607 ns | tt | 0.3607 | OpenROAD (logic) | met |
+| slack_setup_fast | Sequencer setup slack, fast library, 5% derate | at least 0 ns | 15.364 ns | tt | 15.364 | OpenROAD (logic) | met |
+| slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | 0.124 ns | tt | 0.124 | OpenROAD (logic) | met |
 | testload_sink | Test load current at VOUT 1.2 V, 10 mA within 16% | at least 8.4, at most 11.6 mA | 11.24 mA | fast_cold | 8.9688 to 11.24 | schematic | met |
 | selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.408 mA | fast_cold | 9.035 to 11.408 | extracted core | met |
 | selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 2.4238 mV | slow_hot | 1.002 to 2.4238 | extracted core | met |
@@ -161,6 +161,14 @@ CI prints, with their reasons.
 | ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.093375 V | fast vdd=3.6 | 0.010715 to 0.093375 | extracted core | met |
 | ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.3792 V | slow_hot vdd=2.2 | 1.352 to 1.3792 | extracted core | missed, pending |
 | idle_ripple | Output peak-to-peak at no load, 50 to 80 us after power-up, every mismatch sample | at most 10 mV | 0.21816 mV | slow vdd=3.6 sample 6 | 0.0015086 to 0.21816 | extracted core | met |
+
+The model's row compares its rejection at 100 kHz and 10 mA with the psrr
+deck's on the extracted core at each corner's own supply, the worse of 50 and
+200 pF (section 6). The flow's rows come from one run of flow/run.sh, which
+no corner bears on, so the table files them under tt. The sign-off command
+notes that the regulation and idle benches found their first operating
+point, with VBAT still at 0 V before their supply ramp, only by ngspice's
+transient op; both read VOUT 35 to 100 us after the ramp starts.
 
 The AC rows are measured at all 40 points on the extracted core, each from
 an operating point seeded by DC sweeps of the reference and the load (section
@@ -424,8 +432,7 @@ The documents of the design are listed below.
 | signoff/pending | rows not met and parts not built, with reasons |
 | crossings/crossings.toml | the corner crossings run outside CI |
 
-The last CI run of these circuits and benches (`.ci/run` on a clean clone
-with an empty HOME) took 1514 s of wall time on 8 cores and ended SIGNOFF
-PASS for the core configuration and SIGNOFF OPEN for the whole
-configuration, with the open items of signoff/pending. The run before it,
-with the regulation bench at a 20 ns print step, took 1781 s.
+The last CI run of this revision (`.ci/run` on a clean clone with an empty
+HOME) took 1415 s of wall time on 8 cores and ended SIGNOFF PASS for the
+core configuration and SIGNOFF OPEN for the whole configuration, with the
+open items of signoff/pending; its three planted faults were each caught.
