@@ -3,6 +3,11 @@
 
 .include circuits/wealdo.spice
 
+* At the default truncation tolerance ngspice stopped on a time step too small
+* at BIAS_OK's edge at slow and 2.2 V; the tighter tolerance resolves the edge
+* (about 1.6 times the run time).
+.option trtol=1
+
 * Supplies and reference
 vbat    vsrc    0       pwl(0 0 1m {vdd})
 rbat    vsrc    vbat    0.5

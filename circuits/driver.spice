@@ -13,7 +13,7 @@
 * (python -m sizing.check lists the differences); the other devices are not
 * set by the sizing.
 
-.subckt wealdo_driver VBAT VSS VOUT IB_DRV GATE
+.subckt wealdo_driver VBAT VSS VOUT IB_DRV BIAS_OK GATE
 
 * reference
 xmr0  IB_DRV IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1 uA from the bias
@@ -43,5 +43,19 @@ xmm3  d3     b2     VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1     ; turned round, ma
 xmt3  d3     IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1 uA threshold, holds xmo2 off at idle
 xmd4  d3     d3     VBAT VBAT sg13_hv_pmos w=4u l=1u ng=1     ; output diode
 xmo2  GATE   d3     VBAT VBAT sg13_hv_pmos w=96u l=1u ng=12   ; x24
+
+* start-up hold of the pull-up
+* The soft-start lifts VOUT fast enough to fire the pull-up, which then holds
+* GATE against the loop while n1 and the doublet wind up; once VOUT stops
+* rising the pull-up lets go and the wound-up loop overshoots (1.38 V on a
+* 1 ms supply ramp). So the pull-up is held off until a timer runs out after
+* BIAS_OK: Ct starts at VBAT and is discharged by a small sink, and the
+* detector frees the pull-up once Ct has fallen one |VT| below VBAT.
+xmtr  tmr    BIAS_OK VBAT VBAT sg13_hv_pmos w=1u l=0.5u ng=1   ; holds Ct at VBAT until the bias runs
+xct   tmr    VBAT   cap_cmim w=57.7u l=57.7u                  ; Ct 5 pF to VBAT, so a fast VBAT ramp does not cut the hold short
+xmts  tmr    nref   VSS  VSS  sg13_hv_nmos w=1u l=16u ng=1     ; about 0.125 uA, some 25 us to one |VT|
+xmdt  en     tmr    VBAT VBAT sg13_hv_pmos w=1u l=1u ng=1      ; detector, one |VT| below VBAT
+xmdl  en     nref   VSS  VSS  sg13_hv_nmos w=1u l=16u ng=1     ; detector load, as xmts
+xmsw  d3     en     VBAT VBAT sg13_hv_pmos w=4u l=0.5u ng=1    ; ties d3 to VBAT while en is low
 
 .ends wealdo_driver

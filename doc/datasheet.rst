@@ -101,9 +101,9 @@ slow_hot   ss       2.2     105    wcs
 fast_cold  ff       3.6     -40    bcs
 =========  =======  ======  =====  ========
 
-Two rows are not met, and they stand on the open-item list of section 9: the
-output peak on a 1 ms supply ramp, and the soft-start time constant at the
-bcs corners. The stretch row of rejection at 100 kHz gates nothing.
+One row is not met, and it stands on the open-item list of section 9: the
+soft-start time constant at the bcs corners. The stretch row of rejection at
+100 kHz gates nothing.
 
 5 Self-test
 ===========
@@ -219,7 +219,7 @@ transient.
 ---------------
 
 The drawn core (soft-start, amplifier, driver, pass array, Miller
-capacitor, divider) is 331 by 420 um (``make figures``). It passes the kit's
+capacitor, divider) is 332 by 442 um (``make figures``). It passes the kit's
 DRC and LVS in ``signoff run signoff/core.toml``.
 
 .. image:: figures/core_layout.png
@@ -240,11 +240,11 @@ below, model against transistors, at 10 mA (rejection at 200 pF, noise at
 Corner     Rejection at 1 kHz  Rejection at 100 kHz  Noise at 100 kHz  Noise, 10 Hz to 10 MHz
            dB                  dB                    nV/rtHz           uV RMS
 =========  ==================  ====================  ================  ======================
-tt         65.2 / 64.9         28.0 / 27.9           155 / 160         277 / 293
+tt         65.1 / 64.8         28.0 / 27.9           155 / 160         277 / 293
 slow       63.5 / 62.9         28.7 / 28.5           130 / 134         248 / 262
-fast       65.5 / 65.4         26.6 / 26.4           181 / 189         294 / 313
+fast       65.4 / 65.3         26.5 / 26.4           181 / 189         294 / 313
 slow_hot   60.9 / 60.5         24.1 / 24.1           187 / 195         274 / 290
-fast_cold  67.3 / 67.1         30.5 / 30.2           131 / 134         266 / 284
+fast_cold  67.3 / 67.0         30.4 / 30.1           131 / 134         266 / 284
 =========  ==================  ====================  ================  ======================
 
 The output accuracy at 10 mA from the model is 1.1968 to 1.1980 V
@@ -263,9 +263,10 @@ DC loop gain, within 5 dB.
 
 Until the bias runs, the gate is held at VBAT and the soft-start capacitor
 at VSS, so VOUT stays below 0.35 V before BIAS_OK on a 10 us ramp and on a 1
-ms ramp (rows startup_dark and ramp_dark). On a 10 us ramp the output peak
-stays below 1.32 V; on a 1 ms ramp it reaches 1.352 to 1.379 V, above the
-limit (section 9).
+ms ramp (rows startup_dark and ramp_dark), and the output peak stays below
+1.32 V on both (rows startup_peak and ramp_peak). The driver's pull-up is
+held off for 15 to 55 us after BIAS_OK, so that it does not fight the loop
+while the soft-start lifts VOUT.
 
 8.2 Corner crossings
 --------------------
@@ -287,8 +288,6 @@ which CI prints.
 ================  ==============================================================
 Item              State
 ================  ==============================================================
-ramp_peak         1.352 to 1.379 V on a 1 ms supply ramp against 1.32 V; three
-                  attempts recorded in the design notes
 softstart_tau     1.88 us at fast_cold against 2 to 3 us; the passive corners
                   alone span the whole window (design notes)
 sizing_netlist    the netlists keep their simulated sizes, because the geometric

@@ -286,7 +286,7 @@ can only leave that level by the stage 1 current times Rd (75 mV). Two
 further attempts did not help: a replica at four times the density, which
 moved the release to VBAT = 2.1 V and gave 1.333 V (and never released at
 slow_hot, 2.2 V), and a 12 pF pull-up Cf, which gave 1.365 to 1.388 V. The
-row ramp_peak stays on the pending list.
+row ramp_peak stayed on the pending list until note 32 found the cause.
 
 23 Driver threshold against mismatch and onset
 ==============================================
@@ -576,3 +576,35 @@ loop through the sense finger, the mirror level and the doublet, and its
 damping is near zero, so small differences set the side of the axis it
 lies on. Note 27 names the reference input for the transistors' crossing;
 no transistor run has yet tested the local loop as its cause.
+
+32 The driver's pull-up against the soft-start
+==============================================
+
+With the waveforms of the 1 ms ramp at slow_hot and 2.2 V (extracted core,
+``signoff sim signoff/wealdo.toml slow_ramp --corner slow_hot --at
+vdd=2.2``, rerun with the inner nodes saved) the cause of the 1.38 V peak of
+note 22 was found in the driver, not in the loop alone. BIAS_OK rose at
+VBAT = 1.59 V and the soft-start lifted VOUT by about 0.1 V/us, enough for
+Cf2 to fire the pull-up, which held GATE near VBAT (1.54 to 1.58 V) for 10
+us while VOUT rose from 0.25 to 1.12 V. Through that time the loop asked for
+more output, so n1 stood 0.2 to 0.3 V above its level and charged Cd 0.14 V
+above its replica. When VOUT stopped rising the pull-up let go, stage 2 pulled
+GATE down by 0.5 V within 6 us on the wound-up n1, and VOUT ran to 1.38 V. On
+the schematic, with the pull-up's output device taken out, the peak was 1.21
+V at slow_hot, slow and fast.
+
+The driver now holds its pull-up off after BIAS_OK rises: a 5 pF capacitor
+from VBAT, held at VBAT until BIAS_OK, is discharged by 0.125 uA from the
+driver's reference, and a detector one |VT| below VBAT then frees the
+pull-up's output mirror, which a small switch had tied to VBAT. On the 10 us
+ramp the pull-up is free 15 us (fast) to 55 us (slow) after BIAS_OK, before
+the first load release of any bench (schematic, ``signoff sim
+signoff/wealdo.toml startup --schematic``, the detector's output saved).
+On the extracted core the 1 ms ramp's peak is 1.210 to 1.212 V at the five
+corners, the load step's overshoot and undershoot are within 1.5 mV of
+before, and the 10 us start-up's peak is 1.235 V (``signoff sim
+signoff/wealdo.toml slow_ramp``, ``load_step`` and ``startup``, each at the
+five corners). The first such run stopped on a time step too small at
+BIAS_OK's edge at slow and 2.2 V; the slow ramp bench now runs at a tighter
+truncation tolerance, which resolves it. The core grew from 331 by 420 to
+332 by 442 um.

@@ -66,7 +66,9 @@ its extracted layout. Fixes that later findings replaced are named as such.
        in conduction.
      - startup at five corners, 2.2 and 3.6 V, 50 and 200 pF: peak 1.2369 V at fast cload=2e-10 vdd=3.6,
        met. slow_ramp (1 ms): output before BIAS_OK 0.098 V at fast vdd=3.6, met; peak
-       1.357 V (fast_cold vdd=3.6) to 1.381 V (slow_hot vdd=2.2), missed and pending. The planted fault that removes the
+       1.210 to 1.212 V, met once the driver's pull-up is held off after
+       BIAS_OK (design notes, on the driver's pull-up against the
+       soft-start). The planted fault that removes the
        pull-up redraws the core from the patched netlist and is caught by
        startup_dark.
    * - R5

@@ -44,8 +44,8 @@ DIVIDER = ["xdiv.xrt", "xdiv.xrb"]
 
 # Wiring per net (F), from the extraction of the drawn core at this revision;
 # VOUT adds the top level's 200 fF
-WIRE = {"gate": 214e-15, "xea.n1": 76e-15, "VOUT": 456e-15, "xea.nrep": 466e-15,
-        "xea.nd": 235e-15, "xea.ld": 145e-15, "vref_ss": 227e-15}
+WIRE = {"gate": 216e-15, "xea.n1": 73e-15, "VOUT": 478e-15, "xea.nrep": 466e-15,
+        "xea.nd": 234e-15, "xea.ld": 145e-15, "vref_ss": 140e-15}
 
 # Fixed figures of blocks outside the program, at tt (uA)
 BIAS_CORE = 8.0

@@ -28,7 +28,9 @@ capacitors from VOUT feed common-gate inputs at fixed levels above VSS.
 Only the edge current above twice the input bias is mirrored to GATE, x16
 to pull down when VOUT falls and x24 to pull up when it rises, so the
 driver idles off and plays no part in the small-signal loop or the offset.
-Until the bias runs and VBAT can hold the input pair in conduction (a
+The pull-up is held off for 15 to 55 us after the bias runs, so that it
+does not fight the loop during the soft-start (design notes, on the
+driver's pull-up against the soft-start). Until the bias runs and VBAT can hold the input pair in conduction (a
 replica of the pair in the bias block, near VBAT = 1.6 V), GATE is held at
 VBAT and the reference soft-start capacitor is held at VSS and cut off from
 VREF.
@@ -81,7 +83,7 @@ The pins of the top cell are given below.
 wealdo_open is the same circuit with VSENSE brought out, so that the loop
 bench breaks the loop at VSENSE with every next stage in place.
 
-The core layout below is 331 by 420 um (0.139 mm2), drawn by `make layout`
+The core layout below is 332 by 442 um (0.147 mm2), drawn by `make layout`
 and pictured by `make figures`. The amplifier's reference (the soft-start
 output) runs beside VSS with GATE's spacing in every channel (design notes,
 on a -180 degree crossing below the UGF).
@@ -232,11 +234,13 @@ and 0.21 pC at tt (`signoff sim crossings/crossings.toml gate_charge
 undershoot at slow_hot and 2.2 V is 153.8 mV.
 
 The crossings that the five corners miss were run once outside CI, each
-with the command in the last column, with the core extracted (the psrr,
-loop, load_step and startup runs on this revision; the bias, testload and
-window runs on an earlier one, whose differences, the core's layout and the
-driver, they do not contain). Every row is met there except the soft-start time constant at the
-two crossings with bcs passives.
+with the command in the last column, with the core extracted. The
+load_step, startup and slow_ramp runs are of this revision. The psrr and
+loop runs are of the revision before the driver's start-up hold of the
+pull-up, which is off at their operating point, and the bias, testload and
+window runs of an earlier one, whose differences, the core's layout and the
+driver, they do not contain. Every row is met there except the soft-start
+time constant at the two crossings with bcs passives.
 
 | Bench | Crossing | Figures (worst point) | Result | Command |
 |---|---|---|---|---|
@@ -248,14 +252,18 @@ two crossings with bcs passives.
 | loop | fast_wcs | phase margin 59.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner fast_wcs` |
 | loop | fast_hot_low | phase margin 61.7 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner fast_hot_low` |
 | loop | slow_cold_high | phase margin 45.5 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner slow_cold_high` |
-| load_step | slow_bcs | undershoot 130.8 mV (vdd 2.2), overshoot 117.2 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_bcs` |
-| load_step | fast_wcs | undershoot 171.5 mV (vdd 2.2), overshoot 166.0 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_wcs` |
-| load_step | fast_hot_low | undershoot 161.0 mV (vdd 2.2), overshoot 174.3 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_hot_low` |
-| load_step | slow_cold_high | undershoot 137.8 mV (vdd 2.2), overshoot 101.4 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_cold_high` |
-| startup | slow_bcs | settled 1.1955 V (cload 5e-11 vdd 3.6), peak 1.2039 V, soft-start 1.88 to 1.94 us | softstart_tau missed (1.88 to 1.94 us); the rest met | `signoff sim crossings/crossings.toml startup --corner slow_bcs` |
-| startup | fast_wcs | settled 1.1827 V (cload 2e-10 vdd 3.6), peak 1.2034 V, soft-start 2.83 to 2.92 us | met | `signoff sim crossings/crossings.toml startup --corner fast_wcs` |
-| startup | fast_hot_low | settled 1.1912 V (cload 2e-10 vdd 3.6), peak 1.2333 V, soft-start 1.94 to 1.97 us | softstart_tau missed (1.94 to 1.97 us); the rest met | `signoff sim crossings/crossings.toml startup --corner fast_hot_low` |
-| startup | slow_cold_high | settled 1.1848 V (cload 5e-11 vdd 2.2), peak 1.2037 V, soft-start 2.76 to 2.86 us | met | `signoff sim crossings/crossings.toml startup --corner slow_cold_high` |
+| load_step | slow_bcs | undershoot 131.6 mV (vdd 2.2), overshoot 116.5 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_bcs` |
+| load_step | fast_wcs | undershoot 172.1 mV (vdd 2.2), overshoot 165.5 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_wcs` |
+| load_step | fast_hot_low | undershoot 161.5 mV (vdd 2.2), overshoot 173.8 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_hot_low` |
+| load_step | slow_cold_high | undershoot 139.2 mV (vdd 2.2), overshoot 102.3 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_cold_high` |
+| startup | slow_bcs | settled 1.1957 V (cload 5e-11 vdd 3.6), peak 1.2042 V, soft-start 1.88 to 1.94 us | softstart_tau missed (1.88 to 1.94 us); the rest met | `signoff sim crossings/crossings.toml startup --corner slow_bcs` |
+| startup | fast_wcs | settled 1.1838 V (cload 2e-10 vdd 3.6), peak 1.2031 V, soft-start 2.83 to 2.92 us | met | `signoff sim crossings/crossings.toml startup --corner fast_wcs` |
+| startup | fast_hot_low | settled 1.1914 V (cload 2e-10 vdd 3.6), peak 1.2351 V, soft-start 1.94 to 1.97 us | softstart_tau missed (1.94 to 1.97 us); the rest met | `signoff sim crossings/crossings.toml startup --corner fast_hot_low` |
+| startup | slow_cold_high | settled 1.1853 V (cload 5e-11 vdd 2.2), peak 1.2044 V, soft-start 2.76 to 2.86 us | met | `signoff sim crossings/crossings.toml startup --corner slow_cold_high` |
+| slow_ramp | slow_bcs | peak 1.2119 V (vdd 2.2), output before BIAS_OK 0.037 V (vdd 3.6) | met | `signoff sim crossings/crossings.toml slow_ramp --corner slow_bcs` |
+| slow_ramp | fast_wcs | peak 1.2108 V (vdd 3.6), output before BIAS_OK 0.149 V (vdd 3.6) | met | `signoff sim crossings/crossings.toml slow_ramp --corner fast_wcs` |
+| slow_ramp | fast_hot_low | peak 1.2118 V (vdd 3.6), output before BIAS_OK 0.133 V (vdd 3.6) | met | `signoff sim crossings/crossings.toml slow_ramp --corner fast_hot_low` |
+| slow_ramp | slow_cold_high | peak 1.2099 V (vdd 2.2), output before BIAS_OK 0.049 V (vdd 3.6) | met | `signoff sim crossings/crossings.toml slow_ramp --corner slow_cold_high` |
 | bias | slow_bcs | start 5.87 us, reference 0.922 uA | met | `signoff sim crossings/crossings.toml bias --corner slow_bcs` |
 | window | slow_bcs | trip points 1.1396 and 1.2647 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner slow_bcs --samples 0` |
 | testload | slow_bcs | sink 11.21 mA, edges 3.06 and 2.16 us | met | `signoff sim crossings/crossings.toml testload --corner slow_bcs` |
@@ -338,10 +346,10 @@ listed with the amount missed. The gate charge of a 0 to 10 mA edge credits
 the transient driver alone, and the sizes file says so.
 
 The program is infeasible as posed (`make size`, its table of missed
-constraints): the UGF at no load misses 300 kHz by 32% at fast_cold, the
-doublet's start-up charge misses 20 mV by 6%, the UGF at 10 mA misses 1.6
-MHz by 6% at slow_hot, and the phase margin at 200 pF misses 55 degrees by
-4%. The netlists therefore keep
+constraints): the UGF at no load misses 300 kHz by 28% at fast_cold, the
+UGF at 10 mA misses 1.6 MHz by 6% at slow_hot, the doublet's start-up
+charge misses 20 mV by 5%, and the phase margin at 200 pF misses 55 degrees
+by 4%. The netlists therefore keep
 the sizes set by simulation, and `.venv/bin/python -m sizing.check` lists the
 core elements that differ from sizes.txt (signoff/pending, sizing_netlist).
 The small-signal network behind the figures has the tail and the
@@ -352,21 +360,21 @@ sense current reaches n1 through the mirror level and the stage 1 output
 conductance (design notes, on the model's rejection against the
 transistors). At the netlist's sizes, at tt and 3.6 V, it gives a UGF of
 251 and 244 kHz at no load (50 and 200 pF) against 292 and 281 kHz of the
-extracted core, 3.21 and 3.17 MHz at 10 mA against 3.28 and 3.25 MHz, a
-phase margin at no load of 78.0 and 68.4 degrees against 77.4 and 66.7, and
-a rejection at 100 kHz and 10 mA of 28.3 dB against 28.3 dB (sizes.txt,
+extracted core, 3.22 and 3.18 MHz at 10 mA against 3.28 and 3.25 MHz, a
+phase margin at no load of 78.1 and 68.5 degrees against 77.4 and 66.7, and
+a rejection at 100 kHz and 10 mA of 28.3 dB against 28.2 dB (sizes.txt,
 Netlist figures, against the loop and psrr runs that pytest makes at tt and
-3.6 V). At 10 mA its phase margin is 5.6 degrees optimistic (65.4 and 60.1
-against 59.8 and 54.5); these comparisons are tests in
+3.6 V). At 10 mA its phase margin is 6.0 to 6.1 degrees optimistic (65.9
+and 60.5 against 59.8 and 54.5); these comparisons are tests in
 tests/test_sizing.py, and the phase margin, outside its 5 degree bound, is
 listed there as an expected failure with these figures. With the solved
 sizes patched into copies of the schematic cells and run through the AC
 benches' own seeded command (`.venv/bin/python -m sizing.solved`, tt, 3.6
 V), the sizing's figures agree within the test bounds (50 and 200 pF): UGF
-2.58 and 2.57 MHz against 2.32 MHz at 10 mA and 294 and 285 kHz against 334
-and 321 kHz at no load, phase margin 72.1 and 69.3 against 72.5 and 69.9
-degrees at 10 mA and 77.6 and 67.5 against 77.0 and 65.7 at no load, and
-rejection at 100 kHz and 10 mA 27.7 against 26.8 dB.
+2.60 and 2.59 MHz against 2.34 and 2.33 MHz at 10 mA and 298 and 289 kHz
+against 339 and 325 kHz at no load, phase margin 72.0 and 69.2 against 72.3
+and 69.7 degrees at 10 mA and 77.6 and 67.4 against 77.0 and 65.5 at no
+load, and rejection at 100 kHz and 10 mA 27.7 against 26.8 dB.
 
 ## 6 Model
 
@@ -401,11 +409,11 @@ transistors (dB).
 
 | Corner | 10 Hz | 1 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|
-| tt | 81.4 / 85.0 | 65.2 / 64.9 | 28.0 / 27.9 | 10.8 / 11.0 |
+| tt | 81.4 / 85.0 | 65.1 / 64.8 | 28.0 / 27.9 | 10.8 / 11.0 |
 | slow | 80.3 / 76.9 | 63.5 / 62.9 | 28.7 / 28.5 | 11.9 / 12.3 |
-| fast | 81.8 / 85.8 | 65.5 / 65.4 | 26.6 / 26.4 | 9.0 / 9.1 |
+| fast | 81.8 / 85.8 | 65.4 / 65.3 | 26.5 / 26.4 | 9.0 / 9.1 |
 | slow_hot | 72.1 / 71.2 | 60.9 / 60.5 | 24.1 / 24.1 | 6.2 / 6.3 |
-| fast_cold | 79.9 / 84.9 | 67.3 / 67.1 | 30.5 / 30.2 | 14.7 / 15.0 |
+| fast_cold | 79.9 / 84.9 | 67.3 / 67.0 | 30.4 / 30.1 | 14.7 / 15.0 |
 
 From 1 kHz to 10 MHz the model lies within 0.6 dB of the transistors at
 every corner; below 100 Hz, where the rejection rests on the DC loop gain,
