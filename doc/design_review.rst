@@ -35,7 +35,7 @@ its extracted layout. Fixes that later findings replaced are named as such.
        tail and the stage 2 load, and a supply feed-forward capacitor on the
        stage 2 load's gate node.
      - psrr at 10 mA, extracted core, every corner and both supplies:
-       24.1 dB (slow hot cload 2e-10 iload 0.01 vdd 2.2) to 30.2 dB (fast
+       24.1 dB (slow hot cload 2e-10 iload 0.01 vdd 2.2) to 30.1 dB (fast
        cold cload 5e-11 iload 0.01 vdd 3.6), met; the 2.2 V points are
        measured since the operating point is seeded (design notes, on the
        AC benches' operating point). loop at 10 mA: UGF 1.82 MHz (slow hot
@@ -56,7 +56,7 @@ its extracted layout. Fixes that later findings replaced are named as such.
      - Blocks undershoot, overshoot
      - The dead-zone booster of the first circuit, replaced after D1 by the
        transient gate driver.
-     - load_step: undershoot 182.7 mV at slow_hot vdd=2.2, overshoot 174.3 mV at fast vdd=2.2, met.
+     - load_step: undershoot 183.2 mV at slow_hot vdd=2.2, overshoot 173.8 mV at fast vdd=2.2, met.
    * - R4
      - VOUT passes 1.32 V during a 3.6 V ramp because GATE floats until the
        bias runs.
@@ -64,8 +64,8 @@ its extracted layout. Fixes that later findings replaced are named as such.
      - GATE pull-up until BIAS_OK, soft-start held at VSS and cut off from
        VREF until BIAS_OK, BIAS_OK held until VBAT can hold the input pair
        in conduction.
-     - startup at five corners, 2.2 and 3.6 V, 50 and 200 pF: peak 1.2369 V at fast cload=2e-10 vdd=3.6,
-       met. slow_ramp (1 ms): output before BIAS_OK 0.098 V at fast vdd=3.6, met; peak
+     - startup at five corners, 2.2 and 3.6 V, 50 and 200 pF: peak 1.2351 V at fast cload=2e-10 vdd=3.6,
+       met. slow_ramp (1 ms): output before BIAS_OK 0.133 V at fast vdd=3.6, met; peak
        1.210 to 1.212 V, met once the driver's pull-up is held off after
        BIAS_OK (design notes, on the driver's pull-up against the
        soft-start). The planted fault that removes the
@@ -166,7 +166,7 @@ below.
        that no mismatch sample idles with the pull-up on. Extracted GATE
        wiring 215 fF.
      - load_step at five corners, 2.2 and 3.6 V, extracted core: undershoot
-       182.7 mV at slow_hot vdd=2.2, overshoot 174.3 mV at fast vdd=2.2,
+       183.2 mV at slow_hot vdd=2.2, overshoot 173.8 mV at fast vdd=2.2,
        met; idle_ripple, 30 mismatch samples at slow, 3.6 V, no load: met
        (design notes, on the driver's relaxation oscillation). On the schematic at slow_hot, 2.2 V the
        undershoot is 153.8 mV and the pull-down side and stage 2 give
@@ -227,8 +227,10 @@ below.
      - Start-up hazard on slow ramps
      - ready held low by the start-up node while no current flows, and by a
        supply-level hold until the input pair can conduct.
-     - slow_ramp: output before BIAS_OK 0.098 V at fast vdd=3.6, met; peak 1.357 V (fast_cold vdd=3.6) to 1.381 V (slow_hot vdd=2.2),
-       pending.
+     - slow_ramp: output before BIAS_OK 0.133 V at fast vdd=3.6, met; peak
+       1.210 to 1.212 V, met, with the driver's pull-up held off after
+       BIAS_OK (design notes, on the driver's pull-up against the
+       soft-start).
    * - D7
      - Sense copy of one 1 um finger with its drain at the sense diode.
      - Ratio drift
@@ -286,7 +288,7 @@ below.
      - The driver's output pair idles at 13 to 23 uA.
      - Risks quiescent
      - The outputs idle off behind a threshold.
-     - quiescent at tt: 84.4 uA, met.
+     - quiescent at tt: 84.7 uA, met.
    * - R15
      - The shared gate charge is a signomial.
      - Risks the sizing and the load step

@@ -30,10 +30,10 @@ to pull down when VOUT falls and x24 to pull up when it rises, so the
 driver idles off and plays no part in the small-signal loop or the offset.
 The pull-up is held off for 15 to 55 us after the bias runs, so that it
 does not fight the loop during the soft-start (design notes, on the
-driver's pull-up against the soft-start). Until the bias runs and VBAT can hold the input pair in conduction (a
-replica of the pair in the bias block, near VBAT = 1.6 V), GATE is held at
-VBAT and the reference soft-start capacitor is held at VSS and cut off from
-VREF.
+driver's pull-up against the soft-start). Until the bias runs and VBAT can
+hold the input pair in conduction (a replica of the pair in the bias block,
+near VBAT = 1.6 V), GATE is held at VBAT and the reference soft-start
+capacitor is held at VSS and cut off from VREF.
 
 ```
  VBAT ──┬────────────────┬─────────────────────────────────────┬────────────────────────┐
@@ -123,25 +123,25 @@ CI prints, with their reasons.
 | Row | Description | Limit | Worst | At (corner, point) | Range | View | Status |
 |---|---|---|---|---|---|---|---|
 | vout_low | Output voltage, lowest over 0 to 10 mA | at least 1.152 V | 1.1973 V | fast vdd=2.2 | 1.1973 to 1.1985 | extracted core | met |
-| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.202 V | slow vdd=2.2 | 1.1983 to 1.202 | extracted core | met |
-| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1725 V | fast vdd=3.6, 3sigma of 30 samples | 1.1725 to 1.218 | extracted core | met |
-| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.2204 V | slow vdd=2.2, 3sigma of 30 samples | 1.1757 to 1.2204 | extracted core | met |
-| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 57.483 dB | slow_hot cload=2e-10 iload=0.0 vdd=2.2 | 57.483 to 67.06 | extracted core | met |
-| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 24.097 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.097 to 30.2 | extracted core | met |
-| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 24.097 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.097 to 30.2 | extracted core | missed (stretch) |
-| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | 45.516 deg | slow cload=2e-10 iload=0.01 vdd=3.6 | 45.516 to 79.058 | extracted core | met |
-| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 182.73 mV | slow_hot vdd=2.2 | 116.57 to 182.73 | extracted core | met |
-| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 174.33 mV | fast vdd=2.2 | 93.407 to 174.33 | extracted core | met |
-| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.1827 V | slow_hot cload=5e-11 vdd=3.6 | 1.1827 to 1.2028 | extracted core | met |
-| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.2333 V | fast cload=2e-10 vdd=3.6 | 1.1984 to 1.2333 | extracted core | met |
+| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.2023 V | slow vdd=2.2 | 1.1982 to 1.2023 | extracted core | met |
+| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1746 V | fast vdd=3.6, 3sigma of 30 samples | 1.1746 to 1.2232 | extracted core | met |
+| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.2256 V | slow vdd=2.2, 3sigma of 30 samples | 1.1778 to 1.2256 | extracted core | met |
+| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 57.454 dB | slow_hot cload=5e-11 iload=0.0 vdd=2.2 | 57.454 to 66.993 | extracted core | met |
+| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 24.072 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.072 to 30.137 | extracted core | met |
+| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 24.072 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.072 to 30.137 | extracted core | missed (stretch) |
+| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | 45.517 deg | slow cload=2e-10 iload=0.01 vdd=3.6 | 45.517 to 79.061 | extracted core | met |
+| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 183.15 mV | slow_hot vdd=2.2 | 117.89 to 183.15 | extracted core | met |
+| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 173.79 mV | fast vdd=2.2 | 92.903 to 173.79 | extracted core | met |
+| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.1838 V | slow_hot cload=5e-11 vdd=3.6 | 1.1838 to 1.203 | extracted core | met |
+| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.2351 V | fast cload=2e-10 vdd=3.6 | 1.1985 to 1.2351 | extracted core | met |
 | bias_start | Reference current at 90% of final, from ramp start | at most 15 us | 5.8667 us | slow | 3.5383 to 5.8667 | schematic | met |
 | bias_started | Reference current after start-up | at least 0.5 uA | 0.72296 uA | slow | 0.72296 to 1.5164 | schematic | met |
-| quiescent | Battery current, no load, test mode off | at most 120 uA | 84.409 uA | tt | 84.409 | extracted core | met |
+| quiescent | Battery current, no load, test mode off | at most 120 uA | 84.681 uA | tt | 84.681 | extracted core | met |
 | window_low | Under-voltage trip, falling output, 3 sigma of mismatch | at least 1.11, at most 1.17 V | 1.149 V | fast, 3sigma of 30 samples | 1.1312 to 1.149 | schematic | met |
 | window_high | Over-voltage trip, rising output, 3 sigma of mismatch | at least 1.23, at most 1.29 V | 1.2758 V | slow, 3sigma of 30 samples | 1.2538 to 1.2758 | schematic | met |
 | function_typical | Whole circuit regulates and its self-test passes, typical | at least 1 | 1 | tt | 1 | extracted core | met |
 | function | Whole circuit regulates and its self-test passes | at least 1 | 1 | tt | 1 | extracted core | met |
-| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | 0.2867 dB | fast_cold | 0.03377 to 0.2867 | model, extracted core | met |
+| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | 0.308 dB | fast_cold | 0.04463 to 0.308 | model, extracted core | met |
 | sequencer_bench | Self-checking sequencer testbench, failed checks | at most 0 | 0 | tt | 0 | Icarus (logic) | met |
 | sequencer_reset | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 | Icarus (logic) | met |
 | flow_violations | Sequencer routed by the kit's OpenROAD flow, violations | at most 0 | 0 | tt | 0 | OpenROAD (logic) | met |
@@ -151,18 +151,18 @@ CI prints, with their reasons.
 | slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | 0.124 ns | tt | 0.124 | OpenROAD (logic) | met |
 | testload_sink | Test load current at VOUT 1.2 V, 10 mA within 16% | at least 8.4, at most 11.6 mA | 11.24 mA | fast_cold | 8.9688 to 11.24 | schematic | met |
 | selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.408 mA | fast_cold | 9.035 to 11.408 | extracted core | met |
-| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 2.4238 mV | slow_hot | 1.002 to 2.4238 | extracted core | met |
+| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 2.422 mV | slow_hot | 1.0019 to 2.422 | extracted core | met |
 | selftest_detects | Self-test with VOUT forced above the window ends in fail | at least 1 | 1 | tt | 1 | extracted core | met |
-| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1258 V | slow_hot | 1.1258 to 1.1553 | extracted core | met |
+| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1259 V | slow_hot | 1.1259 to 1.1553 | extracted core | met |
 | abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.2483 V | slow_hot | 1.2235 to 1.2483 | extracted core | met |
-| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.22768 V | slow cload=5e-11 vdd=3.6 | 0.10601 to 0.22768 | extracted core | met |
+| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.23007 V | slow cload=5e-11 vdd=3.6 | 0.10782 to 0.23007 | extracted core | met |
 | loop_gain_positive | Sign of the DC loop gain, no load and 10 mA, 50 and 200 pF | at least 1 | 1 | tt cload=5e-11 iload=0.0 vdd=2.2 | 1 | extracted core | met |
-| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.882 us | fast_cold cload=2e-10 vdd=3.6 | 1.882 to 2.9382 | extracted core | missed, pending |
+| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.8817 us | fast_cold cload=2e-10 vdd=3.6 | 1.8817 to 2.9388 | extracted core | missed, pending |
 | testload_rise | Test load current edge, 10 to 90%, turning on | at least 2 us | 2.5762 us | fast_cold | 2.5762 to 4.5013 | schematic | met |
 | testload_fall | Test load current edge, 90 to 10%, turning off | at least 2 us | 2.6317 us | fast_cold | 2.6317 to 4.3035 | schematic | met |
-| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.093375 V | fast vdd=3.6 | 0.010715 to 0.093375 | extracted core | met |
-| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.3792 V | slow_hot vdd=2.2 | 1.352 to 1.3792 | extracted core | missed, pending |
-| idle_ripple | Output peak-to-peak at no load, 50 to 80 us after power-up, every mismatch sample | at most 10 mV | 0.21816 mV | slow vdd=3.6 sample 6 | 0.0015086 to 0.21816 | extracted core | met |
+| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.13333 V | fast vdd=3.6 | 0.012392 to 0.13333 | extracted core | met |
+| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.2122 V | slow_hot vdd=3.6 | 1.2098 to 1.2122 | extracted core | met |
+| idle_ripple | Output peak-to-peak at no load, 50 to 80 us after power-up, every mismatch sample | at most 10 mV | 0.24455 mV | slow vdd=3.6 sample 2 | 0.0088791 to 0.24455 | extracted core | met |
 
 The model's row compares its rejection at 100 kHz and 10 mA with the psrr
 deck's on the extracted core at each corner's own supply, the worse of 50 and
@@ -175,11 +175,11 @@ transient op; both read VOUT 35 to 100 us after the ramp starts.
 The AC rows are measured at all 40 points on the extracted core, each from
 an operating point seeded by DC sweeps of the reference and the load (section
 4; design notes, on the AC benches' operating point). The rejection at 1 kHz
-is 57.5 to 67.1 dB, and at 100 kHz and 10 mA 24.1 dB (slow hot cload 2e-10
-iload 0.01 vdd 2.2) to 30.2 dB (fast cold cload 5e-11 iload 0.01 vdd 3.6).
+is 57.5 to 67.0 dB, and at 100 kHz and 10 mA 24.1 dB (slow hot cload 2e-10
+iload 0.01 vdd 2.2) to 30.1 dB (fast cold cload 5e-11 iload 0.01 vdd 3.6).
 The phase margin is 66.2 degrees (slow hot cload 2e-10 iload 0.0 vdd 3.6)
 to 79.1 degrees (slow cload 5e-11 iload 0.0 vdd 2.2) at no load and at least
-45.5 degrees (slow cload 2e-10 iload 0.01 vdd 3.6) at 10 mA, 49.7 degrees at
+45.5 degrees (slow cload 2e-10 iload 0.01 vdd 3.6) at 10 mA, 49.8 degrees at
 worst at 2.2 V (fast cold cload 2e-10 iload 0.01). The UGF at 10 mA is 1.82
 MHz (slow hot cload 2e-10 iload 0.01 vdd 2.2) to 4.82 MHz (fast cold cload
 5e-11 iload 0.01 vdd 3.6), and the DC loop gain is positive everywhere, 83
@@ -187,9 +187,11 @@ dB (fast cload 2e-10 iload 0.01 vdd 2.2) to 95 dB (slow cload 5e-11 iload
 0.01 vdd 3.6). 16 of the 40 points, all at 10 mA, show one -180 degree
 crossing of the loop gain between 1.8 and 6.3 kHz, where the loop gain is
 still near 80 dB: the opened loop has a pair of right-half-plane poles from
-a loop through the reference input that the break at VSENSE leaves closed,
-and the closed loop is stable because of that gain (design notes, on a -180
-degree crossing below the UGF). No row gates it. These figures are the
+a loop that the break at VSENSE leaves closed, and the closed loop is stable
+because of that gain. The design notes trace it once to the reference input
+(on a -180 degree crossing below the UGF) and once, in the model, to the
+local loop through the sense finger (on the -180 degree crossing in the
+model); which is right is not settled. No row gates it. These figures are the
 loop and psrr runs of the CI run of this section.
 
 One weakness of the transient driver is not caught by any row: the
@@ -308,8 +310,7 @@ core layout), `make layout` (the core GDS under build/layout),
 `make test` (pytest), `make sequencer` (the sequencer's Icarus testbench and
 reset test), `make flow` (the sequencer through the kit's OpenROAD flow),
 `make model-records` (the model's records of section 6) and `make plots`
-(the curves of section 3). One bench at one
-corner runs with `signoff sim signoff/wealdo.toml BENCH --corner tt`, and one
+(the curves of section 3). One bench at one corner runs with `signoff sim signoff/wealdo.toml BENCH --corner tt`, and one
 bench at a crossing with `signoff sim crossings/crossings.toml BENCH --corner
 NAME`. The loop and psrr benches are command benches: benches/seeded_op.py
 runs their deck after DC sweeps of the reference from 0 V and of the load
@@ -419,8 +420,8 @@ From 1 kHz to 10 MHz the model lies within 0.6 dB of the transistors at
 every corner; below 100 Hz, where the rejection rests on the DC loop gain,
 it is 0.9 to 5.0 dB apart. The output noise at 10 mA and 50 pF is 130 to
 187 nV/rtHz at 100 kHz against 134 to 195 of the transistors, and 248 to
-294 uV RMS from 10 Hz to 10 MHz against 262 to 313. The transistors' noise is ngspice's .noise of the
-whole regulator in the same run. The output at 10 mA is 1.1968 to 1.1980 V
+294 uV RMS from 10 Hz to 10 MHz against 262 to 313. The transistors' noise
+is ngspice's .noise of the whole regulator in the same run. The output at 10 mA is 1.1968 to 1.1980 V
 systematic, with 24.0 to 25.3 mV at three sigma, from -40 to 105 C at
 typical, against the transistors' operating point of 1.1967 to 1.1979 V.
 Its three sigma comes from the mismatch copies of the input stage and the
@@ -440,7 +441,7 @@ The documents of the design are listed below.
 | signoff/pending | rows not met and parts not built, with reasons |
 | crossings/crossings.toml | the corner crossings run outside CI |
 
-The last CI run of this revision (`.ci/run` on a clean clone with an empty
-HOME) took 1415 s of wall time on 8 cores and ended SIGNOFF PASS for the
+The clean-clone CI run of these circuits, benches and scripts (`.ci/run`
+with an empty HOME) took 1562 s of wall time on 8 cores and ended SIGNOFF PASS for the
 core configuration and SIGNOFF OPEN for the whole configuration, with the
 open items of signoff/pending; its three planted faults were each caught.
