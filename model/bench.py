@@ -15,8 +15,8 @@ import sys
 import numpy as np
 
 from model import core, elements, figures, runs
+from sizing.constraints import REFERENCE_SOURCE
 
-REFERENCE_SOURCE = 10e3     # the psrr deck's reference source, in series with the soft-start
 CMIM_NOMINAL = 1.5e-15      # F per um^2, the density the deck's on-chip load is drawn for
 NOISE_CLOAD = runs.CLOADS[0]
 NOISE_FIT_STOP = 1e6

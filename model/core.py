@@ -180,51 +180,44 @@ def is_dummy(device):
     return device.nets[0] == device.nets[1]
 
 
+def sorted_into(parts, names, model, member, what):
+    """Devices of one model, not dummies, sorted into named groups; every group must be found."""
+    out = {name: [] for name in names}
+    for device in parts:
+        if device.model not in model or is_dummy(device):
+            continue
+        for name in names:
+            if member(device, name):
+                out[name].append(device)
+    missing = [name for name, found in out.items() if not found]
+    if missing:
+        raise CoreError(f"no {what} found for {', '.join(missing)}")
+    return out
+
+
 def roles(parts):
     """Role name to the list of devices that make it up."""
-    out = {role: [] for role in ROLES}
-    for device in parts:
-        if device.model not in MOSFETS or is_dummy(device):
-            continue
-        drain, gate, source, _ = device.nets
-        for role, (model, gate_net, channel) in ROLES.items():
-            if device.model == model and gate == gate_net and {drain, source} == channel:
-                out[role].append(device)
-    missing = [role for role, found in out.items() if not found]
-    if missing:
-        raise CoreError(f"no device found for {', '.join(missing)}")
-    return out
+    def member(device, role):
+        model, gate, channel = ROLES[role]
+        drain, device_gate, source, _ = device.nets
+        return device.model == model and device_gate == gate and {drain, source} == channel
+
+    return sorted_into(parts, ROLES, MOSFETS, member, "device")
 
 
 def capacitor_banks(parts):
     """cap_cmim devices of each bank."""
-    out = {bank: [] for bank in CAPACITORS}
-    for device in parts:
-        if device.model != "cap_cmim" or is_dummy(device):
-            continue
-        for bank, nets in CAPACITORS.items():
-            if set(device.nets[:2]) == nets:
-                out[bank].append(device)
-    missing = [bank for bank, found in out.items() if not found]
-    if missing:
-        raise CoreError(f"no capacitor found for {', '.join(missing)}")
-    return out
+    return sorted_into(parts, CAPACITORS, {"cap_cmim"},
+                       lambda device, bank: set(device.nets[:2]) == CAPACITORS[bank], "capacitor")
 
 
 def resistor_strings(parts):
     """rppd units of each string, by unit size."""
-    out = {string: [] for string in STRINGS}
-    for device in parts:
-        if device.model != "rppd" or is_dummy(device):
-            continue
+    def member(device, string):
         size = (round(device.params["w"] * 1e6, 2), round(device.params["l"] * 1e6, 1))
-        for string, unit in STRINGS.items():
-            if size == unit:
-                out[string].append(device)
-    missing = [string for string, found in out.items() if not found]
-    if missing:
-        raise CoreError(f"no resistor found for {', '.join(missing)}")
-    return out
+        return size == STRINGS[string]
+
+    return sorted_into(parts, STRINGS, {"rppd"}, member, "resistor")
 
 
 def wiring(parts):

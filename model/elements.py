@@ -7,8 +7,8 @@ from model import core
 # them couples the supply like one to VBAT itself.
 SUPPLY_NETS = {"VBAT", "xea_ld", "IB_EA"}
 
-# The top level's wiring on VOUT and VFB, outside the core
-TOP_WIRE = {"VOUT": 200e-15, "VFB": 20e-15}
+# The top level's wiring on VOUT, outside the core
+TOP_WIRE_VOUT = 200e-15
 
 
 def effective_terminals(device, voltages):
@@ -117,5 +117,5 @@ def measured(parts, regulator, units, pair_delay, reference_source):
         "c_tail_vbat": sum(between(pairs, "xea_tail", net) for net in SUPPLY_NETS),
         "g_ref": 1 / (string("rss") + reference_source),
         "c_ref": total(pairs, "vref_ss") - cgs1 - sum(between(pairs, "vref_ss", net) for net in SUPPLY_NETS),
-        "wire_vout": total(pairs, "VOUT", exclude={"VBAT", "gate", "xdrv_x1", "xdrv_x2"}) + TOP_WIRE["VOUT"],
+        "wire_vout": total(pairs, "VOUT", exclude={"VBAT", "gate", "xdrv_x1", "xdrv_x2"}) + TOP_WIRE_VOUT,
     }

@@ -10,6 +10,7 @@ import subprocess
 import numpy as np
 
 from model import core
+from sizing import measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PSRR_DECK = ROOT / "benches" / "psrr.sp"
@@ -184,21 +185,15 @@ def mosfet_lines(name, nodes, devices):
 
 
 def pair_delay(folder, header, pair, current, gate, drain, vbat, frequency=1e6):
-    """Delay of the input pair's drain current behind its gate (s).
-
-    The source takes the pair's current from a DC source and sits on a large
-    capacitor, so the run sees the transadmittance with the source held; the
-    charge model's transcapacitance lags the drain current by a few degrees
-    at the loop's crossing, which the quasi-static gm misses.
-    """
+    """Delay of the input pair's drain current behind its gate (s), the deck of
+    sizing.measure.transit with the netlist's fingers and the sign-off header."""
     lines = ["* input pair delay", header, f"vbat vbat 0 {vbat:.4f}", f"itail vbat s dc {current:.6g}",
              "cs s 0 1", f"vg g 0 dc {gate:.4f} ac 1", f"vd d 0 dc {drain:.4f}",
              *mosfet_lines("m", ["d", "g", "s", "vbat"], pair),
              ".control", f"ac lin 1 {frequency:g} {frequency:g}", "let phase = ph(i(vd))", "print phase",
              ".endc", ".end", ""]
     phase = need(run(folder, "pair_delay.sp", "\n".join(lines)), ["phase"], "pair_delay")["phase"]
-    lag = math.pi - abs(phase)
-    return math.tan(max(lag, 0.0)) / (2 * math.pi * frequency)
+    return measure.delay_from_phase(phase, frequency)
 
 
 # ----------------------------------------------------------------------------

@@ -124,5 +124,10 @@ def transit(corner, geometry, current, drain, name):
     values = characterise.operating_point(
         f"{name} transit", corner, body, {"phase": "ph(i(vd))"},
         analysis=f"ac lin 1 {frequency:g} {frequency:g}")
-    lag = math.pi - abs(values["phase"])
+    return delay_from_phase(values["phase"], frequency)
+
+
+def delay_from_phase(phase, frequency):
+    """Delay (s) of a PMOS drain current whose phase against its gate is phase (rad)."""
+    lag = math.pi - abs(phase)
     return math.tan(max(lag, 0.0)) / (2 * math.pi * frequency)
