@@ -4,7 +4,7 @@
 
 PYTHON ?= .venv/bin/python
 
-.PHONY: all build layout figures size test sequencer flow model-records demo plots check clean
+.PHONY: all build layout figures size test sequencer flow sequencer-figure model-records demo plots check clean
 
 all: build
 
@@ -28,6 +28,11 @@ sequencer:
 FLOW_OUT ?= build/flow
 flow:
 	bash flow/run.sh $(FLOW_OUT)
+
+# routed sequencer picture for the datasheet
+sequencer-figure: flow
+	$(PYTHON) layout/plot.py $(FLOW_OUT)/orfs/results/ihp-sg13g2/wealdo_seq/base/6_final.gds \
+		--cell wealdo_seq --output doc/figures/sequencer_layout.png
 
 # model against the transistors at the five corners, and at the temperature
 # ends at typical, with the records and curves of the datasheet

@@ -153,7 +153,8 @@ pass       output     all three samples inside the window
 Its parameters are CLOCK_MHZ (50), SETTLE_US (20), LOAD_US (20) and
 RELEASE_US (10). Routed by the kit's stock OpenROAD flow at 50 MHz (``make
 flow``), the block has no route violation and positive setup and hold slack
-at the slow and fast libraries with a 5% derate (table of section 4).
+at the slow and fast libraries with a 5% derate (table of section 4). The
+routed block is shown below (``make sequencer-figure``).
 
 .. image:: figures/sequencer_layout.png
    :width: 40%

@@ -309,6 +309,7 @@ core layout), `make layout` (the core GDS under build/layout),
 `make figures` (the layout picture), `make size` (the sizing of section 5),
 `make test` (pytest), `make sequencer` (the sequencer's Icarus testbench and
 reset test), `make flow` (the sequencer through the kit's OpenROAD flow),
+`make sequencer-figure` (the routed sequencer's picture),
 `make model-records` (the model's records of section 6) and `make plots`
 (the curves of section 3). One bench at one corner runs with `signoff sim signoff/wealdo.toml BENCH --corner tt`, and one
 bench at a crossing with `signoff sim crossings/crossings.toml BENCH --corner
