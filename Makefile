@@ -43,9 +43,15 @@ model-records: build
 	$(PYTHON) -m model.records $(RECORDS) --figures
 
 # core layout from the core netlists
+# The kit's PCell library writes and removes fixed-name files under TMPDIR,
+# so every KLayout run that places PCells gets a folder of its own.
+LAYOUT_OUT ?= build/layout
 layout:
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/core.py
+	mkdir -p $(LAYOUT_OUT)
+	scratch=$$(mktemp -d) && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		klayout -zz -t -rd output=$(LAYOUT_OUT)/wealdo_core.gds -r layout/core.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # core layout picture for the datasheet
 figures: layout
