@@ -608,3 +608,20 @@ five corners). The first such run stopped on a time step too small at
 BIAS_OK's edge at slow and 2.2 V; the slow ramp bench now runs at a tighter
 truncation tolerance, which resolves it. The core grew from 331 by 420 to
 332 by 442 um.
+
+33 Two layout builds at once
+============================
+
+The clean-clone CI run of the revision with note 32's driver ended SIGNOFF
+FAIL, because the planted fault adaptive_bias_swapped was not built: KLayout
+stopped with FileNotFoundError on bondpad_code_pre.py in the temporary
+directory, and then found no PCell pmosHV in the kit's library. The kit's
+PCell library writes a preprocessed copy of each of its modules under the
+temporary directory by a fixed name and removes it after loading, and
+sign-off builds the two circuit faults' layouts side by side, so the two
+builds, started in the same second, removed each other's files. The layout
+target now gives every KLayout run a TMPDIR of its own and takes its output
+folder from LAYOUT_OUT. With a shared TMPDIR one pair of builds in ten and
+one set of four in three failed here; with the private folders three sets
+of four all finished. tests/test_layout_build.py runs a pair of builds three
+times and four builds once, and requires every build to draw the same core.
