@@ -6,7 +6,7 @@
 
 xss   VBAT VSS VREF vref_ss BIAS_OK gate           wealdo_softstart
 xea   VBAT VSS vref_ss VFB IB_EA isense gate       wealdo_ea
-xdrv  VBAT VSS VOUT IB_DRV BIAS_OK gate           wealdo_driver
+xdrv  VBAT VSS VOUT IB_DRV BIAS_OK isense gate    wealdo_driver
 xpass VBAT gate VOUT vref_ss isense                wealdo_pass
 xcc   gate VOUT                                    wealdo_miller
 xdiv  VSENSE VFB VSS                               wealdo_divider

@@ -4,16 +4,24 @@
 * Each Cf feeds the source of a common-gate device, and only the edge current
 * above twice the input bias reaches GATE, through two mirrors and an
 * output of x16 (pull-down) or x24 (pull-up). The outputs idle off, so the
-* path adds no offset and no Miller load to the small-signal loop, and each
-* side grows without limit in its own direction. Both inputs sit at fixed
-* levels above VSS, so VBAT's ramp and ripple do not reach them.
+* path adds no offset and no Miller load to the small-signal loop. Both
+* inputs sit at fixed levels above VSS, so VBAT's ramp and ripple do not
+* reach them.
+*
+* The pull-up's turned-round mirror draws its current through a copy of the
+* pass array's sense diode at twice its width, so the pull-up cannot pass
+* more than twice the sense current. That lets it go once the pass device is
+* down to about 50 uA, below its no-load current, in place of driving GATE
+* hundreds of mV past that level. Each side that fires also takes its output
+* current away from the other side's input, so the two never drive GATE
+* against each other.
 *
 * Sizes were set by simulation. sizing/sizes.txt holds a solved Cf, which
 * this netlist does not carry yet because the program is infeasible as posed
 * (python -m sizing.check lists the differences); the other devices are not
 * set by the sizing.
 
-.subckt wealdo_driver VBAT VSS VOUT IB_DRV BIAS_OK GATE
+.subckt wealdo_driver VBAT VSS VOUT IB_DRV BIAS_OK ISENSE GATE
 
 * reference
 xmr0  IB_DRV IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1 uA from the bias
@@ -30,8 +38,8 @@ xmn1  a1     vbn    x1   VSS  sg13_hv_nmos w=8u l=1u ng=1     ; common gate, wid
 xmd1  a1     a1     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; edge current up, wide so a1 keeps xmn1 saturated
 xmm1  d1     a1     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; turned round
 xmt1  d1     nref   VSS  VSS  sg13_hv_nmos w=4u l=8u ng=1     ; 1 uA threshold, holds xmo1 off at idle
-xmd2  d1     d1     VSS  VSS  sg13_hv_nmos w=2u l=1u ng=1     ; output diode
-xmo1  GATE   d1     VSS  VSS  sg13_hv_nmos w=32u l=1u ng=4    ; x16
+xmd2  d1     d1     VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1    ; output diode, short for a fast onset
+xmo1  GATE   d1     VSS  VSS  sg13_hv_nmos w=32u l=0.5u ng=4   ; x16, idles off, so its length sets no offset
 
 * rising VOUT, pull-up
 xcf2  VOUT   x2     cap_cmim w=57.7u l=57.7u                  ; Cf 10 pF in 2 units, the release swings GATE further
@@ -39,10 +47,15 @@ xcf3  VOUT   x2     cap_cmim w=57.7u l=57.7u                  ; unit, as xcf2
 xms2  x2     IB_DRV VBAT VBAT sg13_hv_pmos w=2u l=8u ng=1     ; 0.5 uA source, as xmr1
 xmp1  b2     vbp    x2   VBAT sg13_hv_pmos w=16u l=1u ng=2    ; common gate, wide for tens of uA on an edge
 xmd3  b2     b2     VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1     ; edge current down, 16 um2: at 4 um2 a mismatch sample idled with the pull-up on
-xmm3  d3     b2     VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1     ; turned round, matched to xmd3 as above
+xmm3  d3     b2     stop VSS  sg13_hv_nmos w=8u l=2u ng=1     ; turned round, matched to xmd3 as above
+xmk3  stop   ISENSE VSS  VSS  sg13_hv_nmos w=80u l=1u ng=8    ; two sense diodes, stops the pull-up below the no-load pass current
 xmt3  d3     IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1 uA threshold, holds xmo2 off at idle
-xmd4  d3     d3     VBAT VBAT sg13_hv_pmos w=4u l=1u ng=1     ; output diode
-xmo2  GATE   d3     VBAT VBAT sg13_hv_pmos w=96u l=1u ng=12   ; x24
+xmd4  d3     d3     VBAT VBAT sg13_hv_pmos w=4u l=0.5u ng=1    ; output diode, short so that d3 lets go fast
+xmo2  GATE   d3     VBAT VBAT sg13_hv_pmos w=96u l=0.5u ng=12  ; x24, idles off as xmo1
+
+* exclusion
+xmx1  a1     d3     VBAT VBAT sg13_hv_pmos w=4u l=0.5u ng=1    ; 1:1 of xmd4, holds the pull-down input off
+xmx2  b2     d1     VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1    ; 1:1 of xmd2, holds the pull-up input off
 
 * start-up hold of the pull-up
 * The soft-start lifts VOUT fast enough to fire the pull-up, which then holds
