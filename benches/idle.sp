@@ -12,6 +12,11 @@
 
 .include circuits/wealdo.spice
 
+* At the default truncation tolerance two of the 30 samples stopped on a time
+* step too small near 7.2 us, where the window enable's level shifter flips as
+* VOUT passes 0.68 V on the soft-start; the tighter tolerance resolves it.
+.option trtol=1
+
 * supplies and reference
 vbat  vsrc 0 pwl(0 0 10u {vdd})
 rbat  vsrc vbat 0.5
