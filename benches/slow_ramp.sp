@@ -4,9 +4,10 @@
 .include circuits/wealdo.spice
 
 * At the default truncation tolerance ngspice stopped on a time step too small
-* at BIAS_OK's edge at slow and 2.2 V; the tighter tolerance resolves the edge
-* (about 1.6 times the run time).
-.option trtol=1
+* at BIAS_OK's edge at slow and 2.2 V, and at trtol=1 at fast_cold and 3.6 V
+* once the driver gained its pull-up stop, where the bias block's ready flag
+* flips; the tighter tolerance resolves both edges.
+.option trtol=0.5
 
 * Supplies and reference
 vbat    vsrc    0       pwl(0 0 1m {vdd})
