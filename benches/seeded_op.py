@@ -119,13 +119,15 @@ def source_value(circuit, name):
     raise SystemExit(f"the deck has no voltage source {name} with a plain DC value")
 
 
-def main(deck):
+def main(deck, netlist=None, control=None):
+    """Run DECK from a seeded operating point, optionally on another copy of the cells or with other control lines."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
     cells = subckt_names(netlist.read_text())
     params = {name.lower() for name in re.findall(r"(?im)^\.param\s+(\w+)\s*=", header)}
-    circuit, control = split_deck(deck, cells, params)
+    circuit, deck_control = split_deck(deck, cells, params)
+    control = control or deck_control
     top = [f"* {deck}, seeded operating point", header, f'.include "{netlist}"', *circuit]
     iload = float(os.environ.get("SIGNOFF_ILOAD", "0"))
     vref = source_value(circuit, REFERENCE)
