@@ -15,7 +15,7 @@
 * as posed (python -m sizing.check lists the differences); the other
 * devices are not set by the sizing.
 
-.subckt wealdo_ea VBAT VSS VINP VFB IB_EA IB_DRV ISENSE GATE
+.subckt wealdo_ea VBAT VSS VINP VFB IB_EA ISENSE GATE
 
 * adaptive bias
 xmad  ISENSE ISENSE VSS  VSS sg13_hv_nmos w=40u l=1u ng=4     ; sense diode, 0.66 to 100 uA
@@ -34,7 +34,7 @@ xm4   n1     mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; matched to xm3
 
 * gain-shaping doublet
 * Cd returns to a replica of the n1 level, not to VSS, so that it holds no
-* charge at no load and never has to be slewed to 0.6 V by stage 1.
+* charge in regulation and never has to be slewed to 0.6 V by stage 1.
 xrd1  n1     rd1    VSS  rppd w=0.5u l=72u                    ; Rd 150 kohm in 4 units, zero near 21 kHz, n1 pole above 30 MHz
 xrd2  rd1    rd2    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
 xrd3  rd2    rd3    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
@@ -46,15 +46,9 @@ xcd4  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 xcd5  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 xcd6  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 
-* doublet return, a replica of the stage 2 gate level at no load
-* The replica runs from the driver's bias, which carries no sense current.
-* Fed from ld, its sense share reached n1 through Cd and Rd against the path
-* through xm7 and closed a regenerative loop with a right-half-plane pole pair
-* at 10 mA. nrep stays at the no-load level of n1, so Cd holds about 0.22 V
-* at 10 mA. About 11 uA keeps nrep as stiff under Rd as the load-tracking
-* replica was at 10 mA; at 1.1 uA the phase margin fell by 9 degrees.
-xm7r  nrep   IB_DRV VBAT VBAT sg13_hv_pmos w=10u l=2u ng=1    ; about 11 uA, short for a light load on IB_DRV
-xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=36u l=1u ng=18   ; xm6's no-load density at 9 times its current
+* doublet return, a replica of the stage 2 gate level
+xm7r  nrep   ld     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; same current as xm7
+xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2     ; same density as xm6
 
 * stage 2
 xm6   GATE   n1     VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2     ; twice xm3 per square, pulls GATE to 0.3 V at 2.2 V
@@ -69,7 +63,9 @@ xmcm  ld     ncp    VSS  VSS  sg13_hv_nmos w=4.4u l=4u ng=1   ; x1.1, 10% above 
 * supply feed-forward
 * The load's gate node is held one VSG below VBAT, so Cr draws Cr dVBAT/dt
 * through xm7d and xm7 passes it to GATE, the current GATE needs to follow
-* VBAT on the supply ramp.
+* VBAT on the supply ramp. The replica xm7r shares the node, so for ripple
+* part of that current returns through the doublet to n1, and the sizing
+* credits Cr with no rejection.
 xcr1  ld     VSS    cap_cmim w=57.7u l=57.7u                  ; Cr 10 pF in 2 units, equal to Cc
 xcr2  ld     VSS    cap_cmim w=57.7u l=57.7u                  ; unit, as xcr1
 
