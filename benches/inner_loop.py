@@ -103,7 +103,7 @@ def break_replica(text):
     return "\n".join(lines), holder, gate
 
 
-def control_lines(path, gate):
+def control_lines(path):
     """Operating point check, then both injections with the reference grounded and with it free."""
     node = lambda name: f"{path}.{name}"
     lines = [".control", "op",
@@ -144,7 +144,7 @@ def peak(path):
         raise SystemExit(f"{path}: {error}")
     if len(points) < 2 or any(len(point) != 3 or not all(map(math.isfinite, point)) for point in points):
         raise SystemExit(f"{path}: not a sweep of frequency, dB and degrees")
-    return max(((db, frequency, degrees) for frequency, db, degrees in points))
+    return max((db, frequency, degrees) for frequency, db, degrees in points)
 
 
 def main(deck):
@@ -154,7 +154,9 @@ def main(deck):
     netlist = folder / "cells_break.spice"
     netlist.write_text(text)
     print(f"replica gate net: {gate}")
-    seeded_op.main(deck, netlist, control_lines(path, gate))
+    for _, file in RESULTS:
+        (folder / file).unlink(missing_ok=True)
+    seeded_op.main(deck, netlist, control_lines(path))
 
     for name, file in RESULTS:
         db, frequency, degrees = peak(folder / file)

@@ -10,21 +10,21 @@ from benches import inner_loop
 EXTRACTED = """\
 .subckt wealdo_core VBAT VSS VREF IB_EA IB_DRV BIAS_OK VOUT VSENSE VFB
 X1 xea_mir vref_ss xea_tail VBAT sg13_hv_pmos w=8u l=4u
-X2 xea_nrep IB_DRV VBAT VBAT sg13_hv_pmos w=5u l=2u
+X2 xea_nrep xea_ld VBAT VBAT sg13_hv_pmos w=4u l=1u
 X3 xea_nrep xea_nrep VSS VSS sg13_hv_nmos w=2u l=1u
-X4 xea_nrep IB_DRV VBAT VBAT sg13_hv_pmos w=5u l=2u
+X4 xea_nrep xea_ld VBAT VBAT sg13_hv_pmos w=4u l=1u
 X5 xea_nd xea_nrep cap_cmim l=74.5u w=74.5u
 .ends wealdo_core
 """
 
 SCHEMATIC = """\
-.subckt wealdo_ea VBAT VSS VINP VFB IB_EA IB_DRV ISENSE GATE
-xm7r  nrep   IB_DRV VBAT VBAT sg13_hv_pmos w=10u l=2u ng=1
-xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=36u l=1u ng=18
+.subckt wealdo_ea VBAT VSS VINP VFB IB_EA ISENSE GATE
+xm7r  nrep   ld     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1
+xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2
 .ends wealdo_ea
 .subckt wealdo_core VBAT VSS VREF IB_EA IB_DRV BIAS_OK VOUT VSENSE VFB
 xss   VBAT VSS VREF vref_ss BIAS_OK gate wealdo_softstart
-xea   VBAT VSS vref_ss VFB IB_EA IB_DRV isense gate wealdo_ea
+xea   VBAT VSS vref_ss VFB IB_EA isense gate wealdo_ea
 .ends wealdo_core
 """
 
@@ -32,10 +32,10 @@ xea   VBAT VSS vref_ss VFB IB_EA IB_DRV isense gate wealdo_ea
 def test_break_moves_every_replica_gate_and_grounds_feedback_and_reference():
     text, holder, gate = inner_loop.break_replica(EXTRACTED)
     lines = text.split("\n")
-    assert (holder, gate) == ("wealdo_core", "IB_DRV")
+    assert (holder, gate) == ("wealdo_core", "xea_ld")
     assert [line.split()[2] for line in lines if line.startswith(("X2", "X4"))] == ["replica_gate"] * 2
     assert "X1 xea_mir vref_ss xea_tail VBAT sg13_hv_pmos w=8u l=4u" in lines
-    assert "vreturn replica_break IB_DRV dc 0" in lines
+    assert "vreturn replica_break xea_ld dc 0" in lines
     assert "cfeedback_ac VFB VSS 1000" in lines and "creference_ac vref_ss VSS 1000" in lines
     assert lines.index(".ends wealdo_core") > lines.index("iinject 0 replica_break dc 0 ac 0")
 
@@ -43,15 +43,15 @@ def test_break_moves_every_replica_gate_and_grounds_feedback_and_reference():
 def test_break_in_the_schematic_stays_inside_the_amplifier():
     text, holder, gate = inner_loop.break_replica(SCHEMATIC)
     lines = text.split("\n")
-    assert (holder, gate) == ("wealdo_ea", "IB_DRV")
+    assert (holder, gate) == ("wealdo_ea", "ld")
     assert lines.index("vinject replica_gate replica_break dc 0 ac 1") < lines.index(".ends wealdo_ea")
     assert lines.index("creference_ac vref_ss VSS 1000") > lines.index(".subckt wealdo_core VBAT VSS VREF IB_EA "
                                                                        "IB_DRV BIAS_OK VOUT VSENSE VFB")
 
 
 @pytest.mark.parametrize("text", [
-    EXTRACTED.replace("xea_nrep IB_DRV", "xea_other IB_DRV"),
-    EXTRACTED.replace("X4 xea_nrep IB_DRV", "X4 xea_nrep xea_ld"),
+    EXTRACTED.replace("xea_nrep xea_ld", "xea_other xea_ld"),
+    EXTRACTED.replace("X4 xea_nrep xea_ld", "X4 xea_nrep xea_ldr"),
     EXTRACTED.replace(" VFB\n", "\n", 1),
     EXTRACTED.replace(".ends wealdo_core", ""),
 ])
