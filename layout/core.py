@@ -21,6 +21,14 @@ OUTPUT  = globals().get("output", "build/layout/wealdo_core.gds")
 # with GATE's spacing to every other net.
 REFERENCE = globals().get("reference", "vref_ss")
 
+# The amplifier's stage 1 output, which sees Rd's 150 kohm near the loop's
+# crossover, so its wiring sets a pole there: 72 fF of tracks and a spine
+# cost 12 degrees of phase margin on the first extraction (design notes). Its
+# tiles sit side by side on one shelf, so it needs no spine, and its track
+# runs next to VSS, low in every channel, with GATE's spacing. Its risers then
+# stay short and pass no other net's riser.
+STAGE_ONE = globals().get("stage_one", "xea.n1")
+
 
 def fail(message):
     print("core.py: " + message, file=sys.stderr)
@@ -638,12 +646,30 @@ def build():
     far = [tile for tile in middle if tile not in near]
     upper = [capacitor(d, rank[d.group]) for d in large]
 
-    # shelves
+    # stage 1 output's tiles in one run after the other GATE users, GATE's
+    # own first, then by where the net leaves each tile, right side first, so
+    # that the pins face each other
+    def reach(tile):
+        xs = [x for net, x in tile.pins if net == STAGE_ONE]
+        return sum(xs) / len(xs) / tile.width
+
+    stage = [tile for tile in middle if any(net == STAGE_ONE for net, _ in tile.pins)]
+    if not stage:
+        fail(f"the stage 1 output {STAGE_ONE} connects to no transistor or resistor of the drawn core")
+    stage.sort(key=lambda tile: (all(net != gate for net, _ in tile.pins), -reach(tile)))
+    users = [tile for tile in near if tile not in stage and any(net == gate for net, _ in tile.pins)]
+    near = users + stage + [tile for tile in near if tile not in stage and tile not in users]
+    far = [tile for tile in far if tile not in stage]
+
+    # shelves, with the stage 1 run kept whole
     shelves = []
     for block in ([macro] + small, near, upper, far):
         current, width = [], 0.0
         for tile in block:
-            if current and width + tile.width > SHELF:
+            need = tile.width
+            if tile is stage[0]:
+                need = sum(one.width + SPACE for one in stage) - SPACE
+            if current and width + need > SHELF:
                 shelves.append(current)
                 current, width = [], 0.0
             current.append(tile)
@@ -661,9 +687,10 @@ def build():
                     key=lambda net: (net not in ports, net))
     # GATE gets the spine nearest the tiles and extra space on every side,
     # because its wiring capacitance adds to the load-step error. The
-    # reference gets the same space, and VSS beside it (REFERENCE above).
+    # reference and the stage 1 output get the same space, and the reference
+    # VSS beside it (REFERENCE and STAGE_ONE above).
     def spacing(one, other):
-        if gate in (one, other) or REFERENCE in (one, other):
+        if {gate, REFERENCE, STAGE_ONE} & {one, other}:
             return 1.2
         return 0.6 if one in wide or other in wide else 0.34
 
@@ -671,7 +698,8 @@ def build():
         fail(f"the reference net {REFERENCE} connects to nothing in the drawn core")
 
     def order(net):
-        return 0 if net == REFERENCE else 1 if net == substrate else 2 if net in wide else 3 if net == gate else 4
+        ranks = {REFERENCE: 0, substrate: 1, STAGE_ONE: 1.5, gate: 3}
+        return ranks.get(net, 2 if net in wide else 4)
 
     # reference outermost, VSS beside it, GATE nearest the tiles, the rest as sorted above
     spined.sort(key=lambda net: (min(order(net), 2), net == gate))
