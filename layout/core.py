@@ -661,21 +661,36 @@ def build():
     near = users + stage + [tile for tile in near if tile not in stage and tile not in users]
     far = [tile for tile in far if tile not in stage]
 
-    # shelves, with the stage 1 run kept whole
+    # shelves
+    # A tile that does not fit ends the shelf where the fewest nets cross to
+    # the tiles still to come, counting only nets that no port or earlier
+    # shelf already spines, once the shelf is half full and never inside the
+    # stage 1 run. A subcircuit then splits where it shares least, so its
+    # inner nets need no spine.
+    def nets_of(tiles):
+        return {net for tile in tiles for net, _ in tile.pins}
+
+    def inside_run(queue, k):
+        return any(tile in stage for tile in queue[:k]) and any(tile in stage for tile in queue[k:])
+
+    # with no capacitors drawn above the amplifier, the far tiles fill the
+    # near block's last shelf
+    blocks = [[macro] + small, near, upper, far] if upper else [[macro] + small, near + far]
     shelves = []
-    for block in ([macro] + small, near, upper, far):
-        current, width = [], 0.0
-        for tile in block:
-            need = tile.width
-            if tile is stage[0]:
-                need = sum(one.width + SPACE for one in stage) - SPACE
-            if current and width + need > SHELF:
-                shelves.append(current)
-                current, width = [], 0.0
-            current.append(tile)
-            width += tile.width + SPACE
-        if current:
-            shelves.append(current)
+    for block in blocks:
+        queue = list(block)
+        while queue:
+            count, width = 1, queue[0].width + SPACE
+            while count < len(queue) and width + queue[count].width <= SHELF:
+                width += queue[count].width + SPACE
+                count += 1
+            if count < len(queue):
+                spined_already = set(ports) | nets_of(tile for shelf in shelves for tile in shelf)
+                breaks = [k for k in range(1, count + 1) if not inside_run(queue, k)
+                          and sum(tile.width + SPACE for tile in queue[:k]) >= SHELF / 2] or [count]
+                count = min(breaks, key=lambda k: (len(nets_of(queue[:k]) & nets_of(queue[k:]) - spined_already), -k))
+            shelves.append(queue[:count])
+            queue = queue[count:]
 
     wide = {supply, substrate}
     where = {}
