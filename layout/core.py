@@ -22,11 +22,11 @@ OUTPUT  = globals().get("output", "build/layout/wealdo_core.gds")
 REFERENCE = globals().get("reference", "vref_ss")
 
 # The amplifier's stage 1 output, which sees Rd's 150 kohm near the loop's
-# crossover, so its wiring sets a pole there: 72 fF of tracks and a spine
-# cost 12 degrees of phase margin on the first extraction (design notes). Its
-# tiles sit side by side on one shelf, so it needs no spine, and its track
-# runs next to VSS, low in every channel, with GATE's spacing. Its risers then
-# stay short and pass no other net's riser.
+# crossover, so its wiring sets a pole there. Drawn with a spine, its 72 fF
+# took 14 degrees of phase margin at ss, -40 C, 3.6 V, 10 mA and 200 pF.
+# Its tiles sit side by side on one shelf, so it needs no spine, and its
+# track runs next to VSS, low in every channel, with GATE's spacing, so that
+# its risers stay short.
 STAGE_ONE = globals().get("stage_one", "xea.n1")
 
 
@@ -646,9 +646,9 @@ def build():
     far = [tile for tile in middle if tile not in near]
     upper = [capacitor(d, rank[d.group]) for d in large]
 
-    # stage 1 output's tiles in one run after the other GATE users, GATE's
-    # own first, then by where the net leaves each tile, right side first, so
-    # that the pins face each other
+    # stage 1 output's tiles in one run after the other GATE users, its own
+    # GATE users first, then by where the net leaves each tile, right side
+    # first, so that the pins face each other
     def reach(tile):
         xs = [x for net, x in tile.pins if net == STAGE_ONE]
         return sum(xs) / len(xs) / tile.width
