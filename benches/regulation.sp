@@ -9,7 +9,10 @@
 * during the VBAT ramp. At the default truncation tolerance the 20 ns steps
 * ran into one such flip and a mismatch sample stopped on a time step too
 * small; a tighter tolerance resolves the flip (about 1.7 times the run time).
-.option trtol=1
+* At trtol=1 another sample stopped the same way at 8.9 us (tt, 2.2 V, seed
+* 15, once the stage 1 output was drawn short); 0.5 resolves it at about 5%
+* more run time and gives the same averages to 0.01 mV.
+.option trtol=0.5
 
 * supplies and reference
 vbat  vsrc 0 pwl(0 0 10u {vdd})
