@@ -83,6 +83,11 @@ def run(folder, name, text):
     return done
 
 
+def fell_back(done):
+    """ngspice notes its transient fallback on standard error, older builds on standard output."""
+    return "Transient op started" in done.stdout + done.stderr
+
+
 def last_point(raw):
     """Node voltages at the last point of an ASCII raw file, less device-internal nodes."""
     lines = raw.read_text().split("\n")
@@ -102,7 +107,7 @@ def seeded_sweep(folder, top, seeds, name, commands):
     lines = ["set filetype=ascii", *commands, f"write {name}.raw"]
     done = run(folder, f"{name}.sp", "\n".join(top + seeds + [".control", *lines, ".endc", ".end", ""]))
     raw = folder / f"{name}.raw"
-    if done.returncode or "Transient op started" in done.stdout or not raw.exists():
+    if done.returncode or fell_back(done) or not raw.exists():
         print(done.stdout, done.stderr)
         raise SystemExit(f"the DC sweep {name} did not converge without ngspice's transient fallback")
     voltages = last_point(raw)
@@ -144,7 +149,7 @@ def main(deck, netlist=None, control=None):
     print(done.stderr, file=sys.stderr)
     if done.returncode:
         raise SystemExit(f"ngspice exited with {done.returncode}")
-    if "Transient op started" in done.stdout:
+    if fell_back(done):
         raise SystemExit("the operating point converged only by ngspice's transient fallback")
 
 

@@ -135,3 +135,17 @@ def test_a_deck_without_the_reference_source_fails(tmp_path):
 def test_a_deck_that_ngspice_rejects_fails_the_command(tmp_path):
     done = command(tmp_path, 1e-4, DECK.replace("x1 in vout top", "x1 in vout nosuchcell"))
     assert done.returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Transient fallback, on either stream
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("stdout, stderr, fell", [
+    ("", "Note: Transient op started\n", True),
+    ("Note: Transient op started\n", "", True),
+    ("Note: Starting dynamic gmin stepping\n", "", False),
+    ("", "", False),
+])
+def test_fallback_note_on_either_stream(stdout, stderr, fell):
+    done = subprocess.CompletedProcess(["ngspice"], 0, stdout=stdout, stderr=stderr)
+    assert seeded_op.fell_back(done) is fell
