@@ -50,12 +50,13 @@ xcd6  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 * The replica copies the tail alone, not the load reference ld. From ld it
 * followed n1's level with load at almost unity gain, and the return through
 * Cd and Rd closed a regenerative inner loop (-1 dB at 1 to 2 kHz, 10 mA).
-* Twice xm6's width takes its gain to about 0.4 (below -6 dB at every corner);
-* wider still leaves Cd more of n1's load swing to move on a release.
+* At 1.75 times xm6's width the loop's return stays below -7 dB at every
+* corner; wider still leaves Cd more of n1's load swing to move through Rd
+* on a release, which the overshoot pays for.
 xmrc  lr     ncp    VSS  VSS  sg13_hv_nmos w=4.4u l=4u ng=1   ; x1.1 tail copy, as xmcm
 xmrd  lr     lr     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; replica reference, as xm7d
 xm7r  nrep   lr     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; tail part of xm7's current
-xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=8u l=1u ng=4     ; twice xm6's width, sets the return's gain
+xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=7u l=1u ng=4     ; 1.75 times xm6's width, sets the return's gain
 
 * stage 2
 xm6   GATE   n1     VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2     ; twice xm3 per square, pulls GATE to 0.3 V at 2.2 V

@@ -409,58 +409,36 @@ run's folders, the failing point converges (VOUT 1.1995 V, rejection at 1
 kHz 61.8 dB), and four points that had converged give the same figures to
 the printed digits.
 
-27 A -180 degree crossing below the UGF through the reference input
-===================================================================
+27 A -180 degree crossing below the UGF
+=======================================
 
-With every point measured (note 26), 18 of the 20 points at 10 mA (all but
-slow_hot at 2.2 V) show one -180 degree crossing of the loop gain between
-2.5 and 7.1 kHz, where the loop gain is still near 80 dB; no point at no
-load shows one, nor the schematic at tt, 2.2 V, 10 mA. At tt, 2.2 V, 10 mA
-the loop gain is flat at 86.5 dB to 1 kHz, peaks at 109.5 dB near 1.8 kHz
-with the phase turning through +160 degrees, and falls normally from there
-to the UGF (2.8 MHz, 58.9 degrees).
-Taking the extracted capacitors off one net at a time from the run's netlist
-removed the crossing only for VOUT and for the soft-start output vref_ss,
-and taking off the single 1.9 fF between those two nets removes it. That
-capacitor is a path from VOUT into the amplifier's reference input that
-the break at VSENSE does not open. With VSENSE held at a fixed voltage the
-gain around that path alone peaked at -24 dB near 2 kHz, but there the
-operating point had moved (VOUT 1.251 V), so that figure does not bound
-the gain at the regulating point; the paragraphs below trace it. The closed
-loop settles in every transient bench.
+With every point measured (note 26), 16 to 18 of the 20 points at 10 mA
+showed one -180 degree crossing of the loop gain between 1.8 and 7.1 kHz,
+where the loop gain was still near 80 dB; no point at no load showed one.
+At tt, 2.2 V, 10 mA the loop gain was flat at 86.5 dB to 1 kHz, peaked at
+109.5 dB near 1.8 kHz with the phase turning through +160 degrees, and fell
+normally from there to the UGF. The opened loop had a pair of
+right-half-plane poles, and the closed loop was stable only because its
+gain at the crossing, about 79 dB, kept the Nyquist curve round -1 the
+required twice.
 
-The layout script now gives the reference GATE's 1.2 um spacing and runs it
-beside VSS, first in every channel and as the outermost spine. On the
-re-extracted core the reference's coupling to VOUT fell to 0.67 fF and to
-VFB, VSENSE and the driver's nodes d1 and d3 from 41, 30, 18 and 13 fF to
-below 0.5 fF each, while its capacitance to VSS rose from 63 to 109 fF.
-The crossing is still there, near 2 kHz (tt, 2.2 V, 10 mA), and goes when
-the 0.67 fF is taken off, or cut to 0.3 fF.
-
-At 3.6 V and 10 mA the schematic core shows a crossing too (tt, 3.5 kHz,
-`signoff sim signoff/wealdo.toml loop --schematic`), with no wiring at all.
-In that run 1 uF from the reference to ground, an AC short that leaves the
-operating point alone, removes it, as does 1 uF on the doublet's nodes nd or
-nrep; 1 uF on ld, isense, the tail, the mirror, IB_EA, the driver's nodes,
-the sense drain or BIAS_OK does not, and neither does holding the adaptive
-bias's gates at their operating point. So the crossing is a loop through the
-reference input that the break at VSENSE leaves closed. The reference sits
-behind the soft-start's 264 kohm, and the loop gain reaches 120 dB below 100
-Hz with the adaptive bias held, so a path of about a part per million from
-the output side into the reference makes that inner loop regenerative: the
-opened loop then has a pair of right-half-plane poles, and the closed loop
-is stable only because its gain at the crossing, about 79 dB, keeps the
-Nyquist curve round -1 the required twice. Which path carries it in the
-schematic was not found. A second try moved the soft-start capacitors out of
-the pass array's shelf and biased the sense cascode from VFB in place of the
-reference: the VOUT coupling went, the crossing at 2.2 V went, the one at 3.6
-V stayed, and the phase margin fell by 2.2 degrees at tt, which the worst
-point (45.2 degrees at slow, 3.6 V) cannot spare, so it was not kept.
-Shorting the soft-start resistor once the start-up is over would lower the
-reference's impedance 26 times; it was not tried. The loop bench prints the
-crossing, and no row gates it: in the clean-clone CI run of the revision
-with note 24's driver, 16 of the 40 loop points show it, all at 10 mA,
-between 1.8 and 6.3 kHz.
+The cause is an inner loop through the doublet's return replica, which the
+break at VSENSE leaves closed (note 34). xm7r took its gate from the stage 2
+load's reference ld, so nrep followed n1's level with load at almost unity
+gain and returned it to n1 through Cd and Rd with a positive sign. That
+loop's return ratio, taken at xm7r's gate with VFB and the reference held
+for AC, was -1.14 to -0.87 dB at -180 degrees and 1.1 to 2.2 kHz at every
+corner, 1 dB from the axis, and with the reference free it reached +1.3 dB
+(``signoff sim signoff/wealdo.toml inner_loop``, extracted core, 10 mA,
+200 pF). Holding xm7r's gate with 1e12 H to its source and 1e3 F to VSS
+removed the crossing (tt, 3.6 V, 10 mA, 200 pF, phase margin 55.1 against
+54.5 degrees). The reference input was a second, weaker path: with damping
+that small, the 1.9 fF from VOUT to the soft-start output on the first
+extraction, and later 0.67 fF, was enough to tip the pair to the right half
+plane at 2.2 V, which is why moving the reference's track beside VSS and
+taking that capacitor off changed the crossing without removing it. Holding
+the reference, the sense cascode, VBAT or xma1 left it in place. The
+replica now copies the tail alone (note 34), and no point crosses.
 
 Taking the extracted capacitors off n1 (72 fF in all) raises the phase
 margin at tt, 2.2 V, 10 mA from 58.9 to 69.5 degrees, most of the 12.5
@@ -562,20 +540,20 @@ fast one, with the 5% derate.
 31 The -180 degree crossing in the model
 ========================================
 
-At 10 mA the transistors' loop gain peaks near 1 kHz (97.6 dB at tt, 3.6
-V, 200 pF, ``make plots``) and its phase rises through +180 degrees by 4
-kHz: an opened loop with a right-half-plane pole pair (note 27). The
-model's loop gain at the same point (``signoff sim signoff/wealdo.toml
-model --corner tt --at vdd=3.6``) has the same peak, 97.6 dB at 1 kHz, and
-within 2 dB the same magnitude from 100 Hz to 3 MHz, but its phase falls to
--156 degrees at 4 kHz and recovers: the same high-Q pole pair, in the left
-half-plane. With the adaptive shares of the sense current at zero, the peak
-and the pair go; with the pair's body effect and the reference coupling
-removed they stay. In the model the pair therefore comes from the local
-loop through the sense finger, the mirror level and the doublet, and its
-damping is near zero, so small differences set the side of the axis it
-lies on. Note 27 names the reference input for the transistors' crossing;
-no transistor run has yet tested the local loop as its cause.
+At 10 mA the transistors' loop gain peaked near 1 kHz (97.6 dB at tt, 3.6
+V, 200 pF, ``make plots``) and its phase rose through +180 degrees by 4
+kHz. The model's loop gain at the same point (``signoff sim
+signoff/wealdo.toml model --corner tt --at vdd=3.6``) had the same peak,
+97.6 dB at 1 kHz, and within 2 dB the same magnitude from 100 Hz to 3 MHz,
+but its phase fell to -156 degrees at 4 kHz and recovered: the same high-Q
+pole pair, in the left half-plane. With the adaptive shares of the sense
+current at zero, the peak and the pair went; with the pair's body effect
+and the reference coupling removed they stayed. The model placed the pair
+in the local loop through the sense finger, the load reference and the
+doublet, with damping near zero, and the transistor runs of note 34
+confirmed it: the loop closes through the return replica that shared the
+load reference. Which side of the axis the pair lay on was set by small
+differences, the reference coupling among them (note 27).
 
 32 The driver's pull-up against the soft-start
 ==============================================
@@ -625,3 +603,184 @@ folder from LAYOUT_OUT. With a shared TMPDIR one pair of builds in ten and
 one set of four in three failed here; with the private folders three sets
 of four all finished. tests/test_layout_build.py runs a pair of builds three
 times and four builds once, and requires every build to draw the same core.
+
+34 The doublet's return replica closed a loop through Cd
+=======================================================
+
+The replica that sets nrep, where Cd returns, copied the stage 2 load from
+its reference ld (xm7r beside xm7), so that Cd held no charge at any load.
+With VFB and the reference held for AC, the return ratio at xm7r's gate
+was -1.14 to -0.87 dB at -180 degrees near 1 to 2 kHz at every corner, at
+10 mA and 200 pF (``signoff sim signoff/wealdo.toml inner_loop --corner
+tt,slow,fast,slow_hot,fast_cold``, extracted core), the loop of note 27. A
+replica that follows the load less closely leaves Cd part of n1's load
+swing, 0.21 to 0.29 V from no load to 10 mA, and stage 1 must move that
+charge through Rd on a load release, with about 1 uA of tail at no load.
+The attempts below trade the two. The first four were run with the driver
+before note 35 and the core before note 37, the last two with both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 22 26
+
+   * - Replica
+     - Return ratio, worst
+     - Overshoot, worst
+     - Other
+   * - from ld (before)
+     - -0.87 dB
+     - 173.8 mV
+     - 16 of 40 loop points cross -180 degrees
+   * - from the driver's bias, about 11 uA, xm6r 36 um
+     - -17.2 dB
+     - 281 to 396 mV at every point
+     - Cd holds 0.21 to 0.28 V at 10 mA; phase margin 48.0 degrees
+   * - twice a tail copy and 2.2 uA, four points
+     - -12.3 dB
+     - 212 to 253 mV
+     - phase margin 46.4 degrees at slow, 3.6 V
+   * - twice a tail copy and 1.1 uA, four points
+     - -11.0 dB
+     - 186 to 224 mV
+     -
+   * - a 1.1x tail copy, xm6r as xm6
+     - -5.2 dB
+     - 111 to 178 mV
+     - phase margin 42.6 degrees at slow, 3.6 V; with note 37's layout 52.3
+   * - a 1.1x tail copy and 2 uA fixed, xm6r 2.5x
+     - -9.3 dB
+     - 194 to 300 mV
+     - Cd charged, VOUT 1.194 V before the release
+   * - a 1.1x tail copy, xm6r 1.4x
+     - -6.0 dB
+     - 177.7 mV
+     - three corners
+   * - a 1.1x tail copy, xm6r 3x
+     - -8.75 dB
+     - 210.8 mV
+     - three corners
+   * - a 1.1x tail copy, xm6r 2x (kept)
+     - -7.5 dB
+     - 192.5 mV
+     - five corners, before the final run
+
+The return ratio follows the share of n1's small-signal movement that
+nrep copies. A tail copy carries only the tail's share of the sense
+current, and a wider xm6r lowers its level's slope further, so the ratio
+falls to about 0.4. The overshoot after the release comes later than the
+edge, 2.4 to 2.8 us after it at slow_hot, and VOUT then settles over tens
+of microseconds while stage 1 moves Cd's remaining charge (1.2118 V at 120
+to 130 us at slow_hot, 2.2 V, against 1.1995 V with the replica from ld).
+Each of these runs is ``signoff sim signoff/wealdo.toml inner_loop`` and
+``load_step`` at the corners named, on a copy of the project with the
+change. The kept replica is xmrc, a 1.1x copy of the tail from the tail
+copy diode, into its own diode xmrd, with xm7r copying xmrd and xm6r at
+twice xm6's width.
+
+35 The driver's pull-up ran past the no-load gate level
+======================================================
+
+On the 10 to 0 mA edge at tt and 3.6 V (extracted core) VOUT peaked at
+1.3326 V and 220 ns later dipped to 1.1099 V, 88 mV under its settled
+level; at slow_hot and 2.2 V the dip was 125.9 mV (``signoff sim
+signoff/wealdo.toml load_step``). The x24 pull-up drove GATE 232 to 392 mV
+past its no-load level and stayed on 150 ns after VOUT turned, so the pass
+device switched off, VOUT fell at 1.2 V/us and the pull-down fired in
+turn. Halving the pull-up left a 49 mV dip and cost 14 mV of overshoot.
+
+The pull-up now stops near the no-load pass current. xmk3, a copy of the
+sense diode at twice its width with its gate on the sense node, sits in
+the pull-up's input mirror, so the pull-up can carry at most twice the
+sense current and lets go once the pass device is down to about 50 uA
+(66 uA at no load). Each side's output diode also drives a 1:1 device that
+drains the other side's input, so only one side fires at a time, and the
+output mirrors have 0.5 um gates, which buys back what the stop and the
+exclusion cost in undershoot and overshoot. The attempts, at slow_hot and
+2.2 V unless named (undershoot, overshoot, counter-swing in mV): exclusion
+alone 189.4, 173.4, 140.7; a stop at 1x the sense current with a 1:1
+exclusion 189.3, 209.2, 6.5; at 1.5x 189.2, 198.0, 3.6; at 2x alone 183.4,
+186.4, 1.5; at 3x alone 183.3, 180.7, 24.7 (GATE 123 mV past its level);
+at 2x with the exclusion and 0.5 um outputs, kept, 180.3, 176.7, 2.1. On
+the release the pull-up now gives 2.29 pC, peaks at 15.9 uA and stops 44 ns
+after VOUT's peak, and the pull-down gives none (``signoff sim
+crossings/crossings.toml gate_charge --corner tt --schematic``). load_step
+prints the counter-swing (the level settled at 120 to 130 us less the
+lowest VOUT after the release's peak) and the project row
+release_counter_swing holds it at 36 mV.
+
+36 The supply step
+==================
+
+A step of VBAT by 1 V in 1 us takes VOUT outside 1.08 to 1.32 V (the
+bench line_step, VBAT from 2.2 or 2.6 V up and back, no load and 10 mA,
+50 pF, extracted core). With the driver of note 35 and the replica of note
+34, at no load the up-step takes VOUT to 1.41 to 1.55 V and the down-step
+to 0.90 to 0.94 V, and at 10 mA to 1.24 to 1.27 V and 1.00 to 1.08 V,
+worst at slow_hot and 2.2 V. GATE follows VBAT to within a few mV, so Cc
+pushes about 10 pC into VOUT on the rise and draws it out on the fall. At
+no load the pass device would have to run 15 to 20% under its no-load
+current for the whole microsecond to shed that charge; stage 2 has about
+1 uA then, and the pull-up, stopped near 50 uA by note 35, does not. On the
+fall, Cr holds the stage 2 load's reference 0.18 V above VBAT for about 5
+us, so stage 2's pull-up is off that long.
+
+Small cmim capacitors from VBAT into the driver's inputs were tried at tt,
+2.2 V, no load (lowest and highest VOUT): 2 pF with the stop at 1x, 1.079
+and 1.483 V (the pull-up never fired); 1.2 and 1 pF with the stop at 3x,
+1.043 and 1.452 V; 1.2 and 1 pF with the stop at 2x, 1.047 and 1.482 V; 1 pF
+with the stop at 1x, 1.024 and 1.483 V; a separate supply-rise pull-up with
+1 pF on its own diode, 0.932 and 1.479 V. Each input's own Cf of 6 or 10 pF
+to VOUT shunts such a capacitor, because the input's impedance is about 70
+kohm at 0.5 uA, so its current reaches the mirror only after hundreds of
+nanoseconds, and the capacitors cost 10 to 20 mV of undershoot. None was
+kept. The rows line_step_low and line_step_high stand on the pending list.
+
+37 The stage 1 output's wiring
+==============================
+
+Extraction cost 12.5 degrees of phase margin at tt, 2.2 V, 10 mA, most of
+it from 72 fF on n1 behind Rd's 150 kohm, and the worst point, slow, 3.6 V,
+10 mA, 200 pF, stood at 45.5 degrees. n1 ran on a Metal4 spine between the
+ld and nd spines and on long Metal3 tracks, coupling mostly to ld (13.0
+fF), ncp (11.6), VSS (10.3), the mirror (10.1), nrep (7.0) and nd (6.7).
+The layout script now places every tile with a pin on n1 in one run on the
+near shelf, after the other GATE users, so n1 needs no spine, and gives its
+track GATE's spacing, next to VSS. Attempts (n1's extracted capacitance,
+then the worst phase margin at slow and at fast_cold, ``signoff sim
+signoff/wealdo.toml loop`` at the five corners): the run of tiles with no
+spine, 32.1 fF, 52.8 and 53.3 degrees; its track beside VSS as well, 24.9
+fF, 54.5 and 54.9 degrees, but the driver's tiles were split over two
+shelves, which added 45 to 58 fF to four driver nets and cost 4.9 mV of
+undershoot; tiles hung from the channel, 20.4 fF and 55.9 degrees, but the
+load sweep of six 2.2 V, 10 mA points fell back to ngspice's transient
+operating point and landed on a wrong state, so it was dropped; and, kept,
+the track beside VSS with shelves broken where the fewest unspined nets
+cross, 24.2 fF, 54.6 and 55.0 degrees, with the driver's nets within 5 fF
+of before. Scaling n1's wiring by 0, 0.5 and 1 on the worst point's netlist
+gives 59.7, 51.6 and 45.5 degrees, about 0.13 degree per fF. The core's own
+configuration passes on the new drawing (GATE wiring 217 fF).
+
+38 Time steps too small at the level shifters' flip
+===================================================
+
+Three benches stopped on a time step too small in single runs. A
+regulation mismatch sample at tt and 2.2 V stopped at 8.9 us, where the
+window enable's level shifter flips regeneratively on the supply ramp (its
+reset node fell from 1.89 to 1.48 V within one step); two idle samples at
+slow and 3.6 V stopped near 7.2 us at the same flip; the 1 ms ramp at
+fast_cold and 3.6 V stopped at 432 us where the bias block's ready flag
+flips. Each bench now runs at a tighter truncation tolerance (trtol 0.5 in
+regulation and slow_ramp, 1 in idle), which steps through the flip; a
+passing regulation sample took 16.0 s in place of 15.2 s with the same
+averages.
+
+39 A fallback operating point passed unseen
+===========================================
+
+benches/seeded_op.py stops a point whose DC sweep falls back to ngspice's
+transient operating point, but it looked for ngspice's note only on the
+standard output, and ngspice writes it to the standard error. In a trial
+drawing of note 37, six 2.2 V, 10 mA points fell back in their load sweep
+to a wrong state (the driver's timer at 2.06 V, VOUT 1.10 V) and only the
+deck's later check, VOUT more than 10 mV from 1.2 V, stopped them. The
+script now reads both streams.
