@@ -659,23 +659,32 @@ before note 35 and the core before note 37, the last two with both.
      - -8.75 dB
      - 210.8 mV
      - three corners
-   * - a 1.1x tail copy, xm6r 2x (kept)
+   * - a 1.1x tail copy, xm6r 2x
      - -7.5 dB
      - 192.5 mV
-     - five corners, before the final run
+     - five corners; the overshoot peaks 2.4 to 2.8 us after the edge
+   * - a 1.1x tail copy, xm6r 1.75x (kept)
+     - -7.3 dB
+     - 186.7 mV
+     - fast_cold and slow for the ratio, fast and slow_hot for the step
 
 The return ratio follows the share of n1's small-signal movement that
 nrep copies. A tail copy carries only the tail's share of the sense
 current, and a wider xm6r lowers its level's slope further, so the ratio
-falls to about 0.4. The overshoot after the release comes later than the
-edge, 2.4 to 2.8 us after it at slow_hot, and VOUT then settles over tens
-of microseconds while stage 1 moves Cd's remaining charge (1.2118 V at 120
-to 130 us at slow_hot, 2.2 V, against 1.1995 V with the replica from ld).
+falls to about 0.4. The overshoot after the release then comes later than
+the edge. With xm6r at twice xm6's width, at slow_hot and 3.6 V, GATE is
+back within 13 mV of its no-load level 1 us after the edge, but Cd still
+holds 0.17 V more than at no load, so Rd draws about 0.7 uA into n1, which
+stage 1, with about 1 uA of tail at no load, sinks only with VFB well
+above the reference: VOUT peaks at 1.388 V 2.5 us after the edge and is
+still 7 mV high 38 us after it (the load_step deck rerun with n1, nd and
+nrep saved). The release's overshoot and the inner return ratio therefore
+trade against each other through xm6r's width.
 Each of these runs is ``signoff sim signoff/wealdo.toml inner_loop`` and
 ``load_step`` at the corners named, on a copy of the project with the
 change. The kept replica is xmrc, a 1.1x copy of the tail from the tail
 copy diode, into its own diode xmrd, with xm7r copying xmrd and xm6r at
-twice xm6's width.
+1.75 times xm6's width.
 
 35 The driver's pull-up ran past the no-load gate level
 ======================================================
