@@ -616,8 +616,9 @@ tt,slow,fast,slow_hot,fast_cold``, extracted core), the loop of note 27. A
 replica that follows the load less closely leaves Cd part of n1's load
 swing, 0.21 to 0.29 V from no load to 10 mA, and stage 1 must move that
 charge through Rd on a load release, with about 1 uA of tail at no load.
-The attempts below trade the two. The first four were run with the driver
-before note 35 and the core before note 37, the last two with both.
+The attempts below trade the two. The first five rows were run with the
+driver before note 35 and the core drawn before note 37, the sixth with
+note 35's driver, and the rest with both.
 
 .. list-table::
    :header-rows: 1
