@@ -18,8 +18,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIGS = ["signoff/wealdo.limits.toml", "signoff/wealdo.toml"]
 OUTPUT = ROOT / "doc" / "characteristics.rst"
 
-EXTRACTED = {"abort", "idle", "load_step", "loop", "psrr", "quiescent", "regulation", "slow_ramp",
-             "startup", "system"}
+EXTRACTED = {"abort", "idle", "inner_loop", "line_step", "load_step", "loop", "psrr", "quiescent",
+             "regulation", "slow_ramp", "startup", "system"}
 VIEWS = {"sequencer": "logic, Icarus", "flow": "logic, routed", "model": "model and extracted core"}
 
 
