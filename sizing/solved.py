@@ -52,13 +52,16 @@ def patch(text, sizes):
             owner, factor = EA_SCALED[name]
             line = mosfet(tokens, check.scaled(devices[owner], factor))
         elif cell == "wealdo_ea" and re.fullmatch(r"xrd\d+", name):
-            index, units = int(name[3:]), passives["Rd"]["units"]
-            if index > units:
+            # the whole string is written in place of the first unit, since
+            # the solved string can hold more units than the netlist's
+            if name != "xrd1":
                 continue
-            start = "n1" if index == 1 else f"rd{index - 1}"
-            end = "nd" if index == units else f"rd{index}"
-            rd = passives["Rd"]
-            line = f"{name} {start} {end} VSS rppd w={rd['w']:g}u l={rd['l']:g}u"
+            rd, units = passives["Rd"], passives["Rd"]["units"]
+            for index in range(1, units + 1):
+                start = "n1" if index == 1 else f"rd{index - 1}"
+                end = "nd" if index == units else f"rd{index}"
+                out.append(f"xrd{index} {start} {end} VSS rppd w={rd['w']:g}u l={rd['l']:g}u")
+            continue
         elif cell == "wealdo_ea" and re.fullmatch(r"xcd\d+", name):
             line = capacitor(tokens, passives["Cd"])
         elif cell == "wealdo_ea" and re.fullmatch(r"xcr\d+", name):

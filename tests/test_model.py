@@ -179,6 +179,31 @@ def test_roles_name_what_is_missing():
         core.roles(parts)
 
 
+def role_netlist(replica_gate="xea_lr"):
+    """A flat core with one device per role, as the extraction names its nets."""
+    lines = [".subckt wealdo_core VBAT VSS"]
+    for k, (role, (model, gate, channel)) in enumerate(core.ROLES.items()):
+        drain, source = sorted(channel)
+        if role == "M7R":
+            gate = replica_gate
+        lines.append(f"X{k} {drain} {gate} {source} VSS {model} w=1u l=1u")
+    return "\n".join(lines + [".ends wealdo_core", ""])
+
+
+def test_roles_find_the_replica_on_its_own_reference():
+    parts, _ = core.devices(role_netlist())
+    found = core.roles(parts)
+    assert {role: len(devices) for role, devices in found.items()} == {role: 1 for role in core.ROLES}
+    assert found["M7R"][0].nets[1] == "xea_lr"
+    assert found["MRC"][0].nets[1] == "xea_ncp" and found["MRD"][0].nets[1] == "xea_lr"
+
+
+def test_roles_refuse_the_replica_on_the_load_reference():
+    parts, _ = core.devices(role_netlist("xea_ld"))
+    with pytest.raises(core.CoreError, match="M7R"):
+        core.roles(parts)
+
+
 def test_missing_block_run_file_fails(tmp_path):
     with pytest.raises(runs.RunError, match="was not written"):
         runs.read_columns(tmp_path / "noise.txt")

@@ -456,9 +456,8 @@ def test_sizing_agrees_with_transistors(transistor_runs, quantity):
 @pytest.mark.parametrize("quantity", [
     "ugf",
     pytest.param("pm", marks=pytest.mark.xfail(strict=True, reason=(
-        "the model misses lag above 1 MHz, partly in the extracted wiring: at tt, 3.6 V and 10 mA it"
-        " gives 65.9/60.5 deg against 59.8/54.5 deg of the extracted core (50/200 pF); at no load"
-        " 78.1/68.5 against 77.4/66.7 deg"))),
+        "the model misses lag above 1 MHz: at tt, 3.6 V and 10 mA it gives 73.3/67.4 deg against"
+        " 67.9/62.0 deg of the extracted core (50/200 pF); at no load 79.6/71.2 against 79.1/69.7 deg"))),
     "rejection_100k",
 ])
 def test_model_at_netlist_sizes_agrees_with_transistors(transistor_runs, quantity):
