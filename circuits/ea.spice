@@ -10,10 +10,11 @@
 * local loop through the sense finger stays degenerative at every corner.
 *
 * Sizes were set by simulation. sizing/sizes.txt holds the solved sizes of
-* xm1/xm2, xm3/xm4, xm6, the xm7 devices, xma1, xma2, xmcm, Rd, Cd and Cr,
-* which this netlist does not carry yet because the program is infeasible
-* as posed (python -m sizing.check lists the differences); the other
-* devices are not set by the sizing.
+* xm1/xm2, xm3/xm4, xm6 (xm6r at 1.75 times its width), the xm7 devices with
+* xmrd, xma1, xma2, xmcm with xmrc, Rd, Cd and Cr, which this netlist does
+* not carry yet because the program is infeasible as posed (python -m
+* sizing.check lists the differences); the other devices are not set by the
+* sizing.
 
 .subckt wealdo_ea VBAT VSS VINP VFB IB_EA ISENSE GATE
 
@@ -33,8 +34,9 @@ xm3   mir    mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; 8 um2, larger mo
 xm4   n1     mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; matched to xm3
 
 * gain-shaping doublet
-* Cd returns to a replica of the n1 level, not to VSS, so that it holds no
-* charge in regulation and never has to be slewed to 0.6 V by stage 1.
+* Cd returns to a replica of the n1 level, not to VSS, so that stage 1 never
+* has to slew it to 0.6 V. It holds only n1's step above the replica, which
+* grows with load (about 0.15 to 0.2 V at 10 mA).
 xrd1  n1     rd1    VSS  rppd w=0.5u l=72u                    ; Rd 150 kohm in 4 units, zero near 21 kHz, n1 pole above 30 MHz
 xrd2  rd1    rd2    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
 xrd3  rd2    rd3    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1

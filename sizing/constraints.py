@@ -47,9 +47,10 @@ START_CHARGE_MAX = 20e-3
 CD_MAX = 50.0
 DRIVE_ERROR = 0.16
 SHARE_LOW = 1.1
-# The replica diode is twice M6's width, which holds the doublet's inner
-# return near a gain of 0.4 at 1.1 x the tail current
-REPLICA_WIDTH = 2.0
+# The replica diode is 1.75 times M6's width, which holds the doublet's
+# inner return below -7 dB at 1.1 x the tail current, while the release's
+# overshoot keeps 13 mV (design notes, on the doublet's return replica)
+REPLICA_WIDTH = 1.75
 
 # Input offset, one sigma, against three sigma of twice the offset in 13 mV
 OFFSET_SIGMA_MAX = 2.2e-3
