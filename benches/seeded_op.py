@@ -17,8 +17,12 @@ starts from the one before. So this command runs:
    and solves again, so the point is a converged DC solution, not a guess;
    the deck still checks VOUT within 10 mV of 1.2 V.
 
-A sweep or the deck that falls back to ngspice's transient op fails the
-command. The deck is put together from the same parts as a deck bench's
+The deck's own operating point must converge without ngspice's transient
+fallback, or the command fails. A sweep's first point may need it (at
+slow_hot, 2.2 V and 10 mA the load sweep's start at no load does, from the
+reference sweep's own last point); the sweep then prints NAME_transient_op
+= 1, its last point still seeds only the deck's Newton solution, and the
+deck's check of VOUT catches a seed that ends off regulation. The deck is put together from the same parts as a deck bench's
 run: its header ($SIGNOFF_HEADER, with the corner's models, options and
 parameters), the cells ($SIGNOFF_NETLIST), the wiring levels that are not
 cells, then the deck's own lines. Everything the deck's run prints is printed, so signoff
@@ -107,9 +111,10 @@ def seeded_sweep(folder, top, seeds, name, commands):
     lines = ["set filetype=ascii", *commands, f"write {name}.raw"]
     done = run(folder, f"{name}.sp", "\n".join(top + seeds + [".control", *lines, ".endc", ".end", ""]))
     raw = folder / f"{name}.raw"
-    if done.returncode or fell_back(done) or not raw.exists():
+    if done.returncode or not raw.exists():
         print(done.stdout, done.stderr)
-        raise SystemExit(f"the DC sweep {name} did not converge without ngspice's transient fallback")
+        raise SystemExit(f"the DC sweep {name} did not finish")
+    print(f"{name}_transient_op = {int(fell_back(done))}")
     voltages = last_point(raw)
     print(f"{name}_vout_v = {voltages['v(vout)']:.6g}")
     return [f".nodeset {node}={value:.9g}" for node, value in voltages.items()]

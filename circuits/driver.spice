@@ -17,9 +17,8 @@
 * against each other.
 *
 * Sizes were set by simulation. sizing/sizes.txt holds a solved Cf, which
-* this netlist does not carry yet because the program is infeasible as posed
-* (python -m sizing.check lists the differences); the other devices are not
-* set by the sizing.
+* this netlist does not carry yet (python -m sizing.check lists the
+* differences); the other devices are not set by the sizing.
 
 .subckt wealdo_driver VBAT VSS VOUT IB_DRV BIAS_OK ISENSE GATE
 

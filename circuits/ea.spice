@@ -10,11 +10,9 @@
 * local loop through the sense finger stays degenerative at every corner.
 *
 * Sizes were set by simulation. sizing/sizes.txt holds the solved sizes of
-* xm1/xm2, xm3/xm4, xm6 (xm6r at 1.75 times its width), the xm7 devices with
-* xmrd, xma1, xma2, xmcm with xmrc, Rd, Cd and Cr, which this netlist does
-* not carry yet because the program is infeasible as posed (python -m
-* sizing.check lists the differences); the other devices are not set by the
-* sizing.
+* xm1/xm2, xm3/xm4, xm6, the xm7 devices, xma1, xma2, xmcm, Rd, Cd and Cr,
+* which this netlist does not carry yet (python -m sizing.check lists the
+* differences); the other devices are not set by the sizing.
 
 .subckt wealdo_ea VBAT VSS VINP VFB IB_EA ISENSE GATE
 
@@ -34,9 +32,8 @@ xm3   mir    mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; 8 um2, larger mo
 xm4   n1     mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; matched to xm3
 
 * gain-shaping doublet
-* Cd returns to a replica of the n1 level, not to VSS, so that stage 1 never
-* has to slew it to 0.6 V. It holds only n1's step above the replica, which
-* grows with load (about 0.15 to 0.2 V at 10 mA).
+* Cd returns to a replica of the n1 level, not to VSS, so that it holds no
+* charge in regulation and never has to be slewed to 0.6 V by stage 1.
 xrd1  n1     rd1    VSS  rppd w=0.5u l=72u                    ; Rd 150 kohm in 4 units, zero near 21 kHz, n1 pole above 30 MHz
 xrd2  rd1    rd2    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
 xrd3  rd2    rd3    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
@@ -49,16 +46,8 @@ xcd5  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 xcd6  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 
 * doublet return, a replica of the stage 2 gate level
-* The replica copies the tail alone, not the load reference ld. From ld it
-* followed n1's level with load at almost unity gain, and the return through
-* Cd and Rd closed a regenerative inner loop (-1 dB at 1 to 2 kHz, 10 mA).
-* At 1.75 times xm6's width the loop's return stays below -7 dB at every
-* corner; wider still leaves Cd more of n1's load swing to move through Rd
-* on a release, which the overshoot pays for.
-xmrc  lr     ncp    VSS  VSS  sg13_hv_nmos w=4.4u l=4u ng=1   ; x1.1 tail copy, as xmcm
-xmrd  lr     lr     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; replica reference, as xm7d
-xm7r  nrep   lr     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; tail part of xm7's current
-xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=7u l=1u ng=4     ; 1.75 times xm6's width, sets the return's gain
+xm7r  nrep   ld     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; same current as xm7
+xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2     ; same density as xm6
 
 * stage 2
 xm6   GATE   n1     VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2     ; twice xm3 per square, pulls GATE to 0.3 V at 2.2 V

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * miller.spice    Miller capacitor, gate to output
 * ----------------------------------------------------------------------------
-* Cc was set by simulation; sizing/sizes.txt holds a solved 15 pF, which this
-* netlist does not carry yet because the program is infeasible as posed.
+* Cc was set by simulation; sizing/sizes.txt holds a solved 11.9 pF, which
+* this netlist does not carry yet.
 
 .subckt wealdo_miller GATE VOUT
 

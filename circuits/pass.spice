@@ -2,9 +2,8 @@
 * pass.spice    PMOS pass array with sense finger
 * ----------------------------------------------------------------------------
 * The array was sized by simulation. sizing/sizes.txt holds a solved array
-* of 3000 um at 0.45 um, which this netlist does not carry yet because the
-* program is infeasible as posed; the sense finger and cascode are not set by
-* the sizing.
+* of 3000 um at 0.45 um, which this netlist does not carry yet; the sense
+* finger and cascode are not set by the sizing.
 
 .subckt wealdo_pass VBAT GATE VOUT VCAS ISENSE
 

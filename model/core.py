@@ -34,9 +34,7 @@ ROLES = {
     "M6R": ("sg13_hv_nmos", "xea_nrep", {"xea_nrep", "VSS"}),
     "M7":  ("sg13_hv_pmos", "xea_ld", {"gate", "VBAT"}),
     "M7D": ("sg13_hv_pmos", "xea_ld", {"xea_ld", "VBAT"}),
-    "M7R": ("sg13_hv_pmos", "xea_lr", {"xea_nrep", "VBAT"}),
-    "MRC": ("sg13_hv_nmos", "xea_ncp", {"xea_lr", "VSS"}),
-    "MRD": ("sg13_hv_pmos", "xea_lr", {"xea_lr", "VBAT"}),
+    "M7R": ("sg13_hv_pmos", "xea_ld", {"xea_nrep", "VBAT"}),
 }
 
 # Capacitor banks by their two nets; the driver's Cf banks run from VOUT to

@@ -17,11 +17,6 @@ def mosfet_difference(instance, net, sized):
     return None
 
 
-def scaled(sized, factor):
-    """A sized transistor at factor times its width and fingers."""
-    return {"w": sized["w"] * factor, "l": sized["l"], "ng": int(round(sized["ng"] * factor))}
-
-
 def unit_difference(label, units, sized):
     """Text for a passive unit group that differs from its solved units, else None."""
     count = len(units)
@@ -44,11 +39,6 @@ def differences(sizes=None, core=None):
             text = mosfet_difference(instance, circuit.geometry(core.element(instance)), sized)
             if text:
                 out.append(f"{name}: {text}")
-    for instance, (name, factor) in circuit.SCALED.items():
-        text = mosfet_difference(instance, circuit.geometry(core.element(instance)),
-                                 scaled(sizes["devices"][name], factor))
-        if text:
-            out.append(f"{name} x{factor:g}: {text}")
     groups = {"Cc": ["xcc.xc"], "Cr": ["xea.xcr"], "Cd": ["xea.xcd"], "Rd": ["xea.xrd"]}
     for name, prefixes in groups.items():
         for prefix in prefixes:

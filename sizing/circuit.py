@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # circuit.py  core netlist as seen by the sizing
 # ----------------------------------------------------------------------------
-from sizing import characterise, constraints, measure, netlist
+from sizing import characterise, measure, netlist
 
 CIRCUITS = characterise.ROOT / "circuits"
 CORE_FILES = ["softstart", "ea", "driver", "pass", "miller", "divider", "core"]
@@ -14,12 +14,9 @@ VOUT = "VOUT"
 TRANSISTORS = {
     "MP": ["xpass.xmp"], "MS": ["xpass.xms"],
     "M1/M2": ["xea.xm1", "xea.xm2"], "M3/M4": ["xea.xm3", "xea.xm4"],
-    "M6": ["xea.xm6"], "M7": ["xea.xm7", "xea.xm7d", "xea.xm7r", "xea.xmrd"],
-    "MA1": ["xea.xma1"], "MA2": ["xea.xma2"], "MCM": ["xea.xmcm", "xea.xmrc"],
+    "M6": ["xea.xm6", "xea.xm6r"], "M7": ["xea.xm7", "xea.xm7d", "xea.xm7r"],
+    "MA1": ["xea.xma1"], "MA2": ["xea.xma2"], "MCM": ["xea.xmcm"],
 }
-
-# Instances drawn at a fixed multiple of a sized element's width and fingers
-SCALED = {"xea.xm6r": ("M6", constraints.REPLICA_WIDTH)}
 CAPACITORS = {"Cc": "xcc.xc", "Cr": "xea.xcr", "Cd": "xea.xcd", "Cf1": "xdrv.xcf", "Cf2": "xdrv.xcf"}
 RESISTORS = {"Rd": "xea.xrd"}
 
@@ -47,8 +44,8 @@ DIVIDER = ["xdiv.xrt", "xdiv.xrb"]
 
 # Wiring per net (F), from the extraction of the drawn core at this revision;
 # VOUT adds the top level's 200 fF
-WIRE = {"gate": 214e-15, "xea.n1": 21e-15, "VOUT": 479e-15, "xea.nrep": 501e-15,
-        "xea.nd": 221e-15, "xea.ld": 177e-15, "xea.lr": 83e-15, "vref_ss": 115e-15}
+WIRE = {"gate": 217e-15, "xea.n1": 24e-15, "VOUT": 479e-15, "xea.nrep": 456e-15,
+        "xea.nd": 235e-15, "xea.ld": 167e-15, "vref_ss": 115e-15}
 
 # Fixed figures of blocks outside the program, at tt (uA)
 BIAS_CORE = 8.0
@@ -214,7 +211,6 @@ class Circuit:
         out.update(sense_w=um(self.element("xpass.xms"), "w"),
                    sense_drain={load: sense[load]["sdrain"] for load in sense},
                    wire_nrep=self.wire("xea.nrep"), wire_nd=self.wire("xea.nd"), wire_ld=self.wire("xea.ld"),
-                   wire_lr=self.wire("xea.lr"),
                    reference_r=sum(unit.value() for unit in self.group("xss.xrs")) * measure.kit_over_formula(),
                    reference_c=sum(unit.value() for unit in self.group("xss.xcs")),
                    wire_ref=self.wire("vref_ss"),

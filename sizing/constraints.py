@@ -47,10 +47,6 @@ START_CHARGE_MAX = 20e-3
 CD_MAX = 50.0
 DRIVE_ERROR = 0.16
 SHARE_LOW = 1.1
-# The replica diode is 1.75 times M6's width, which holds the doublet's
-# inner return below -7 dB at 1.1 x the tail current, while the release's
-# overshoot keeps 13 mV (design notes, on the doublet's return replica)
-REPLICA_WIDTH = 1.75
 
 # Input offset, one sigma, against three sigma of twice the offset in 13 mV
 OFFSET_SIGMA_MAX = 2.2e-3
@@ -155,16 +151,15 @@ def branch_currents(point, load):
     load_reference = m("copy") * variable("r") * tail_reference + sense * m("a2") * variable("a2")
     return {"tail_reference": tail_reference, "tail": m("tail") * tail_reference,
             "tail_copy": m("tail") * tail_reference,
-            "load_reference": load_reference, "stage2": m("load") * load_reference,
-            "replica": m("copy") * variable("r") * tail_reference, "sense": sense}
+            "load_reference": load_reference, "stage2": m("load") * load_reference, "sense": sense}
 
 
 def quiescent(point):
     """Supply current at no load (uA), a posynomial."""
     c = branch_currents(point, "idle")
     fixed = point.fixed
-    return (c["tail_reference"] + c["tail"] + c["tail_copy"] + c["load_reference"] + c["stage2"]
-            + 2 * c["replica"] + c["sense"] + point.divider_current * 1e6 + fixed["bias_core"] + fixed["driver"])
+    return (c["tail_reference"] + c["tail"] + c["tail_copy"] + c["load_reference"] + 2 * c["stage2"]
+            + c["sense"] + point.divider_current * 1e6 + fixed["bias_core"] + fixed["driver"])
 
 
 # ----------------------------------------------------------------------------
@@ -191,7 +186,6 @@ def build(points, fits, at, calibration=None):
     w_pass, l_pass = variable("w_pass"), variable("l_pass")
     w1, l1, w3, l3 = variable("w1"), variable("l1"), variable("w3"), variable("l3")
     w6, l6, w7, l7 = variable("w6"), variable("l6"), variable("w7"), variable("l7")
-    w6r = REPLICA_WIDTH * w6
     cc, cd, rd, cf = variable("cc"), variable("cd"), variable("rd"), variable("cf")
 
     for point in points:
@@ -230,17 +224,14 @@ def build(points, fits, at, calibration=None):
             q1 = lambda q, i: dev(region("pair"), q, w1, l1, i, fixed["vsd1"], "M1")
             q3 = lambda q, i: dev(region("mirror"), q, w3, l3, i, fixed["vgs3"], "M3")
             q6 = lambda q, i: dev(region("amp"), q, w6, l6, i, vbat - fixed["vsg_pass"][load], "M6")
-            q6r = lambda q, i: dev(region("amp"), q, w6r, l6, i, fixed["vgs3"], "M6r")
+            q6r = lambda q, i: dev(region("amp"), q, w6, l6, i, fixed["vgs3"], "M6r")
             q7 = lambda q, i: dev(region("load"), q, w7, l7, i, fixed["vsg_pass"][load], "M7")
             gm1_lo, gm1_hi = q1("gm", half_lo), q1("gm", half_hi)
             gm6_lo, gm6_hi = q6("gm", s_lo), q6("gm", s_hi)
             gm3_lo, gm3_hi = q3("gm", half_lo), q3("gm", half_hi)
             g_out1 = q1("gds", half_hi) + q3("gds", half_hi)
             g_out2 = q6("gds", s_hi) + q7("gds", s_hi)
-            # the replica runs at the tail copy's current, r times the tail's
-            replica_per_tail = point.mirrors[("copy", load)] * variable("r") / point.mirrors[("tail", load)]
-            r_lo, r_hi = replica_per_tail * t_lo, replica_per_tail * t_hi
-            gm_replica_lo = q6r("gm", r_lo)
+            gm_replica_lo = q6r("gm", s_lo)
             branch_hi = rd_ohm + 1 / gm_replica_lo
 
             # fit regions
@@ -268,7 +259,7 @@ def build(points, fits, at, calibration=None):
 
             # high-frequency stage 1 impedance, a lower bound; the doublet
             # branch is Rd plus the replica's 1/gm
-            branch = condense(rd_ohm + 1 / q6r("gm", r_hi), at)
+            branch = condense(rd_ohm + 1 / q6r("gm", s_hi), at)
             z1 = state("z1", p, load)
             add(f"stage 1 impedance, 100 kHz [{tag}]", z1 * 1e6 * (g_out1 + 1 / branch))
             z1k = state("z1k", p, load)
@@ -320,7 +311,7 @@ def build(points, fits, at, calibration=None):
                 / q5("gm", tail_reference_lo))
             qc = lambda q, i: dev(region("mirror"), q, fixed["copy_w"], fixed["copy_l"], i, 0.7)
             add(f"tail copy pole >= 10 UGF [{tag}]",
-                POLE_RATIO * ugf_hi * TWO_PI * ((1 + 2 * variable("r")) * qc("cgs", tail_reference_hi)
+                POLE_RATIO * ugf_hi * TWO_PI * ((1 + variable("r")) * qc("cgs", tail_reference_hi)
                                                 + k(fixed["copy_c"]))
                 / qc("gm", tail_reference_lo))
 
@@ -332,9 +323,9 @@ def build(points, fits, at, calibration=None):
                     2 * fixed["doublet_voltage"] / (rd_ohm * gm1_lo * START_CHARGE_MAX))
 
             # rejection and gain
-            # No credit is taken for Cr. Its feed-forward now reaches GATE
-            # alone, since M7r hangs on a reference of its own (lr), but the
-            # bounds below keep it out and leave it as margin.
+            # No credit is taken for Cr. M7r shares the load's gate node with
+            # M7, so the feed-forward current also lifts the doublet's return
+            # and reaches the pull-down through n1, which cancels most of it.
             denominator = BETA * gm1_lo * gm6_lo
             add(f"gain at 1 kHz >= 100 gds of stage 2 [{tag}]",
                 GAIN_RATIO * g_out2 / (gm1_lo * gm6_lo * z1k * 1e6))
@@ -443,16 +434,10 @@ def small_signal(values, point, lookups, load):
     m1 = lambda q: look("pair", q, values["w1"], values["l1"], half, vsd1)
     m3 = lambda q: look("mirror", q, values["w3"], values["l3"], half, vgs3)
     m6 = lambda q: look("amp", q, values["w6"], values["l6"], stage2, vbat - vsg_pass)
-    replica = currents["replica"]
-    w6r = REPLICA_WIDTH * values["w6"]
-    vgs6r = look("amp", "vgs", w6r, values["l6"], replica, 0.7)
-    m6r = lambda q: look("amp", q, w6r, values["l6"], replica, vgs6r)
+    m6r = lambda q: look("amp", q, values["w6"], values["l6"], stage2, look("amp", "vgs", values["w6"],
+                                                                            values["l6"], stage2, 0.7))
     m7 = lambda q: look("load", q, values["w7"], values["l7"], stage2, vsg_pass)
     m7d = lambda q: look("load", q, values["w7"], values["l7"], reference, 1.0)
-    m7r = lambda q: look("load", q, values["w7"], values["l7"], replica, vbat - vgs6r)
-    m7rd = lambda q: look("load", q, values["w7"], values["l7"], replica, 1.0)
-    copy_w = values["r"] * fixed["copy_w"]
-    mrc = lambda q: look("mirror", q, copy_w, fixed["copy_l"], replica, vbat - 1.0)
     m5 = lambda q: look("load", q, fixed["tail_ref_w"], fixed["tail_ref_l"], currents["tail_reference"], 1.0)
     mc = lambda q: look("mirror", q, fixed["copy_w"], fixed["copy_l"], currents["tail_reference"], 0.7)
     scale_c = point.cap_scale
@@ -466,14 +451,12 @@ def small_signal(values, point, lookups, load):
     return {
         "gm1": m1("gm"), "g1": m1("gds") + m3("gds"), "gm3": m3("gm"), "gm6": m6("gm"),
         "gds6": m6("gds"), "gds7": m7("gds"), "gm7": m7("gm"), "gm7d": m7d("gm"), "gm_replica": m6r("gm"),
-        "gm7r": m7r("gm"), "gds7r": m7r("gds"), "gm_lr": m7rd("gm"),
         "gmp": mp("gm"), "gdsp": mp("gds"), "gm_sense": point.sense[load] * fixed["array_w"] / values["w_pass"] * mp("gm"),
         "gds_sense": look("pass", "gds", fixed["sense_w"], values["l_pass"], currents["sense"],
                           vbat - fixed["sense_drain"][load]),
         "gm_cascode": cascode_gm, "gmb_cascode": BODY * cascode_gm,
         "g_ld": sink("amp", 1.0, m("a2") * values["a2"] * currents["sense"])
                 + sink("mirror", fixed["copy_l"], m("copy") * values["r"] * currents["tail_reference"]),
-        "g_lr": sink("mirror", fixed["copy_l"], replica),
         "g_tail_reference": sink("amp", 1.0, m("a1") * values["a1"] * currents["sense"])
                             + sink("mirror", 2.0, currents["tail_reference"]),
         "c_n1": m1("cdb") + m1("cgd") + m3("cdb") + m3("cgd") + m6("cgs") + fixed["wire_n1"],
@@ -481,9 +464,8 @@ def small_signal(values, point, lookups, load):
         "c_mirror": 2 * m3("cgs") + m3("cdb") + m1("cdb") + m1("cgd"),
         "cg_vbat": mp("cgs") + m7("cdb") + m7("cgd") + fixed["gate_load_vbat"][load],
         "cg_ground": m6("cdb") + fixed["gate_load_ground"][load],
-        "c_ld_vbat": 2 * m7d("cgs") + m7d("cdb"), "cr": cc + fixed["wire_ld"],
-        "c_lr_vbat": 2 * m7rd("cgs") + m7rd("cdb"), "c_lr": mrc("cdb") + mrc("cgd") + fixed["wire_lr"],
-        "c_rep": m6r("cgs") + m6r("cdb") + m7r("cdb") + m7r("cgd") + fixed["wire_nrep"],
+        "c_ld_vbat": 3 * m7d("cgs") + m7d("cdb"), "cr": cc + fixed["wire_ld"],
+        "c_rep": m6r("cgs") + m6r("cdb") + m7("cdb") + m7("cgd") + fixed["wire_nrep"],
         "c_nd": fixed["wire_nd"],
         "gds5": m5("gds"), "cgs1": (1 - PAIR_WELL_SHARE) * m1("cgs"), "gmb1": BODY * m1("gm"),
         "c_ref_vbat": PAIR_WELL_SHARE * m1("cgs"),
@@ -496,16 +478,15 @@ def small_signal(values, point, lookups, load):
         "cf": values["cf"] * 1e-12 * scale_c, "rd": values["rd"] * 1e3 * point.rd_scale,
         "p_sense": fixed["sense_gm"][load] / sense_c,
         "p_tail": min(m5("gm") / (3 * m5("cgs") + fixed["tail_ref_c"]),
-                      mc("gm") / ((1 + 2 * values["r"]) * mc("cgs") + fixed["copy_c"])),
+                      mc("gm") / ((1 + values["r"]) * mc("cgs") + fixed["copy_c"])),
         "tail_share": m("a1") * values["a1"], "load_share": m("a2") * values["a2"],
-        "copy": m("copy") * values["r"], "replica_copy": m("copy") * values["r"],
-        "tail_mirror": m("tail"), "load_mirror": m("load"),
+        "copy": m("copy") * values["r"], "tail_mirror": m("tail"), "load_mirror": m("load"),
         "g_divider": point.divider_current / VOUT,
         "wire_vout": fixed["wire_vout"],
         "vsg_pass": vsg_pass, "vsd1": vsd1, "vgs3": vgs3, "vgs6": vgs6, "vsg1": vsg1,
         "vdsat1": m1("vdsat"), "vdsat3": m3("vdsat"), "vdsat6": m6("vdsat"), "vdsat7": m7("vdsat"),
         "tail": currents["tail"], "stage2": stage2, "tail_reference": currents["tail_reference"],
-        "load_reference": reference, "replica": replica, "sense": currents["sense"],
+        "load_reference": reference, "sense": currents["sense"],
         "share_ratio": (m("load") * (m("copy") * values["r"] * m("a1") * values["a1"] + m("a2") * values["a2"]))
                        / (m("a1") * m("tail") * values["a1"] * m6("gm") / (2 * m3("gm"))),
         "offset": math.sqrt(2 * AVT["sg13_hv_pmos"] ** 2 / (values["w1"] * values["l1"])
@@ -515,16 +496,14 @@ def small_signal(values, point, lookups, load):
 
 
 def network(e, s, cload, supply):
-    """Node voltages (n1, gate, vout, ld, nrep, tail, ref, lr) for a test source.
+    """Node voltages (n1, gate, vout, ld, nrep, tail, ref) for a test source.
 
     supply False: loop opened at the divider, unit test voltage into VFB
     through the divider, VBAT grounded; supply True: loop closed, unit
     ripple on VBAT. The sense finger feeds the tail and load references
     through the sense diode, and the tail reaches the pull-down through the
-    stage 1 mirror level. The replica M7r takes its gate from its own
-    diode on lr, fed by a copy of the tail alone, so it carries the tail's
-    share of the sense current but not the load's, and Cr on ld drives
-    GATE alone.
+    stage 1 mirror level. M7 and the replica M7r share the load's gate node,
+    so Cr drives the doublet's return as well as GATE.
 
     The pair's wells sit on VBAT, so the tail follows VBAT by the pair's
     body transconductance, and through its junctions and the tail source.
@@ -548,7 +527,6 @@ def network(e, s, cload, supply):
     # the pull-down at DC with the loop open and hardly once n1 is held
     mirror_per_sense = sense * tail * e["tail_mirror"] / (2 * e["gm3"])
     up_per_sense = sense * (e["load_share"] + e["copy"] * tail)
-    replica_per_sense = sense * e["replica_copy"] * tail
     # the cascode's source follows VBAT by its own body effect, which eases
     # the finger's VSD swing when the finger runs near triode at a low VBAT
     follow = e["gm_cascode"] + e["gmb_cascode"] + e["gds_sense"]
@@ -556,10 +534,8 @@ def network(e, s, cload, supply):
     gds_sense = e["gds_sense"] * e["gm_cascode"] / follow
     mirror_level = e["g1"] * gm_sense * mirror_per_sense
     load_reference = gm_sense * up_per_sense
-    replica_reference = gm_sense * replica_per_sense
     y_ld = e["gm7d"] + e["g_ld"] + s * (e["c_ld_vbat"] + e["cr"])
-    y_lr = e["gm_lr"] + e["g_lr"] + s * (e["c_lr_vbat"] + e["c_lr"])
-    y_rep = e["gm_replica"] + e["gds7r"] + s * e["c_rep"]
+    y_rep = e["gm_replica"] + e["gds7"] + s * e["c_rep"]
     # tail and reference: the tail's common mode leaks into n1 only past the
     # mirror's pole
     gm_pair = e["gm1"]
@@ -568,17 +544,16 @@ def network(e, s, cload, supply):
     y_ref = e["g_ref"] + s * (e["c_ref"] + e["cgs1"])
     matrix = np.array([
         [e["g1"] + s * e["c_n1"] + y11 + s * e["cgd6"], -s * e["cgd6"] + mirror_level, 0, 0, y12,
-         -mirror_leak, -gm1, 0],
+         -mirror_leak, -gm1],
         [e["gm6"] - s * e["cgd6"],
          e["gds6"] + e["gds7"] + s * (e["cg_vbat"] + e["cg_ground"] + e["cgd6"]) + miller,
-         -miller, e["gm7"], 0, 0, 0, 0],
-        [0, e["gmp"] - miller, e["gdsp"] + e["g_divider"] + s * c_out + miller, 0, 0, 0, 0, 0],
-        [0, -load_reference, 0, y_ld, 0, 0, 0, 0],
-        [y12, 0, 0, 0, y_rep + y22, 0, 0, e["gm7r"]],
-        [0, 0, 0, 0, 0, y_tail, -(gm_pair + s * e["cgs1"]), 0],
-        [0, 0, 0, 0, 0, -s * e["cgs1"], y_ref, 0],
-        [0, -replica_reference, 0, 0, 0, 0, 0, y_lr]], dtype=complex)
-    source = np.zeros(8, dtype=complex)
+         -miller, e["gm7"], 0, 0, 0],
+        [0, e["gmp"] - miller, e["gdsp"] + e["g_divider"] + s * c_out + miller, 0, 0, 0, 0],
+        [0, -load_reference, 0, y_ld, 0, 0, 0],
+        [y12, 0, 0, e["gm7"], y_rep + y22, 0, 0],
+        [0, 0, 0, 0, 0, y_tail, -(gm_pair + s * e["cgs1"])],
+        [0, 0, 0, 0, 0, -s * e["cgs1"], y_ref]], dtype=complex)
+    source = np.zeros(7, dtype=complex)
     feedback = gm_pair + s * e["cgs1"]
     if supply:
         matrix[0, 2] += BETA * gm1
@@ -591,16 +566,13 @@ def network(e, s, cload, supply):
         source[2] = e["gmp"] + e["gdsp"] + s * e["cdb_pass"]
         source[3] = e["gm7d"] + s * e["c_ld_vbat"] - sense_supply * up_per_sense
         # the tail reference sits one VSG below VBAT, so its sinks' output
-        # conductance draws a supply current that the tail and both tail
-        # copies follow
+        # conductance draws a supply current that the tail and the load copy
         reference = e["g_tail_reference"] / (1 + s / e["p_tail"])
         source[0] += e["g1"] * reference * e["tail_mirror"] / (2 * e["gm3"])
         source[3] -= reference * e["copy"]
-        source[4] = e["gm7r"] + e["gds7r"]
+        source[4] = e["gm7"] + e["gds7"]
         source[5] = 2 * e["gmb1"] + e["gds5"] + s * e["c_tail_vbat"]
         source[6] = s * e["c_ref_vbat"]
-        source[7] = (e["gm_lr"] + s * e["c_lr_vbat"] - sense_supply * replica_per_sense
-                     - reference * e["replica_copy"])
     else:
         source[0] = -BETA * gm1
         source[5] = BETA * feedback
@@ -675,7 +647,7 @@ def calibration(values, points, fits, lookups):
                 "M1": ("pair", values["w1"], values["l1"], half, fixed["vsd1"]),
                 "M3": ("mirror", values["w3"], values["l3"], half, fixed["vgs3"]),
                 "M6": ("amp", values["w6"], values["l6"], stage2, vbat - fixed["vsg_pass"][load]),
-                "M6r": ("amp", REPLICA_WIDTH * values["w6"], values["l6"], currents["replica"], fixed["vgs3"]),
+                "M6r": ("amp", values["w6"], values["l6"], stage2, fixed["vgs3"]),
                 "M7": ("load", values["w7"], values["l7"], stage2, fixed["vsg_pass"][load]),
             }
             for label, (role, w, l, current, vds) in devices.items():

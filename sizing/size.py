@@ -72,8 +72,7 @@ def levels(point, lookups, values, core):
             vgs3 = look("mirror", "vgs", values["w3"], values["l3"], half, 0.7)
             stage2 = currents["stage2"]
             vgs6 = look("amp", "vgs", values["w6"], values["l6"], stage2, vbat - vsg_pass)
-            replica = look("amp", "vgs", constraints.REPLICA_WIDTH * values["w6"], values["l6"],
-                           currents["replica"], 0.7)
+            replica = look("amp", "vgs", values["w6"], values["l6"], stage2, 0.7)
             out["vsd1"] = constraints.VREF + vsg1 - max(vgs3, vgs6)
             out["vgs3"] = vgs3
             out["tail_vdsat"] = look("load", "vdsat", rw, rl, currents["tail"], 1.0)
@@ -320,15 +319,13 @@ def write(path, devices, elements, values, rounded_values, constraint_set, slack
     rows = [("element", "type", "W um", "L um", "ng", "instances", "binding constraint")]
     for name, size in devices.items():
         reason = "; ".join(binding(values, constraint_set, OWNERS[name]))
-        instances = circuit.TRANSISTORS[name] + [f"{path}(x{factor:g})" for path, (owner, factor)
-                                                 in circuit.SCALED.items() if owner == name]
         rows.append((name, kinds[name], f"{size['w']:.3f}", f"{size['l']:.3f}", str(size["ng"]),
-                     ",".join(instances), reason))
+                     ",".join(circuit.TRANSISTORS[name]), reason))
     lines += table(rows)
 
     lines += ["", "The transistors below are read from the netlist and not set by the sizing.", ""]
     rows = [("instance", "type", "W um", "L um", "ng", "role")]
-    sized = {path for name in devices for path in circuit.TRANSISTORS[name]} | set(circuit.SCALED)
+    sized = {path for name in devices for path in circuit.TRANSISTORS[name]}
     for instance, (element, _) in core.devices.items():
         if element.kind != "mosfet" or instance in sized:
             continue
@@ -417,15 +414,12 @@ def write(path, devices, elements, values, rounded_values, constraint_set, slack
               " area tie-break.",
               "The gate charge of the 0 to 10 mA edge, (Cc + Cg) dVSG / (N Cf D) <= 1 with N = 16 and",
               "D = 160 mV, credits the transient driver alone, so stage 2's share of the charge is margin.",
-              "Cr is taken equal to Cc and no rejection is credited to it. M7r takes its gate from a",
-              "reference of its own (lr), so Cr's feed-forward reaches GATE alone, but the bounds keep",
-              "it out as margin; the predicted figures carry it through the network.",
-              f"The replica diode xm6r is {constraints.REPLICA_WIDTH:g} x M6 and runs at the tail copy's"
-              " current, r x the tail's.",
+              "Cr is taken equal to Cc and no rejection is credited to it, because M7r shares its node",
+              "and returns most of the feed-forward through the doublet and n1.",
               f"The n1 pole is held at {constraints.N1_POLE_RATIO:g} x UGF, not 10 x, and the phase-margin"
               " rows carry its lag.",
-              "The doublet start-up charge takes V(n1) as the level step between n1 and the replica node.",
-              "The replica diode runs near half M6's current density at no load, so Cd holds that step.",
+              "The doublet start-up charge takes V(n1) as the level step between n1 and the replica node,",
+              "because Cd returns to the replica and holds no charge in regulation.",
               f"Held fixed: bias core {circuit.BIAS_CORE:g} uA and driver standby {circuit.DRIVER_STANDBY * 1e6:g} uA"
               " at tt, bias scale T / R(rppd), wiring per net from the drawn core.",
               "Limits that cannot all be met carry a slack each; the misses are listed below."]

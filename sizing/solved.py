@@ -8,15 +8,13 @@ import shutil
 import subprocess
 import sys
 
-from sizing import characterise, check, circuit, size
+from sizing import characterise, circuit, size
 
 FOLDER = characterise.ROOT / "build" / "sizing_solved"
 BENCHES = ("loop", "psrr")
 FIGURES = ("vout_op_v", "ugf_hz", "phase_margin_deg", "rejection_1k_db", "rejection_100k_db")
-EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6",
-            "xm7": "M7", "xm7d": "M7", "xm7r": "M7", "xmrd": "M7", "xma1": "MA1", "xma2": "MA2",
-            "xmcm": "MCM", "xmrc": "MCM"}
-EA_SCALED = {path.split(".")[-1]: entry for path, entry in circuit.SCALED.items()}
+EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6", "xm6r": "M6",
+            "xm7": "M7", "xm7d": "M7", "xm7r": "M7", "xma1": "MA1", "xma2": "MA2", "xmcm": "MCM"}
 
 
 def mosfet(tokens, sized):
@@ -31,7 +29,7 @@ def patch(text, sizes):
     """Schematic cells with the solved sizes and the wiring the sizing assumes."""
     devices, passives = sizes["devices"], sizes["passives"]
     wires = {"wealdo_ea": [("n1", "xea.n1"), ("nrep", "xea.nrep"), ("nd", "xea.nd"), ("ld", "xea.ld"),
-                           ("lr", "xea.lr"), ("GATE", "gate")],
+                           ("GATE", "gate")],
              "wealdo_pass": []}
     out, cell = [], None
     for line in text.splitlines():
@@ -48,9 +46,6 @@ def patch(text, sizes):
             cell = None
         elif cell == "wealdo_ea" and name in EA_ROLES:
             line = mosfet(tokens, devices[EA_ROLES[name]])
-        elif cell == "wealdo_ea" and name in EA_SCALED:
-            owner, factor = EA_SCALED[name]
-            line = mosfet(tokens, check.scaled(devices[owner], factor))
         elif cell == "wealdo_ea" and re.fullmatch(r"xrd\d+", name):
             # the whole string is written in place of the first unit, since
             # the solved string can hold more units than the netlist's

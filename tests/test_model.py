@@ -21,15 +21,13 @@ C_OUT = 1e-10
 
 def open_loop_elements():
     e = {key: 0.0 for key in (
-        "gm1", "g1", "gm3", "gm6", "gds6", "gds7", "gm7", "gm7d", "gm_replica", "gm7r", "gds7r", "gm_lr",
-        "gmp", "gdsp", "gm_sense", "gds_sense", "gm_cascode", "gmb_cascode", "g_ld", "g_lr",
-        "g_tail_reference", "c_n1", "cgd6", "pair_tau", "c_mirror", "cg_vbat", "cg_ground", "c_ld_vbat", "cr",
-        "c_lr_vbat", "c_lr", "c_rep", "c_nd", "cgd_pass", "cdb_pass", "cc", "cd", "cf", "rd", "p_sense",
-        "p_tail", "tail_share", "load_share", "copy", "replica_copy", "tail_mirror",
+        "gm1", "g1", "gm3", "gm6", "gds6", "gds7", "gm7", "gm7d", "gm_replica", "gmp", "gdsp", "gm_sense",
+        "gds_sense", "gm_cascode", "gmb_cascode", "g_ld", "g_tail_reference", "c_n1", "cgd6", "pair_tau",
+        "c_mirror", "cg_vbat", "cg_ground", "c_ld_vbat", "cr", "c_rep", "c_nd", "cgd_pass", "cdb_pass", "cc",
+        "cd", "cf", "rd", "p_sense", "p_tail", "tail_share", "load_share", "copy", "tail_mirror",
         "load_mirror", "g_divider", "wire_vout", "gds5", "cgs1", "gmb1", "c_ref_vbat", "c_tail",
         "c_tail_vbat", "g_ref", "c_ref")}
-    e.update(gm1=1e-5, g1=1e-6, gm3=3e-5, gds7=1e-7, gm7=1e-4, gm7d=1e-4, gm_replica=1e-4, gds7r=1e-7,
-             gm7r=1e-4, gm_lr=1e-4, gmp=0.035, gdsp=GDSP,
+    e.update(gm1=1e-5, g1=1e-6, gm3=3e-5, gds7=1e-7, gm7=1e-4, gm7d=1e-4, gm_replica=1e-4, gmp=0.035, gdsp=GDSP,
              gm_cascode=1e-4, rd=1e5, cd=1e-11, p_sense=1e9, p_tail=1e8, g_divider=G_DIVIDER, g_ref=1e-5,
              gds5=1e-8)
     return e
@@ -176,31 +174,6 @@ def test_devices_needs_the_core():
 def test_roles_name_what_is_missing():
     parts, _ = core.devices(NETLIST)
     with pytest.raises(core.CoreError, match="no device found for MP"):
-        core.roles(parts)
-
-
-def role_netlist(replica_gate="xea_lr"):
-    """A flat core with one device per role, as the extraction names its nets."""
-    lines = [".subckt wealdo_core VBAT VSS"]
-    for k, (role, (model, gate, channel)) in enumerate(core.ROLES.items()):
-        drain, source = sorted(channel)
-        if role == "M7R":
-            gate = replica_gate
-        lines.append(f"X{k} {drain} {gate} {source} VSS {model} w=1u l=1u")
-    return "\n".join(lines + [".ends wealdo_core", ""])
-
-
-def test_roles_find_the_replica_on_its_own_reference():
-    parts, _ = core.devices(role_netlist())
-    found = core.roles(parts)
-    assert {role: len(devices) for role, devices in found.items()} == {role: 1 for role in core.ROLES}
-    assert found["M7R"][0].nets[1] == "xea_lr"
-    assert found["MRC"][0].nets[1] == "xea_ncp" and found["MRD"][0].nets[1] == "xea_lr"
-
-
-def test_roles_refuse_the_replica_on_the_load_reference():
-    parts, _ = core.devices(role_netlist("xea_ld"))
-    with pytest.raises(core.CoreError, match="M7R"):
         core.roles(parts)
 
 

@@ -185,7 +185,6 @@ TWO_POLE = {
     "gm1": 10e-6, "g1": 1e-9, "rd": 100e3, "cd": 1.0, "c_nd": 0.0, "c_n1": 0.0, "cgd6": 0.0,
     "c_mirror": 0.0, "gm3": 1.0, "gm6": 20e-6, "gds6": 10e-9, "gds7": 0.0, "gm7": 0.0, "gm7d": 1.0,
     "gm_replica": 1.0, "c_rep": 0.0, "c_ld_vbat": 0.0, "cr": 0.0,
-    "gm7r": 0.0, "gds7r": 0.0, "gm_lr": 1.0, "g_lr": 0.0, "c_lr_vbat": 0.0, "c_lr": 0.0, "replica_copy": 0.0,
     "gmp": 1e-3, "gdsp": 10e-6, "g_divider": 50e-6, "cc": 10e-12, "cgd_pass": 0.0, "cdb_pass": 0.0,
     "cg_vbat": 2e-12, "cg_ground": 0.0, "cf": 0.0, "wire_vout": 0.0,
     "gm_sense": 0.0, "gds_sense": 0.0, "p_sense": 1.0, "p_tail": 1.0, "tail_share": 0.0,
@@ -338,7 +337,7 @@ def test_core_netlists_read():
     assert 1000 <= values["w_pass"] <= 3000
     assert values["i1"] > 0 and values["a1"] > 0 and values["r"] >= 1.0
     nets = {net for _, _, nets in netlist.resolve(core.cells, circuit.CORE) for net in nets}
-    assert {"gate", "VOUT", "xea.n1", "xea.ld", "xea.lr", "xea.nrep"} <= nets
+    assert {"gate", "VOUT", "xea.n1", "xea.ld", "xea.nrep"} <= nets
 
 
 # ----------------------------------------------------------------------------
@@ -363,8 +362,8 @@ def test_check_flags_a_passive_unit_group():
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the netlists do not carry the solved sizes yet; sizing.check lists 22 differing core elements,"
-    " for example MP at W 1000 L 0.5 against W 3000 L 0.45 and M1/M2 at W 16 L 4 against W 19.91 L 2.395"))
+    "the netlists do not carry the solved sizes yet; sizing.check lists 20 differing core elements,"
+    " for example MP at W 1000 L 0.5 against W 3000 L 0.45 and M1/M2 at W 16 L 4 against W 40.65 L 1.385"))
 def test_netlist_carries_solved_sizes():
     found = check.differences()
     assert not found, "\n".join(found)
@@ -456,8 +455,8 @@ def test_sizing_agrees_with_transistors(transistor_runs, quantity):
 @pytest.mark.parametrize("quantity", [
     "ugf",
     pytest.param("pm", marks=pytest.mark.xfail(strict=True, reason=(
-        "the model misses lag above 1 MHz: at tt, 3.6 V and 10 mA it gives 73.3/67.4 deg against"
-        " 67.9/62.0 deg of the extracted core (50/200 pF); at no load 79.6/71.2 against 79.1/69.7 deg"))),
+        "the model misses lag above 1 MHz: at tt, 3.6 V and 10 mA it gives 73.5/67.8 deg against"
+        " 68.1/62.4 deg of the extracted core (50/200 pF); at no load 78.9/69.3 against 78.4/67.7 deg"))),
     "rejection_100k",
 ])
 def test_model_at_netlist_sizes_agrees_with_transistors(transistor_runs, quantity):
@@ -504,16 +503,7 @@ def solved_rows(runs, load, quantity):
 # The runs seed their operating point from a sweep of the load and fail on
 # ngspice's transient fallback (benches/seeded_op.py), so a pass is a
 # converged operating point.
-FALLBACK = ("the loop deck's load sweep on the solved sizes at 10 mA reaches its first point only by"
-            " ngspice's transient operating point, so the run prints no figures; before the script read"
-            " the fallback note on standard error it passed unseen")
-
-
-@pytest.mark.parametrize("quantity", [
-    pytest.param("ugf", marks=pytest.mark.xfail(strict=True, reason=FALLBACK)),
-    pytest.param("pm", marks=pytest.mark.xfail(strict=True, reason=FALLBACK)),
-    "rejection_100k",
-])
+@pytest.mark.parametrize("quantity", ["ugf", "pm", "rejection_100k"])
 def test_solved_sizes_agree_at_10_ma(solved_runs, quantity):
     rows = solved_rows(solved_runs, "full", quantity)
     assert rows and not misses(rows), "\n".join(misses(rows))
