@@ -437,8 +437,10 @@ that small, the 1.9 fF from VOUT to the soft-start output on the first
 extraction, and later 0.67 fF, was enough to tip the pair to the right half
 plane at 2.2 V, which is why moving the reference's track beside VSS and
 taking that capacitor off changed the crossing without removing it. Holding
-the reference, the sense cascode, VBAT or xma1 left it in place. The
-replica now copies the tail alone (note 34), and no point crosses.
+the reference, the sense cascode, VBAT or xma1 left it in place. A replica
+that copies the tail alone removes every crossing but fails the self-test
+(note 34), so the replica still follows the load reference, and the
+crossing stands on the pending list.
 
 Taking the extracted capacitors off n1 (72 fF in all) raises the phase
 margin at tt, 2.2 V, 10 mA from 58.9 to 69.5 degrees, most of the 12.5
@@ -552,7 +554,7 @@ and the reference coupling removed they stayed. The model placed the pair
 in the local loop through the sense finger, the load reference and the
 doublet, with damping near zero, and the transistor runs of note 34
 confirmed it: the loop closes through the return replica that shared the
-load reference. Which side of the axis the pair lay on was set by small
+load reference. Which side of the axis the pair lies on is set by small
 differences, the reference coupling among them (note 27).
 
 32 The driver's pull-up against the soft-start
@@ -663,11 +665,18 @@ note 35's driver, and the rest with both.
    * - a 1.1x tail copy, xm6r 2x
      - -7.5 dB
      - 192.5 mV
-     - five corners; the overshoot peaks 2.4 to 2.8 us after the edge
-   * - a 1.1x tail copy, xm6r 1.75x (kept)
+     - five corners; phase margin 54.1 degrees, no crossing at 40 points,
+       rejection at 100 kHz 34.5 dB; the overshoot peaks 2.4 to 2.8 us
+       after the edge
+   * - a 1.1x tail copy, xm6r 1.75x
      - -7.3 dB
      - 186.7 mV
-     - fast_cold and slow for the ratio, fast and slow_hot for the step
+     - fast_cold and slow for the ratio, fast and slow_hot for the step;
+       the self-test fails at every corner
+   * - as the last, with Rd doubled and Cd halved
+     - -7.9 dB
+     - 176.1 mV
+     - phase margin 20.9 degrees at slow, 3.6 V, 10 mA, 200 pF
 
 The return ratio follows the share of n1's small-signal movement that
 nrep copies. A tail copy carries only the tail's share of the sense
@@ -682,10 +691,24 @@ still 7 mV high 38 us after it (the load_step deck rerun with n1, nd and
 nrep saved). The release's overshoot and the inner return ratio therefore
 trade against each other through xm6r's width.
 Each of these runs is ``signoff sim signoff/wealdo.toml inner_loop`` and
-``load_step`` at the corners named, on a copy of the project with the
-change. The kept replica is xmrc, a 1.1x copy of the tail from the tail
-copy diode, into its own diode xmrd, with xm7r copying xmrd and xm6r at
-1.75 times xm6's width.
+``load_step`` at the corners named (loop, psrr and system where named), on
+a copy of the project with the change. The replica of twice xm6's width
+(a 1.1x copy of the tail from the tail copy diode into a diode of its own,
+which xm7r copies) met every loop, rejection and load-step row at the five
+corners, and the rejection at 100 kHz rose from 24.1 to 34.5 dB, because
+Cr's feed-forward no longer returned through the doublet. At 1.75 times
+xm6's width, chosen for more overshoot margin, the self-test failed at all
+five corners (``signoff sim
+signoff/wealdo.toml system``): after the test load's release VOUT was still
+at 1.31 to 1.34 V at the sequencer's last sample, 10 us later, above the
+window's 1.265 V, for the slow settling described above. With the replica
+on the load reference the same run passes at every corner (VOUT at most
+1.241 V). Doubling Rd with Cd halved, to move the same charge with half
+the current, doubled stage 1's gain above the doublet and took the phase
+margin to 20.9 degrees. The replica was therefore returned to the load
+reference, and the rows loop_crossings and inner_return_ratio stand on the
+pending list with these attempts. A larger stage 1 tail at no load, which
+moves Cd's charge faster, was not tried.
 
 35 The driver's pull-up ran past the no-load gate level
 ======================================================
@@ -743,7 +766,30 @@ with the stop at 1x, 1.024 and 1.483 V; a separate supply-rise pull-up with
 to VOUT shunts such a capacitor, because the input's impedance is about 70
 kohm at 0.5 uA, so its current reaches the mirror only after hundreds of
 nanoseconds, and the capacitors cost 10 to 20 mV of undershoot. None was
-kept. The rows line_step_low and line_step_high stand on the pending list.
+kept.
+
+The waveforms then showed that Cc's current is not the main cause. In the
+first 0.2 to 0.3 us of the up-step GATE lags VBAT by up to 26 mV (VSG from
+0.586 to 0.612 V at tt, 2.2 V, no load), because its source current comes
+through Cr, xm7d and xm7 from a 1.1 uA bias, so the pass device runs near
+twice its no-load current and VOUT climbs at about 0.7 V/us. A sink of Cx
+dVBAT/dt from VOUT (Cx 2 to 3 pF into a diode biased at 2 to 3 uA, mirrored
+5 to 10 times, the bias returned by a matched source) moved the no-load
+peak only from 1.480 to 1.455 V and the low from 0.938 to 0.936 V at tt,
+2.2 V, because the loop cancels it. A feed-forward into GATE (2 pF from a
+node fd to VSS, a PMOS diode at 3 uA, a x5 PMOS output into GATE and a
+matched 15 uA sink) gave 1.074 and 1.272 V there, and on the extracted core
+at the five corners 1.015 to 1.095 V low and 1.221 to 1.333 V high, still
+missing at every corner low and by 8 to 13 mV high at fast and slow_hot;
+it cost 23 uA of quiescent current (107.4 uA at tt) and 6.7 dB of rejection
+at 1 kHz (50.8 dB at slow_hot, 3.6 V), while the rejection at 100 kHz rose
+from 24.1 to 32.7 dB. It was not fitted. At 10 mA the down-step's loss
+has another cause: the pass device's VSD falls by 1 V, and its output
+conductance loses current faster than the loop raises VSG by the 7.6 mV
+that the lower supply needs. These runs are ``signoff sim
+signoff/wealdo.toml line_step``, psrr, loop, load_step and quiescent at
+the corners named, on a copy of the project with the change. The rows
+line_step_low and line_step_high stand on the pending list.
 
 37 The stage 1 output's wiring
 ==============================
@@ -793,4 +839,11 @@ standard output, and ngspice writes it to the standard error. In a trial
 drawing of note 37, six 2.2 V, 10 mA points fell back in their load sweep
 to a wrong state (the driver's timer at 2.06 V, VOUT 1.10 V) and only the
 deck's later check, VOUT more than 10 mV from 1.2 V, stopped them. The
-script now reads both streams.
+script now reads both streams. With that, the load sweep at slow_hot, 2.2
+V, 10 mA failed in the psrr, inner_loop and model benches: the sweep's
+first point, at no load from the reference sweep's own last point as
+nodesets, needs the fallback (gmin and source stepping both fail there),
+although the sweep then converges point by point to a regulating state.
+A sweep now prints whether it fell back (NAME_transient_op) and goes on,
+because its last point only seeds the deck; the deck's own operating point
+must converge without the fallback, and the deck checks VOUT.
