@@ -23,7 +23,8 @@ the tester drives through a soft-start RC. A sense finger of the pass array
 raises the amplifier's tail and its stage 2 load with load current, so the
 unity-gain frequency rises from about 0.2 MHz at no load to 2 to 5 MHz at
 10 mA. A transient gate driver fed by capacitors from VOUT slews the gate on
-fast load edges and idles otherwise. A beta-multiplier reference with a
+fast load edges and idles otherwise; one side at a time drives the gate, and
+the pull-up lets go near the no-load pass current. A beta-multiplier reference with a
 start-up branch biases the amplifier and holds the gate at VBAT until it
 runs.
 
@@ -101,9 +102,11 @@ slow_hot   ss       2.2     105    wcs
 fast_cold  ff       3.6     -40    bcs
 =========  =======  ======  =====  ========
 
-One row is not met, and it stands on the open-item list of section 9: the
-soft-start time constant at the bcs corners. The stretch row of rejection at
-100 kHz gates nothing.
+The rows not met stand on the open-item list of section 9: the soft-start
+time constant at the bcs corners, the loop's -180 degree crossings below
+the UGF at 10 mA with the inner return ratio behind them, and the output
+on a 1 V supply step in 1 us. The stretch row of rejection at 100 kHz gates
+nothing.
 
 5 Self-test
 ===========
@@ -175,8 +178,8 @@ plots``, which runs ``signoff sim signoff/wealdo.toml startup --corner tt``).
 
 The response to a 0 to 10 mA load step with 1 us edges into 50 pF is shown
 below (extracted core, ``signoff sim signoff/wealdo.toml load_step --corner
-tt`` through ``make plots``, VBAT 3.6 V). The driver rings for about 1 us on the
-release; no row gates it.
+tt`` through ``make plots``, VBAT 3.6 V). The release ends without a swing
+below the settled output (row release_counter_swing).
 
 .. image:: figures/load_step.png
 
@@ -201,7 +204,9 @@ The loop gain, broken at VSENSE with every next stage in place, is shown
 below at no load and 10 mA (extracted core, ``signoff sim
 signoff/wealdo.toml loop --corner tt --at vdd=3.6`` through ``make plots``).
 At 10 mA the phase crosses -180 degrees near 2 to 6 kHz, where the loop
-gain is still near 80 dB; the closed loop is stable there.
+gain is still near 80 dB, through the inner loop of the doublet's return
+replica; the closed loop is stable there, and the crossing stands on the
+open-item list.
 
 .. image:: figures/loop_gain.png
 
@@ -220,7 +225,7 @@ transient.
 ---------------
 
 The drawn core (soft-start, amplifier, driver, pass array, Miller
-capacitor, divider) is 332 by 442 um (``make figures``). It passes the kit's
+capacitor, divider) is 334 by 448 um (``make figures``). It passes the kit's
 DRC and LVS in ``signoff run signoff/core.toml``.
 
 .. image:: figures/core_layout.png
@@ -269,7 +274,17 @@ ms ramp (rows startup_dark and ramp_dark), and the output peak stays below
 held off for 15 to 55 us after BIAS_OK, so that it does not fight the loop
 while the soft-start lifts VOUT.
 
-8.2 Corner crossings
+8.2 Supply steps
+----------------
+
+A step of VBAT by 1 V in 1 us, up and back, at either end of the battery
+range takes VOUT outside 1.08 to 1.32 V: {{LINE_DS}} (``signoff sim
+signoff/wealdo.toml line_step``, extracted core, 50 pF). The gate lags VBAT
+for the first few hundred nanoseconds of the rise, and the Miller
+capacitor moves about 10 pC into or out of VOUT, which the pass device at
+no load cannot shed.
+
+8.3 Corner crossings
 --------------------
 
 Each block's shortest bench was run once at the crossings that the five
@@ -277,8 +292,8 @@ corners miss (slow process with bcs passives, fast with wcs, fast and hot at
 2.2 V, slow and cold at 3.6 V, typical at -40 and 105 C), with
 ``signoff sim crossings/crossings.toml BENCH --corner NAME``. Every row holds
 there except the soft-start time constant at the two crossings with bcs
-passives (1.88 to 1.97 us against 2 to 3 us). README, section 3, gives each
-run.
+passives (1.88 to 1.97 us against 2 to 3 us). doc/crossings.rst gives each
+run and the revision it was made on.
 
 9 Open items
 ============
@@ -286,13 +301,20 @@ run.
 The items below stand on the project's open-item list, signoff/pending,
 which CI prints.
 
-================  ==============================================================
-Item              State
-================  ==============================================================
-softstart_tau     1.88 us at fast_cold against 2 to 3 us; the passive corners
-                  alone span the whole window (design notes)
-sizing_netlist    the netlists keep their simulated sizes, because the geometric
-                  program over five corners is infeasible as posed
-kit_deck_holes    two holes in the kit's DRC deck, checked by the project's own
-                  rules script instead
-================  ==============================================================
+==================  ============================================================
+Item                State
+==================  ============================================================
+softstart_tau       1.88 us at fast_cold against 2 to 3 us; the passive corners
+                    alone span the whole window; out of reach after three
+                    recorded attempts (design notes)
+loop_crossings      {{CROSS_DS}} loop points at 10 mA cross -180 degrees below the
+                    UGF, through the doublet's return replica
+inner_return_ratio  {{INNER_DS}} dB against -6 dB at 10 mA; a replica without the
+                    load's share failed the self-test (design notes)
+line_step_low,      the 1 V supply step in 1 us takes VOUT outside 1.08 to 1.32 V
+line_step_high      (section 8.2)
+sizing_netlist      the geometric program now meets its budgets, but the netlists
+                    keep their simulated sizes
+kit_deck_holes      two holes in the kit's DRC deck, checked by the project's own
+                    rules script instead
+==================  ============================================================

@@ -194,18 +194,17 @@ below.
        3.6); row loop_gain_positive met. 16 of the 40 points, all at 10 mA,
        still cross -180 degrees once, between 1.8 and 6.3 kHz with about 80
        dB of loop gain there: a pair of right-half-plane poles of the opened
-       loop, from a loop through the reference input behind the soft-start's
-       264 kohm that the break at VSENSE leaves closed (design notes, on a
-       -180 degree crossing below the UGF). It is not the adaptive bias:
-       holding its gates fixed leaves the crossing. Open, not gated by a
-       row.
+       loop, from the inner loop of the doublet's return replica, which the
+       break at VSENSE leaves closed (E1; design notes, on a -180 degree
+       crossing below the UGF). Open, on the pending list as the rows
+       loop_crossings and inner_return_ratio.
    * - D4
      - Sizing 35 to 53% low on UGF, not a geometric program, netlists never
        took its sizes.
      - The sizing cannot choose the circuit
      - Posynomial class, measured ratios, five corners, netlist check.
-     - `make size`: the program is infeasible as posed (README section 5);
-       tests/test_sizing.py: two-pole known answer, class refusals, fits,
+     - `make size`: with the present drawing's wiring the program meets
+       every budget (README section 5, E4); tests/test_sizing.py: two-pole known answer, class refusals, fits,
        agreement at tt at the netlist's sizes; the netlists do not carry
        the solved sizes (pending, sizing_netlist).
    * - D5
@@ -218,8 +217,10 @@ below.
      - loop and window at five corners. On the extracted core ngspice's own
        operating point fails at most loads at 2.2 V and at some corners at
        no load; benches/seeded_op.py seeds every AC point from DC sweeps of
-       the reference and the load, fails on ngspice's transient fallback,
-       and all 80 loop and psrr points converge within 10 mV of 1.2 V
+       the reference and the load; the deck's own operating point fails the
+       run if it needs ngspice's transient fallback, a seeding sweep only
+       reports it, and all 80 loop and psrr points converge within 10 mV
+       of 1.2 V
        (tests/test_seeded_op.py; design notes, on the AC benches' operating
        point).
    * - D6
@@ -326,3 +327,79 @@ below.
        only tie are flagged; row core_lu_b: 0, met. The planted layout
        fault (no substrate ties in the NMOS rows) is caught by the kit's
        DRC in signoff/core.toml.
+
+6 Review of the extracted core
+==============================
+
+The circuit with every transistor row met on the extracted core at five
+corners was measured in a clean-clone CI run and probed with copies of the
+loop deck and short transient decks. The findings, the fixes and the runs
+that now cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - E1
+     - loop at 10 mA: a -180 degree crossing at 1.8 to 6.3 kHz with about
+       80 dB of loop gain at 16 of 40 points. The doublet's return replica
+       xm7r copies xm7 from the load reference, so nrep follows n1's level
+       and returns it through Cd with a positive sign; that inner loop's
+       return ratio reaches -1 dB at -180 degrees.
+     - Conditional stability
+     - Not fixed. A replica fed from a copy of the tail alone removed every
+       crossing and held the return ratio at -7.3 dB, but left Cd part of
+       n1's load swing, so VOUT settled too slowly after the test load's
+       release and the self-test failed at every corner; nine replicas are
+       recorded (design notes, on the doublet's return replica).
+     - {{E1}}
+   * - E2
+     - A supply step of 1.4 V in 1 us took VOUT to 1.498 V and 0.716 V at
+       no load. GATE lags VBAT for the first 0.2 to 0.3 us while the stage 2
+       load's current climbs through Cr, and Cc moves about 10 pC into or
+       out of VOUT, which the pass device at its no-load current cannot
+       shed.
+     - Core domain browns out on a supply edge
+     - Not fixed. Supply capacitors into the driver's inputs, a sink of
+       Cx dVBAT/dt from VOUT and a feed-forward into GATE were tried and
+       not kept (design notes, on the supply step).
+     - {{E2}}
+   * - E3
+     - load_step release at tt, 3.6 V: VOUT peaked at 1.3326 V and dipped to
+       1.1099 V 220 ns later, because the x24 pull-up drove GATE 232 mV past
+       its no-load level and the pull-down then fired.
+     - A decaying relaxation on every release
+     - The driver's halves exclude each other, and the pull-up carries at
+       most twice the sense current, so it stops near the no-load pass
+       current (design notes, on the driver's pull-up).
+     - {{E3}}
+   * - E4
+     - The sizing's program was infeasible as posed, so the netlists kept
+       sizes set by simulation.
+     - The circuit does not come from its sizing
+     - With the extracted wiring of the present drawing (n1 24 fF in place
+       of 73 fF) the program meets every budget; the netlists do not carry
+       its sizes yet.
+     - ``make size``: no missed constraint. signoff/pending, sizing_netlist:
+       20 core elements differ from the sizes table.
+   * - E5
+     - Clean-clone CI ended SIGNOFF FAIL: the two circuit faults' layout
+       builds, started in the same second, removed each other's files in
+       the temporary directory.
+     - CI fails at random
+     - Every KLayout run that places the kit's PCells has a TMPDIR of its
+       own (design notes, on two layout builds at once).
+     - tests/test_layout_build.py runs two builds at once three times and
+       four at once, each drawing the same core; {{E5}}
+   * - E6
+     - Phase margin 45.5 degrees at slow, 3.6 V, 10 mA, 200 pF; extraction
+       cost 12.5 degrees, most of it 72 fF on n1 behind Rd.
+     - No margin for a layout change
+     - n1 drawn in one row of tiles with no spine, its track beside VSS
+       with GATE's spacing (design notes, on the stage 1 output's wiring).
+     - {{E6}}

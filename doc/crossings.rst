@@ -1,0 +1,252 @@
+.. ----------------------------------------------------------------------------
+   crossings.rst    Corner crossings run outside CI
+   ----------------------------------------------------------------------------
+
+=======================
+Wealdo corner crossings
+=======================
+
+The crossings of the specification's ranges that the five sign-off corners
+miss are run once outside CI, each block's shortest bench at each
+crossing, with the command in the last column and the core extracted.
+The crossings are slow process with bcs passives (slow_bcs), fast with wcs
+(fast_wcs), fast and hot at 2.2 V (fast_hot_low), slow and cold at 3.6 V
+(slow_cold_high), and typical process at -40 and 105 C (typical_cold,
+typical_hot); crossings/crossings.toml defines them. {{CROSS_REV}}
+
+The table below gives each run, its worst point and its result.
+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 40 18 18
+
+   * - Bench
+     - Crossing
+     - Figures (worst point)
+     - Result
+     - Command
+   * - psrr
+     - slow_bcs
+     - rejection at 1 kHz 60.8 dB (cload 5e-11 iload 0.0 vdd 2.2), at 100 kHz
+       and 10 mA 28.1 dB (cload 2e-10 iload 0.01 vdd 2.2)
+     - met at all 8 points
+     - ``signoff sim crossings/crossings.toml psrr --corner slow_bcs``
+   * - psrr
+     - fast_wcs
+     - rejection at 1 kHz 57.6 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz
+       and 10 mA 25.2 dB (cload 2e-10 iload 0.01 vdd 2.2)
+     - met at all 8 points
+     - ``signoff sim crossings/crossings.toml psrr --corner fast_wcs``
+   * - psrr
+     - fast_hot_low
+     - rejection at 1 kHz 60.2 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz
+       and 10 mA 25.1 dB (cload 2e-10 iload 0.01 vdd 2.2)
+     - met at all 8 points
+     - ``signoff sim crossings/crossings.toml psrr --corner fast_hot_low``
+   * - psrr
+     - slow_cold_high
+     - rejection at 1 kHz 58.2 dB (cload 2e-10 iload 0.0 vdd 2.2), at 100 kHz
+       and 10 mA 28.5 dB (cload 2e-10 iload 0.01 vdd 2.2)
+     - met at all 8 points
+     - ``signoff sim crossings/crossings.toml psrr --corner slow_cold_high``
+   * - loop
+     - slow_bcs
+     - phase margin 49.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop
+       gain sign +1 at all 8 points
+     - met
+     - ``signoff sim crossings/crossings.toml loop --corner slow_bcs``
+   * - loop
+     - fast_wcs
+     - phase margin 59.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop
+       gain sign +1 at all 8 points
+     - met
+     - ``signoff sim crossings/crossings.toml loop --corner fast_wcs``
+   * - loop
+     - fast_hot_low
+     - phase margin 61.7 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop
+       gain sign +1 at all 8 points
+     - met
+     - ``signoff sim crossings/crossings.toml loop --corner fast_hot_low``
+   * - loop
+     - slow_cold_high
+     - phase margin 45.5 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop
+       gain sign +1 at all 8 points
+     - met
+     - ``signoff sim crossings/crossings.toml loop --corner slow_cold_high``
+   * - load_step
+     - slow_bcs
+     - undershoot 131.6 mV (vdd 2.2), overshoot 116.5 mV (vdd 2.2)
+     - met
+     - ``signoff sim crossings/crossings.toml load_step --corner slow_bcs``
+   * - load_step
+     - fast_wcs
+     - undershoot 172.1 mV (vdd 2.2), overshoot 165.5 mV (vdd 2.2)
+     - met
+     - ``signoff sim crossings/crossings.toml load_step --corner fast_wcs``
+   * - load_step
+     - fast_hot_low
+     - undershoot 161.5 mV (vdd 2.2), overshoot 173.8 mV (vdd 2.2)
+     - met
+     - ``signoff sim crossings/crossings.toml load_step --corner
+       fast_hot_low``
+   * - load_step
+     - slow_cold_high
+     - undershoot 139.2 mV (vdd 2.2), overshoot 102.3 mV (vdd 2.2)
+     - met
+     - ``signoff sim crossings/crossings.toml load_step --corner
+       slow_cold_high``
+   * - startup
+     - slow_bcs
+     - settled 1.1957 V (cload 5e-11 vdd 3.6), peak 1.2042 V, soft-start 1.88
+       to 1.94 us
+     - softstart_tau missed (1.88 to 1.94 us); the rest met
+     - ``signoff sim crossings/crossings.toml startup --corner slow_bcs``
+   * - startup
+     - fast_wcs
+     - settled 1.1838 V (cload 2e-10 vdd 3.6), peak 1.2031 V, soft-start 2.83
+       to 2.92 us
+     - met
+     - ``signoff sim crossings/crossings.toml startup --corner fast_wcs``
+   * - startup
+     - fast_hot_low
+     - settled 1.1914 V (cload 2e-10 vdd 3.6), peak 1.2351 V, soft-start 1.94
+       to 1.97 us
+     - softstart_tau missed (1.94 to 1.97 us); the rest met
+     - ``signoff sim crossings/crossings.toml startup --corner fast_hot_low``
+   * - startup
+     - slow_cold_high
+     - settled 1.1853 V (cload 5e-11 vdd 2.2), peak 1.2044 V, soft-start 2.76
+       to 2.86 us
+     - met
+     - ``signoff sim crossings/crossings.toml startup --corner
+       slow_cold_high``
+   * - slow_ramp
+     - slow_bcs
+     - peak 1.2119 V (vdd 2.2), output before BIAS_OK 0.037 V (vdd 3.6)
+     - met
+     - ``signoff sim crossings/crossings.toml slow_ramp --corner slow_bcs``
+   * - slow_ramp
+     - fast_wcs
+     - peak 1.2108 V (vdd 3.6), output before BIAS_OK 0.149 V (vdd 3.6)
+     - met
+     - ``signoff sim crossings/crossings.toml slow_ramp --corner fast_wcs``
+   * - slow_ramp
+     - fast_hot_low
+     - peak 1.2118 V (vdd 3.6), output before BIAS_OK 0.133 V (vdd 3.6)
+     - met
+     - ``signoff sim crossings/crossings.toml slow_ramp --corner
+       fast_hot_low``
+   * - slow_ramp
+     - slow_cold_high
+     - peak 1.2099 V (vdd 2.2), output before BIAS_OK 0.049 V (vdd 3.6)
+     - met
+     - ``signoff sim crossings/crossings.toml slow_ramp --corner
+       slow_cold_high``
+   * - bias
+     - slow_bcs
+     - start 5.87 us, reference 0.922 uA
+     - met
+     - ``signoff sim crossings/crossings.toml bias --corner slow_bcs``
+   * - window
+     - slow_bcs
+     - trip points 1.1396 and 1.2647 V, nominal (no mismatch samples)
+     - inside both windows
+     - ``signoff sim crossings/crossings.toml window --corner slow_bcs
+       --samples 0``
+   * - testload
+     - slow_bcs
+     - sink 11.21 mA, edges 3.06 and 2.16 us
+     - met
+     - ``signoff sim crossings/crossings.toml testload --corner slow_bcs``
+   * - bias
+     - fast_wcs
+     - start 3.71 us, reference 1.204 uA
+     - met
+     - ``signoff sim crossings/crossings.toml bias --corner fast_wcs``
+   * - window
+     - fast_wcs
+     - trip points 1.14 and 1.2644 V, nominal (no mismatch samples)
+     - inside both windows
+     - ``signoff sim crossings/crossings.toml window --corner fast_wcs
+       --samples 0``
+   * - testload
+     - fast_wcs
+     - sink 8.99 mA, edges 3.81 and 5.47 us
+     - met
+     - ``signoff sim crossings/crossings.toml testload --corner fast_wcs``
+   * - bias
+     - fast_hot_low
+     - start 5.50 us, reference 1.367 uA
+     - met
+     - ``signoff sim crossings/crossings.toml bias --corner fast_hot_low``
+   * - window
+     - fast_hot_low
+     - trip points 1.1397 and 1.2636 V, nominal (no mismatch samples)
+     - inside both windows
+     - ``signoff sim crossings/crossings.toml window --corner fast_hot_low
+       --samples 0``
+   * - testload
+     - fast_hot_low
+     - sink 10.88 mA, edges 2.84 and 3.75 us
+     - met
+     - ``signoff sim crossings/crossings.toml testload --corner
+       fast_hot_low``
+   * - bias
+     - slow_cold_high
+     - start 3.91 us, reference 0.849 uA
+     - met
+     - ``signoff sim crossings/crossings.toml bias --corner slow_cold_high``
+   * - window
+     - slow_cold_high
+     - trip points 1.1398 and 1.2652 V, nominal (no mismatch samples)
+     - inside both windows
+     - ``signoff sim crossings/crossings.toml window --corner slow_cold_high
+       --samples 0``
+   * - testload
+     - slow_cold_high
+     - sink 9.25 mA, edges 4.06 and 3.08 us
+     - met
+     - ``signoff sim crossings/crossings.toml testload --corner
+       slow_cold_high``
+   * - bias
+     - typical_cold
+     - start 4.32 us, reference 0.894 uA
+     - met
+     - ``signoff sim crossings/crossings.toml bias --corner typical_cold``
+   * - window
+     - typical_cold
+     - trip points 1.1398 and 1.265 V, nominal (no mismatch samples)
+     - inside both windows
+     - ``signoff sim crossings/crossings.toml window --corner typical_cold
+       --samples 0``
+   * - testload
+     - typical_cold
+     - sink 10.16 mA, edges 3.32 and 2.91 us
+     - met
+     - ``signoff sim crossings/crossings.toml testload --corner
+       typical_cold``
+   * - bias
+     - typical_hot
+     - start 4.39 us, reference 1.275 uA
+     - met
+     - ``signoff sim crossings/crossings.toml bias --corner typical_hot``
+   * - window
+     - typical_hot
+     - trip points 1.1399 and 1.2641 V, nominal (no mismatch samples)
+     - inside both windows
+     - ``signoff sim crossings/crossings.toml window --corner typical_hot
+       --samples 0``
+   * - testload
+     - typical_hot
+     - sink 9.85 mA, edges 3.64 and 4.10 us
+     - met
+     - ``signoff sim crossings/crossings.toml testload --corner typical_hot``
+
+The gate charge of the load step is taken from device currents that only
+the schematic names, so the bench gate_charge runs on the schematic
+(``signoff sim crossings/crossings.toml gate_charge --corner tt
+--schematic``). At tt, in the first 150 ns of the 0 to 10 mA edge, the
+driver's pull-down gives 1.65 pC and stage 2 0.22 pC; on the release the
+pull-up gives 2.29 pC, peaking at 15.9 uA, stops 44 ns after VOUT's peak,
+and the pull-down gives none.
