@@ -12,7 +12,14 @@ crossing, with the command in the last column and the core extracted.
 The crossings are slow process with bcs passives (slow_bcs), fast with wcs
 (fast_wcs), fast and hot at 2.2 V (fast_hot_low), slow and cold at 3.6 V
 (slow_cold_high), and typical process at -40 and 105 C (typical_cold,
-typical_hot); crossings/crossings.toml defines them. {{CROSS_REV}}
+typical_hot); crossings/crossings.toml defines them. The runs below were made on earlier revisions and were not rerun on this
+one: the load_step, startup and slow_ramp runs on the revision before the
+driver's exclusive halves and pull-up stop and before the stage 1 output
+was drawn short, the psrr and loop runs on the one before the driver's
+start-up hold, and the bias, testload and window runs on an earlier one
+still, which has neither the present core's layout nor its driver. The
+benches added on this revision (inner_loop, line_step) have not been run at
+the crossings.
 
 The table below gives each run, its worst point and its result.
 

@@ -240,7 +240,10 @@ point (every device's gm, gmb, gds and capacitances), the passive units, the
 input pair's delay, 30 mismatch copies of the input stage and divider, and
 the input stage's .noise. Its records from ``make model-records`` are given
 below, model against transistors, at 10 mA (rejection at 200 pF, noise at
-50 pF).
+50 pF). They are of the revision before the driver and layout changes of
+this one and were not rerun on it; on this revision the row
+model_rejection_100k holds the model within 0.23 dB of the transistors at
+100 kHz at every corner.
 
 =========  ==================  ====================  ================  ======================
 Corner     Rejection at 1 kHz  Rejection at 100 kHz  Noise at 100 kHz  Noise, 10 Hz to 10 MHz
@@ -278,7 +281,8 @@ while the soft-start lifts VOUT.
 ----------------
 
 A step of VBAT by 1 V in 1 us, up and back, at either end of the battery
-range takes VOUT outside 1.08 to 1.32 V: {{LINE_DS}} (``signoff sim
+range takes VOUT outside 1.08 to 1.32 V: at no load the lowest output is 0.90 V and the highest 1.54 V at
+slow_hot and 2.2 V, and at 10 mA the lowest is 1.00 to 1.08 V (``signoff sim
 signoff/wealdo.toml line_step``, extracted core, 50 pF). The gate lags VBAT
 for the first few hundred nanoseconds of the rise, and the Miller
 capacitor moves about 10 pC into or out of VOUT, which the pass device at
@@ -307,9 +311,9 @@ Item                State
 softstart_tau       1.88 us at fast_cold against 2 to 3 us; the passive corners
                     alone span the whole window; out of reach after three
                     recorded attempts (design notes)
-loop_crossings      {{CROSS_DS}} loop points at 10 mA cross -180 degrees below the
+loop_crossings      16 of the 40 loop points at 10 mA cross -180 degrees below the
                     UGF, through the doublet's return replica
-inner_return_ratio  {{INNER_DS}} dB against -6 dB at 10 mA; a replica without the
+inner_return_ratio  -1.1 to -0.9 dB against -6 dB at 10 mA; a replica without the
                     load's share failed the self-test (design notes)
 line_step_low,      the 1 V supply step in 1 us takes VOUT outside 1.08 to 1.32 V
 line_step_high      (section 8.2)

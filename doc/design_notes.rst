@@ -744,18 +744,17 @@ release_counter_swing holds it at 36 mV.
 36 The supply step
 ==================
 
-A step of VBAT by 1 V in 1 us takes VOUT outside 1.08 to 1.32 V (the
-bench line_step, VBAT from 2.2 or 2.6 V up and back, no load and 10 mA,
-50 pF, extracted core). With the driver of note 35 and the replica of note
-34, at no load the up-step takes VOUT to 1.41 to 1.55 V and the down-step
-to 0.90 to 0.94 V, and at 10 mA to 1.24 to 1.27 V and 1.00 to 1.08 V,
-worst at slow_hot and 2.2 V. GATE follows VBAT to within a few mV, so Cc
-pushes about 10 pC into VOUT on the rise and draws it out on the fall. At
-no load the pass device would have to run 15 to 20% under its no-load
-current for the whole microsecond to shed that charge; stage 2 has about
-1 uA then, and the pull-up, stopped near 50 uA by note 35, does not. On the
-fall, Cr holds the stage 2 load's reference 0.18 V above VBAT for about 5
-us, so stage 2's pull-up is off that long.
+A step of VBAT by 1 V in 1 us takes VOUT outside 1.08 to 1.32 V (the bench
+line_step, VBAT from 2.2 or 2.6 V up and back, no load and 10 mA, 50 pF,
+extracted core). With the driver of note 35, at no load the up-step takes
+VOUT to 1.41 to 1.55 V and the down-step to 0.90 to 0.94 V, and at 10 mA to
+1.24 to 1.27 V and 1.00 to 1.08 V, worst at slow_hot and 2.2 V. GATE follows
+VBAT to within a few mV, so Cc pushes about 10 pC into VOUT on the rise and
+draws it out on the fall. At no load the pass device would have to run 15 to
+20% under its no-load current for the whole microsecond to shed that charge;
+stage 2 has about 1 uA then, and the pull-up, stopped near 50 uA by note 35,
+does not. On the fall, Cr holds the stage 2 load's reference 0.18 V above
+VBAT for about 5 us, so stage 2's pull-up is off that long.
 
 Small cmim capacitors from VBAT into the driver's inputs were tried at tt,
 2.2 V, no load (lowest and highest VOUT): 2 pF with the stop at 1x, 1.079

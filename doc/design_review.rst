@@ -35,28 +35,26 @@ its extracted layout. Fixes that later findings replaced are named as such.
        tail and the stage 2 load, and a supply feed-forward capacitor on the
        stage 2 load's gate node.
      - psrr at 10 mA, extracted core, every corner and both supplies:
-       24.1 dB (slow hot cload 2e-10 iload 0.01 vdd 2.2) to 30.1 dB (fast
+       24.2 dB (slow hot cload 2e-10 iload 0.01 vdd 2.2) to 30.3 dB (fast
        cold cload 5e-11 iload 0.01 vdd 3.6), met; the 2.2 V points are
        measured since the operating point is seeded (design notes, on the
-       AC benches' operating point). loop at 10 mA: UGF 1.82 MHz (slow hot
-       cload 2e-10 iload 0.01 vdd 2.2) to 4.82 MHz (fast cold cload 5e-11
-       iload 0.01 vdd 3.6).
+       AC benches' operating point). loop at 10 mA: UGF 1.86 to 5.19 MHz.
    * - R2
      - Phase margin 27 to 43 degrees at no load, 200 pF, from a pole rule
        that put the output pole 20 times too low.
      - Blocks phase_margin
      - Pole-split constraints in the sizing, doublet zero below UGF/10.
-     - loop, no load: 66.2 degrees (slow hot cload 2e-10 iload 0.0 vdd 3.6)
-       to 79.1 degrees (slow cload 5e-11 iload 0.0 vdd 2.2). At 10 mA the
-       worst point is 45.5 degrees (slow cload 2e-10 iload 0.01 vdd 3.6),
-       met at all 40 points. The crossing runs are in README section 3.
+     - loop, no load: 66.8 to 79.9 degrees (slow cload 5e-11 iload 0.0 vdd
+       2.2). At 10 mA the worst point is 54.6 degrees (slow cload 2e-10
+       iload 0.01 vdd 3.6), met at all 40 points. The crossing runs are in
+       doc/crossings.rst.
    * - R3
      - Undershoot and overshoot of 160 to 580 mV for a 1 us load step into
        50 pF.
      - Blocks undershoot, overshoot
      - The dead-zone booster of the first circuit, replaced after D1 by the
        transient gate driver.
-     - load_step: undershoot 183.2 mV at slow_hot vdd=2.2, overshoot 173.8 mV at fast vdd=2.2, met.
+     - load_step: undershoot 179.1 mV and overshoot 174.8 mV, both at slow_hot vdd=2.2, met.
    * - R4
      - VOUT passes 1.32 V during a 3.6 V ramp because GATE floats until the
        bias runs.
@@ -64,9 +62,9 @@ its extracted layout. Fixes that later findings replaced are named as such.
      - GATE pull-up until BIAS_OK, soft-start held at VSS and cut off from
        VREF until BIAS_OK, BIAS_OK held until VBAT can hold the input pair
        in conduction.
-     - startup at five corners, 2.2 and 3.6 V, 50 and 200 pF: peak 1.2351 V at fast cload=2e-10 vdd=3.6,
-       met. slow_ramp (1 ms): output before BIAS_OK 0.133 V at fast vdd=3.6, met; peak
-       1.210 to 1.212 V, met once the driver's pull-up is held off after
+     - startup at five corners, 2.2 and 3.6 V, 50 and 200 pF: peak 1.2362 V at fast cload=5e-11 vdd=3.6,
+       met. slow_ramp (1 ms): output before BIAS_OK 0.115 V at fast vdd=3.6, met; peak
+       1.210 to 1.213 V, met once the driver's pull-up is held off after
        BIAS_OK (design notes, on the driver's pull-up against the
        soft-start). The planted fault that removes the
        pull-up redraws the core from the patched netlist and is caught by
@@ -75,15 +73,14 @@ its extracted layout. Fixes that later findings replaced are named as such.
      - A gain-limiting resistor gives -27 dB at 1 kHz.
      - Blocks rejection_1k
      - Series RC doublet at stage 1, capacitor 50 pF.
-     - psrr at 1 kHz: 57.4 to 66.3 dB over the points that converge. regulation:
-       1.1973 V to 1.2020 V.
+     - psrr at 1 kHz: 57.5 to 67.1 dB. regulation: 1.1973 V to 1.2028 V.
    * - R6
      - An unramped test load dips and lifts VOUT outside 1.08 to 1.32 V.
      - False pass of function
      - Test-load gate RC on both edges (6.5 us), function_ok requires the
        range.
      - system: function 1 at every corner. abort drops test_en 6.5 us into the load
-       phase: VOUT 1.1258 V to 1.2486 V, met.
+       phase: VOUT 1.1263 V to 1.2480 V, met.
    * - R7
      - A mirrored test load gives 5.8 to 17 mA.
      - Test coverage
@@ -166,18 +163,18 @@ below.
        that no mismatch sample idles with the pull-up on. Extracted GATE
        wiring 215 fF.
      - load_step at five corners, 2.2 and 3.6 V, extracted core: undershoot
-       183.2 mV at slow_hot vdd=2.2, overshoot 173.8 mV at fast vdd=2.2,
+       179.1 mV and overshoot 174.8 mV at slow_hot vdd=2.2,
        met; idle_ripple, 30 mismatch samples at slow, 3.6 V, no load: met
-       (design notes, on the driver's relaxation oscillation). On the schematic at slow_hot, 2.2 V the
-       undershoot is 153.8 mV and the pull-down side and stage 2 give
-       2.49 pC and 0.20 pC of gate charge in the first 150 ns (`signoff sim
-       crossings/crossings.toml gate_charge --corner slow_hot --schematic`).
+       (design notes, on the driver's relaxation oscillation). On the schematic at slow_hot, 2.2 V, before
+       E3's change, the pull-down side gave 2.49 pC and stage 2 0.20 pC of
+       gate charge in the first 150 ns (`signoff sim crossings/crossings.toml
+       gate_charge --corner slow_hot --schematic`).
    * - D2
      - psrr at 10 mA and 2.2 V when hot: 19.9 to 21.4 dB.
      - Blocks rejection_100k
      - More adaptive current (UGF at 10 mA at least 1.6 MHz), supply
        feed-forward capacitor.
-     - psrr at 10 mA and 2.2 V, extracted core: 24.1 dB (slow hot cload
+     - psrr at 10 mA and 2.2 V, extracted core: 24.2 dB (slow hot cload
        2e-10 iload 0.01 vdd 2.2) to 28.9 dB (fast cold cload 5e-11 iload
        0.01 vdd 2.2), met. loop: UGF at 10 mA 1.82 MHz (slow hot cload 2e-10
        iload 0.01 vdd 2.2) to 4.82 MHz (fast cold cload 5e-11 iload 0.01 vdd
@@ -228,8 +225,8 @@ below.
      - Start-up hazard on slow ramps
      - ready held low by the start-up node while no current flows, and by a
        supply-level hold until the input pair can conduct.
-     - slow_ramp: output before BIAS_OK 0.133 V at fast vdd=3.6, met; peak
-       1.210 to 1.212 V, met, with the driver's pull-up held off after
+     - slow_ramp: output before BIAS_OK 0.115 V at fast vdd=3.6, met; peak
+       1.210 to 1.213 V, met, with the driver's pull-up held off after
        BIAS_OK (design notes, on the driver's pull-up against the
        soft-start).
    * - D7
@@ -357,7 +354,10 @@ that now cover them are listed below.
        n1's load swing, so VOUT settled too slowly after the test load's
        release and the self-test failed at every corner; nine replicas are
        recorded (design notes, on the doublet's return replica).
-     - {{E1}}
+     - loop at five corners: 16 of 40 points, all at 10 mA, cross -180
+       degrees below the UGF between 1.8 and 6.3 kHz; inner_loop at 10 mA,
+       200 pF: -1.14 to -0.89 dB at every corner. Rows loop_crossings and
+       inner_return_ratio stand on the pending list.
    * - E2
      - A supply step of 1.4 V in 1 us took VOUT to 1.498 V and 0.716 V at
        no load. GATE lags VBAT for the first 0.2 to 0.3 us while the stage 2
@@ -368,7 +368,9 @@ that now cover them are listed below.
      - Not fixed. Supply capacitors into the driver's inputs, a sink of
        Cx dVBAT/dt from VOUT and a feed-forward into GATE were tried and
        not kept (design notes, on the supply step).
-     - {{E2}}
+     - line_step at five corners, vlow 2.2 and 2.6 V, no load and 10 mA:
+       lowest 0.899 V, highest 1.541 V (slow_hot, 2.2 V, no load). Rows
+       line_step_low and line_step_high stand on the pending list.
    * - E3
      - load_step release at tt, 3.6 V: VOUT peaked at 1.3326 V and dipped to
        1.1099 V 220 ns later, because the x24 pull-up drove GATE 232 mV past
@@ -377,7 +379,9 @@ that now cover them are listed below.
      - The driver's halves exclude each other, and the pull-up carries at
        most twice the sense current, so it stops near the no-load pass
        current (design notes, on the driver's pull-up).
-     - {{E3}}
+     - load_step at five corners, 2.2 and 3.6 V: counter-swing 0.5 to 8.6
+       mV (row release_counter_swing, at most 36 mV), undershoot 179.1 mV
+       and overshoot 174.8 mV worst (slow_hot, 2.2 V), met.
    * - E4
      - The sizing's program was infeasible as posed, so the netlists kept
        sizes set by simulation.
@@ -395,11 +399,13 @@ that now cover them are listed below.
      - Every KLayout run that places the kit's PCells has a TMPDIR of its
        own (design notes, on two layout builds at once).
      - tests/test_layout_build.py runs two builds at once three times and
-       four at once, each drawing the same core; {{E5}}
+       four at once, each drawing the same core; the whole CI run builds every planted fault's layout side by side.
    * - E6
      - Phase margin 45.5 degrees at slow, 3.6 V, 10 mA, 200 pF; extraction
        cost 12.5 degrees, most of it 72 fF on n1 behind Rd.
      - No margin for a layout change
      - n1 drawn in one row of tiles with no spine, its track beside VSS
        with GATE's spacing (design notes, on the stage 1 output's wiring).
-     - {{E6}}
+     - loop at five corners: phase margin at least 54.6 degrees (slow,
+       3.6 V, 10 mA, 200 pF), met at all 40 points; n1 extracts to 24 fF;
+       ``signoff run signoff/core.toml`` passes.

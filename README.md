@@ -4,7 +4,8 @@ Wealdo is a capacitor-less low-dropout regulator for the 1.2 V core domain of
 a microcontroller on IHP SG13G2. It turns a 2.2 to 3.6 V battery rail (VBAT)
 into 1.20 V (VOUT) at 0 to 10 mA with 50 to 200 pF of on-chip load, from -40
 to 105 C, and gives the production tester a self-test mode. Its datasheet
-is doc/datasheet.rst.
+is doc/datasheet.rst, and section 3 gives every result with the run behind
+it.
 
 ## 1 Design
 
@@ -13,27 +14,46 @@ with a 10 pF Miller capacitor from GATE to VOUT. The loop compares VOUT/2
 from an rppd divider with a 0.6 V reference (VREF) that the tester drives.
 A sense finger of the pass array (1:100, its drain held near VOUT's level
 by a cascode) raises the stage 1 tail and the stage 2 load with load
-current. The stage 2 load copies the tail 1.1 times and takes its own share
-of the sense current, so it always gains more than the pull-down and the
-local loop through the sense finger stays degenerative. The unity-gain
-frequency rises from 0.18 to 0.41 MHz at no load to 2.2 to 4.9 MHz at 10 mA
-and 3.6 V (the loop bench's ugf_hz in the CI run of section 3). A series RC at
-the stage 1 output shapes the gain. A capacitor Cr on the stage 2 load's
-gate node draws Cr dVBAT/dt through the load reference, which passes it to
-GATE, so GATE follows supply ripple and the supply ramp without the
-amplifier having to supply the Miller current.
+current, so the unity-gain frequency rises from 0.18 to 0.41 MHz at no load to
+1.9 to 5.2 MHz at 10 mA (the loop bench in the CI run of section 3). The stage 2 load copies the tail 1.1 times and takes
+its own share of the sense current, so it always gains more than the
+pull-down and the local loop through the sense finger stays degenerative.
+A capacitor Cr on the stage 2 load's gate node draws Cr dVBAT/dt through
+the load reference, which passes it to GATE, so GATE follows supply ripple
+and the supply ramp without the amplifier having to supply the Miller
+current.
+
+A series RC (Rd, Cd) at the stage 1 output shapes the gain. Cd returns to
+nrep, a replica of n1's level that copies the stage 2 load from its
+reference, so that Cd holds no charge at any load and a load release does
+not have to move it. The replica also closes an inner loop: nrep follows
+n1's load-driven level at almost unity gain and returns it to n1 through Cd
+and Rd, a loop that the loop bench's break at VSENSE leaves closed. At 10 mA
+its return ratio is -1.1 to -0.9 dB at -180 degrees near 1 to 2 kHz, the
+opened loop has a right-half-plane pole pair, and 16 of the 40
+loop points cross -180 degrees below the UGF with about 80 dB of loop gain.
+The closed loop is stable there, and every transient bench settles, but
+the margin is that of a conditionally stable loop. A replica that copies
+the tail alone removes the crossing and met every loop and load-step row,
+yet left Cd part of n1's load swing, which stage 1 moved so slowly after the
+test load's release that the self-test failed at every corner; these rows
+stand on the pending list (design notes, on a -180 degree crossing below
+the UGF and on the doublet's return replica).
 
 Large load edges are handled by a transient gate driver. Two cmim
 capacitors from VOUT feed common-gate inputs at fixed levels above VSS.
 Only the edge current above twice the input bias is mirrored to GATE, x16
 to pull down when VOUT falls and x24 to pull up when it rises, so the
 driver idles off and plays no part in the small-signal loop or the offset.
-The pull-up is held off for 15 to 55 us after the bias runs, so that it
-does not fight the loop during the soft-start (design notes, on the
-driver's pull-up against the soft-start). Until the bias runs and VBAT can
-hold the input pair in conduction (a replica of the pair in the bias block,
-near VBAT = 1.6 V), GATE is held at VBAT and the reference soft-start
-capacitor is held at VSS and cut off from VREF.
+While one side drives GATE it holds the other side's input off, and the
+pull-up can carry at most twice the sense current, so it lets go as the
+pass device nears its no-load current and a load release ends without a
+counter-swing (design notes, on the driver's pull-up). The pull-up is held
+off for 15 to 55 us after the bias runs, so that it does not fight the loop
+during the soft-start. Until the bias runs and VBAT can hold the input pair
+in conduction (a replica of the pair in the bias block, near VBAT = 1.6 V),
+GATE is held at VBAT and the reference soft-start capacitor is held at VSS
+and cut off from VREF.
 
 ```
  VBAT ──┬────────────────┬─────────────────────────────────────┬────────────────────────┐
@@ -47,26 +67,27 @@ capacitor is held at VSS and cut off from VREF.
 ```
 
 Every analog device on VBAT is sg13_hv, resistors are rppd and capacitors
-cap_cmim. The blocks are listed below, one subcircuit a file. The core
-(soft-start, amplifier, driver, pass array, Miller capacitor, divider) is
-drawn by layout/core.py and simulated from its extracted netlist; the other
-blocks are simulated from their schematics with estimated wire loads.
+cap_cmim. The blocks are listed below, one subcircuit a file, with the view
+that sign-off simulates. The core (soft-start, amplifier, driver, pass
+array, Miller capacitor, divider) is drawn by layout/core.py and simulated
+from its extracted netlist; the other blocks are simulated from their
+schematics with estimated wire loads.
 
-| Cell | File | Contents |
-|---|---|---|
-| wealdo_bias | circuits/bias.spice | beta multiplier (1 uA at tt), start-up branch, bias outputs, BIAS_OK with a supply-level hold |
-| wealdo_softstart | circuits/softstart.spice | VREF switch and soft-start RC, hold until BIAS_OK, GATE pull-up |
-| wealdo_ea | circuits/ea.spice | PMOS pair with NMOS mirror, doublet, NMOS common source, adaptive bias, supply feed-forward |
-| wealdo_driver | circuits/driver.spice | transient gate driver |
-| wealdo_pass | circuits/pass.spice | pass array, 100 fingers of 10 um, sense finger and its cascode |
-| wealdo_miller | circuits/miller.spice | Cc, 10 pF |
-| wealdo_divider | circuits/divider.spice | ratio 0.5, 66 uA |
-| wealdo_windowbias, wealdo_ladder, wealdo_comparator | circuits/windowbias.spice, ladder.spice, comparator.spice | output window for the self-test |
-| wealdo_testmux | circuits/testmux.spice | 200 kohm and transmission gate from VFB to TEST |
-| wealdo_testload | circuits/testload.spice | 10 mA sink, lv switch and rppd, gate ramped both ways |
-| wealdo_shift | circuits/levelshift.spice | core to battery level shifter |
-| wealdo_core, wealdo_window, wealdo_open, wealdo | circuits/core.spice, window.spice, wealdo.spice | wiring only |
-| wealdo_seq | rtl/wealdo_seq.sv | self-test sequencer, core domain; flow/ runs it through the kit's OpenROAD flow |
+| Cell | File | Contents | View |
+|---|---|---|---|
+| wealdo_bias | circuits/bias.spice | beta multiplier (1 uA at tt), start-up branch, bias outputs, BIAS_OK with a supply-level hold | schematic |
+| wealdo_softstart | circuits/softstart.spice | VREF switch and soft-start RC, hold until BIAS_OK, GATE pull-up | drawn, in the core |
+| wealdo_ea | circuits/ea.spice | PMOS pair with NMOS mirror, doublet and its return replica, NMOS common source, adaptive bias, supply feed-forward | drawn, in the core |
+| wealdo_driver | circuits/driver.spice | transient gate driver | drawn, in the core |
+| wealdo_pass | circuits/pass.spice | pass array, 100 fingers of 10 um, sense finger and its cascode | drawn, in the core |
+| wealdo_miller | circuits/miller.spice | Cc, 10 pF | drawn, in the core |
+| wealdo_divider | circuits/divider.spice | ratio 0.5, 66 uA | drawn, in the core |
+| wealdo_windowbias, wealdo_ladder, wealdo_comparator | circuits/windowbias.spice, ladder.spice, comparator.spice | output window for the self-test | schematic |
+| wealdo_testmux | circuits/testmux.spice | 200 kohm and transmission gate from VFB to TEST | schematic |
+| wealdo_testload | circuits/testload.spice | 10 mA sink, lv switch and rppd, gate ramped both ways | schematic |
+| wealdo_shift | circuits/levelshift.spice | core to battery level shifter | schematic |
+| wealdo_core, wealdo_window, wealdo_open, wealdo | circuits/core.spice, window.spice, wealdo.spice | wiring only | |
+| wealdo_seq | rtl/wealdo_seq.sv | self-test sequencer, core domain; flow/ runs it through the kit's OpenROAD flow | logic, routed |
 
 The pins of the top cell are given below.
 
@@ -83,10 +104,11 @@ The pins of the top cell are given below.
 wealdo_open is the same circuit with VSENSE brought out, so that the loop
 bench breaks the loop at VSENSE with every next stage in place.
 
-The core layout below is 332 by 442 um (0.147 mm2), drawn by `make layout`
-and pictured by `make figures`. The amplifier's reference (the soft-start
-output) runs beside VSS with GATE's spacing in every channel (design notes,
-on a -180 degree crossing below the UGF).
+The core layout below is 334 by 448 um (0.150 mm2), drawn by `make layout` and
+pictured by `make figures`. The stage 1 output n1 runs in one row of tiles
+beside VSS with no spine, and the amplifier's reference beside VSS with
+GATE's spacing in every channel (design notes, on the stage 1 output's
+wiring).
 
 ![Core layout](doc/figures/core_layout.png)
 
@@ -112,8 +134,7 @@ passives), fast (ff, 3.6 V, 105 C, bcs), slow_hot (ss, 2.2 V, 105 C, wcs)
 and fast_cold (ff, 3.6 V, -40 C, bcs). Each row gives the worst value over
 the corners and over the supply, load and capacitance points that it takes,
 the corner and point of that value, and the range of all its values. The
-core (soft-start, amplifier, driver, pass array, Miller capacitor,
-divider) is simulated from its extracted layout in every row whose bench
+core is simulated from its extracted layout in every row whose bench
 contains it, and the View column says so; the bias, window, mux, test load
 and level shifters are schematics with estimated wire loads. The rows from
 testload_sink on are the project's own; the rest are the specification's.
@@ -123,25 +144,25 @@ CI prints, with their reasons.
 | Row | Description | Limit | Worst | At (corner, point) | Range | View | Status |
 |---|---|---|---|---|---|---|---|
 | vout_low | Output voltage, lowest over 0 to 10 mA | at least 1.152 V | 1.1973 V | fast vdd=2.2 | 1.1973 to 1.1985 | extracted core | met |
-| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.2023 V | slow vdd=2.2 | 1.1982 to 1.2023 | extracted core | met |
-| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1746 V | fast vdd=3.6, 3sigma of 30 samples | 1.1746 to 1.2232 | extracted core | met |
-| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.2256 V | slow vdd=2.2, 3sigma of 30 samples | 1.1778 to 1.2256 | extracted core | met |
-| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 57.454 dB | slow_hot cload=5e-11 iload=0.0 vdd=2.2 | 57.454 to 66.993 | extracted core | met |
-| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 24.072 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.072 to 30.137 | extracted core | met |
-| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 24.072 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.072 to 30.137 | extracted core | missed (stretch) |
-| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | 45.517 deg | slow cload=2e-10 iload=0.01 vdd=3.6 | 45.517 to 79.061 | extracted core | met |
-| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 183.15 mV | slow_hot vdd=2.2 | 117.89 to 183.15 | extracted core | met |
-| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 173.79 mV | fast vdd=2.2 | 92.903 to 173.79 | extracted core | met |
-| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.1838 V | slow_hot cload=5e-11 vdd=3.6 | 1.1838 to 1.203 | extracted core | met |
-| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.2351 V | fast cload=2e-10 vdd=3.6 | 1.1985 to 1.2351 | extracted core | met |
+| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.2028 V | slow vdd=2.2 | 1.1983 to 1.2028 | extracted core | met |
+| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1722 V | fast vdd=3.6, 3sigma of 30 samples | 1.1722 to 1.2172 | extracted core | met |
+| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.221 V | slow vdd=2.2, 3sigma of 30 samples | 1.1757 to 1.221 | extracted core | met |
+| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 57.487 dB | slow_hot cload=2e-10 iload=0.0 vdd=2.2 | 57.487 to 67.1 | extracted core | met |
+| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 24.151 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.151 to 30.297 | extracted core | met |
+| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 24.151 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.151 to 30.297 | extracted core | missed (stretch) |
+| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | 54.615 deg | slow cload=2e-10 iload=0.01 vdd=3.6 | 54.615 to 79.929 | extracted core | met |
+| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 179.14 mV | slow_hot vdd=2.2 | 111.78 to 179.14 | extracted core | met |
+| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 174.84 mV | slow_hot vdd=2.2 | 92.661 to 174.84 | extracted core | met |
+| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.1845 V | slow_hot cload=2e-10 vdd=3.6 | 1.1845 to 1.2052 | extracted core | met |
+| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.2362 V | fast cload=5e-11 vdd=3.6 | 1.1986 to 1.2362 | extracted core | met |
 | bias_start | Reference current at 90% of final, from ramp start | at most 15 us | 5.8667 us | slow | 3.5383 to 5.8667 | schematic | met |
 | bias_started | Reference current after start-up | at least 0.5 uA | 0.72296 uA | slow | 0.72296 to 1.5164 | schematic | met |
-| quiescent | Battery current, no load, test mode off | at most 120 uA | 84.681 uA | tt | 84.681 | extracted core | met |
+| quiescent | Battery current, no load, test mode off | at most 120 uA | 84.497 uA | tt | 84.497 | extracted core | met |
 | window_low | Under-voltage trip, falling output, 3 sigma of mismatch | at least 1.11, at most 1.17 V | 1.149 V | fast, 3sigma of 30 samples | 1.1312 to 1.149 | schematic | met |
 | window_high | Over-voltage trip, rising output, 3 sigma of mismatch | at least 1.23, at most 1.29 V | 1.2758 V | slow, 3sigma of 30 samples | 1.2538 to 1.2758 | schematic | met |
 | function_typical | Whole circuit regulates and its self-test passes, typical | at least 1 | 1 | tt | 1 | extracted core | met |
 | function | Whole circuit regulates and its self-test passes | at least 1 | 1 | tt | 1 | extracted core | met |
-| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | 0.308 dB | fast_cold | 0.04463 to 0.308 | model, extracted core | met |
+| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | 0.2245 dB | fast_cold | 0.02644 to 0.2245 | model, extracted core | met |
 | sequencer_bench | Self-checking sequencer testbench, failed checks | at most 0 | 0 | tt | 0 | Icarus (logic) | met |
 | sequencer_reset | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 | Icarus (logic) | met |
 | flow_violations | Sequencer routed by the kit's OpenROAD flow, violations | at most 0 | 0 | tt | 0 | OpenROAD (logic) | met |
@@ -150,150 +171,69 @@ CI prints, with their reasons.
 | slack_setup_fast | Sequencer setup slack, fast library, 5% derate | at least 0 ns | 15.364 ns | tt | 15.364 | OpenROAD (logic) | met |
 | slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | 0.124 ns | tt | 0.124 | OpenROAD (logic) | met |
 | testload_sink | Test load current at VOUT 1.2 V, 10 mA within 16% | at least 8.4, at most 11.6 mA | 11.24 mA | fast_cold | 8.9688 to 11.24 | schematic | met |
-| selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.408 mA | fast_cold | 9.035 to 11.408 | extracted core | met |
-| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 2.422 mV | slow_hot | 1.0019 to 2.422 | extracted core | met |
+| selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.408 mA | fast_cold | 9.0349 to 11.408 | extracted core | met |
+| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 2.4209 mV | slow_hot | 1.005 to 2.4209 | extracted core | met |
 | selftest_detects | Self-test with VOUT forced above the window ends in fail | at least 1 | 1 | tt | 1 | extracted core | met |
-| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1259 V | slow_hot | 1.1259 to 1.1553 | extracted core | met |
-| abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.2483 V | slow_hot | 1.2235 to 1.2483 | extracted core | met |
-| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.23007 V | slow cload=5e-11 vdd=3.6 | 0.10782 to 0.23007 | extracted core | met |
+| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1263 V | slow_hot | 1.1263 to 1.1558 | extracted core | met |
+| abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.248 V | slow_hot | 1.2233 to 1.248 | extracted core | met |
+| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.23136 V | slow cload=5e-11 vdd=3.6 | 0.1082 to 0.23136 | extracted core | met |
 | loop_gain_positive | Sign of the DC loop gain, no load and 10 mA, 50 and 200 pF | at least 1 | 1 | tt cload=5e-11 iload=0.0 vdd=2.2 | 1 | extracted core | met |
-| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.8817 us | fast_cold cload=2e-10 vdd=3.6 | 1.8817 to 2.9388 | extracted core | missed, pending |
+| loop_crossings | -180 degree crossings of the loop gain below the UGF, no load and 10 mA, 50 and 200 pF | at most 0 | 1 | tt cload=5e-11 iload=0.01 vdd=2.2 | 0 to 1 | extracted core | missed, pending |
+| inner_return_ratio | Peak return ratio at the gate of the doublet's return replica, VFB and the reference AC-grounded, 10 mA, 200 pF, extracted core | at most -6 dB | -0.8911 dB | fast cload=2e-10 iload=0.01 vdd=2.2 | -1.141 to -0.8911 | extracted core | missed, pending |
+| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.8776 us | fast_cold cload=2e-10 vdd=3.6 | 1.8776 to 2.9326 | extracted core | missed, out of reach, pending |
 | testload_rise | Test load current edge, 10 to 90%, turning on | at least 2 us | 2.5762 us | fast_cold | 2.5762 to 4.5013 | schematic | met |
 | testload_fall | Test load current edge, 90 to 10%, turning off | at least 2 us | 2.6317 us | fast_cold | 2.6317 to 4.3035 | schematic | met |
-| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.13333 V | fast vdd=3.6 | 0.012392 to 0.13333 | extracted core | met |
-| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.2122 V | slow_hot vdd=3.6 | 1.2098 to 1.2122 | extracted core | met |
-| idle_ripple | Output peak-to-peak at no load, 50 to 80 us after power-up, every mismatch sample | at most 10 mV | 0.24455 mV | slow vdd=3.6 sample 2 | 0.0088791 to 0.24455 | extracted core | met |
+| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.11537 V | fast vdd=3.6 | 0.012199 to 0.11537 | extracted core | met |
+| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.2127 V | slow_hot vdd=3.6 | 1.2099 to 1.2127 | extracted core | met |
+| release_counter_swing | Output below its settled level after the 10 to 0 mA edge's peak, 50 pF | at most 36 mV | 8.565 mV | fast vdd=3.6 | 0.535 to 8.565 | extracted core | met |
+| line_step_low | Output, lowest, VBAT stepped by 1 V in 1 us up and back, 50 pF | at least 1.08 V | 0.89867 V | slow_hot iload=0.0 vlow=2.2 | 0.89867 to 1.0812 | extracted core | missed, pending |
+| line_step_high | Output, highest, VBAT stepped by 1 V in 1 us up and back, 50 pF | at most 1.32 V | 1.5413 V | slow_hot iload=0.0 vlow=2.2 | 1.2404 to 1.5413 | extracted core | missed, pending |
+| idle_ripple | Output peak-to-peak at no load, 50 to 80 us after power-up, every mismatch sample | at most 10 mV | 0.2176 mV | slow vdd=3.6 sample 13 | 0.0065629 to 0.2176 | extracted core | met |
 
 The model's row compares its rejection at 100 kHz and 10 mA with the psrr
 deck's on the extracted core at each corner's own supply, the worse of 50 and
 200 pF (section 6). The flow's rows come from one run of flow/run.sh, which
-no corner bears on, so the table files them under tt. The sign-off command
-notes that the regulation and idle benches found their first operating
-point, with VBAT still at 0 V before their supply ramp, only by ngspice's
-transient op; both read VOUT 35 to 100 us after the ramp starts.
+no corner bears on, so the table files them under tt.
 
-The AC rows are measured at all 40 points on the extracted core, each from
-an operating point seeded by DC sweeps of the reference and the load (section
-4; design notes, on the AC benches' operating point). The rejection at 1 kHz
-is 57.5 to 67.0 dB, and at 100 kHz and 10 mA 24.1 dB (slow hot cload 2e-10
-iload 0.01 vdd 2.2) to 30.1 dB (fast cold cload 5e-11 iload 0.01 vdd 3.6).
-The phase margin is 66.2 degrees (slow hot cload 2e-10 iload 0.0 vdd 3.6)
-to 79.1 degrees (slow cload 5e-11 iload 0.0 vdd 2.2) at no load and at least
-45.5 degrees (slow cload 2e-10 iload 0.01 vdd 3.6) at 10 mA, 49.8 degrees at
-worst at 2.2 V (fast cold cload 2e-10 iload 0.01). The UGF at 10 mA is 1.82
-MHz (slow hot cload 2e-10 iload 0.01 vdd 2.2) to 4.82 MHz (fast cold cload
-5e-11 iload 0.01 vdd 3.6), and the DC loop gain is positive everywhere, 83
-dB (fast cload 2e-10 iload 0.01 vdd 2.2) to 95 dB (slow cload 5e-11 iload
-0.01 vdd 3.6). 16 of the 40 points, all at 10 mA, show one -180 degree
-crossing of the loop gain between 1.8 and 6.3 kHz, where the loop gain is
-still near 80 dB: the opened loop has a pair of right-half-plane poles from
-a loop that the break at VSENSE leaves closed, and the closed loop is stable
-because of that gain. The design notes trace it once to the reference input
-(on a -180 degree crossing below the UGF) and once, in the model, to the
-local loop through the sense finger (on the -180 degree crossing in the
-model); which is right is not settled. No row gates it. These figures are the
-loop and psrr runs of the CI run of this section.
-
-One weakness of the transient driver is not caught by any row: the
-load-step curve below rings between 1.12 and 1.33 V for about 1 us on the
-release at tt, its two sides firing in turn (design notes, on its ringing).
-The relaxation oscillation that one of 30 mismatch samples showed at no
-load, slow and 3.6 V came from the pull-up's input mirror, which is now
-four times larger; the row idle_ripple holds every one of those 30 samples
-to 10 mV peak to peak (design notes, on the driver's relaxation
-oscillation).
-
-The drawn core's own configuration, `signoff run signoff/core.toml` (tt,
-slow, fast), passes DRC, LVS and extraction and holds its rows: the output
-of the extracted core alone at no load and at 10 mA, the extracted GATE
-wiring of 215 fF against 300 fF, and zero violations of the two kit rules
-that the project measures itself (LU.b on every part of every N+ area, and
-the space beside wide lines). Its planted fault, a layout with no substrate
-ties in the NMOS rows, is caught by the kit's DRC.
+The loop, psrr and inner_loop benches take every point from an operating
+point seeded by DC sweeps of the reference and the load (section 4). In the
+run above the phase margin is 66.8 to 79.9 degrees at no load and at least
+54.6 degrees at 10 mA, where the UGF is 1.86 to 5.19 MHz, and the DC loop
+gain is positive at all 40 points. 16 of the 40 points, all at 10 mA, have a
+phase of -180 degrees below the UGF between 1.8 and 6.3 kHz, through the
+inner loop of section 1. The rejection at 100 kHz and 10 mA is 24.2 to 30.3
+dB, so the stretch row misses at 6 of 20 points. The release's counter-swing
+below the settled output is at most 8.6 mV, and the 1 V supply step takes
+VOUT outside 1.08 to 1.32 V at every corner (0.90 to 1.08 V lowest and 1.24
+to 1.54 V highest, worst at slow_hot and 2.2 V, no load), which stands on
+the pending list with the attempts made (design notes, on the supply step).
 
 The planted faults are patches that the sign-off command applies to a copy
-of the project, each caught by the row or check named below.
+of the project. Each is caught by the row or check named below, except the
+swapped adaptive-bias mirrors, which the present drawing's phase margin
+absorbs.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/no_gate_pullup.patch | the GATE pull-up of the soft-start left out | startup_dark |
-| tests/faults/adaptive_bias_swapped.patch | the widths of the adaptive-bias mirrors xma1 and xma2 swapped | phase_margin (37.5 deg at slow and 38.5 deg at fast_cold, 3.6 V, 10 mA, 200 pF) |
+| tests/faults/adaptive_bias_swapped.patch | the widths of the adaptive-bias mirrors xma1 and xma2 swapped | not caught: phase_margin falls only to 47.0 deg on the present drawing; a listed miss on signoff/pending |
+| tests/faults/miller_unit_missing.patch | one of the Miller capacitor's two units left out | phase_margin (29.1 deg at slow and fast_cold, 3.6 V, 10 mA, 200 pF) |
 | tests/faults/no_substrate_tie.patch | no substrate ties in the core's NMOS rows | the kit's DRC (signoff/core.toml) |
-| tests/faults/window_one_flop.patch | the window flags read from the first synchroniser flop | sequencer_bench (4 failed checks) |
-
-The swapped mirrors move the model's figures too: at tt its tail share of
-the sense current goes from 0.051 to 0.108, its load share from 0.110 to
-0.051, and its phase margin at 10 mA and 200 pF from 59.4 to 51.8 degrees,
-while its rejection at 100 kHz still lies 0.2 dB from the transistors'
-(`signoff sim signoff/wealdo.toml model --corner tt` on a patched copy).
-The phase margin figures are from `signoff sim signoff/wealdo.toml loop
---corner slow,fast_cold` on a patched copy with the core drawn again.
-
-In the first 150 ns of the 0 to 10 mA edge the driver's pull-down gives
-2.49 pC and stage 2 0.20 pC at slow_hot, 1.91 and 0.19 pC at fast and 1.77
-and 0.21 pC at tt (`signoff sim crossings/crossings.toml gate_charge
---corner slow_hot,fast,tt --schematic`); on that schematic run the
-undershoot at slow_hot and 2.2 V is 153.8 mV.
-
-The crossings that the five corners miss were run once outside CI, each
-with the command in the last column, with the core extracted. The
-load_step, startup and slow_ramp runs are of this revision. The psrr and
-loop runs are of the revision before the driver's start-up hold of the
-pull-up, which is off at their operating point, and the bias, testload and
-window runs of an earlier one, whose differences, the core's layout and the
-driver, they do not contain. Every row is met there except the soft-start
-time constant at the two crossings with bcs passives.
-
-| Bench | Crossing | Figures (worst point) | Result | Command |
-|---|---|---|---|---|
-| psrr | slow_bcs | rejection at 1 kHz 60.8 dB (cload 5e-11 iload 0.0 vdd 2.2), at 100 kHz and 10 mA 28.1 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner slow_bcs` |
-| psrr | fast_wcs | rejection at 1 kHz 57.6 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.2 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner fast_wcs` |
-| psrr | fast_hot_low | rejection at 1 kHz 60.2 dB (cload 2e-10 iload 0.0 vdd 3.6), at 100 kHz and 10 mA 25.1 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner fast_hot_low` |
-| psrr | slow_cold_high | rejection at 1 kHz 58.2 dB (cload 2e-10 iload 0.0 vdd 2.2), at 100 kHz and 10 mA 28.5 dB (cload 2e-10 iload 0.01 vdd 2.2) | met at all 8 points | `signoff sim crossings/crossings.toml psrr --corner slow_cold_high` |
-| loop | slow_bcs | phase margin 49.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner slow_bcs` |
-| loop | fast_wcs | phase margin 59.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner fast_wcs` |
-| loop | fast_hot_low | phase margin 61.7 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner fast_hot_low` |
-| loop | slow_cold_high | phase margin 45.5 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop gain sign +1 at all 8 points | met | `signoff sim crossings/crossings.toml loop --corner slow_cold_high` |
-| load_step | slow_bcs | undershoot 131.6 mV (vdd 2.2), overshoot 116.5 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_bcs` |
-| load_step | fast_wcs | undershoot 172.1 mV (vdd 2.2), overshoot 165.5 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_wcs` |
-| load_step | fast_hot_low | undershoot 161.5 mV (vdd 2.2), overshoot 173.8 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner fast_hot_low` |
-| load_step | slow_cold_high | undershoot 139.2 mV (vdd 2.2), overshoot 102.3 mV (vdd 2.2) | met | `signoff sim crossings/crossings.toml load_step --corner slow_cold_high` |
-| startup | slow_bcs | settled 1.1957 V (cload 5e-11 vdd 3.6), peak 1.2042 V, soft-start 1.88 to 1.94 us | softstart_tau missed (1.88 to 1.94 us); the rest met | `signoff sim crossings/crossings.toml startup --corner slow_bcs` |
-| startup | fast_wcs | settled 1.1838 V (cload 2e-10 vdd 3.6), peak 1.2031 V, soft-start 2.83 to 2.92 us | met | `signoff sim crossings/crossings.toml startup --corner fast_wcs` |
-| startup | fast_hot_low | settled 1.1914 V (cload 2e-10 vdd 3.6), peak 1.2351 V, soft-start 1.94 to 1.97 us | softstart_tau missed (1.94 to 1.97 us); the rest met | `signoff sim crossings/crossings.toml startup --corner fast_hot_low` |
-| startup | slow_cold_high | settled 1.1853 V (cload 5e-11 vdd 2.2), peak 1.2044 V, soft-start 2.76 to 2.86 us | met | `signoff sim crossings/crossings.toml startup --corner slow_cold_high` |
-| slow_ramp | slow_bcs | peak 1.2119 V (vdd 2.2), output before BIAS_OK 0.037 V (vdd 3.6) | met | `signoff sim crossings/crossings.toml slow_ramp --corner slow_bcs` |
-| slow_ramp | fast_wcs | peak 1.2108 V (vdd 3.6), output before BIAS_OK 0.149 V (vdd 3.6) | met | `signoff sim crossings/crossings.toml slow_ramp --corner fast_wcs` |
-| slow_ramp | fast_hot_low | peak 1.2118 V (vdd 3.6), output before BIAS_OK 0.133 V (vdd 3.6) | met | `signoff sim crossings/crossings.toml slow_ramp --corner fast_hot_low` |
-| slow_ramp | slow_cold_high | peak 1.2099 V (vdd 2.2), output before BIAS_OK 0.049 V (vdd 3.6) | met | `signoff sim crossings/crossings.toml slow_ramp --corner slow_cold_high` |
-| bias | slow_bcs | start 5.87 us, reference 0.922 uA | met | `signoff sim crossings/crossings.toml bias --corner slow_bcs` |
-| window | slow_bcs | trip points 1.1396 and 1.2647 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner slow_bcs --samples 0` |
-| testload | slow_bcs | sink 11.21 mA, edges 3.06 and 2.16 us | met | `signoff sim crossings/crossings.toml testload --corner slow_bcs` |
-| bias | fast_wcs | start 3.71 us, reference 1.204 uA | met | `signoff sim crossings/crossings.toml bias --corner fast_wcs` |
-| window | fast_wcs | trip points 1.14 and 1.2644 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner fast_wcs --samples 0` |
-| testload | fast_wcs | sink 8.99 mA, edges 3.81 and 5.47 us | met | `signoff sim crossings/crossings.toml testload --corner fast_wcs` |
-| bias | fast_hot_low | start 5.50 us, reference 1.367 uA | met | `signoff sim crossings/crossings.toml bias --corner fast_hot_low` |
-| window | fast_hot_low | trip points 1.1397 and 1.2636 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner fast_hot_low --samples 0` |
-| testload | fast_hot_low | sink 10.88 mA, edges 2.84 and 3.75 us | met | `signoff sim crossings/crossings.toml testload --corner fast_hot_low` |
-| bias | slow_cold_high | start 3.91 us, reference 0.849 uA | met | `signoff sim crossings/crossings.toml bias --corner slow_cold_high` |
-| window | slow_cold_high | trip points 1.1398 and 1.2652 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner slow_cold_high --samples 0` |
-| testload | slow_cold_high | sink 9.25 mA, edges 4.06 and 3.08 us | met | `signoff sim crossings/crossings.toml testload --corner slow_cold_high` |
-| bias | typical_cold | start 4.32 us, reference 0.894 uA | met | `signoff sim crossings/crossings.toml bias --corner typical_cold` |
-| window | typical_cold | trip points 1.1398 and 1.265 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner typical_cold --samples 0` |
-| testload | typical_cold | sink 10.16 mA, edges 3.32 and 2.91 us | met | `signoff sim crossings/crossings.toml testload --corner typical_cold` |
-| bias | typical_hot | start 4.39 us, reference 1.275 uA | met | `signoff sim crossings/crossings.toml bias --corner typical_hot` |
-| window | typical_hot | trip points 1.1399 and 1.2641 V, nominal (no mismatch samples) | inside both windows | `signoff sim crossings/crossings.toml window --corner typical_hot --samples 0` |
-| testload | typical_hot | sink 9.85 mA, edges 3.64 and 4.10 us | met | `signoff sim crossings/crossings.toml testload --corner typical_hot` |
+| tests/faults/window_one_flop.patch | the window flags read from the first synchroniser flop | sequencer_bench |
 
 The curves below are from the tt runs, drawn by `make plots`, which runs
-`signoff sim signoff/wealdo.toml BENCH --corner tt` for startup, load_step
-and psrr and reruns their decks with a data dump.
+`signoff sim signoff/wealdo.toml BENCH --corner tt` for startup, load_step,
+psrr and loop and reruns their decks with a data dump.
 
 ![Start-up](doc/figures/startup.png)
 
 ![Load step](doc/figures/load_step.png)
 
 ![Supply rejection](doc/figures/rejection.png)
+
+The corner crossings that the five corners miss, run once outside CI, are
+in doc/crossings.rst, and the design failures met on the way, with their
+causes and fixes, in doc/design_notes.rst.
 
 ## 4 Use
 
@@ -313,8 +253,8 @@ reset test), `make flow` (the sequencer through the kit's OpenROAD flow),
 `make model-records` (the model's records of section 6) and `make plots`
 (the curves of section 3). One bench at one corner runs with `signoff sim signoff/wealdo.toml BENCH --corner tt`, and one
 bench at a crossing with `signoff sim crossings/crossings.toml BENCH --corner
-NAME`. The loop and psrr benches are command benches: benches/seeded_op.py
-runs their deck after DC sweeps of the reference from 0 V and of the load
+NAME`. The loop, psrr and inner_loop benches are command benches:
+benches/seeded_op.py runs their deck after DC sweeps of the reference from 0 V and of the load
 from zero, whose last point seeds the operating point, because ngspice's own
 operating point fails on the extracted core at most loads at 2.2 V and at
 some corners at no load (design notes, on the AC benches' operating point).
@@ -347,36 +287,29 @@ with one slack on each limit so that limits that cannot be met together are
 listed with the amount missed. The gate charge of a 0 to 10 mA edge credits
 the transient driver alone, and the sizes file says so.
 
-The program is infeasible as posed (`make size`, its table of missed
-constraints): the UGF at no load misses 300 kHz by 28% at fast_cold, the
-UGF at 10 mA misses 1.6 MHz by 6% at slow_hot, the doublet's start-up
-charge misses 20 mV by 5%, and the phase margin at 200 pF misses 55 degrees
-by 4%. The netlists therefore keep
-the sizes set by simulation, and `.venv/bin/python -m sizing.check` lists the
-core elements that differ from sizes.txt (signoff/pending, sizing_netlist).
 The small-signal network behind the figures has the tail and the
 soft-started reference as nodes, with the input pair's body effect (its
 wells sit on VBAT), the sense cascode's follow of VBAT and the supply
 current of the NMOS sinks one VSG below VBAT, and the tail's share of the
 sense current reaches n1 through the mirror level and the stage 1 output
 conductance (design notes, on the model's rejection against the
-transistors). At the netlist's sizes, at tt and 3.6 V, it gives a UGF of
-251 and 244 kHz at no load (50 and 200 pF) against 292 and 281 kHz of the
-extracted core, 3.22 and 3.18 MHz at 10 mA against 3.28 and 3.25 MHz, a
-phase margin at no load of 78.1 and 68.5 degrees against 77.4 and 66.7, and
-a rejection at 100 kHz and 10 mA of 28.3 dB against 28.2 dB (sizes.txt,
+transistors). It takes the wiring of each core net from the extraction of
+the present drawing (sizing/circuit.py), where n1 now carries 24 fF in
+place of 73 fF, and with that the program meets every one of its budgets
+(`make size`: no missed constraint). The netlists do not carry the solved
+sizes yet: `.venv/bin/python -m sizing.check` lists 20 core elements apart
+from sizes.txt (signoff/pending, sizing_netlist).
+
+At the netlist's own sizes, at tt and 3.6 V, the network gives a UGF of 252
+and 244 kHz at no load (50 and 200 pF) against 292 and 282 kHz of the
+extracted core, 3.32 and 3.28 MHz at 10 mA against 3.44 and 3.41 MHz, a
+phase margin at no load of 78.9 and 69.3 degrees against 78.4 and 67.7,
+and a rejection at 100 kHz and 10 mA of 28.3 dB against 28.4 dB (sizes.txt,
 Netlist figures, against the loop and psrr runs that pytest makes at tt and
-3.6 V). At 10 mA its phase margin is 6.0 to 6.1 degrees optimistic (65.9
-and 60.5 against 59.8 and 54.5); these comparisons are tests in
-tests/test_sizing.py, and the phase margin, outside its 5 degree bound, is
-listed there as an expected failure with these figures. With the solved
-sizes patched into copies of the schematic cells and run through the AC
-benches' own seeded command (`.venv/bin/python -m sizing.solved`, tt, 3.6
-V), the sizing's figures agree within the test bounds (50 and 200 pF): UGF
-2.60 and 2.59 MHz against 2.34 and 2.33 MHz at 10 mA and 298 and 289 kHz
-against 339 and 325 kHz at no load, phase margin 72.0 and 69.2 against 72.3
-and 69.7 degrees at 10 mA and 77.6 and 67.4 against 77.0 and 65.5 at no
-load, and rejection at 100 kHz and 10 mA 27.7 against 26.8 dB.
+3.6 V). At 10 mA its phase margin is 5.4 degrees optimistic (73.5 and 67.8
+against 68.1 and 62.4), just outside the 5 degree bound of
+tests/test_sizing.py, where it is listed as an expected failure with these
+figures.
 
 ## 6 Model
 
@@ -406,8 +339,10 @@ corner, the worse of 50 and 200 pF.
 Its records, too long for CI, come from `make model-records` (the five
 corners, and typical process at -40 and 105 C), which also draws
 doc/figures/model_rejection.png and doc/figures/noise.png. The run of this
-revision gave the rejection at 10 mA and 200 pF below, model against
-transistors (dB).
+revision before the driver and layout changes of this one gave the
+rejection at 10 mA and 200 pF below, model against transistors (dB); it was
+not rerun on this revision, whose model row (model_rejection_100k, section
+3) holds the model within 0.23 dB of the transistors at 100 kHz.
 
 | Corner | 10 Hz | 1 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|
@@ -440,9 +375,11 @@ The documents of the design are listed below.
 | doc/design_review.rst | the review findings, their fixes and the run that covers each |
 | doc/design_notes.rst | design failures met in simulation, with cause and fix |
 | signoff/pending | rows not met and parts not built, with reasons |
-| crossings/crossings.toml | the corner crossings run outside CI |
+| doc/crossings.rst | the corner crossings run outside CI, with their results |
+| doc/records/ | the recorded attempts of a row out of reach |
 
 The clean-clone CI run of these circuits, benches and scripts (`.ci/run`
-with an empty HOME) took 1562 s of wall time on 8 cores and ended SIGNOFF PASS for the
-core configuration and SIGNOFF OPEN for the whole configuration, with the
-open items of signoff/pending; its three planted faults were each caught.
+with an empty HOME) took {{WALL}} s of wall time on 8 cores and ended SIGNOFF
+PASS for the core configuration and SIGNOFF OPEN for the whole
+configuration, with the open items of signoff/pending; of its four planted
+faults three were caught, and the fourth stands on the pending list.
