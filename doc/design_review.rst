@@ -102,7 +102,7 @@ its extracted layout. Fixes that later findings replaced are named as such.
      - About 350 ngspice runs in the 30-minute CI aim.
      - Margin
      - Regulation deck shortened to 100 us, only needed nodes saved.
-     - The README records the wall time of the CI run (1238 s).
+     - The README records the wall time of the CI run (1632 s).
 
 2 Later cases
 =============

@@ -129,7 +129,8 @@ VOUT within 1.08 to 1.32 V (rows abort_low and abort_high of section 3).
 
 The table below gives every row of the sign-off configuration from one whole
 run of `signoff run signoff/wealdo.toml` by `.ci/run` on a clean clone of
-this revision, at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
+this revision's circuits and benches (commit 6e99653; the later commits
+change documents and curves only), at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
 passives), fast (ff, 3.6 V, 105 C, bcs), slow_hot (ss, 2.2 V, 105 C, wcs)
 and fast_cold (ff, 3.6 V, -40 C, bcs). Each row gives the worst value over
 the corners and over the supply, load and capacitance points that it takes,
@@ -379,7 +380,7 @@ The documents of the design are listed below.
 | doc/records/ | the recorded attempts of a row out of reach |
 
 The clean-clone CI run of these circuits, benches and scripts (`.ci/run`
-with an empty HOME) took {{WALL}} s of wall time on 8 cores and ended SIGNOFF
+with an empty HOME) took 1632 s of wall time on 8 cores and ended SIGNOFF
 PASS for the core configuration and SIGNOFF OPEN for the whole
 configuration, with the open items of signoff/pending; of its four planted
 faults three were caught, and the fourth stands on the pending list.
