@@ -846,3 +846,19 @@ although the sweep then converges point by point to a regulating state.
 A sweep now prints whether it fell back (NAME_transient_op) and goes on,
 because its last point only seeds the deck; the deck's own operating point
 must converge without the fallback, and the deck checks VOUT.
+
+40 A planted fault that the wider margin absorbs
+================================================
+
+The clean-clone CI run after note 37's drawing ended SIGNOFF FAIL on its
+faults: with the adaptive-bias mirrors xma1 and xma2 swapped, the worst
+phase margin fell only to 47.0 degrees (slow, 3.6 V, 10 mA, 200 pF), above
+45, where the earlier drawing gave 37.5 degrees, so phase_margin no longer
+caught the slip. The design keeps its margin; the fault stays in as a
+listed miss on the pending list, and a second circuit fault, one of the two
+Miller capacitor units left out, takes the worst phase margin to 29.1
+degrees at slow and fast_cold (``signoff sim signoff/wealdo.toml loop`` on
+a patched copy, 3.6 V, 10 mA, 200 pF) and is caught by phase_margin. The
+same run also stopped on the soft-start row's out_of_reach, which takes
+the attempts' record files, not their text; the three records are now in
+doc/records.

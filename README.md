@@ -130,7 +130,7 @@ VOUT within 1.08 to 1.32 V (rows abort_low and abort_high of section 3).
 The table below gives every row of the sign-off configuration from one whole
 run of `signoff run signoff/wealdo.toml` by `.ci/run` on a clean clone of
 this revision's circuits and benches (commit 6e99653; the later commits
-change documents and curves only), at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
+change documents, curves and the plots target only), at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
 passives), fast (ff, 3.6 V, 105 C, bcs), slow_hot (ss, 2.2 V, 105 C, wcs)
 and fast_cold (ff, 3.6 V, -40 C, bcs). Each row gives the worst value over
 the corners and over the supply, load and capacitance points that it takes,
