@@ -22,10 +22,12 @@ fallback, or the command fails. A sweep's first point may need it (at
 slow_hot, 2.2 V and 10 mA the load sweep's start at no load does, from the
 reference sweep's own last point); the sweep then prints NAME_transient_op
 = 1, its last point still seeds only the deck's Newton solution, and the
-deck's check of VOUT catches a seed that ends off regulation. The deck is put together from the same parts as a deck bench's
-run: its header ($SIGNOFF_HEADER, with the corner's models, options and
-parameters), the cells ($SIGNOFF_NETLIST), the wiring levels that are not
-cells, then the deck's own lines. Everything the deck's run prints is printed, so signoff
+deck's check of VOUT catches a seed that ends off regulation.
+
+The deck is put together from the same parts as a deck bench's run: its
+header ($SIGNOFF_HEADER, with the corner's models, options and parameters),
+the cells ($SIGNOFF_NETLIST), the wiring levels that are not cells, then the
+deck's own lines. Everything the deck's run prints is printed, so signoff
 reads the figures from it; any failure exits non-zero.
 """
 
@@ -88,7 +90,7 @@ def run(folder, name, text):
 
 
 def fell_back(done):
-    """ngspice notes its transient fallback on standard error, older builds on standard output."""
+    """ngspice notes its transient fallback on standard error; both streams are read."""
     return "Transient op started" in done.stdout + done.stderr
 
 
