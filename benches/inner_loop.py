@@ -7,8 +7,10 @@ A signoff command bench. In a copy of $SIGNOFF_NETLIST the gates of the
 doublet's return replica (the sg13_hv_pmos devices whose drain is the replica
 net nrep) move to a break node, VFB and the soft-started reference get 1 kF
 to VSS, and the return ratio is taken at the break by Middlebrook's two
-injections from the seeded operating point of benches/seeded_op.py. Any
-missing net or device, or an unreadable result, exits non-zero.
+injections from the seeded operating point of benches/seeded_op.py. The
+voltage that Cd holds (n1 less nrep) is printed at that point and, after the
+sweeps, at no load. Any missing net or device, an operating point off
+regulation, or an unreadable result, exits non-zero.
 """
 import math
 import os
@@ -18,6 +20,7 @@ from pathlib import Path
 from benches import seeded_op
 
 REPLICA_DRAINS = {"nrep", "xea_nrep"}
+STAGE_ONE = {"n1", "xea_n1"}
 REPLICA_MODEL = "sg13_hv_pmos"
 CORE = "wealdo_core"
 CORE_PATH = "xdut.xcore"
@@ -103,9 +106,20 @@ def break_replica(text):
     return "\n".join(lines), holder, gate
 
 
-def control_lines(path):
-    """Operating point check, then both injections with the reference grounded and with it free."""
+def doublet_nets(text, holder):
+    """The stage 1 output and the replica net of the subcircuit that holds the replica."""
+    nets = {net.lower(): net for net in nets_of(text.split("\n"), holder)}
+    found = [[nets[name] for name in names if name in nets] for names in (STAGE_ONE, REPLICA_DRAINS)]
+    if any(len(names) != 1 for names in found):
+        raise SystemExit(f"{holder} has no single stage 1 output and replica net: {found}")
+    return found[0][0], found[1][0]
+
+
+def control_lines(path, stage_one, replica):
+    """Operating point check, both injections with the reference grounded and with it free, then Cd's
+    voltage at no load."""
     node = lambda name: f"{path}.{name}"
+    doublet = f"v({node(stage_one)}) - v({node(replica)})"
     lines = [".control", "op",
              "let vdc = v(vout)",
              'echo "vout_op_v = $&vdc"',
@@ -115,6 +129,8 @@ def control_lines(path):
              "end",
              f"let replica_gate_v = v({node('replica_gate')})",
              'echo "replica_gate_v = $&replica_gate_v"',
+             f"let doublet_v = {doublet}",
+             'echo "doublet_v = $&doublet_v"',
              "set wr_singlescale", "set wr_vecnames"]
     for step, (name, file) in enumerate(RESULTS):
         first = f"ac{2 * step + 1}"
@@ -132,6 +148,16 @@ def control_lines(path):
                   "let return_db = db(t)",
                   "let return_deg = 180/pi*ph(t)",
                   f"wrdata {file} return_db return_deg"]
+
+    # the level that Cd holds at no load, against its 10 mA level above
+    lines += ["alter iload dc = 0", "op",
+              "let vidle = v(vout)",
+              "if abs(vidle - 1.2) > 0.01",
+              '  echo "no-load operating point off regulation: vout $&vidle"',
+              "  quit 1",
+              "end",
+              f"let doublet_idle_v = {doublet}",
+              'echo "doublet_idle_v = $&doublet_idle_v"']
     return lines + ["quit 0", ".endc"]
 
 
@@ -156,7 +182,7 @@ def main(deck):
     print(f"replica gate net: {gate}")
     for _, file in RESULTS:
         (folder / file).unlink(missing_ok=True)
-    seeded_op.main(deck, netlist, control_lines(path))
+    seeded_op.main(deck, netlist, control_lines(path, *doublet_nets(text, holder)))
 
     for name, file in RESULTS:
         db, frequency, degrees = peak(folder / file)

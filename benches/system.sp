@@ -20,20 +20,20 @@ xcl    vout 0 cap_cmim w={cside} l={cside}
 rtest  test 0 100meg
 ctest  test 0 20p
 
-* forced over-voltage before the second self-test, connected at 105 us
+* forced over-voltage before the second self-test, connected at 115 us
 vforce fsrc 0 1.45
-vfctl  fctl 0 pwl(0 0 105u 0 105.5u 1)
+vfctl  fctl 0 pwl(0 0 115u 0 115.5u 1)
 sforce fsrc vout fctl 0 force_switch
 .model force_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 * tester and sequencer, test enable high for each self-test
-vten   ten_src  0 pwl(0 0 40u 0 40.02u 1.2 100u 1.2 100.02u 0 110u 0 110.02u 1.2)
+vten   ten_src  0 pwl(0 0 40u 0 40.02u 1.2 110u 1.2 110.02u 0 120u 0 120.02u 1.2)
 .include benches/tester.inc
 
 .control
 cd $ROOT
 save v(vout) v(test) v(xdut.xreg.vfb) v(done) v(pass) v(load_en) v(mux_en) i(vbat)
-tran 20n 170u
+tran 20n 190u
 
 * first self-test
 meas tran vout_idle_v avg v(vout) from=35u to=40u
@@ -43,12 +43,12 @@ meas tran t_load_off when v(load_en)=0.6 fall=1
 let t_load_end = t_load_off - 0.5e-6
 let t_load_read = t_load_off - 3e-6
 meas tran vout_load_v avg v(vout) from=t_load_read to=t_load_end
-meas tran vout_test_min_v min v(vout) from=40u to=99u
-meas tran vout_test_max_v max v(vout) from=40u to=99u
+meas tran vout_test_min_v min v(vout) from=40u to=109u
+meas tran vout_test_max_v max v(vout) from=40u to=109u
 let t_mux_end = t_mux + 10e-6
 meas tran vout_mux_peak_v max v(vout) from=t_mux to=t_mux_end
-meas tran done_first find v(done) at=99u
-meas tran pass_first find v(pass) at=99u
+meas tran done_first find v(done) at=109u
+meas tran pass_first find v(pass) at=109u
 let ibat = -i(vbat)
 meas tran ibat_idle avg ibat from=t_mux_end to=t_load_on
 meas tran ibat_load avg ibat from=t_load_read to=t_load_end
@@ -61,9 +61,9 @@ let test_error_mv = abs(test_v - vfb_v)*1e3
 echo "test_error_mv = $&test_error_mv"
 
 * second self-test, output forced high
-meas tran vout_forced_v avg v(vout) from=115u to=125u
-meas tran done_second find v(done) at=169u
-meas tran pass_second find v(pass) at=169u
+meas tran vout_forced_v avg v(vout) from=125u to=135u
+meas tran done_second find v(done) at=189u
+meas tran pass_second find v(pass) at=189u
 
 * verdict
 let ok_idle   = abs(vout_idle_v - 1.2) le 0.048

@@ -19,7 +19,7 @@
 * adaptive bias
 xmad  ISENSE ISENSE VSS  VSS sg13_hv_nmos w=40u l=1u ng=4     ; sense diode, 0.66 to 100 uA
 xma1  IB_EA  ISENSE VSS  VSS sg13_hv_nmos w=1.6u l=1u ng=1    ; 0.04 x sense into the tail reference
-xma2  ld     ISENSE VSS  VSS sg13_hv_nmos w=4u l=1u ng=1      ; 0.1 x sense into the load reference
+xma2  ld     ISENSE VSS  VSS sg13_hv_nmos w=1.6u l=1u ng=1     ; 0.04 x sense into the load reference, as xma1, sets n1's load swing
 
 * stage 1 tail
 xm5d  IB_EA  IB_EA  VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1 uA reference plus adaptive part
@@ -32,8 +32,9 @@ xm3   mir    mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; 8 um2, larger mo
 xm4   n1     mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; matched to xm3
 
 * gain-shaping doublet
-* Cd returns to a replica of the n1 level, not to VSS, so that it holds no
-* charge in regulation and never has to be slewed to 0.6 V by stage 1.
+* Cd returns to a replica of the n1 level, not to VSS, so that it never has
+* to be slewed to 0.6 V by stage 1. The replica follows the tail's share of
+* the load only, so Cd holds about 0.02 V at no load and 0.12 V at 10 mA.
 xrd1  n1     rd1    VSS  rppd w=0.5u l=72u                    ; Rd 150 kohm in 4 units, zero near 21 kHz, n1 pole above 30 MHz
 xrd2  rd1    rd2    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
 xrd3  rd2    rd3    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
@@ -46,8 +47,16 @@ xcd5  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 xcd6  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 
 * doublet return, a replica of the stage 2 gate level
-xm7r  nrep   ld     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; same current as xm7
-xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2     ; same density as xm6
+* The replica has its own reference without the load's share of the sense
+* current. Fed from ld, it returned n1's load-driven level through Cd at
+* almost unity gain, an inner loop that put a -180 degree crossing into the
+* main loop at 10 mA. Its diode is three times xm6, so the return ratio at
+* xm7r's gate stays below -7 dB, at the cost of the slower settling of Cd's
+* load share after a load change.
+xmrc  nr     ncp    VSS  VSS  sg13_hv_nmos w=4.4u l=4u ng=1   ; x1.1 of the tail copy, as xmcm
+xmrd  nr     nr     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; replica reference, as xm7d
+xm7r  nrep   nr     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; 1:1 of xmrd
+xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=12u l=1u ng=6    ; three times xm6, for the return ratio
 
 * stage 2
 xm6   GATE   n1     VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2     ; twice xm3 per square, pulls GATE to 0.3 V at 2.2 V
@@ -62,9 +71,7 @@ xmcm  ld     ncp    VSS  VSS  sg13_hv_nmos w=4.4u l=4u ng=1   ; x1.1, 10% above 
 * supply feed-forward
 * The load's gate node is held one VSG below VBAT, so Cr draws Cr dVBAT/dt
 * through xm7d and xm7 passes it to GATE, the current GATE needs to follow
-* VBAT on the supply ramp. The replica xm7r shares the node, so for ripple
-* part of that current returns through the doublet to n1, and the sizing
-* credits Cr with no rejection.
+* VBAT on the supply ramp.
 xcr1  ld     VSS    cap_cmim w=57.7u l=57.7u                  ; Cr 10 pF in 2 units, equal to Cc
 xcr2  ld     VSS    cap_cmim w=57.7u l=57.7u                  ; unit, as xcr1
 

@@ -123,14 +123,17 @@ Step  Action                                      Duration
 ====  ==========================================  ======================
 1     window_en and mux_en high                   20 us (SETTLE_US)
 2     sample UV and OV, load_en high              20 us (LOAD_US)
-3     sample UV and OV, load_en low               10 us (RELEASE_US)
+3     sample UV and OV, load_en low               20 us (RELEASE_US)
 4     sample UV and OV, done high, pass latched   until test_en falls
 ====  ==========================================  ======================
 
 pass is high when all three samples were inside the window. UV and OV pass
 through two-flop synchronisers. The load phase is 20 us because the test
 load's current edge takes 2.6 to 4.5 us, and TEST, behind 200 kohm and the
-tester's 20 pF, must settle before the sample. Dropping test_en returns
+tester's 20 pF, must settle before the sample. The release phase is 20 us
+because the regulator settles the doublet's load share over about 10 us
+after the test load's release (VOUT 1.26 V at 10 us, system bench at tt).
+Dropping test_en returns
 every output low at once; the test load's gate RC still ramps the 10 mA off,
 so VOUT stays within 1.08 to 1.32 V (rows abort_low and abort_high).
 
@@ -154,7 +157,7 @@ pass       output     all three samples inside the window
 =========  =========  =====================================================
 
 Its parameters are CLOCK_MHZ (50), SETTLE_US (20), LOAD_US (20) and
-RELEASE_US (10). Routed by the kit's stock OpenROAD flow at 50 MHz (``make
+RELEASE_US (20). Routed by the kit's stock OpenROAD flow at 50 MHz (``make
 flow``), the block has no route violation and positive setup and hold slack
 at the slow and fast libraries with a 5% derate (table of section 4). The
 routed block is shown below (``make sequencer-figure``).

@@ -10,7 +10,7 @@ module wealdo_seq #(
     parameter int CLOCK_MHZ  = 50,
     parameter int SETTLE_US  = 20,
     parameter int LOAD_US    = 20,
-    parameter int RELEASE_US = 10
+    parameter int RELEASE_US = 20
 ) (
     input  logic clk,
     input  logic rst_n,

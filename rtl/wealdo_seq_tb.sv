@@ -15,8 +15,8 @@ module wealdo_seq_check #(
     localparam real PERIOD_NS  = 1000.0 / CLOCK_MHZ;
     localparam real SETTLE_NS  = 20000.0;
     localparam real LOAD_NS    = 20000.0;
-    localparam real RELEASE_NS = 10000.0;
-    localparam int  RUN_CYCLES = 50 * CLOCK_MHZ + 20;
+    localparam real RELEASE_NS = 20000.0;
+    localparam int  RUN_CYCLES = 60 * CLOCK_MHZ + 20;
 
     localparam int QUIET        = 0;
     localparam int UV_SETTLE    = 1;

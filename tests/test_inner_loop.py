@@ -19,8 +19,9 @@ X5 xea_nd xea_nrep cap_cmim l=74.5u w=74.5u
 
 SCHEMATIC = """\
 .subckt wealdo_ea VBAT VSS VINP VFB IB_EA ISENSE GATE
-xm7r  nrep   ld     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1
-xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2
+xrd1  n1     rd1    VSS  rppd w=0.5u l=72u
+xm7r  nrep   nr     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1
+xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=12u l=1u ng=6
 .ends wealdo_ea
 .subckt wealdo_core VBAT VSS VREF IB_EA IB_DRV BIAS_OK VOUT VSENSE VFB
 xss   VBAT VSS VREF vref_ss BIAS_OK gate wealdo_softstart
@@ -43,7 +44,7 @@ def test_break_moves_every_replica_gate_and_grounds_feedback_and_reference():
 def test_break_in_the_schematic_stays_inside_the_amplifier():
     text, holder, gate = inner_loop.break_replica(SCHEMATIC)
     lines = text.split("\n")
-    assert (holder, gate) == ("wealdo_ea", "ld")
+    assert (holder, gate) == ("wealdo_ea", "nr")
     assert lines.index("vinject replica_gate replica_break dc 0 ac 1") < lines.index(".ends wealdo_ea")
     assert lines.index("creference_ac vref_ss VSS 1000") > lines.index(".subckt wealdo_core VBAT VSS VREF IB_EA "
                                                                        "IB_DRV BIAS_OK VOUT VSENSE VFB")
@@ -58,6 +59,17 @@ def test_break_in_the_schematic_stays_inside_the_amplifier():
 def test_break_refuses_a_netlist_without_one_clear_replica(text):
     with pytest.raises(SystemExit):
         inner_loop.break_replica(text)
+
+
+def test_doublet_nets_of_the_schematic_and_the_extracted_core():
+    assert inner_loop.doublet_nets(SCHEMATIC, "wealdo_ea") == ("n1", "nrep")
+    extracted = EXTRACTED.replace("X5 ", "X6 xea_n1 xea_rd1 VSS rppd w=0.5u l=72u\nX5 ")
+    assert inner_loop.doublet_nets(extracted, "wealdo_core") == ("xea_n1", "xea_nrep")
+
+
+def test_doublet_nets_refuse_a_core_without_the_stage_1_output():
+    with pytest.raises(SystemExit):
+        inner_loop.doublet_nets(EXTRACTED, "wealdo_core")
 
 
 def test_peak_of_a_second_order_resonance(tmp_path):
