@@ -19,7 +19,7 @@
 * adaptive bias
 xmad  ISENSE ISENSE VSS  VSS sg13_hv_nmos w=40u l=1u ng=4     ; sense diode, 0.66 to 100 uA
 xma1  IB_EA  ISENSE VSS  VSS sg13_hv_nmos w=1.6u l=1u ng=1    ; 0.04 x sense into the tail reference
-xma2  ld     ISENSE VSS  VSS sg13_hv_nmos w=1.6u l=1u ng=1     ; 0.04 x sense into the load reference, as xma1, sets n1's load swing
+xma2  ld     ISENSE VSS  VSS sg13_hv_nmos w=1.6u l=1u ng=1    ; 0.04 x sense into the load reference, sets n1's load swing
 
 * stage 1 tail
 xm5d  IB_EA  IB_EA  VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1 uA reference plus adaptive part
