@@ -34,7 +34,7 @@ xm4   n1     mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; matched to xm3
 * gain-shaping doublet
 * Cd returns to a replica of the n1 level, not to VSS, so that it never has
 * to be slewed to 0.6 V by stage 1. The replica follows the tail's share of
-* the load only, so Cd holds about 0.02 V at no load and 0.12 V at 10 mA.
+* the load only, so Cd holds about 0.04 V at no load and 0.15 V at 10 mA.
 xrd1  n1     rd1    VSS  rppd w=0.5u l=72u                    ; Rd 150 kohm in 4 units, zero near 21 kHz, n1 pole above 30 MHz
 xrd2  rd1    rd2    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
 xrd3  rd2    rd3    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1

@@ -438,9 +438,9 @@ extraction, and later 0.67 fF, was enough to tip the pair to the right half
 plane at 2.2 V, which is why moving the reference's track beside VSS and
 taking that capacitor off changed the crossing without removing it. Holding
 the reference, the sense cascode, VBAT or xma1 left it in place. A replica
-that copies the tail alone removes every crossing but fails the self-test
-(note 34), so the replica still follows the load reference, and the
-crossing stands on the pending list.
+that copies the tail alone removes every crossing but failed the self-test
+(note 34) until the load's share was cut and the self-test's release wait
+lengthened (note 41); with that replica no loop point crosses.
 
 Taking the extracted capacitors off n1 (72 fF in all) raises the phase
 margin at tt, 2.2 V, 10 mA from 58.9 to 69.5 degrees, most of the 12.5
@@ -555,7 +555,8 @@ in the local loop through the sense finger, the load reference and the
 doublet, with damping near zero, and the transistor runs of note 34
 confirmed it: the loop closes through the return replica that shared the
 load reference. Which side of the axis the pair lies on is set by small
-differences, the reference coupling among them (note 27).
+differences, the reference coupling among them (note 27). The replica now
+has its own reference (note 41), which the model must follow.
 
 32 The driver's pull-up against the soft-start
 ==============================================
@@ -706,9 +707,8 @@ on the load reference the same run passes at every corner (VOUT at most
 1.241 V). Doubling Rd with Cd halved, to move the same charge with half
 the current, doubled stage 1's gain above the doublet and took the phase
 margin to 20.9 degrees. The replica was therefore returned to the load
-reference, and the rows loop_crossings and inner_return_ratio stand on the
-pending list with these attempts. A larger stage 1 tail at no load, which
-moves Cd's charge faster, was not tried.
+reference, and the rows loop_crossings and inner_return_ratio stood on the
+pending list with these attempts. Note 41 settles it.
 
 35 The driver's pull-up ran past the no-load gate level
 ======================================================
@@ -862,3 +862,66 @@ a patched copy, 3.6 V, 10 mA, 200 pF) and is caught by phase_margin. The
 same run also stopped on the soft-start row's out_of_reach, which takes
 the attempts' record files, not their text; the three records are now in
 doc/records.
+
+41 The doublet's return replica without the load's share
+========================================================
+
+The probes of note 34's tail-copy replica were repeated on the system
+bench's deck with n1, nd and nrep saved (``signoff sim signoff/wealdo.toml
+system --corner tt`` and the run's deck with the nodes saved). The test
+load releases its 10 mA over about 4 us, too slowly to fire the driver, so
+the loop alone must bring n1 down by its load swing of 0.25 V while Cd
+holds the part of it that nrep does not follow. Rd then carries 0.3 to 0.5
+uA into n1, which stage 1 sinks only with VFB above the reference: VOUT
+rose to 1.3265 V 8.3 us after load_en fell and was still at 1.26 V, inside
+the window's over-voltage flag, at the sequencer's sample 10 us after it.
+A larger stage 1 tail, which sinks that current with a smaller error, was
+tried first: twice the tail reference with the adaptive share kept (tail 2
+uA at no load, 6 uA at 10 mA) cut the peak to 1.276 V, but the UGF at 10 mA
+rose from 3.5 to 5.6 MHz and the phase margin at tt, 3.6 V, 10 mA, 200 pF
+fell from 62.1 to 48.9 degrees, so it was dropped.
+
+n1's load swing comes from the load's own share of the sense current
+(xma2), which stage 2's pull-down must match. That share was 0.1 of the
+sense current, set so that the local loop through the sense finger stays
+degenerative (note 18); at 0.05 the DC loop gain is 87 to 99 dB and
+positive at all 40 points, the peak fell to 1.295 V and the phase margin
+rose to 66.3 degrees at tt, but the replica's return ratio rose to -6.4 dB
+at fast_cold, because the tail's share, which the replica follows, is a
+larger part of n1's swing. The replica's diode at three times xm6's width
+gave -7.7 dB at the five corners with the peak at 1.306 V at tt, still
+flagged at the 10 us sample. The sequencer's release wait is therefore 20
+us (RELEASE_US), which passes the self-test at every corner. At 0.04 of
+the sense current, the share of the tail reference, the peak is 1.308 V at
+slow_hot and 1.298 V at fast, against 1.316 V at slow_hot with 0.05 and
+the system bench's own limit of 1.32 V, and the return ratio is -7.3 to
+-7.8 dB (``signoff sim signoff/wealdo.toml inner_loop``, five corners). At
+slow_hot VOUT is back under 1.26 V 14 us after load_en falls and at 1.23 V
+at the sample.
+
+Kept: the replica's own reference (xmrc, a 1.1x copy of the tail copy, into
+the diode xmrd, which xm7r copies), its diode xm6r at three times xm6's
+width, and the load's share at 0.04. Cd holds n1 less nrep of 0.045 V at no
+load and 0.146 V at 10 mA (tt, 2.2 V; inner_loop prints doublet_v and
+doublet_idle_v). Because Cr's feed-forward no longer returns through the
+doublet, the rejection at 100 kHz rose from 24.2 to 34.9 dB. The phase
+margin is at least 59.9 degrees (slow, 3.6 V, 10 mA, 200 pF) and no loop
+point crosses -180 degrees below its UGF (``signoff sim signoff/wealdo.toml
+loop``, five corners). The two adaptive-bias mirrors now have the same
+width, so the planted fault that swaps them changes nothing and stays a
+listed miss.
+
+The same slow settling narrows three other rows, each still met at the
+five corners (``signoff sim signoff/wealdo.toml`` regulation, startup and
+system). The regulation bench reads the no-load output 20 to 25 us after
+the load's release, and at slow_hot, 2.2 V it is still 16.4 mV high
+(1.2164 V), so the mean plus three sigma of mismatch reaches 1.2404 V
+against 1.248 V (1.221 V before). At start-up Cd must take up the no-load
+difference between n1 and nrep, 0.06 V at slow_hot, so VOUT 20 us after
+the supply ramp starts is 1.1668 V at slow_hot, 2.2 V, 200 pF, against
+1.164 V (1.1845 V before; the soft-started reference itself is still 17
+mV short of 1.2 V there). The self-test's highest output is 1.308 V at
+slow_hot against the system bench's 1.32 V. These margins of 3 to 12 mV
+are findings, not passes: a replica that follows the load more closely
+widens them and narrows the inner return ratio's 1.3 dB.
+

@@ -193,8 +193,7 @@ below.
        dB of loop gain there: a pair of right-half-plane poles of the opened
        loop, from the inner loop of the doublet's return replica, which the
        break at VSENSE leaves closed (E1; design notes, on a -180 degree
-       crossing below the UGF). Open, on the pending list as the rows
-       loop_crossings and inner_return_ratio.
+       crossing below the UGF). Fixed under E1: no point crosses.
    * - D4
      - Sizing 35 to 53% low on UGF, not a geometric program, netlists never
        took its sizes.
@@ -349,15 +348,16 @@ that now cover them are listed below.
        and returns it through Cd with a positive sign; that inner loop's
        return ratio reaches -1 dB at -180 degrees.
      - Conditional stability
-     - Not fixed. A replica fed from a copy of the tail alone removed every
-       crossing and held the return ratio at -7.3 dB, but left Cd part of
-       n1's load swing, so VOUT settled too slowly after the test load's
-       release and the self-test failed at every corner; nine replicas are
-       recorded (design notes, on the doublet's return replica).
-     - loop at five corners: 16 of 40 points, all at 10 mA, cross -180
-       degrees below the UGF between 1.8 and 6.3 kHz; inner_loop at 10 mA,
-       200 pF: -1.14 to -0.89 dB at every corner. Rows loop_crossings and
-       inner_return_ratio stand on the pending list.
+     - The replica has its own reference, a 1.1x copy of the tail copy
+       into a diode that xm7r copies, with its diode xm6r at three times
+       xm6's width; the load's share of the sense current is 0.04; the
+       self-test waits 20 us after the release for Cd's load share to
+       settle (design notes, on the doublet's return replica without the
+       load's share).
+     - loop at five corners: no -180 degree crossing below the UGF at any
+       of the 40 points, phase margin at least 59.9 degrees (slow, 3.6 V,
+       10 mA, 200 pF); inner_loop at 10 mA, 200 pF: -7.3 to -7.8 dB (row
+       inner_return_ratio, at most -6 dB); system passes at every corner.
    * - E2
      - A supply step of 1.4 V in 1 us took VOUT to 1.498 V and 0.716 V at
        no load. GATE lags VBAT for the first 0.2 to 0.3 us while the stage 2

@@ -14,31 +14,28 @@ with a 10 pF Miller capacitor from GATE to VOUT. The loop compares VOUT/2
 from an rppd divider with a 0.6 V reference (VREF) that the tester drives.
 A sense finger of the pass array (1:100, its drain held near VOUT's level
 by a cascode) raises the stage 1 tail and the stage 2 load with load
-current, so the unity-gain frequency rises from 0.18 to 0.41 MHz at no load to
-1.9 to 5.2 MHz at 10 mA (the loop bench in the CI run of section 3). The stage 2 load copies the tail 1.1 times and takes
-its own share of the sense current, so it always gains more than the
-pull-down and the local loop through the sense finger stays degenerative.
+current, so the unity-gain frequency rises from 0.16 to 0.38 MHz at no load
+to 1.5 to 4.4 MHz at 10 mA (`signoff sim signoff/wealdo.toml loop`, five
+corners). The stage 2 load copies the tail 1.1 times and takes its own
+share of the sense current, so it always gains more than the pull-down and
+the local loop through the sense finger stays degenerative.
 A capacitor Cr on the stage 2 load's gate node draws Cr dVBAT/dt through
 the load reference, which passes it to GATE, so GATE follows supply ripple
 and the supply ramp without the amplifier having to supply the Miller
 current.
 
 A series RC (Rd, Cd) at the stage 1 output shapes the gain. Cd returns to
-nrep, a replica of n1's level that copies the stage 2 load from its
-reference, so that Cd holds no charge at any load and a load release does
-not have to move it. The replica also closes an inner loop: nrep follows
-n1's load-driven level at almost unity gain and returns it to n1 through Cd
-and Rd, a loop that the loop bench's break at VSENSE leaves closed. At 10 mA
-its return ratio is -1.1 to -0.9 dB at -180 degrees near 1 to 2 kHz, the
-opened loop has a right-half-plane pole pair, and 16 of the 40
-loop points cross -180 degrees below the UGF with about 80 dB of loop gain.
-The closed loop is stable there, and every transient bench settles, but
-the margin is that of a conditionally stable loop. A replica that copies
-the tail alone removes the crossing and met every loop and load-step row,
-yet left Cd part of n1's load swing, which stage 1 moved so slowly after the
-test load's release that the self-test failed at every corner; these rows
-stand on the pending list (design notes, on a -180 degree crossing below
-the UGF and on the doublet's return replica).
+nrep, a replica of n1's level with its own reference, a copy of the tail
+without the load's share of the sense current, so that Cd never has to be
+slewed to n1's 0.6 V by stage 1. Fed from the stage 2 load's reference, the
+replica followed n1's load-driven level at almost unity gain and returned
+it through Cd, an inner loop that put a -180 degree crossing below the UGF
+at 10 mA. With its own reference and a diode three times xm6's width, the
+inner loop's return ratio is -7.3 to -7.8 dB, and no loop point crosses
+-180 degrees below its UGF. Cd then holds part of n1's load swing (0.045 V
+at no load, 0.146 V at 10 mA), which settles over about 10 us after a slow
+load release, so the self-test waits 20 us after the test load's release
+(design notes, on the doublet's return replica without the load's share).
 
 Large load edges are handled by a transient gate driver. Two cmim
 capacitors from VOUT feed common-gate inputs at fixed levels above VSS.
