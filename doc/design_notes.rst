@@ -923,5 +923,10 @@ the supply ramp starts is 1.1668 V at slow_hot, 2.2 V, 200 pF, against
 mV short of 1.2 V there). The self-test's highest output is 1.308 V at
 slow_hot against the system bench's 1.32 V. These margins of 3 to 12 mV
 are findings, not passes: a replica that follows the load more closely
-widens them and narrows the inner return ratio's 1.3 dB.
+widens them and narrows the inner return ratio's 1.3 dB. A fixed 2 uA from
+the driver's reference into nrep, so that nrep meets n1 at no load, took
+the start-up output at slow_hot to 1.203 to 1.212 V, but the self-test's
+highest output rose to 1.349 V and the system bench failed at slow_hot
+(``signoff sim signoff/wealdo.toml startup`` and ``system --corner
+slow_hot`` on a copy), so it was not kept.
 
