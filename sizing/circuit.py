@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # circuit.py  core netlist as seen by the sizing
 # ----------------------------------------------------------------------------
-from sizing import characterise, measure, netlist
+from sizing import characterise, constraints, measure, netlist
 
 CIRCUITS = characterise.ROOT / "circuits"
 CORE_FILES = ["softstart", "ea", "driver", "pass", "miller", "divider", "core"]
@@ -14,9 +14,10 @@ VOUT = "VOUT"
 TRANSISTORS = {
     "MP": ["xpass.xmp"], "MS": ["xpass.xms"],
     "M1/M2": ["xea.xm1", "xea.xm2"], "M3/M4": ["xea.xm3", "xea.xm4"],
-    "M6": ["xea.xm6", "xea.xm6r"], "M7": ["xea.xm7", "xea.xm7d", "xea.xm7r"],
-    "MA1": ["xea.xma1"], "MA2": ["xea.xma2"], "MCM": ["xea.xmcm"],
+    "M6": ["xea.xm6"], "M6R": ["xea.xm6r"], "M7": ["xea.xm7", "xea.xm7d", "xea.xmrd", "xea.xm7r"],
+    "MA1": ["xea.xma1"], "MA2": ["xea.xma2"], "MCM": ["xea.xmcm", "xea.xmrc"],
 }
+REPLICA_DIODE = "xea.xm6r"
 CAPACITORS = {"Cc": "xcc.xc", "Cr": "xea.xcr", "Cd": "xea.xcd", "Cf1": "xdrv.xcf", "Cf2": "xdrv.xcf"}
 RESISTORS = {"Rd": "xea.xrd"}
 
@@ -44,8 +45,8 @@ DIVIDER = ["xdiv.xrt", "xdiv.xrb"]
 
 # Wiring per net (F), from the extraction of the drawn core at this revision;
 # VOUT adds the top level's 200 fF
-WIRE = {"gate": 217e-15, "xea.n1": 24e-15, "VOUT": 479e-15, "xea.nrep": 456e-15,
-        "xea.nd": 235e-15, "xea.ld": 167e-15, "vref_ss": 115e-15}
+WIRE = {"gate": 214e-15, "xea.n1": 21e-15, "VOUT": 479e-15, "xea.nrep": 502e-15,
+        "xea.nd": 213e-15, "xea.ld": 164e-15, "xea.nr": 86e-15, "vref_ss": 115e-15}
 
 # Fixed figures of blocks outside the program, at tt (uA)
 BIAS_CORE = 8.0
@@ -67,6 +68,10 @@ def netlist_values(core):
     capacitance = lambda prefix: sum(unit.value() for unit in core.group(prefix)) * 1e12
     diode = w(SENSE_DIODE) / l(SENSE_DIODE)
     bias = core.cells["wealdo_bias"].elements
+    replica = w(REPLICA_DIODE) / w("xea.xm6")
+    if abs(replica - constraints.REPLICA_WIDTH) > 1e-6 or l(REPLICA_DIODE) != l("xea.xm6"):
+        raise netlist.NetlistError(f"{REPLICA_DIODE} is {replica:g} times xea.xm6 wide, the sizing takes"
+                                   f" {constraints.REPLICA_WIDTH:g} at the same length")
     return {"w_pass": w("xpass.xmp"), "l_pass": l("xpass.xmp"), "w1": w("xea.xm1"), "l1": l("xea.xm1"),
             "w3": w("xea.xm3"), "l3": l("xea.xm3"), "w6": w("xea.xm6"), "l6": l("xea.xm6"),
             "w7": w("xea.xm7"), "l7": l("xea.xm7"), "cc": capacitance(CAPACITORS["Cc"]),
@@ -141,9 +146,15 @@ class Circuit:
             second = measured("sg13_hv_nmos", copy_diode, geometry(self.element("xea.xmcm")),
                               tail_reference, levels["load_gate"][load], "load copy")
             out[("copy", load)] = first * second
+            replica = measured("sg13_hv_nmos", copy_diode, geometry(self.element("xea.xmrc")),
+                               tail_reference, levels["replica_gate"][load], "replica copy")
+            out[("replica", load)] = first * replica
             w7, l7 = values["w7"], values["l7"]
             out[("load", load)] = measured("sg13_hv_pmos", (w7, l7, 1), (w7, l7, 1),
                                            levels["load_reference"][load], levels["vsg_pass"][load], "load")
+            out[("replica_load", load)] = measured("sg13_hv_pmos", (w7, l7, 1), (w7, l7, 1),
+                                                   levels["replica_reference"][load],
+                                                   levels["replica_vsd"][load], "replica load")
         return out
 
     # nets
@@ -211,6 +222,7 @@ class Circuit:
         out.update(sense_w=um(self.element("xpass.xms"), "w"),
                    sense_drain={load: sense[load]["sdrain"] for load in sense},
                    wire_nrep=self.wire("xea.nrep"), wire_nd=self.wire("xea.nd"), wire_ld=self.wire("xea.ld"),
+                   wire_nr=self.wire("xea.nr"),
                    reference_r=sum(unit.value() for unit in self.group("xss.xrs")) * measure.kit_over_formula(),
                    reference_c=sum(unit.value() for unit in self.group("xss.xcs")),
                    wire_ref=self.wire("vref_ss"),

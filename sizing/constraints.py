@@ -19,6 +19,7 @@ SINK_WIDTH = 4.0            # um, for the sense and bias sinks' gds
 SINK_VSG = 1.0              # V below VBAT, where those sinks' drains sit
 CASCODE_VSD = 0.9           # the sense cascode's VSD, sense drain to the sense diode
 PAIR_WELL_SHARE = 0.17      # the pair's gate-to-well share of its gate capacitance, as above
+REPLICA_WIDTH = 3.0         # the doublet replica's diode xm6r over M6, same length and finger width
 LOADS = {"idle": 0.0, "full": 10e-3}
 CLOADS = (50e-12, 200e-12)
 TWO_PI = 2 * math.pi
@@ -47,6 +48,8 @@ START_CHARGE_MAX = 20e-3
 CD_MAX = 50.0
 DRIVE_ERROR = 0.16
 SHARE_LOW = 1.1
+# Peak return ratio at xm7r's gate, 10 mA, 0.5 dB inside the row's -6 dB
+INNER_RETURN_MAX = 10 ** (-6.5 / 20)
 
 # Input offset, one sigma, against three sigma of twice the offset in 13 mV
 OFFSET_SIGMA_MAX = 2.2e-3
@@ -74,7 +77,8 @@ def atan_bound(x):
 # ----------------------------------------------------------------------------
 # Units: um, pF, kohm, uA. i1 is the fixed part of the tail reference at tt,
 # a1 and a2 the shares of the sense current in the tail and load references,
-# and r the load reference's copy of the tail reference. Cr equals Cc.
+# and r the copy of the tail reference into the load reference and into the
+# doublet replica's own reference (xmcm and xmrc). Cr equals Cc.
 DESIGN_BOUNDS = {
     "w_pass": (1000.0, 3000.0), "l_pass": (0.45, 0.6),
     "w1": (2.0, 200.0), "l1": (1.0, 4.0), "w3": (1.0, 100.0), "l3": (1.0, 4.0),
@@ -149,17 +153,21 @@ def branch_currents(point, load):
     m = lambda name: point.mirrors[(name, load)]
     tail_reference = point.bias_scale * variable("i1") + sense * m("a1") * variable("a1")
     load_reference = m("copy") * variable("r") * tail_reference + sense * m("a2") * variable("a2")
+    replica_reference = m("replica") * variable("r") * tail_reference
     return {"tail_reference": tail_reference, "tail": m("tail") * tail_reference,
             "tail_copy": m("tail") * tail_reference,
-            "load_reference": load_reference, "stage2": m("load") * load_reference, "sense": sense}
+            "load_reference": load_reference, "stage2": m("load") * load_reference,
+            "replica_reference": replica_reference, "replica": m("replica_load") * replica_reference,
+            "sense": sense}
 
 
 def quiescent(point):
     """Supply current at no load (uA), a posynomial."""
     c = branch_currents(point, "idle")
     fixed = point.fixed
-    return (c["tail_reference"] + c["tail"] + c["tail_copy"] + c["load_reference"] + 2 * c["stage2"]
-            + c["sense"] + point.divider_current * 1e6 + fixed["bias_core"] + fixed["driver"])
+    return (c["tail_reference"] + c["tail"] + c["tail_copy"] + c["load_reference"] + c["stage2"]
+            + c["replica_reference"] + c["replica"] + c["sense"] + point.divider_current * 1e6
+            + fixed["bias_core"] + fixed["driver"])
 
 
 # ----------------------------------------------------------------------------
@@ -213,6 +221,9 @@ def build(points, fits, at, calibration=None):
             add(f"tail current lower bound [{tag}]", t_lo / condense(currents["tail"], at))
             add(f"stage 2 current upper bound [{tag}]", currents["stage2"] / s_hi)
             add(f"stage 2 current lower bound [{tag}]", s_lo / condense(currents["stage2"], at))
+            r_hi, r_lo = state("rep_hi", p, load), state("rep_lo", p, load)
+            add(f"replica current upper bound [{tag}]", currents["replica"] / r_hi)
+            add(f"replica current lower bound [{tag}]", r_lo / condense(currents["replica"], at))
 
             # devices
             region = lambda role: f"{role}_{load}"
@@ -224,14 +235,14 @@ def build(points, fits, at, calibration=None):
             q1 = lambda q, i: dev(region("pair"), q, w1, l1, i, fixed["vsd1"], "M1")
             q3 = lambda q, i: dev(region("mirror"), q, w3, l3, i, fixed["vgs3"], "M3")
             q6 = lambda q, i: dev(region("amp"), q, w6, l6, i, vbat - fixed["vsg_pass"][load], "M6")
-            q6r = lambda q, i: dev(region("amp"), q, w6, l6, i, fixed["vgs3"], "M6r")
+            q6r = lambda q, i: dev(region("amp"), q, REPLICA_WIDTH * w6, l6, i, fixed["vgs3"], "M6R")
             q7 = lambda q, i: dev(region("load"), q, w7, l7, i, fixed["vsg_pass"][load], "M7")
             gm1_lo, gm1_hi = q1("gm", half_lo), q1("gm", half_hi)
             gm6_lo, gm6_hi = q6("gm", s_lo), q6("gm", s_hi)
             gm3_lo, gm3_hi = q3("gm", half_lo), q3("gm", half_hi)
             g_out1 = q1("gds", half_hi) + q3("gds", half_hi)
             g_out2 = q6("gds", s_hi) + q7("gds", s_hi)
-            gm_replica_lo = q6r("gm", s_lo)
+            gm_replica_lo = q6r("gm", r_lo)
             branch_hi = rd_ohm + 1 / gm_replica_lo
 
             # fit regions
@@ -259,7 +270,7 @@ def build(points, fits, at, calibration=None):
 
             # high-frequency stage 1 impedance, a lower bound; the doublet
             # branch is Rd plus the replica's 1/gm
-            branch = condense(rd_ohm + 1 / q6r("gm", s_hi), at)
+            branch = condense(rd_ohm + 1 / q6r("gm", r_hi), at)
             z1 = state("z1", p, load)
             add(f"stage 1 impedance, 100 kHz [{tag}]", z1 * 1e6 * (g_out1 + 1 / branch))
             z1k = state("z1k", p, load)
@@ -323,20 +334,45 @@ def build(points, fits, at, calibration=None):
                     2 * fixed["doublet_voltage"] / (rd_ohm * gm1_lo * START_CHARGE_MAX))
 
             # rejection and gain
-            # No credit is taken for Cr. M7r shares the load's gate node with
-            # M7, so the feed-forward current also lifts the doublet's return
-            # and reaches the pull-down through n1, which cancels most of it.
+            # Cr's feed-forward stands in for the Miller current, short of it
+            # by xm7's mirror error and the ld pole, bounded as |1 - m H| <=
+            # |1 - m| + m w Cr / gm7d. Nothing of it returns through n1, since
+            # the replica has its own reference. With Cr credited, the pair's
+            # wells carry a share of the residue: the tail follows VBAT by
+            # gmb / (gm + gmb) and couples into the soft-started reference,
+            # which VOUT follows at 1 / beta.
             denominator = BETA * gm1_lo * gm6_lo
             add(f"gain at 1 kHz >= 100 gds of stage 2 [{tag}]",
                 GAIN_RATIO * g_out2 / (gm1_lo * gm6_lo * z1k * 1e6))
+            mirror_error = max(abs(1 - point.mirrors[("load", load)]), 1e-3)
+            gm7d_lo = dev(region("load"), "gm", w7, l7, s_lo / point.mirrors[("load", load)], 1.0, "M7D")
+            cr_f = cc_f + k(fixed["wire_ld"])
+            reference_c = fixed["reference_c"] * scale_c + fixed["wire_ref"]
+            reference_g = 1 / (fixed["reference_r"] * point.rd_scale + REFERENCE_SOURCE)
+            pair_cgs = q1("cgs", half_hi)
+            to_reference = (PAIR_WELL_SHARE + BODY / (1 + BODY) * (1 - PAIR_WELL_SHARE)) * pair_cgs
             for frequency, impedance, limit, label in ((1e3, z1k, REJECTION_1K, "1 kHz <= -41 dB"),
                                                        (1e5, z1, REJECTION_100K, "100 kHz <= -23 dB")):
                 omega = TWO_PI * frequency
-                residual = (q6("gds", s_hi) + omega * (miller + k(fixed["gate_load_ground"][load])
-                                                       + q6("cdb", s_hi)))
+                ld_pole = omega * cr_f / gm7d_lo
+                feed_forward_error = cc_f * (mirror_error + point.mirrors[("load", load)] * ld_pole)
+                residual = (q6("gds", s_hi) + omega * (cgd_pass + feed_forward_error
+                                                       + k(fixed["gate_load_ground"][load]) + q6("cdb", s_hi)))
+                # |g + jwC| of the reference node, bounded below by its larger part
+                reference = omega * to_reference / (BETA * max(reference_g, omega * reference_c))
                 if load == "full" or frequency < 1e4:
                     add(f"rejection {label} [{tag}]",
-                        residual * (1 + q_pass("gds") / gmp) / (denominator * impedance * 1e6 * limit))
+                        (residual * (1 + q_pass("gds") / gmp) / (denominator * impedance * 1e6) + reference)
+                        / limit)
+
+            # inner loop through the doublet's return replica. The sense
+            # current's tail share reaches nr and the pull-down alike, so the
+            # loop's gain rests on M6's gm per current against the replica
+            # diode's, and the rest of the network enters as a scale measured
+            # on it at the last design point.
+            if load == "full":
+                add(f"inner return ratio <= -6.5 dB [{p}]",
+                    fixed["inner_scale"] * gm6_hi * r_hi / (gm_replica_lo * s_lo * INNER_RETURN_MAX))
 
             # local loop through the sense finger stays degenerative
             m = lambda name: point.mirrors[(name, load)]
@@ -394,7 +430,7 @@ def bounds(points):
     out = dict(DESIGN_BOUNDS)
     for point in points:
         for load in LOADS:
-            for name in ("t_hi", "t_lo", "s_hi", "s_lo", "z1", "z1k"):
+            for name in ("t_hi", "t_lo", "s_hi", "s_lo", "rep_hi", "rep_lo", "z1", "z1k"):
                 out[f"{name}[{point.name}/{load}]"] = STATE_BOUNDS
             for name in ("M1 drain", "M2 drain", "tail", "M6"):
                 out[f"slack_{name}[{point.name}/{load}]"] = (1e-3, 5.0)
@@ -427,17 +463,22 @@ def small_signal(values, point, lookups, load):
     half = currents["tail"] / 2
     stage2 = currents["stage2"]
     reference = currents["load_reference"]
+    replica = currents["replica"]
+    replica_reference = currents["replica_reference"]
+    w6r = REPLICA_WIDTH * values["w6"]
     vgs3 = look("mirror", "vgs", values["w3"], values["l3"], half, 0.7)
     vgs6 = look("amp", "vgs", values["w6"], values["l6"], stage2, vbat - vsg_pass)
+    vgs6r = look("amp", "vgs", w6r, values["l6"], replica, 0.7)
     vsg1 = look("pair", "vgs", values["w1"], values["l1"], half, 0.8)
     vsd1 = VREF + vsg1 - max(vgs3, vgs6)
     m1 = lambda q: look("pair", q, values["w1"], values["l1"], half, vsd1)
     m3 = lambda q: look("mirror", q, values["w3"], values["l3"], half, vgs3)
     m6 = lambda q: look("amp", q, values["w6"], values["l6"], stage2, vbat - vsg_pass)
-    m6r = lambda q: look("amp", q, values["w6"], values["l6"], stage2, look("amp", "vgs", values["w6"],
-                                                                            values["l6"], stage2, 0.7))
+    m6r = lambda q: look("amp", q, w6r, values["l6"], replica, vgs6r)
     m7 = lambda q: look("load", q, values["w7"], values["l7"], stage2, vsg_pass)
     m7d = lambda q: look("load", q, values["w7"], values["l7"], reference, 1.0)
+    m7r = lambda q: look("load", q, values["w7"], values["l7"], replica, vbat - vgs6r)
+    mrd = lambda q: look("load", q, values["w7"], values["l7"], replica_reference, 1.0)
     m5 = lambda q: look("load", q, fixed["tail_ref_w"], fixed["tail_ref_l"], currents["tail_reference"], 1.0)
     mc = lambda q: look("mirror", q, fixed["copy_w"], fixed["copy_l"], currents["tail_reference"], 0.7)
     scale_c = point.cap_scale
@@ -445,12 +486,16 @@ def small_signal(values, point, lookups, load):
     # output conductance of an NMOS sink one VSG below VBAT, at a nominal width
     sink = lambda role, length, current: look(role, "gds", SINK_WIDTH, length, max(current, 1e-9),
                                               vbat - SINK_VSG)
+    copy_width = fixed["copy_w"] * values["r"]
+    mrc = lambda q: look("mirror", q, copy_width, fixed["copy_l"], replica_reference, vbat - SINK_VSG)
     m = lambda name: point.mirrors[(name, load)]
     sense_c = fixed["sense_node_c"][load] + fixed["sense_copy_c"] * (m("a1") * values["a1"] + m("a2") * values["a2"])
     cc = values["cc"] * 1e-12 * scale_c
     return {
         "gm1": m1("gm"), "g1": m1("gds") + m3("gds"), "gm3": m3("gm"), "gm6": m6("gm"),
         "gds6": m6("gds"), "gds7": m7("gds"), "gm7": m7("gm"), "gm7d": m7d("gm"), "gm_replica": m6r("gm"),
+        "gm7r": m7r("gm"), "gds7r": m7r("gds"), "gm_nr": mrd("gm"),
+        "g_nr": sink("mirror", fixed["copy_l"], replica_reference),
         "gmp": mp("gm"), "gdsp": mp("gds"), "gm_sense": point.sense[load] * fixed["array_w"] / values["w_pass"] * mp("gm"),
         "gds_sense": look("pass", "gds", fixed["sense_w"], values["l_pass"], currents["sense"],
                           vbat - fixed["sense_drain"][load]),
@@ -464,8 +509,9 @@ def small_signal(values, point, lookups, load):
         "c_mirror": 2 * m3("cgs") + m3("cdb") + m1("cdb") + m1("cgd"),
         "cg_vbat": mp("cgs") + m7("cdb") + m7("cgd") + fixed["gate_load_vbat"][load],
         "cg_ground": m6("cdb") + fixed["gate_load_ground"][load],
-        "c_ld_vbat": 3 * m7d("cgs") + m7d("cdb"), "cr": cc + fixed["wire_ld"],
-        "c_rep": m6r("cgs") + m6r("cdb") + m7("cdb") + m7("cgd") + fixed["wire_nrep"],
+        "c_ld_vbat": 2 * m7d("cgs") + m7d("cdb"), "cr": cc + fixed["wire_ld"],
+        "c_nr_vbat": 2 * mrd("cgs") + mrd("cdb"), "c_nr": mrc("cdb") + mrc("cgd") + fixed["wire_nr"],
+        "c_rep": m6r("cgs") + m6r("cdb") + m7r("cdb") + m7r("cgd") + fixed["wire_nrep"],
         "c_nd": fixed["wire_nd"],
         "gds5": m5("gds"), "cgs1": (1 - PAIR_WELL_SHARE) * m1("cgs"), "gmb1": BODY * m1("gm"),
         "c_ref_vbat": PAIR_WELL_SHARE * m1("cgs"),
@@ -481,12 +527,14 @@ def small_signal(values, point, lookups, load):
                       mc("gm") / ((1 + values["r"]) * mc("cgs") + fixed["copy_c"])),
         "tail_share": m("a1") * values["a1"], "load_share": m("a2") * values["a2"],
         "copy": m("copy") * values["r"], "tail_mirror": m("tail"), "load_mirror": m("load"),
+        "replica_copy": m("replica") * values["r"],
         "g_divider": point.divider_current / VOUT,
         "wire_vout": fixed["wire_vout"],
         "vsg_pass": vsg_pass, "vsd1": vsd1, "vgs3": vgs3, "vgs6": vgs6, "vsg1": vsg1,
         "vdsat1": m1("vdsat"), "vdsat3": m3("vdsat"), "vdsat6": m6("vdsat"), "vdsat7": m7("vdsat"),
         "tail": currents["tail"], "stage2": stage2, "tail_reference": currents["tail_reference"],
-        "load_reference": reference, "sense": currents["sense"],
+        "load_reference": reference, "sense": currents["sense"], "replica": replica,
+        "doublet_v": vgs6 - vgs6r,
         "share_ratio": (m("load") * (m("copy") * values["r"] * m("a1") * values["a1"] + m("a2") * values["a2"]))
                        / (m("a1") * m("tail") * values["a1"] * m6("gm") / (2 * m3("gm"))),
         "offset": math.sqrt(2 * AVT["sg13_hv_pmos"] ** 2 / (values["w1"] * values["l1"])
@@ -495,15 +543,17 @@ def small_signal(values, point, lookups, load):
     }
 
 
-def network(e, s, cload, supply):
-    """Node voltages (n1, gate, vout, ld, nrep, tail, ref) for a test source.
+NODES = ("n1", "gate", "vout", "ld", "nrep", "tail", "ref", "nr")
 
-    supply False: loop opened at the divider, unit test voltage into VFB
-    through the divider, VBAT grounded; supply True: loop closed, unit
-    ripple on VBAT. The sense finger feeds the tail and load references
-    through the sense diode, and the tail reaches the pull-down through the
-    stage 1 mirror level. M7 and the replica M7r share the load's gate node,
-    so Cr drives the doublet's return as well as GATE.
+
+def network_matrix(e, s, cload):
+    """Nodal admittance matrix with the loop opened at the divider, nodes as NODES.
+
+    The sense finger feeds the tail and load references through the sense
+    diode, and the tail reaches the pull-down through the stage 1 mirror
+    level. The doublet's return replica has its own reference nr, a copy of
+    the tail reference alone, so the load's share of the sense current and
+    Cr's feed-forward reach GATE through ld and never the doublet's return.
 
     The pair's wells sit on VBAT, so the tail follows VBAT by the pair's
     body transconductance, and through its junctions and the tail source.
@@ -520,63 +570,131 @@ def network(e, s, cload, supply):
     gm1 = e["gm1"] * (1 + 1 / (1 + s * e["c_mirror"] / e["gm3"])) / 2 / (1 + s * e["pair_tau"])
     miller = s * (e["cc"] + e["cgd_pass"])
     c_out = cload + e["cdb_pass"] + 2 * e["cf"] + e["wire_vout"]
-    sense = 1 / (1 + s / e["p_sense"])
-    tail = e["tail_share"] / (1 + s / e["p_tail"])
+    terms = sense_terms(e, s)
+    sense, tail, gm_sense = terms["sense"], terms["tail"], terms["gm_sense"]
+
     # the tail's share lifts the mirror level; n1 follows it only through
     # the pair's and mirror's output conductance g1, so the share reaches
     # the pull-down at DC with the loop open and hardly once n1 is held
-    mirror_per_sense = sense * tail * e["tail_mirror"] / (2 * e["gm3"])
-    up_per_sense = sense * (e["load_share"] + e["copy"] * tail)
-    # the cascode's source follows VBAT by its own body effect, which eases
-    # the finger's VSD swing when the finger runs near triode at a low VBAT
-    follow = e["gm_cascode"] + e["gmb_cascode"] + e["gds_sense"]
-    gm_sense = e["gm_sense"] * (e["gm_cascode"] + e["gmb_cascode"]) / follow
-    gds_sense = e["gds_sense"] * e["gm_cascode"] / follow
-    mirror_level = e["g1"] * gm_sense * mirror_per_sense
-    load_reference = gm_sense * up_per_sense
+    mirror_level = e["g1"] * gm_sense * terms["mirror_per_sense"]
+    load_reference = gm_sense * terms["up_per_sense"]
+    replica_reference = gm_sense * terms["replica_per_sense"]
+
+    # ld: xm7d's diode, its sinks' output conductance, Cr and the gates of
+    # xm7d and xm7
     y_ld = e["gm7d"] + e["g_ld"] + s * (e["c_ld_vbat"] + e["cr"])
-    y_rep = e["gm_replica"] + e["gds7"] + s * e["c_rep"]
+    # nr: xmrd's diode, xmrc's output conductance, the gates of xmrd and
+    # xm7r and the wiring, with no Cr
+    y_nr = e["gm_nr"] + e["g_nr"] + s * (e["c_nr_vbat"] + e["c_nr"])
+    # nrep: the replica diode xm6r, xm7r's output conductance and the net's
+    # own capacitance besides Cd
+    y_rep = e["gm_replica"] + e["gds7r"] + s * e["c_rep"]
+
     # tail and reference: the tail's common mode leaks into n1 only past the
     # mirror's pole
     gm_pair = e["gm1"]
     mirror_leak = gm_pair * (1 - 1 / (1 + s * e["c_mirror"] / e["gm3"]))
     y_tail = 2 * (gm_pair + e["gmb1"]) + e["gds5"] + s * e["c_tail"]
     y_ref = e["g_ref"] + s * (e["c_ref"] + e["cgs1"])
-    matrix = np.array([
+    return np.array([
         [e["g1"] + s * e["c_n1"] + y11 + s * e["cgd6"], -s * e["cgd6"] + mirror_level, 0, 0, y12,
-         -mirror_leak, -gm1],
+         -mirror_leak, -gm1, 0],
         [e["gm6"] - s * e["cgd6"],
          e["gds6"] + e["gds7"] + s * (e["cg_vbat"] + e["cg_ground"] + e["cgd6"]) + miller,
-         -miller, e["gm7"], 0, 0, 0],
-        [0, e["gmp"] - miller, e["gdsp"] + e["g_divider"] + s * c_out + miller, 0, 0, 0, 0],
-        [0, -load_reference, 0, y_ld, 0, 0, 0],
-        [y12, 0, 0, e["gm7"], y_rep + y22, 0, 0],
-        [0, 0, 0, 0, 0, y_tail, -(gm_pair + s * e["cgs1"])],
-        [0, 0, 0, 0, 0, -s * e["cgs1"], y_ref]], dtype=complex)
-    source = np.zeros(7, dtype=complex)
+         -miller, e["gm7"], 0, 0, 0, 0],
+        [0, e["gmp"] - miller, e["gdsp"] + e["g_divider"] + s * c_out + miller, 0, 0, 0, 0, 0],
+        [0, -load_reference, 0, y_ld, 0, 0, 0, 0],
+        [y12, 0, 0, 0, y_rep + y22, 0, 0, e["gm7r"]],
+        [0, 0, 0, 0, 0, y_tail, -(gm_pair + s * e["cgs1"]), 0],
+        [0, 0, 0, 0, 0, -s * e["cgs1"], y_ref, 0],
+        [0, -replica_reference, 0, 0, 0, 0, 0, y_nr]], dtype=complex), gm1
+
+
+def sense_terms(e, s):
+    """Sense finger and adaptive-bias transfer terms, per volt on GATE."""
+    sense = 1 / (1 + s / e["p_sense"])
+    tail = e["tail_share"] / (1 + s / e["p_tail"])
+    # the cascode's source follows VBAT by its own body effect, which eases
+    # the finger's VSD swing when the finger runs near triode at a low VBAT
+    follow = e["gm_cascode"] + e["gmb_cascode"] + e["gds_sense"]
+    return {"sense": sense, "tail": tail,
+            "gm_sense": e["gm_sense"] * (e["gm_cascode"] + e["gmb_cascode"]) / follow,
+            "gds_sense": e["gds_sense"] * e["gm_cascode"] / follow,
+            "mirror_per_sense": sense * tail * e["tail_mirror"] / (2 * e["gm3"]),
+            "up_per_sense": sense * (e["load_share"] + e["copy"] * tail),
+            "replica_per_sense": sense * e["replica_copy"] * tail}
+
+
+def network(e, s, cload, supply):
+    """Node voltages (NODES) for a test source.
+
+    supply False: loop opened at the divider, unit test voltage into VFB
+    through the divider, VBAT grounded; supply True: loop closed, unit
+    ripple on VBAT.
+    """
+    matrix, gm1 = network_matrix(e, s, cload)
+    terms = sense_terms(e, s)
+    source = np.zeros(len(NODES), dtype=complex)
+    gm_pair = e["gm1"]
     feedback = gm_pair + s * e["cgs1"]
     if supply:
         matrix[0, 2] += BETA * gm1
         matrix[5, 2] -= BETA * feedback
         # the cascode holds the sense drain, so VBAT also moves the sense
         # current through the finger's own gds
-        sense_supply = gm_sense + gds_sense
-        source[0] = e["g1"] * sense_supply * mirror_per_sense
+        sense_supply = terms["gm_sense"] + terms["gds_sense"]
+        source[0] = e["g1"] * sense_supply * terms["mirror_per_sense"]
         source[1] = e["gds7"] + e["gm7"] + s * e["cg_vbat"]
         source[2] = e["gmp"] + e["gdsp"] + s * e["cdb_pass"]
-        source[3] = e["gm7d"] + s * e["c_ld_vbat"] - sense_supply * up_per_sense
+        # ld sits one VSG below VBAT through xm7d, and Cr to VSS draws
+        # Cr dVBAT/dt through it, which xm7 passes to GATE
+        source[3] = e["gm7d"] + s * e["c_ld_vbat"] - sense_supply * terms["up_per_sense"]
+        # nr sits one VSG below VBAT through xmrd and carries no Cr, so
+        # only the sense current's supply share moves it
+        source[7] = e["gm_nr"] + s * e["c_nr_vbat"] - sense_supply * terms["replica_per_sense"]
         # the tail reference sits one VSG below VBAT, so its sinks' output
-        # conductance draws a supply current that the tail and the load copy
+        # conductance draws a supply current that the tail and both copies carry
         reference = e["g_tail_reference"] / (1 + s / e["p_tail"])
         source[0] += e["g1"] * reference * e["tail_mirror"] / (2 * e["gm3"])
         source[3] -= reference * e["copy"]
-        source[4] = e["gm7"] + e["gds7"]
+        source[7] -= reference * e["replica_copy"]
+        source[4] = e["gm7r"] + e["gds7r"]
         source[5] = 2 * e["gmb1"] + e["gds5"] + s * e["c_tail_vbat"]
         source[6] = s * e["c_ref_vbat"]
     else:
         source[0] = -BETA * gm1
         source[5] = BETA * feedback
     return np.linalg.solve(matrix, source)
+
+
+def inner_return(e, cload, frequency):
+    """Return ratio at xm7r's gate, with VFB and the soft-started reference held.
+
+    The break moves xm7r's gate to a unit test source; the ratio is minus
+    what comes back on nr. With the loop opened at the divider and no test
+    voltage, VFB is held; the reference row is replaced by v(ref) = 0.
+    """
+    matrix, _ = network_matrix(e, 2j * math.pi * frequency, cload)
+    nrep, nr, ref = NODES.index("nrep"), NODES.index("nr"), NODES.index("ref")
+    source = np.zeros(len(NODES), dtype=complex)
+    source[nrep] = -matrix[nrep, nr]
+    matrix[nrep, nr] = 0
+    matrix[ref, :] = 0
+    matrix[ref, ref] = 1
+    return -np.linalg.solve(matrix, source)[nr]
+
+
+def inner_peak(e, cload, frequencies=np.logspace(1, 7, 241)):
+    """Peak of the inner return ratio (dB) and its frequency."""
+    magnitude = np.abs([inner_return(e, cload, f) for f in frequencies])
+    k = int(np.argmax(magnitude))
+    return 20 * math.log10(magnitude[k]), float(frequencies[k])
+
+
+def inner_scale(e):
+    """The network's inner return ratio over gm6 I(replica) / (gm(M6R) I(stage 2)), at 10 mA."""
+    peak = 10 ** (inner_peak(e, max(CLOADS))[0] / 20)
+    return peak * e["gm_replica"] * e["stage2"] / (e["gm6"] * e["replica"])
 
 
 def loop_figures(e, cload):
@@ -620,6 +738,7 @@ def predict(values, points, lookups):
                 cg = e["cg_vbat"] + e["cg_ground"]
                 cm = e["cc"] + e["cgd_pass"]
                 entry[f"p2_{tag}"] = e["gmp"] * cm / (c_out * (cm + cg) + cm * cg) / TWO_PI
+                entry[f"inner_{tag}"] = inner_peak(e, cload)[0]
             out[(point.name, load)] = entry
     return out
 
@@ -647,8 +766,9 @@ def calibration(values, points, fits, lookups):
                 "M1": ("pair", values["w1"], values["l1"], half, fixed["vsd1"]),
                 "M3": ("mirror", values["w3"], values["l3"], half, fixed["vgs3"]),
                 "M6": ("amp", values["w6"], values["l6"], stage2, vbat - fixed["vsg_pass"][load]),
-                "M6r": ("amp", values["w6"], values["l6"], stage2, fixed["vgs3"]),
+                "M6R": ("amp", REPLICA_WIDTH * values["w6"], values["l6"], currents["replica"], fixed["vgs3"]),
                 "M7": ("load", values["w7"], values["l7"], stage2, fixed["vsg_pass"][load]),
+                "M7D": ("load", values["w7"], values["l7"], currents["load_reference"], 1.0),
             }
             for label, (role, w, l, current, vds) in devices.items():
                 table = lookups[(role, point.name)]

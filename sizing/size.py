@@ -22,6 +22,8 @@ ROLES = {"pass": ("sg13_hv_pmos", "source"), "pair": ("sg13_hv_pmos", "pair"),
          "mirror": ("sg13_hv_nmos", "source"), "amp": ("sg13_hv_nmos", "source"),
          "load": ("sg13_hv_pmos", "source")}
 
+MIRRORS = ("a1", "a2", "tail", "copy", "load", "replica", "replica_load")
+
 INITIAL = {"w_pass": 1000.0, "l_pass": 0.5, "w1": 32.0, "l1": 4.0, "w3": 4.0, "l3": 2.0,
            "w6": 4.0, "l6": 1.0, "w7": 8.0, "l7": 1.0, "cc": 10.0, "cd": 50.0, "rd": 150.0,
            "cf": 1.0, "i1": 1.0, "a1": 0.04, "a2": 0.1, "r": 1.1}
@@ -40,13 +42,13 @@ def lookups_for(corners):
 
 
 def unit_mirrors():
-    return {(name, load): 1.0 for name in ("a1", "a2", "tail", "copy", "load") for load in constraints.LOADS}
+    return {(name, load): 1.0 for name in MIRRORS for load in constraints.LOADS}
 
 
 def levels(point, lookups, values, core):
     """Node levels and branch currents of a design at one point."""
     keys = ("sense", "tail_gate", "load_gate", "copy_gate", "tail_reference", "load_reference",
-            "tail_vsd", "vsg_pass", "pass_current")
+            "tail_vsd", "vsg_pass", "pass_current", "replica_reference", "replica_gate", "replica_vsd")
     out = {key: {} for key in keys}
     vbat = point.vbat
     look = lambda role, q, w, l, i, vds: lookups[(role, point.name)](q, i, w, l, vds)
@@ -68,15 +70,21 @@ def levels(point, lookups, values, core):
                                              currents["load_reference"], 1.0)
         out["copy_gate"][load] = look("mirror", "vgs", cw, cl, currents["tail_reference"], 0.7)
         out["tail_vsd"][load] = vbat - constraints.VREF - vsg1
+        out["replica_reference"][load] = currents["replica_reference"]
+        out["replica_gate"][load] = vbat - look("load", "vgs", values["w7"], values["l7"],
+                                                currents["replica_reference"], 1.0)
+        # Cd holds n1 (M6's VGS at the stage 2 current) less nrep (the
+        # replica diode's VGS, three times as wide, at the replica's current)
+        nrep = look("amp", "vgs", constraints.REPLICA_WIDTH * values["w6"], values["l6"], currents["replica"], 0.7)
+        out["replica_vsd"][load] = vbat - nrep
         if load == "idle":
             vgs3 = look("mirror", "vgs", values["w3"], values["l3"], half, 0.7)
             stage2 = currents["stage2"]
             vgs6 = look("amp", "vgs", values["w6"], values["l6"], stage2, vbat - vsg_pass)
-            replica = look("amp", "vgs", values["w6"], values["l6"], stage2, 0.7)
             out["vsd1"] = constraints.VREF + vsg1 - max(vgs3, vgs6)
             out["vgs3"] = vgs3
             out["tail_vdsat"] = look("load", "vdsat", rw, rl, currents["tail"], 1.0)
-            out["doublet_voltage"] = max(abs(vgs6 - replica), 1e-3)
+            out["doublet_voltage"] = max(abs(vgs6 - nrep), 1e-3)
     out["driver_current"] = circuit.DRIVER_STANDBY
     return out
 
@@ -110,6 +118,7 @@ def build_points(corners, core, lookups, values):
             load: measure.transit(corner, (pair["w"], pair["l"], pair["ng"]), level["tail_reference"][load] / 2,
                                   level["vgs3"], f"pair {load}")
             for load in constraints.LOADS}
+        point.fixed["inner_scale"] = constraints.inner_scale(constraints.small_signal(values, point, lookups, "full"))
         points.append(point)
     return points
 
@@ -203,16 +212,24 @@ def capacitor(farads, side_max=80.0):
     return {"w": side, "l": side, "units": units, "c": units * characterise.CMIM_DENSITY * side * side}
 
 
+def replica_diode(m6):
+    """The doublet replica's diode, M6's fingers repeated REPLICA_WIDTH times."""
+    return {"w": round(constraints.REPLICA_WIDTH * m6["w"], 3), "l": m6["l"],
+            "ng": int(round(constraints.REPLICA_WIDTH * m6["ng"]))}
+
+
 def rounded(values, core):
     """Sizes on the grid and the design point they give back."""
     diode_w, diode_l, _ = circuit.geometry(core.element(circuit.SENSE_DIODE))
     copy_w, copy_l, _ = circuit.geometry(core.element(circuit.COPY_DIODE))
+    m6 = mosfet(values["w6"], values["l6"])
     devices = {
         "MP": {"w": 10.0 * round(values["w_pass"] / 10.0), "l": snap(values["l_pass"]),
                "ng": int(round(values["w_pass"] / 10.0))},
         "M1/M2": mosfet(values["w1"], values["l1"]),
         "M3/M4": mosfet(values["w3"], values["l3"]),
-        "M6": mosfet(values["w6"], values["l6"]),
+        "M6": m6,
+        "M6R": replica_diode(m6),
         "M7": mosfet(values["w7"], values["l7"]),
         "MA1": mosfet(values["a1"] * diode_w / diode_l, 1.0),
         "MA2": mosfet(values["a2"] * diode_w / diode_l, 1.0),
@@ -240,7 +257,7 @@ def rounded(values, core):
 # ----------------------------------------------------------------------------
 OWNERS = {
     "MP": ["w_pass", "l_pass"], "M1/M2": ["w1", "l1"], "M3/M4": ["w3", "l3"],
-    "M6": ["w6", "l6"], "M7": ["w7", "l7"], "MA1": ["a1"], "MA2": ["a2"], "MCM": ["r"],
+    "M6": ["w6", "l6"], "M6R": ["w6", "l6"], "M7": ["w7", "l7"], "MA1": ["a1"], "MA2": ["a2"], "MCM": ["r"],
     "Cc": ["cc"], "Cr": ["cc"], "Cd": ["cd"], "Cf": ["cf"], "Rd": ["rd"], "I1_0": ["i1"],
 }
 
@@ -290,7 +307,7 @@ def section(title):
 
 
 FIGURE_COLUMNS = ["corner", "load", "cload pF", "UGF kHz", "PM deg", "DC gain dB", "rej 1k dB",
-                  "rej 100k dB", "p2 MHz"]
+                  "rej 100k dB", "p2 MHz", "inner dB"]
 
 
 def figure_rows(prediction, corners):
@@ -302,7 +319,8 @@ def figure_rows(prediction, corners):
                 tag = int(round(cload * 1e12))
                 rows.append((corner, load, str(tag), f"{entry[f'ugf_{tag}'] / 1e3:.1f}", f"{entry[f'pm_{tag}']:.1f}",
                              f"{entry[f'dc_gain_{tag}']:.1f}", f"{entry[f'rejection_1k_{tag}']:.1f}",
-                             f"{entry[f'rejection_100k_{tag}']:.1f}", f"{entry[f'p2_{tag}'] / 1e6:.2f}"))
+                             f"{entry[f'rejection_100k_{tag}']:.1f}", f"{entry[f'p2_{tag}'] / 1e6:.2f}",
+                             f"{entry[f'inner_{tag}']:.1f}"))
     return rows
 
 
@@ -315,7 +333,8 @@ def write(path, devices, elements, values, rounded_values, constraint_set, slack
     lines += ["Each sized transistor is given with the core instances that carry it and the limits that",
               "bind it at the solved point.", ""]
     kinds = {"MP": "sg13_hv_pmos", "M1/M2": "sg13_hv_pmos", "M3/M4": "sg13_hv_nmos", "M6": "sg13_hv_nmos",
-             "M7": "sg13_hv_pmos", "MA1": "sg13_hv_nmos", "MA2": "sg13_hv_nmos", "MCM": "sg13_hv_nmos"}
+             "M6R": "sg13_hv_nmos", "M7": "sg13_hv_pmos", "MA1": "sg13_hv_nmos", "MA2": "sg13_hv_nmos",
+             "MCM": "sg13_hv_nmos"}
     rows = [("element", "type", "W um", "L um", "ng", "instances", "binding constraint")]
     for name, size in devices.items():
         reason = "; ".join(binding(values, constraint_set, OWNERS[name]))
@@ -350,25 +369,28 @@ def write(path, devices, elements, values, rounded_values, constraint_set, slack
 
     lines += section("Bias")
     lines += ["The tail reference is I1_0 k + a1 x Isense, the load reference r x tail reference +",
-              "a2 x Isense, where k is the corner's bias scale. Ratios are width over length ratios;",
-              "the measured current ratios are listed under Measured ratios.", ""]
+              "a2 x Isense and the doublet replica's reference r x tail reference, where k is the",
+              "corner's bias scale. Ratios are width over length ratios; the measured current ratios are",
+              "listed under Measured ratios.", ""]
     rows = [("quantity", "value", "set by", "binding constraint")]
     rows.append(("I1_0 uA", f"{rounded_values['i1']:.3f}", "wealdo_bias xmo1 over xmn1",
                  "; ".join(binding(values, constraint_set, ["i1"]))))
     for key, label, source in (("a1", "a1", "xma1 over xmad"), ("a2", "a2", "xma2 over xmad"),
-                               ("r", "r", "xmcm over xmcd")):
+                               ("r", "r", "xmcm,xmrc over xmcd")):
         rows.append((label, f"{rounded_values[key]:.4f}", source, "; ".join(binding(values, constraint_set, [key]))))
     lines += table(rows)
 
     lines += section("Currents")
     lines += ["Branch currents follow from the rounded sizes at each corner.", ""]
     rows = [("corner", "k", "Isense 0 mA uA", "Isense 10 mA uA", "tail 0 mA uA", "tail 10 mA uA",
-             "stage 2 0 mA uA", "stage 2 10 mA uA", "load/pull-down share 10 mA", "Iq uA")]
+             "stage 2 0 mA uA", "stage 2 10 mA uA", "replica 10 mA uA", "Cd 0 mA V", "Cd 10 mA V",
+             "load/pull-down share 10 mA", "Iq uA")]
     for point in points:
         idle, full = prediction[(point.name, "idle")]["elements"], prediction[(point.name, "full")]["elements"]
         rows.append((point.name, f"{point.bias_scale:.2f}", f"{idle['sense'] * 1e6:.2f}", f"{full['sense'] * 1e6:.1f}",
                      f"{idle['tail'] * 1e6:.2f}", f"{full['tail'] * 1e6:.2f}", f"{idle['stage2'] * 1e6:.2f}",
-                     f"{full['stage2'] * 1e6:.2f}", f"{full['share_ratio']:.2f}",
+                     f"{full['stage2'] * 1e6:.2f}", f"{full['replica'] * 1e6:.2f}", f"{idle['doublet_v']:.3f}",
+                     f"{full['doublet_v']:.3f}", f"{full['share_ratio']:.2f}",
                      f"{constraints.quiescent(point)(rounded_values):.1f}"))
     lines += table(rows)
 
@@ -386,7 +408,7 @@ def write(path, devices, elements, values, rounded_values, constraint_set, slack
               "VDS the copy sees, over the width ratio; sense is the sense finger over the array at the",
               "solved width. The pair delay is the lag of the pair's drain current behind its gate, from",
               "a short AC run of the solved pair; the quasi-static gm misses it.", ""]
-    names = ["a1", "a2", "tail", "copy", "load"]
+    names = list(MIRRORS)
     rows = [("corner", "sense 0 mA", "sense 10 mA") + tuple(f"{n} {l}" for n in names for l in ("0 mA", "10 mA"))
             + ("pair delay 0 mA ns", "pair delay 10 mA ns")]
     for point in points:
@@ -414,12 +436,17 @@ def write(path, devices, elements, values, rounded_values, constraint_set, slack
               " area tie-break.",
               "The gate charge of the 0 to 10 mA edge, (Cc + Cg) dVSG / (N Cf D) <= 1 with N = 16 and",
               "D = 160 mV, credits the transient driver alone, so stage 2's share of the charge is margin.",
-              "Cr is taken equal to Cc and no rejection is credited to it, because M7r shares its node",
-              "and returns most of the feed-forward through the doublet and n1.",
+              "Cr is taken equal to Cc. The rejection bounds credit its feed-forward less the xm7 mirror's",
+              "error and the ld pole, and add the pair's well coupling into the soft-started reference.",
               f"The n1 pole is held at {constraints.N1_POLE_RATIO:g} x UGF, not 10 x, and the phase-margin"
               " rows carry its lag.",
-              "The doublet start-up charge takes V(n1) as the level step between n1 and the replica node,",
-              "because Cd returns to the replica and holds no charge in regulation.",
+              "The doublet start-up charge takes the no-load voltage on Cd, M6's VGS less that of the",
+              f"replica diode M6R ({constraints.REPLICA_WIDTH:g} x M6's width) at the replica's current,"
+              " the tail's share alone.",
+              "The inner dB column is the peak return ratio at xm7r's gate with VFB and the reference held.",
+              f"The program holds it at {20 * math.log10(constraints.INNER_RETURN_MAX):g} dB at 10 mA by M6's gm per"
+              " current against M6R's, with the",
+              "rest of the network as a scale measured at the last design point, so the final figure can differ.",
               f"Held fixed: bias core {circuit.BIAS_CORE:g} uA and driver standby {circuit.DRIVER_STANDBY * 1e6:g} uA"
               " at tt, bias scale T / R(rppd), wiring per net from the drawn core.",
               "Limits that cannot all be met carry a slack each; the misses are listed below."]
@@ -487,7 +514,7 @@ def read_sizes(path=OUTPUT):
                 table_of[(cells[0], cells[1], int(cells[2]))] = {
                     "ugf": float(cells[3]) * 1e3, "pm": float(cells[4]), "dc_gain": float(cells[5]),
                     "rejection_1k": float(cells[6]), "rejection_100k": float(cells[7]),
-                    "p2": float(cells[8]) * 1e6}
+                    "p2": float(cells[8]) * 1e6, "inner": float(cells[9])}
     except (IndexError, KeyError) as error:
         raise ValueError(f"garbled sizes file {path}: {error!r}") from error
     for name in ("MP", "M1/M2", "M3/M4", "M6", "M7"):

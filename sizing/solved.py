@@ -13,8 +13,9 @@ from sizing import characterise, circuit, size
 FOLDER = characterise.ROOT / "build" / "sizing_solved"
 BENCHES = ("loop", "psrr")
 FIGURES = ("vout_op_v", "ugf_hz", "phase_margin_deg", "rejection_1k_db", "rejection_100k_db")
-EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6", "xm6r": "M6",
-            "xm7": "M7", "xm7d": "M7", "xm7r": "M7", "xma1": "MA1", "xma2": "MA2", "xmcm": "MCM"}
+EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6", "xm6r": "M6R",
+            "xm7": "M7", "xm7d": "M7", "xmrd": "M7", "xm7r": "M7", "xma1": "MA1", "xma2": "MA2", "xmcm": "MCM",
+            "xmrc": "MCM"}
 
 
 def mosfet(tokens, sized):
@@ -29,7 +30,7 @@ def patch(text, sizes):
     """Schematic cells with the solved sizes and the wiring the sizing assumes."""
     devices, passives = sizes["devices"], sizes["passives"]
     wires = {"wealdo_ea": [("n1", "xea.n1"), ("nrep", "xea.nrep"), ("nd", "xea.nd"), ("ld", "xea.ld"),
-                           ("GATE", "gate")],
+                           ("nr", "xea.nr"), ("GATE", "gate")],
              "wealdo_pass": []}
     out, cell = [], None
     for line in text.splitlines():

@@ -21,13 +21,15 @@ C_OUT = 1e-10
 
 def open_loop_elements():
     e = {key: 0.0 for key in (
-        "gm1", "g1", "gm3", "gm6", "gds6", "gds7", "gm7", "gm7d", "gm_replica", "gmp", "gdsp", "gm_sense",
+        "gm1", "g1", "gm3", "gm6", "gds6", "gds7", "gm7", "gm7d", "gm_replica", "gm7r", "gds7r", "gm_nr",
+        "g_nr", "c_nr", "c_nr_vbat", "replica_copy", "gmp", "gdsp", "gm_sense",
         "gds_sense", "gm_cascode", "gmb_cascode", "g_ld", "g_tail_reference", "c_n1", "cgd6", "pair_tau",
         "c_mirror", "cg_vbat", "cg_ground", "c_ld_vbat", "cr", "c_rep", "c_nd", "cgd_pass", "cdb_pass", "cc",
         "cd", "cf", "rd", "p_sense", "p_tail", "tail_share", "load_share", "copy", "tail_mirror",
         "load_mirror", "g_divider", "wire_vout", "gds5", "cgs1", "gmb1", "c_ref_vbat", "c_tail",
         "c_tail_vbat", "g_ref", "c_ref")}
-    e.update(gm1=1e-5, g1=1e-6, gm3=3e-5, gds7=1e-7, gm7=1e-4, gm7d=1e-4, gm_replica=1e-4, gmp=0.035, gdsp=GDSP,
+    e.update(gm1=1e-5, g1=1e-6, gm3=3e-5, gds7=1e-7, gm7=1e-4, gm7d=1e-4, gm_replica=1e-4, gm7r=1e-4, gds7r=1e-7,
+             gm_nr=1e-4, gmp=0.035, gdsp=GDSP,
              gm_cascode=1e-4, rd=1e5, cd=1e-11, p_sense=1e9, p_tail=1e8, g_divider=G_DIVIDER, g_ref=1e-5,
              gds5=1e-8)
     return e
