@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 from model import core, elements, figures, runs
-from sizing.constraints import REFERENCE_SOURCE
+from sizing.constraints import REFERENCE_SOURCE, inner_peak
 
 CMIM_NOMINAL = 1.5e-15      # F per um^2, the density the deck's on-chip load is drawn for
 NOISE_CLOAD = runs.CLOADS[0]
@@ -26,7 +26,8 @@ def levels_of(regulator, roles):
     voltages, devices = regulator["voltages"], regulator["devices"]
     current = lambda role: abs(sum(devices[device.path]["ids"] for device in roles[role]))
     return {"vbat": voltages["VBAT"], "vinp": voltages["vref_ss"], "vfb": voltages["VFB"],
-            "n1": voltages["xea_n1"], "gate": voltages["gate"], "vout": voltages["VOUT"],
+            "n1": voltages["xea_n1"], "nrep": voltages["xea_nrep"], "gate": voltages["gate"],
+            "vout": voltages["VOUT"],
             "tail": current("M5"), "pair": current("M2")}
 
 
@@ -79,6 +80,8 @@ def main():
     print(f"tail_share = {e['tail_share']:.4g}")
     print(f"load_share = {e['load_share']:.4g}")
     print(f"copy = {e['copy']:.4g}")
+    print(f"replica_copy = {e['replica_copy']:.4g}")
+    print(f"doublet_v = {levels['n1'] - levels['nrep']:.4g}")
 
     # rejection at 100 kHz against the transistors
     scale = density_scale(units)
@@ -95,6 +98,9 @@ def main():
         print(f"ugf_model_hz_{tag}pf = {loop['ugf']:.4g}")
         print(f"phase_margin_model_deg_{tag}pf = {loop['pm']:.4g}")
         print(f"dc_loop_gain_model_db_{tag}pf = {loop['dc_gain_db'] * loop['dc_sign']:.4g}")
+        inner, at = inner_peak(e, cload * scale)
+        print(f"inner_peak_model_db_{tag}pf = {inner:.4g}")
+        print(f"inner_peak_model_hz_{tag}pf = {at:.4g}")
     for cload in runs.CLOADS:
         curve = [figures.rejection_db(e, cload * scale, f) for f in figures.FREQUENCIES]
         write_curve(folder / f"model_rejection_{int(round(cload * 1e12))}.txt", figures.FREQUENCIES, curve)

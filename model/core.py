@@ -34,7 +34,9 @@ ROLES = {
     "M6R": ("sg13_hv_nmos", "xea_nrep", {"xea_nrep", "VSS"}),
     "M7":  ("sg13_hv_pmos", "xea_ld", {"gate", "VBAT"}),
     "M7D": ("sg13_hv_pmos", "xea_ld", {"xea_ld", "VBAT"}),
-    "M7R": ("sg13_hv_pmos", "xea_ld", {"xea_nrep", "VBAT"}),
+    "M7R": ("sg13_hv_pmos", "xea_nr", {"xea_nrep", "VBAT"}),
+    "MRD": ("sg13_hv_pmos", "xea_nr", {"xea_nr", "VBAT"}),
+    "MRC": ("sg13_hv_nmos", "xea_ncp", {"xea_nr", "VSS"}),
 }
 
 # Capacitor banks by their two nets; the driver's Cf banks run from VOUT to

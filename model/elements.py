@@ -5,7 +5,7 @@ from model import core
 
 # Nets that follow VBAT at the ripple's frequencies: a capacitor to one of
 # them couples the supply like one to VBAT itself.
-SUPPLY_NETS = {"VBAT", "xea_ld", "IB_EA"}
+SUPPLY_NETS = {"VBAT", "xea_ld", "xea_nr", "IB_EA"}
 
 # The top level's wiring on VOUT, outside the core
 TOP_WIRE_VOUT = 200e-15
@@ -87,6 +87,7 @@ def measured(parts, regulator, units, pair_delay, reference_source):
         "gm1": g("M2", "gm"), "g1": g("M2", "gds") + g("M4", "gds"), "gm3": g("M3", "gm"),
         "gm6": g("M6", "gm"), "gds6": g("M6", "gds"), "gds7": g("M7", "gds"), "gm7": g("M7", "gm"),
         "gm7d": g("M7D", "gm"), "gm_replica": g("M6R", "gm"),
+        "gm7r": g("M7R", "gm"), "gds7r": g("M7R", "gds"), "gm_nr": g("MRD", "gm"), "g_nr": g("MRC", "gds"),
         "gmp": g("MP", "gm"), "gdsp": g("MP", "gds"),
         "gm_sense": g("MS", "gm"), "gds_sense": g("MS", "gds"),
         "gm_cascode": g("MC", "gm"), "gmb_cascode": g("MC", "gmb"),
@@ -100,6 +101,8 @@ def measured(parts, regulator, units, pair_delay, reference_source):
         "cg_ground": gate_total - gate_supply,
         "c_ld_vbat": between(pairs, "xea_ld", "VBAT"),
         "cr": total(pairs, "xea_ld", exclude={"VBAT"}),
+        "c_nr_vbat": between(pairs, "xea_nr", "VBAT"),
+        "c_nr": total(pairs, "xea_nr", exclude={"VBAT"}),
         "c_rep": total(pairs, "xea_nrep") - cd,
         "c_nd": total(pairs, "xea_nd", exclude={"xea_nrep"}),
         "cgd_pass": gate_to_out - wiring_gate_out,
@@ -109,6 +112,7 @@ def measured(parts, regulator, units, pair_delay, reference_source):
         "p_tail": min(g("M5D", "gm") / total(pairs, "IB_EA"), g("MCD", "gm") / total(pairs, "xea_ncp")),
         "tail_share": g("MA1", "gm") / g("MAD", "gm"), "load_share": g("MA2", "gm") / g("MAD", "gm"),
         "copy": g("M5C", "gm") / g("M5D", "gm") * g("MCM", "gm") / g("MCD", "gm"),
+        "replica_copy": g("M5C", "gm") / g("M5D", "gm") * g("MRC", "gm") / g("MCD", "gm"),
         "tail_mirror": g("M5", "gm") / g("M5D", "gm"), "load_mirror": g("M7", "gm") / g("M7D", "gm"),
         "g_divider": 1 / string("divider"),
         "gds5": g("M5", "gds"), "cgs1": cgs1, "gmb1": g("M2", "gmb"),
