@@ -453,13 +453,7 @@ def test_sizing_agrees_with_transistors(transistor_runs, quantity):
     assert not misses(rows), "\n".join(misses(rows))
 
 
-@pytest.mark.parametrize("quantity", [
-    "ugf",
-    pytest.param("pm", marks=pytest.mark.xfail(strict=True, reason=(
-        "the model misses lag above 1 MHz: at tt, 3.6 V and 10 mA it gives 73.5/67.8 deg against"
-        " 68.1/62.4 deg of the extracted core (50/200 pF); at no load 78.9/69.3 against 78.4/67.7 deg"))),
-    "rejection_100k",
-])
+@pytest.mark.parametrize("quantity", ["ugf", "pm", "rejection_100k"])
 def test_model_at_netlist_sizes_agrees_with_transistors(transistor_runs, quantity):
     rows = [row for row in compare(transistor_runs, size.read_sizes()["netlist_figures"]) if row[0] == quantity]
     assert not misses(rows), "\n".join(misses(rows))
