@@ -2,13 +2,15 @@
 # elements.py    Small-signal elements of the sizing's network, measured
 # ----------------------------------------------------------------------------
 from model import core
+from sizing.characterise import rppd_capacitance
 
 # Nets that follow VBAT at the ripple's frequencies: a capacitor to one of
 # them couples the supply like one to VBAT itself.
 SUPPLY_NETS = {"VBAT", "xea_ld", "xea_nr", "IB_EA"}
 
-# The top level's wiring on VOUT, outside the core
+# The top level's wiring on VOUT and VFB, outside the core
 TOP_WIRE_VOUT = 200e-15
+TOP_WIRE_VFB = 20e-15
 
 
 def effective_terminals(device, voltages):
@@ -108,6 +110,8 @@ def measured(parts, regulator, units, pair_delay, reference_source):
         "cgd_pass": gate_to_out - wiring_gate_out,
         "cdb_pass": between(pairs, "VOUT", "VBAT"),
         "cc": cc + wiring_gate_out, "cd": cd, "cf": cf, "rd": string("rd"),
+        "c_rd": sum(rppd_capacitance(device.params["w"] * 1e6, device.params["l"] * 1e6)
+                    for device in strings["rd"]),
         "p_sense": g("MAD", "gm") / total(pairs, "isense"),
         "p_tail": min(g("M5D", "gm") / total(pairs, "IB_EA"), g("MCD", "gm") / total(pairs, "xea_ncp")),
         "tail_share": g("MA1", "gm") / g("MAD", "gm"), "load_share": g("MA2", "gm") / g("MAD", "gm"),
@@ -115,6 +119,8 @@ def measured(parts, regulator, units, pair_delay, reference_source):
         "replica_copy": g("M5C", "gm") / g("M5D", "gm") * g("MRC", "gm") / g("MCD", "gm"),
         "tail_mirror": g("M5", "gm") / g("M5D", "gm"), "load_mirror": g("M7", "gm") / g("M7D", "gm"),
         "g_divider": 1 / string("divider"),
+        "r_divider": string("divider") / 4,
+        "c_vfb": total(pairs, "VFB") + TOP_WIRE_VFB,
         "gds5": g("M5", "gds"), "cgs1": cgs1, "gmb1": g("M2", "gmb"),
         "c_ref_vbat": sum(between(pairs, "vref_ss", net) for net in SUPPLY_NETS),
         "c_tail": total(pairs, "xea_tail"),

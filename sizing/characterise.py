@@ -21,6 +21,15 @@ WORKERS = 2
 RPPD_SHEET = 260.0      # rppd, ohm per square
 RPPD_CONTACT = 35e-6    # rppd, ohm m at each end, divided by the width
 CMIM_DENSITY = 1.5e-15  # cap_cmim, F per um^2
+RPPD_AREA_C = 90e-18    # rppd to its body, F per um^2
+RPPD_EDGE_C = 25e-18    # rppd to its body, F per um of each edge
+RPPD_HEAD = 0.86        # um of head the kit's model adds to the length
+
+
+def rppd_capacitance(w, l):
+    """Capacitance of one rppd unit to its body (F), the kit model's area and edge terms, w and l in um."""
+    length = l + RPPD_HEAD
+    return RPPD_AREA_C * length * w + 2 * RPPD_EDGE_C * (length + w)
 
 
 # ----------------------------------------------------------------------------

@@ -44,8 +44,8 @@ CASCODE = "xpass.xmc"
 DIVIDER = ["xdiv.xrt", "xdiv.xrb"]
 
 # Wiring per net (F), from the extraction of the drawn core at this revision;
-# VOUT adds the top level's 200 fF
-WIRE = {"gate": 214e-15, "xea.n1": 21e-15, "VOUT": 479e-15, "xea.nrep": 502e-15,
+# VOUT and VFB add the top level's 200 and 20 fF
+WIRE = {"gate": 214e-15, "xea.n1": 21e-15, "VOUT": 479e-15, "VFB": 81e-15, "xea.nrep": 502e-15,
         "xea.nd": 213e-15, "xea.ld": 164e-15, "xea.nr": 86e-15, "vref_ss": 115e-15}
 
 # Fixed figures of blocks outside the program, at tt (uA)
@@ -222,7 +222,7 @@ class Circuit:
         out.update(sense_w=um(self.element("xpass.xms"), "w"),
                    sense_drain={load: sense[load]["sdrain"] for load in sense},
                    wire_nrep=self.wire("xea.nrep"), wire_nd=self.wire("xea.nd"), wire_ld=self.wire("xea.ld"),
-                   wire_nr=self.wire("xea.nr"),
+                   wire_nr=self.wire("xea.nr"), wire_vfb=self.wire("VFB"),
                    reference_r=sum(unit.value() for unit in self.group("xss.xrs")) * measure.kit_over_formula(),
                    reference_c=sum(unit.value() for unit in self.group("xss.xcs")),
                    wire_ref=self.wire("vref_ss"),

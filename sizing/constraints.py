@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from sizing import characterise, gp
+from sizing import characterise, gp, measure
 from sizing.gp import Constraint, condense, monomial, variable
 from sizing.monomial import REGIONS
 
@@ -20,6 +20,10 @@ SINK_VSG = 1.0              # V below VBAT, where those sinks' drains sit
 CASCODE_VSD = 0.9           # the sense cascode's VSD, sense drain to the sense diode
 PAIR_WELL_SHARE = 0.17      # the pair's gate-to-well share of its gate capacitance, as above
 REPLICA_WIDTH = 3.0         # the doublet replica's diode xm6r over M6, same length and finger width
+RD_WIDTH = measure.RD_UNIT[0]
+# Rd's own capacitance to its body per kohm at tt, spread along it
+RD_C_PER_KOHM = ((characterise.RPPD_AREA_C * RD_WIDTH + 2 * characterise.RPPD_EDGE_C)
+                 / (characterise.RPPD_SHEET / RD_WIDTH) * 1e3)
 LOADS = {"idle": 0.0, "full": 10e-3}
 CLOADS = (50e-12, 200e-12)
 TWO_PI = 2 * math.pi
@@ -264,9 +268,12 @@ def build(points, fits, at, calibration=None):
             if load == "full":
                 cg_full = cg
             miller = cc_f + cgd_pass
+            # Rd's spread capacitance loads n1 by a third of it once Cd shorts its far end
             c_n1 = (q1("cdb", half_hi) + q1("cgd", half_hi) + q3("cdb", half_hi) + q3("cgd", half_hi)
-                    + q6("cgs", s_hi) + q6("cgd", s_hi) + k(fixed["wire_n1"]))
+                    + q6("cgs", s_hi) + q6("cgd", s_hi) + k(fixed["wire_n1"]) + RD_C_PER_KOHM * rd / 3)
             c_mirror = 2 * q3("cgs", half_hi) + q3("cdb", half_hi) + q1("cdb", half_hi) + q1("cgd", half_hi)
+            c_vfb = q1("cgs", half_hi) + q1("cgd", half_hi) + k(fixed["wire_vfb"])
+            r_divider = BETA * (1 - BETA) * VOUT / point.divider_current
 
             # high-frequency stage 1 impedance, a lower bound; the doublet
             # branch is Rd plus the replica's 1/gm
@@ -303,6 +310,7 @@ def build(points, fits, at, calibration=None):
                        + atan_bound(ratio("x_n1", ugf_hi * TWO_PI * branch_hi * c_n1))
                        + atan_bound(ratio("x_mirror", ugf_hi * TWO_PI * c_mirror / gm3_lo))
                        + atan_bound(ratio("x_pair", ugf_hi * TWO_PI * fixed["pair_tau"][load]))
+                       + atan_bound(ratio("x_divider", ugf_hi * TWO_PI * r_divider * c_vfb))
                        + (1 / (TWO_PI * rd_ohm * cd_f)) * ugf_lo_inverse)
                 add(f"phase margin >= 55 deg, {ctag} [{tag}]", lag / math.radians(90 - PHASE_TARGET))
 
@@ -437,7 +445,7 @@ def bounds(points):
         out[f"dvsg[{point.name}]"] = (1e-3, 3.0)
         for load in LOADS:
             for cload in CLOADS:
-                for name in ("x_p2", "x_rhp", "x_n1", "x_mirror", "x_pair"):
+                for name in ("x_p2", "x_rhp", "x_n1", "x_mirror", "x_pair", "x_divider"):
                     out[f"{name}[{point.name}/{load}/{cload * 1e12:.0f} pF]"] = (1e-6, 1e3)
     return out
 
@@ -515,6 +523,8 @@ def small_signal(values, point, lookups, load):
         "c_nd": fixed["wire_nd"],
         "gds5": m5("gds"), "cgs1": (1 - PAIR_WELL_SHARE) * m1("cgs"), "gmb1": BODY * m1("gm"),
         "c_ref_vbat": PAIR_WELL_SHARE * m1("cgs"),
+        "c_vfb": m1("cgs") + m1("cgd") + fixed["wire_vfb"],
+        "r_divider": BETA * (1 - BETA) * VOUT / point.divider_current,
         "c_tail_vbat": 2 * m1("cdb") + m5("cdb"),
         "c_tail": 2 * m1("cdb") + m5("cdb") + 2 * (1 - PAIR_WELL_SHARE) * m1("cgs"),
         "g_ref": 1 / (fixed["reference_r"] * point.rd_scale + REFERENCE_SOURCE),
@@ -522,6 +532,7 @@ def small_signal(values, point, lookups, load):
         "cgd_pass": mp("cgd"), "cdb_pass": mp("cdb"),
         "cc": cc, "cd": values["cd"] * 1e-12 * scale_c,
         "cf": values["cf"] * 1e-12 * scale_c, "rd": values["rd"] * 1e3 * point.rd_scale,
+        "c_rd": RD_C_PER_KOHM * values["rd"],
         "p_sense": fixed["sense_gm"][load] / sense_c,
         "p_tail": min(m5("gm") / (3 * m5("cgs") + fixed["tail_ref_c"]),
                       mc("gm") / ((1 + values["r"]) * mc("cgs") + fixed["copy_c"])),
@@ -561,12 +572,15 @@ def network_matrix(e, s, cload):
     own gate capacitance; the reference is held only by the soft-start RC,
     so its ripple passes to VOUT at the closed loop's gain.
     """
-    # Rd, the wiring at its foot and Cd as one pi section between n1 and nrep
-    z_rd, y_nd, y_cd = e["rd"], s * e["c_nd"], s * e["cd"]
-    denominator = 1 + z_rd * (y_nd + y_cd)
-    y11 = (y_nd + y_cd) / denominator
-    y12 = -y_cd / denominator
-    y22 = (y_cd * (1 + z_rd * y_nd)) / denominator
+    # Rd as an RC line with its own spread capacitance, the wiring at its
+    # foot and Cd in series, chained as ABCD matrices between n1 and nrep
+    theta = np.sqrt(s * e["rd"] * e["c_rd"] + 0j)
+    sinhc = np.sinh(theta) / theta if abs(theta) > 1e-9 else 1.0
+    line = np.array([[np.cosh(theta), e["rd"] * sinhc], [s * e["c_rd"] * sinhc, np.cosh(theta)]])
+    foot = np.array([[1, 0], [s * e["c_nd"], 1]])
+    doublet = np.array([[1, 1 / (s * e["cd"])], [0, 1]])
+    (a, b), (_, d) = line @ foot @ doublet
+    y11, y12, y22 = d / b, -1 / b, a / b
     gm1 = e["gm1"] * (1 + 1 / (1 + s * e["c_mirror"] / e["gm3"])) / 2 / (1 + s * e["pair_tau"])
     miller = s * (e["cc"] + e["cgd_pass"])
     c_out = cload + e["cdb_pass"] + 2 * e["cf"] + e["wire_vout"]
@@ -637,9 +651,13 @@ def network(e, s, cload, supply):
     source = np.zeros(len(NODES), dtype=complex)
     gm_pair = e["gm1"]
     feedback = gm_pair + s * e["cgs1"]
+    # The divider's Thevenin resistance against VFB's capacitance. The pair's
+    # gate counts whole, because near the crossing the tail's own capacitance
+    # keeps it from following VFB.
+    beta = BETA / (1 + s * e["r_divider"] * e["c_vfb"])
     if supply:
-        matrix[0, 2] += BETA * gm1
-        matrix[5, 2] -= BETA * feedback
+        matrix[0, 2] += beta * gm1
+        matrix[5, 2] -= beta * feedback
         # the cascode holds the sense drain, so VBAT also moves the sense
         # current through the finger's own gds
         sense_supply = terms["gm_sense"] + terms["gds_sense"]
@@ -662,8 +680,8 @@ def network(e, s, cload, supply):
         source[5] = 2 * e["gmb1"] + e["gds5"] + s * e["c_tail_vbat"]
         source[6] = s * e["c_ref_vbat"]
     else:
-        source[0] = -BETA * gm1
-        source[5] = BETA * feedback
+        source[0] = -beta * gm1
+        source[5] = beta * feedback
     return np.linalg.solve(matrix, source)
 
 

@@ -44,6 +44,9 @@ def patch(text, sizes):
             if cell == "wealdo_pass":
                 # the top level adds its own 200 fF on VOUT
                 out.append(f"xwvout VOUT VSS cparasitic c={(circuit.WIRE['VOUT'] - 200e-15) * 1e15:g}f")
+            if cell == "wealdo_ea":
+                # and 20 fF on VFB
+                out.append(f"xwvfb VFB VSS cparasitic c={(circuit.WIRE['VFB'] - 20e-15) * 1e15:g}f")
             cell = None
         elif cell == "wealdo_ea" and name in EA_ROLES:
             line = mosfet(tokens, devices[EA_ROLES[name]])

@@ -186,6 +186,7 @@ TWO_POLE = {
     "c_mirror": 0.0, "gm3": 1.0, "gm6": 20e-6, "gds6": 10e-9, "gds7": 0.0, "gm7": 0.0, "gm7d": 1.0,
     "gm_replica": 1.0, "c_rep": 0.0, "c_ld_vbat": 0.0, "cr": 0.0,
     "gm7r": 0.0, "gds7r": 0.0, "gm_nr": 1.0, "g_nr": 0.0, "c_nr": 0.0, "c_nr_vbat": 0.0, "replica_copy": 0.0,
+    "r_divider": 0.0, "c_vfb": 0.0, "c_rd": 0.0,
     "gmp": 1e-3, "gdsp": 10e-6, "g_divider": 50e-6, "cc": 10e-12, "cgd_pass": 0.0, "cdb_pass": 0.0,
     "cg_vbat": 2e-12, "cg_ground": 0.0, "cf": 0.0, "wire_vout": 0.0,
     "gm_sense": 0.0, "gds_sense": 0.0, "p_sense": 1.0, "p_tail": 1.0, "tail_share": 0.0,
@@ -364,7 +365,7 @@ def test_check_flags_a_passive_unit_group():
 
 @pytest.mark.xfail(strict=True, reason=(
     "the netlists do not carry the solved sizes yet; sizing.check lists 22 differing core elements,"
-    " for example MP at W 1000 L 0.5 against W 3000 L 0.45 and M1/M2 at W 16 L 4 against W 32.4 L 1.345"))
+    " for example MP at W 1000 L 0.5 against W 3000 L 0.45 and M1/M2 at W 16 L 4 against W 32.1 L 1"))
 def test_netlist_carries_solved_sizes():
     found = check.differences()
     assert not found, "\n".join(found)
