@@ -13,8 +13,9 @@ from sizing import characterise, circuit, size
 FOLDER = characterise.ROOT / "build" / "sizing_solved"
 BENCHES = ("loop", "psrr")
 FIGURES = ("vout_op_v", "ugf_hz", "phase_margin_deg", "rejection_1k_db", "rejection_100k_db")
-EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6", "xm6r": "M6",
-            "xm7": "M7", "xm7d": "M7", "xm7r": "M7", "xma1": "MA1", "xma2": "MA2", "xmcm": "MCM"}
+EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6", "xm6r": "M6R",
+            "xm7": "M7", "xm7d": "M7", "xmrd": "M7", "xm7r": "M7", "xma1": "MA1", "xma2": "MA2", "xmcm": "MCM",
+            "xmrc": "MCM"}
 
 
 def mosfet(tokens, sized):
@@ -29,7 +30,7 @@ def patch(text, sizes):
     """Schematic cells with the solved sizes and the wiring the sizing assumes."""
     devices, passives = sizes["devices"], sizes["passives"]
     wires = {"wealdo_ea": [("n1", "xea.n1"), ("nrep", "xea.nrep"), ("nd", "xea.nd"), ("ld", "xea.ld"),
-                           ("GATE", "gate")],
+                           ("nr", "xea.nr"), ("GATE", "gate")],
              "wealdo_pass": []}
     out, cell = [], None
     for line in text.splitlines():
@@ -43,6 +44,9 @@ def patch(text, sizes):
             if cell == "wealdo_pass":
                 # the top level adds its own 200 fF on VOUT
                 out.append(f"xwvout VOUT VSS cparasitic c={(circuit.WIRE['VOUT'] - 200e-15) * 1e15:g}f")
+            if cell == "wealdo_ea":
+                # and 20 fF on VFB
+                out.append(f"xwvfb VFB VSS cparasitic c={(circuit.WIRE['VFB'] - 20e-15) * 1e15:g}f")
             cell = None
         elif cell == "wealdo_ea" and name in EA_ROLES:
             line = mosfet(tokens, devices[EA_ROLES[name]])
