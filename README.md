@@ -285,29 +285,41 @@ with one slack on each limit so that limits that cannot be met together are
 listed with the amount missed. The gate charge of a 0 to 10 mA edge credits
 the transient driver alone, and the sizes file says so.
 
-The small-signal network behind the figures has the tail and the
-soft-started reference as nodes, with the input pair's body effect (its
-wells sit on VBAT), the sense cascode's follow of VBAT and the supply
-current of the NMOS sinks one VSG below VBAT, and the tail's share of the
-sense current reaches n1 through the mirror level and the stage 1 output
-conductance (design notes, on the model's rejection against the
-transistors). It takes the wiring of each core net from the extraction of
-the present drawing (sizing/circuit.py), where n1 now carries 24 fF in
-place of 73 fF, and with that the program meets every one of its budgets
-(`make size`: no missed constraint). The netlists do not carry the solved
-sizes yet: `.venv/bin/python -m sizing.check` lists 20 core elements apart
-from sizes.txt (signoff/pending, sizing_netlist).
+The small-signal network behind the figures has the tail, the
+soft-started reference and the doublet replica's own reference as nodes,
+with the input pair's body effect (its wells sit on VBAT), the sense
+cascode's follow of VBAT and the supply current of the NMOS sinks one VSG
+below VBAT, Rd as an RC line ahead of Cd and the divider's pole at VFB, and
+the tail's share of the sense current reaches n1 through the mirror level
+and the stage 1 output conductance (design notes, on the model's rejection
+against the transistors). Cr is credited in the rejection bounds, less the
+load mirror's error and the pole at ld, together with the ripple that the
+pair's wells couple into the soft-started reference. The replica diode is
+a fixed three times M6's width, and the inner loop's return ratio at
+xm7r's gate is held at -6.5 dB at 10 mA. The network takes the wiring of
+each core net from the extraction of the present drawing
+(sizing/circuit.py).
 
-At the netlist's own sizes, at tt and 3.6 V, the network gives a UGF of 252
-and 244 kHz at no load (50 and 200 pF) against 292 and 282 kHz of the
-extracted core, 3.32 and 3.28 MHz at 10 mA against 3.44 and 3.41 MHz, a
-phase margin at no load of 78.9 and 69.3 degrees against 78.4 and 67.7,
-and a rejection at 100 kHz and 10 mA of 28.3 dB against 28.4 dB (sizes.txt,
-Netlist figures, against the loop and psrr runs that pytest makes at tt and
-3.6 V). At 10 mA its phase margin is 5.4 degrees optimistic (73.5 and 67.8
-against 68.1 and 62.4), just outside the 5 degree bound of
-tests/test_sizing.py, where it is listed as an expected failure with these
-figures.
+With the replica of the present circuit the program no longer meets every
+budget (`make size`, 95 s): the doublet's start-up charge misses its 20 mV
+by 144.5%, the UGF at 10 mA its 1.6 MHz floor by 26.1% and the phase-margin
+bound at 200 pF by 8.0%. The replica diode at three times M6's width leaves
+Cd about n·Ut·ln 3 at no load (0.024 to 0.058 V in the network, 0.045 V
+measured at tt), and a larger Rd·gm1, which would cover that charge, runs
+into the n1 pole's bound and the UGF floor. The transistors show the same
+charge, in startup_settled at slow_hot (design notes, on the doublet's
+return replica without the load's share). The netlists do not carry the
+solved sizes yet: `.venv/bin/python -m sizing.check` lists 22 core
+elements apart from sizes.txt (signoff/pending, sizing_netlist).
+
+At the netlist's own sizes, at tt and 3.6 V, the network gives a UGF of 234
+and 228 kHz at no load (50 and 200 pF) against 271 and 263 kHz of the
+extracted core, 2.69 MHz at 10 mA against 2.81 MHz, a phase margin of 79.3
+and 70.9 degrees at no load against 79.0 and 69.6, and 74.3 and 69.6
+degrees at 10 mA against 72.4 and 67.6, and a rejection at 100 kHz and 10
+mA of 37.4 dB against 35.9 dB (sizes.txt, Netlist figures, against
+`signoff sim signoff/wealdo.toml loop` and psrr at tt and 3.6 V). Each is
+within the bounds of tests/test_sizing.py (20% in UGF, 5 degrees, 3 dB).
 
 ## 6 Model
 
@@ -339,8 +351,10 @@ corners, and typical process at -40 and 105 C), which also draws
 doc/figures/model_rejection.png and doc/figures/noise.png. The run of this
 revision before the driver and layout changes of this one gave the
 rejection at 10 mA and 200 pF below, model against transistors (dB); it was
-not rerun on this revision, whose model row (model_rejection_100k, section
-3) holds the model within 0.23 dB of the transistors at 100 kHz.
+not rerun on the present replica, with which the model row
+(model_rejection_100k) holds the model 0.14 dB pessimistic to 1.24 dB
+optimistic at 100 kHz over the five corners (`signoff sim
+signoff/wealdo.toml model`, five corners).
 
 | Corner | 10 Hz | 1 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|
