@@ -5,7 +5,7 @@
 
 A signoff command bench. In a copy of $SIGNOFF_NETLIST the gates of the
 doublet's return replica (the sg13_hv_pmos devices whose drain is the replica
-net nrep) move to a break node, VFB and the soft-started reference get 1 kF
+net nrep, apart from its fixed source on IB_DRV) move to a break node, VFB and the soft-started reference get 1 kF
 to VSS, and the return ratio is taken at the break by Middlebrook's two
 injections from the seeded operating point of benches/seeded_op.py. The
 voltage that Cd holds (n1 less nrep) is printed at that point and, after the
@@ -21,6 +21,8 @@ from benches import seeded_op
 
 REPLICA_DRAINS = {"nrep", "xea_nrep"}
 STAGE_ONE = {"n1", "xea_n1"}
+# the replica's fixed part, from the driver's reference, stays on its gate
+FIXED_REFERENCES = {"ib_drv"}
 REPLICA_MODEL = "sg13_hv_pmos"
 CORE = "wealdo_core"
 CORE_PATH = "xdut.xcore"
@@ -75,7 +77,8 @@ def break_replica(text):
     lines = text.split("\n")
     found = [index for index, line in enumerate(lines)
              if len(line.split()) >= 6 and line.split()[0][0].lower() == "x"
-             and line.split()[1].lower() in REPLICA_DRAINS and line.split()[5].lower() == REPLICA_MODEL]
+             and line.split()[1].lower() in REPLICA_DRAINS and line.split()[5].lower() == REPLICA_MODEL
+             and line.split()[2].lower() not in FIXED_REFERENCES]
     if not found:
         raise SystemExit("no sg13_hv_pmos has the replica net nrep as its drain")
     holders = {subckt_of(lines, index) for index in found}

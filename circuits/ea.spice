@@ -14,7 +14,7 @@
 * which this netlist does not carry yet (python -m sizing.check lists the
 * differences); the other devices are not set by the sizing.
 
-.subckt wealdo_ea VBAT VSS VINP VFB IB_EA ISENSE GATE
+.subckt wealdo_ea VBAT VSS VINP VFB IB_EA IB_DRV ISENSE GATE
 
 * adaptive bias
 xmad  ISENSE ISENSE VSS  VSS sg13_hv_nmos w=40u l=1u ng=4     ; sense diode, 0.66 to 100 uA
@@ -23,7 +23,8 @@ xma2  ld     ISENSE VSS  VSS sg13_hv_nmos w=1.6u l=1u ng=1    ; 0.04 x sense int
 
 * stage 1 tail
 xm5d  IB_EA  IB_EA  VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1 uA reference plus adaptive part
-xm5   tail   IB_EA  VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1:1, tail 1 to 5 uA
+xm5   tail   IB_EA  VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1:1, 1 to 5 uA
+xm5x  tail   IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1 uA fixed, 1:1 with the driver's reference; tail 2 to 6 uA
 
 * stage 1 pair and mirror
 xm1   mir    VINP   tail VBAT sg13_hv_pmos w=16u l=4u ng=2    ; weak inversion, 64 um2 for offset
@@ -33,8 +34,9 @@ xm4   n1     mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; matched to xm3
 
 * gain-shaping doublet
 * Cd returns to a replica of the n1 level, not to VSS, so that it never has
-* to be slewed to 0.6 V by stage 1. The replica follows the tail's share of
-* the load only, so Cd holds about 0.04 V at no load and 0.15 V at 10 mA.
+* to be slewed to 0.6 V by stage 1. The replica meets n1 at no load and
+* follows a small share of the load, so Cd holds near 0 V at no load and
+* about 0.1 V at 10 mA.
 xrd1  n1     rd1    VSS  rppd w=0.5u l=72u                    ; Rd 150 kohm in 4 units, zero near 21 kHz, n1 pole above 30 MHz
 xrd2  rd1    rd2    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
 xrd3  rd2    rd3    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
@@ -47,24 +49,26 @@ xcd5  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 xcd6  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 
 * doublet return, a replica of the stage 2 gate level
-* The replica has its own reference without the load's share of the sense
-* current. Fed from ld, it returned n1's load-driven level through Cd at
-* almost unity gain, an inner loop that put a -180 degree crossing into the
-* main loop at 10 mA. Its diode is three times xm6, so the return ratio at
-* xm7r's gate stays below -7 dB, at the cost of the slower settling of Cd's
-* load share after a load change.
-xmrc  nr     ncp    VSS  VSS  sg13_hv_nmos w=4.4u l=4u ng=1   ; x1.1 of the tail copy, as xmcm
+* The replica carries xm7's no-load current from the fixed reference and
+* only 0.015 of the sense current, against xm7's 0.084. Fed from ld, it
+* returned n1's load-driven level through Cd at almost unity gain, an inner
+* loop that put a -180 degree crossing into the main loop at 10 mA; now the
+* return ratio at xm7r's gate stays below -8 dB, at the cost of Cd's share
+* of the load swing, which settles over about 10 us after a load change.
+xmrf  nrep   IB_DRV VBAT VBAT sg13_hv_pmos w=8.8u l=8u ng=1   ; 2.2 uA fixed, xm7's no-load current
+xmrc  nr     ISENSE VSS  VSS  sg13_hv_nmos w=0.6u l=1u ng=1   ; 0.015 x sense
 xmrd  nr     nr     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; replica reference, as xm7d
 xm7r  nrep   nr     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; 1:1 of xmrd
-xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=12u l=1u ng=6    ; three times xm6, for the return ratio
+xm6r  nrep   nrep   VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2     ; as xm6, so nrep meets n1 at no load
 
 * stage 2
 xm6   GATE   n1     VSS  VSS  sg13_hv_nmos w=4u l=1u ng=2     ; twice xm3 per square, pulls GATE to 0.3 V at 2.2 V
 xm7d  ld     ld     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; load reference, wide for 20 uA at 2.2 V
-xm7   GATE   ld     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; 1:1, load 1.1 to about 16 uA
+xm7   GATE   ld     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; 1:1, load 2.2 to about 11 uA
 
 * load reference, a copy of the tail
 xm5c  ncp    IB_EA  VBAT VBAT sg13_hv_pmos w=4u l=2u ng=1     ; 1:1 with xm5
+xm5y  ncp    IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1:1 with xm5x
 xmcd  ncp    ncp    VSS  VSS  sg13_hv_nmos w=4u l=4u ng=1     ; tail copy diode
 xmcm  ld     ncp    VSS  VSS  sg13_hv_nmos w=4.4u l=4u ng=1   ; x1.1, 10% above the pull-down's share of the tail
 

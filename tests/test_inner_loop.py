@@ -14,6 +14,7 @@ X2 xea_nrep xea_ld VBAT VBAT sg13_hv_pmos w=4u l=1u
 X3 xea_nrep xea_nrep VSS VSS sg13_hv_nmos w=2u l=1u
 X4 xea_nrep xea_ld VBAT VBAT sg13_hv_pmos w=4u l=1u
 X5 xea_nd xea_nrep cap_cmim l=74.5u w=74.5u
+X7 xea_nrep IB_DRV VBAT VBAT sg13_hv_pmos w=8.8u l=8u
 .ends wealdo_core
 """
 
@@ -36,6 +37,7 @@ def test_break_moves_every_replica_gate_and_grounds_feedback_and_reference():
     assert (holder, gate) == ("wealdo_core", "xea_ld")
     assert [line.split()[2] for line in lines if line.startswith(("X2", "X4"))] == ["replica_gate"] * 2
     assert "X1 xea_mir vref_ss xea_tail VBAT sg13_hv_pmos w=8u l=4u" in lines
+    assert "X7 xea_nrep IB_DRV VBAT VBAT sg13_hv_pmos w=8.8u l=8u" in lines
     assert "vreturn replica_break xea_ld dc 0" in lines
     assert "cfeedback_ac VFB VSS 1000" in lines and "creference_ac vref_ss VSS 1000" in lines
     assert lines.index(".ends wealdo_core") > lines.index("iinject 0 replica_break dc 0 ac 0")
