@@ -131,8 +131,8 @@ through two-flop synchronisers. The load phase is 20 us because the test
 load's current edge takes 2.6 to 4.5 us, and TEST, behind 200 kohm and the
 tester's 20 pF, must settle before the sample. The release phase is 20 us
 because the regulator settles the doublet's load share slowly after the
-test load's release. At slow_hot VOUT peaks at 1.308 V 9.4 us after load_en
-falls, is back under 1.26 V after 14 us and at 1.23 V at the sample (the
+test load's release. At slow_hot VOUT peaks at 1.277 V 8.9 us after load_en
+falls, is back under 1.26 V after 11 us and at 1.223 V at the sample (the
 system bench's deck at slow_hot, VOUT saved).
 Dropping test_en returns
 every output low at once; the test load's gate RC still ramps the 10 mA off,

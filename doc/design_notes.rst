@@ -899,34 +899,51 @@ the system bench's own limit of 1.32 V, and the return ratio is -7.3 to
 slow_hot VOUT is back under 1.26 V 14 us after load_en falls and at 1.23 V
 at the sample.
 
-Kept: the replica's own reference (xmrc, a 1.1x copy of the tail copy, into
-the diode xmrd, which xm7r copies), its diode xm6r at three times xm6's
-width, and the load's share at 0.04. Cd holds n1 less nrep of 0.045 V at no
-load and 0.146 V at 10 mA (tt, 2.2 V; inner_loop prints doublet_v and
-doublet_idle_v). Because Cr's feed-forward no longer returns through the
-doublet, the rejection at 100 kHz rose from 24.2 to 34.9 dB. The phase
-margin is at least 59.9 degrees (slow, 3.6 V, 10 mA, 200 pF) and no loop
-point crosses -180 degrees below its UGF (``signoff sim signoff/wealdo.toml
-loop``, five corners). The two adaptive-bias mirrors now have the same
-width, so the planted fault that swaps them changes nothing and stays a
-listed miss.
+That circuit (the replica's own reference xmrc, a 1.1x copy of the tail
+copy, into the diode xmrd, which xm7r copies, its diode xm6r at three times
+xm6's width, and the load's share at 0.04) met every row at the five
+corners, with a phase margin of at least 59.9 degrees and the rejection at
+100 kHz up from 24.2 to 34.9 dB, because Cr's feed-forward no longer
+returned through the doublet. But the slow settling narrowed three rows to
+3 to 12 mV (``signoff sim signoff/wealdo.toml`` regulation, startup and
+system, five corners). The regulation bench reads the no-load output 20 to
+25 us after the load's release, and at slow_hot it was still 16.4 mV high,
+so the mean plus three sigma of mismatch reached 1.2404 V against 1.248 V
+(1.221 V before). The wide replica diode left Cd 0.045 V at no load (tt),
+which Cd must take up at start-up, so VOUT 20 us after the supply ramp
+started was 1.1668 V at slow_hot, 2.2 V, 200 pF, against 1.164 V, and the
+sizing's start-up charge budget missed by 144.5% (``make size``). The
+self-test's highest output was 1.308 V at slow_hot and 1.318 V at the
+slow_bcs crossing, against the system bench's 1.32 V.
 
-The same slow settling narrows three other rows, each still met at the
-five corners (``signoff sim signoff/wealdo.toml`` regulation, startup and
-system). The regulation bench reads the no-load output 20 to 25 us after
-the load's release, and at slow_hot, 2.2 V it is still 16.4 mV high
-(1.2164 V), so the mean plus three sigma of mismatch reaches 1.2404 V
-against 1.248 V (1.221 V before). At start-up Cd must take up the no-load
-difference between n1 and nrep, 0.06 V at slow_hot, so VOUT 20 us after
-the supply ramp starts is 1.1668 V at slow_hot, 2.2 V, 200 pF, against
-1.164 V (1.1845 V before; the soft-started reference itself is still 17
-mV short of 1.2 V there). The self-test's highest output is 1.308 V at
-slow_hot against the system bench's 1.32 V. These margins of 3 to 12 mV
-are findings, not passes: a replica that follows the load more closely
-widens them and narrows the inner return ratio's 1.3 dB. A fixed 2 uA from
-the driver's reference into nrep, so that nrep meets n1 at no load, took
-the start-up output at slow_hot to 1.203 to 1.212 V, but the self-test's
-highest output rose to 1.349 V and the system bench failed at slow_hot
-(``signoff sim signoff/wealdo.toml startup`` and ``system --corner
-slow_hot`` on a copy), so it was not kept.
+Three further attempts, on copies (system, startup, loop and inner_loop at
+the corners named): a fixed 2 uA from the driver's reference into nrep
+beside the 3x diode, so that nrep meets n1 at no load, gave a start-up
+output of 1.203 to 1.212 V at slow_hot but a self-test peak of 1.349 V, and
+the system bench failed; a fixed 1 uA more of stage 1 tail from the
+driver's reference (and the same in the tail copy, so that stage 2's
+balance holds) cut the self-test peak at slow_hot to 1.269 V and raised
+the inner return ratio to -7.9 dB, at a phase margin of 55.6 degrees (fast,
+3.6 V, no load, 200 pF), but the start-up output fell to 1.1636 V, under
+its limit, because the 3x diode's offset grows with the replica's current;
+with that tail, a replica of xm7's no-load current (2.2 uA fixed from the
+driver's reference) plus 0.02 of the sense current into a diode the size
+of xm6 met n1 at no load, with -6.8 to -9.0 dB.
 
+Kept: stage 1's fixed 1 uA (xm5x, with xm5y in the tail copy), the
+replica's fixed 2.2 uA (xmrf) and 0.015 of the sense current (xmrc into
+xmrd, which xm7r copies), its diode xm6r as xm6, and the load's share at
+0.04. Measured on the extracted core at the five corners (``signoff sim
+signoff/wealdo.toml BENCH``): inner return ratio -8.4 to -10.8 dB, Cd
+-0.001 to -0.015 V at no load and 0.088 to 0.122 V at 10 mA;
+phase margin at least 53.5 degrees (fast, 3.6 V, no load, 200 pF), no loop
+point crossing -180 degrees below its UGF, DC loop gain 88 to 100 dB;
+undershoot 178.1 and overshoot 175.1 mV (slow_hot, 2.2 V); rejection 61.4
+dB at 1 kHz and 34.0 dB at 100 kHz; regulation mismatch 1.1653 to 1.2338 V;
+startup_settled at least 1.1863 V (slow, 2.2 V, 200 pF); self-test peak at
+most 1.2767 V (slow_hot), where VOUT is back under 1.26 V 11 us after
+load_en falls; quiescent current 89.8 uA at tt. The phase margin is 6.4
+degrees lower than with the 3x replica, because the fixed tail doubles the
+UGF at no load; that is the price of the wider rows above. The two
+adaptive-bias mirrors have the same width, so the planted fault that swaps
+them changes nothing and stays a listed miss.

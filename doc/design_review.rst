@@ -348,16 +348,17 @@ that now cover them are listed below.
        and returns it through Cd with a positive sign; that inner loop's
        return ratio reaches -1 dB at -180 degrees.
      - Conditional stability
-     - The replica has its own reference, a 1.1x copy of the tail copy
-       into a diode that xm7r copies, with its diode xm6r at three times
-       xm6's width; the load's share of the sense current is 0.04; the
-       self-test waits 20 us after the release for Cd's load share to
-       settle (design notes, on the doublet's return replica without the
-       load's share).
+     - The replica carries xm7's no-load current from a fixed reference
+       and 0.015 of the sense current into a diode the size of xm6; the
+       load's share of the sense current is 0.04; stage 1 has a fixed 1 uA
+       of tail; the self-test waits 20 us after the release for Cd's load
+       share to settle (design notes, on the doublet's return replica
+       without the load's share).
      - loop at five corners: no -180 degree crossing below the UGF at any
-       of the 40 points, phase margin at least 59.9 degrees (slow, 3.6 V,
-       10 mA, 200 pF); inner_loop at 10 mA, 200 pF: -7.3 to -7.8 dB (row
-       inner_return_ratio, at most -6 dB); system passes at every corner.
+       of the 40 points, phase margin at least 53.5 degrees (fast, 3.6 V,
+       no load, 200 pF); inner_loop at 10 mA, 200 pF: -8.4 to -10.8 dB (row
+       inner_return_ratio, at most -6 dB); system passes at every corner,
+       its highest output 1.277 V (slow_hot).
    * - E2
      - A supply step of 1.4 V in 1 us took VOUT to 1.498 V and 0.716 V at
        no load. GATE lags VBAT for the first 0.2 to 0.3 us while the stage 2
@@ -407,5 +408,7 @@ that now cover them are listed below.
      - n1 drawn in one row of tiles with no spine, its track beside VSS
        with GATE's spacing (design notes, on the stage 1 output's wiring).
      - loop at five corners: phase margin at least 54.6 degrees (slow,
-       3.6 V, 10 mA, 200 pF), met at all 40 points; n1 extracts to 24 fF;
+       3.6 V, 10 mA, 200 pF) on that drawing, 53.5 degrees (fast, 3.6 V, no
+       load, 200 pF) after E1's fixed stage 1 tail, met at all 40 points;
+       n1 extracts to 24 fF;
        ``signoff run signoff/core.toml`` passes.

@@ -14,8 +14,8 @@ with a 10 pF Miller capacitor from GATE to VOUT. The loop compares VOUT/2
 from an rppd divider with a 0.6 V reference (VREF) that the tester drives.
 A sense finger of the pass array (1:100, its drain held near VOUT's level
 by a cascode) raises the stage 1 tail and the stage 2 load with load
-current, so the unity-gain frequency rises from 0.16 to 0.38 MHz at no load
-to 1.5 to 4.4 MHz at 10 mA (`signoff sim signoff/wealdo.toml loop`, five
+current, so the unity-gain frequency rises from 0.36 to 0.86 MHz at no load
+to 1.8 to 5.0 MHz at 10 mA (`signoff sim signoff/wealdo.toml loop`, five
 corners). The stage 2 load copies the tail 1.1 times and takes its own
 share of the sense current, so it always gains more than the pull-down and
 the local loop through the sense finger stays degenerative.
@@ -25,17 +25,19 @@ and the supply ramp without the amplifier having to supply the Miller
 current.
 
 A series RC (Rd, Cd) at the stage 1 output shapes the gain. Cd returns to
-nrep, a replica of n1's level with its own reference, a copy of the tail
-without the load's share of the sense current, so that Cd never has to be
-slewed to n1's 0.6 V by stage 1. Fed from the stage 2 load's reference, the
-replica followed n1's load-driven level at almost unity gain and returned
-it through Cd, an inner loop that put a -180 degree crossing below the UGF
-at 10 mA. With its own reference and a diode three times xm6's width, the
-inner loop's return ratio is -7.3 to -7.8 dB, and no loop point crosses
--180 degrees below its UGF. Cd then holds part of n1's load swing (0.045 V
-at no load, 0.146 V at 10 mA), which settles over about 10 us after a slow
-load release, so the self-test waits 20 us after the test load's release
-(design notes, on the doublet's return replica without the load's share).
+nrep, a replica of n1's level, so that Cd never has to be slewed to n1's
+0.6 V by stage 1. The replica carries the stage 2 load's no-load current
+from a fixed reference and only 0.015 of the sense current, into a diode
+the size of xm6, so nrep meets n1 at no load. Fed from the stage 2 load's
+reference, as it was, the replica followed n1's load-driven level at almost
+unity gain and returned it through Cd, an inner loop that put a -180
+degree crossing below the UGF at 10 mA. Now the inner loop's return ratio
+is -8.4 to -10.8 dB, and no loop point crosses -180 degrees below its UGF.
+Cd holds part of n1's load swing (about 0.1 V at 10 mA), which settles over
+about 10 us after a slow load release, so stage 1 has a fixed 1 uA of tail
+beside its adaptive part and the self-test waits 20 us after the test
+load's release (design notes, on the doublet's return replica without the
+load's share).
 
 Large load edges are handled by a transient gate driver. Two cmim
 capacitors from VOUT feed common-gate inputs at fixed levels above VSS.
