@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # circuit.py  core netlist as seen by the sizing
 # ----------------------------------------------------------------------------
-from sizing import characterise, constraints, measure, netlist
+from sizing import characterise, measure, netlist
 
 CIRCUITS = characterise.ROOT / "circuits"
 CORE_FILES = ["softstart", "ea", "driver", "pass", "miller", "divider", "core"]
@@ -14,8 +14,8 @@ VOUT = "VOUT"
 TRANSISTORS = {
     "MP": ["xpass.xmp"], "MS": ["xpass.xms"],
     "M1/M2": ["xea.xm1", "xea.xm2"], "M3/M4": ["xea.xm3", "xea.xm4"],
-    "M6": ["xea.xm6"], "M6R": ["xea.xm6r"], "M7": ["xea.xm7", "xea.xm7d", "xea.xmrd", "xea.xm7r"],
-    "MA1": ["xea.xma1"], "MA2": ["xea.xma2"], "MCM": ["xea.xmcm", "xea.xmrc"],
+    "M6": ["xea.xm6", "xea.xm6r"], "M7": ["xea.xm7", "xea.xm7d", "xea.xmrd", "xea.xm7r"],
+    "MA1": ["xea.xma1"], "MA2": ["xea.xma2"], "MCM": ["xea.xmcm"],
 }
 REPLICA_DIODE = "xea.xm6r"
 CAPACITORS = {"Cc": "xcc.xc", "Cr": "xea.xcr", "Cd": "xea.xcd", "Cf1": "xdrv.xcf", "Cf2": "xdrv.xcf"}
@@ -32,6 +32,10 @@ ROLE_OF = {
     "xea.xm5": "tail, 1:1 with xm5d, not set",
     "xea.xm5c": "tail copy, 1:1 with xm5d, not set",
     "xea.xmcd": "tail copy diode, not set, reference of MCM",
+    "xea.xm5x": "fixed tail from IB_DRV, 1:1 with xdrv.xmr0, not set",
+    "xea.xm5y": "fixed tail copy, as xm5x, not set",
+    "xea.xmrf": "replica's fixed source from IB_DRV, not set",
+    "xea.xmrc": "replica's share of the sense current, not set",
 }
 
 # Devices the sizing reads but does not set
@@ -40,6 +44,11 @@ TAIL_REFERENCE = "xea.xm5d"
 TAIL = "xea.xm5"
 TAIL_COPY = "xea.xm5c"
 COPY_DIODE = "xea.xmcd"
+DRIVE_DIODE = "xdrv.xmr0"
+FIXED_TAIL = "xea.xm5x"
+FIXED_COPY = "xea.xm5y"
+REPLICA_SOURCE = "xea.xmrf"
+REPLICA_SINK = "xea.xmrc"
 CASCODE = "xpass.xmc"
 DIVIDER = ["xdiv.xrt", "xdiv.xrb"]
 
@@ -49,6 +58,8 @@ WIRE = {"gate": 214e-15, "xea.n1": 21e-15, "VOUT": 479e-15, "VFB": 81e-15, "xea.
         "xea.nd": 213e-15, "xea.ld": 164e-15, "xea.nr": 86e-15, "vref_ss": 115e-15}
 
 # Fixed figures of blocks outside the program, at tt (uA)
+# The bias core's output mirrors (xmo1, xmo3) copy REFERENCE by their width
+# over xmn1's, into IB_EA and the driver's IB_DRV.
 BIAS_CORE = 8.0
 REFERENCE = 1.0
 DRIVER_STANDBY = 3e-6
@@ -68,10 +79,11 @@ def netlist_values(core):
     capacitance = lambda prefix: sum(unit.value() for unit in core.group(prefix)) * 1e12
     diode = w(SENSE_DIODE) / l(SENSE_DIODE)
     bias = core.cells["wealdo_bias"].elements
-    replica = w(REPLICA_DIODE) / w("xea.xm6")
-    if abs(replica - constraints.REPLICA_WIDTH) > 1e-6 or l(REPLICA_DIODE) != l("xea.xm6"):
-        raise netlist.NetlistError(f"{REPLICA_DIODE} is {replica:g} times xea.xm6 wide, the sizing takes"
-                                   f" {constraints.REPLICA_WIDTH:g} at the same length")
+    # The replica diode must be M6's exact copy, because nrep meets n1 at no
+    # load only when both carry xm7's no-load current at one size.
+    if geometry(e(REPLICA_DIODE)) != geometry(e("xea.xm6")):
+        raise netlist.NetlistError(f"{REPLICA_DIODE} is {geometry(e(REPLICA_DIODE))}, the sizing takes"
+                                   f" xea.xm6's size {geometry(e('xea.xm6'))}")
     return {"w_pass": w("xpass.xmp"), "l_pass": l("xpass.xmp"), "w1": w("xea.xm1"), "l1": l("xea.xm1"),
             "w3": w("xea.xm3"), "l3": l("xea.xm3"), "w6": w("xea.xm6"), "l6": l("xea.xm6"),
             "w7": w("xea.xm7"), "l7": l("xea.xm7"), "cc": capacitance(CAPACITORS["Cc"]),
@@ -146,9 +158,19 @@ class Circuit:
             second = measured("sg13_hv_nmos", copy_diode, geometry(self.element("xea.xmcm")),
                               tail_reference, levels["load_gate"][load], "load copy")
             out[("copy", load)] = first * second
-            replica = measured("sg13_hv_nmos", copy_diode, geometry(self.element("xea.xmrc")),
-                               tail_reference, levels["replica_gate"][load], "replica copy")
-            out[("replica", load)] = first * replica
+            out[("replica", load)] = measured("sg13_hv_nmos", diode, geometry(self.element(REPLICA_SINK)),
+                                              sense, levels["replica_gate"][load], "replica share")
+            vbat = characterise.POINTS[corner]["vbat"]
+            drive = levels["drive"]
+            drive_diode = geometry(self.element(DRIVE_DIODE))
+            out[("fixed", load)] = measured("sg13_hv_pmos", drive_diode, geometry(self.element(FIXED_TAIL)),
+                                            drive, levels["tail_vsd"][load], "fixed tail")
+            fixed_first = measured("sg13_hv_pmos", drive_diode, geometry(self.element(FIXED_COPY)),
+                                   drive, vbat - levels["copy_gate"][load], "fixed copy")
+            out[("copy_fixed", load)] = fixed_first * second
+            out[("replica_fixed", load)] = measured("sg13_hv_pmos", drive_diode,
+                                                    geometry(self.element(REPLICA_SOURCE)), drive,
+                                                    levels["replica_vsd"][load], "replica fixed")
             w7, l7 = values["w7"], values["l7"]
             out[("load", load)] = measured("sg13_hv_pmos", (w7, l7, 1), (w7, l7, 1),
                                            levels["load_reference"][load], levels["vsg_pass"][load], "load")
@@ -156,6 +178,15 @@ class Circuit:
                                                    levels["replica_reference"][load],
                                                    levels["replica_vsd"][load], "replica load")
         return out
+
+    def fixed_currents(self):
+        """The driver's reference (uA at tt) and the replica's ratios to it and to the sense current."""
+        ratio = lambda path, base: ((um(self.element(path), "w") / um(self.element(path), "l"))
+                                    / (um(self.element(base), "w") / um(self.element(base), "l")))
+        bias = self.cells["wealdo_bias"].elements
+        return {"drive_reference": um(bias["xmo3"], "w") / um(bias["xmn1"], "w") * REFERENCE,
+                "replica_share": ratio(REPLICA_SINK, SENSE_DIODE),
+                "replica_fixed": ratio(REPLICA_SOURCE, DRIVE_DIODE)}
 
     # nets
     def on_net(self, net, exclude=()):
@@ -219,7 +250,12 @@ class Circuit:
         cw, cl, _ = geometry(self.element(COPY_DIODE))
         pmos = lookups[("load", corner)]
         tail_reference = levels["tail_reference"]["idle"]
+        out.update(self.fixed_currents())
         out.update(sense_w=um(self.element("xpass.xms"), "w"),
+                   replica_sink_w=um(self.element(REPLICA_SINK), "w"), replica_sink_l=um(self.element(REPLICA_SINK), "l"),
+                   replica_source_w=um(self.element(REPLICA_SOURCE), "w"),
+                   replica_source_l=um(self.element(REPLICA_SOURCE), "l"),
+                   fixed_tail_w=um(self.element(FIXED_TAIL), "w"), fixed_tail_l=um(self.element(FIXED_TAIL), "l"),
                    sense_drain={load: sense[load]["sdrain"] for load in sense},
                    wire_nrep=self.wire("xea.nrep"), wire_nd=self.wire("xea.nd"), wire_ld=self.wire("xea.ld"),
                    wire_nr=self.wire("xea.nr"), wire_vfb=self.wire("VFB"),

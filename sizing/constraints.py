@@ -19,7 +19,6 @@ SINK_WIDTH = 4.0            # um, for the sense and bias sinks' gds
 SINK_VSG = 1.0              # V below VBAT, where those sinks' drains sit
 CASCODE_VSD = 0.9           # the sense cascode's VSD, sense drain to the sense diode
 PAIR_WELL_SHARE = 0.17      # the pair's gate-to-well share of its gate capacitance, as above
-REPLICA_WIDTH = 3.0         # the doublet replica's diode xm6r over M6, same length and finger width
 RD_WIDTH = measure.RD_UNIT[0]
 # Rd's own capacitance to its body per kohm at tt, spread along it
 RD_C_PER_KOHM = ((characterise.RPPD_AREA_C * RD_WIDTH + 2 * characterise.RPPD_EDGE_C)
@@ -52,6 +51,9 @@ START_CHARGE_MAX = 20e-3
 CD_MAX = 50.0
 DRIVE_ERROR = 0.16
 SHARE_LOW = 1.1
+# The replica's fixed source xmrf over xm7's no-load current, so that nrep
+# meets n1 at no load
+REPLICA_NO_LOAD = 1.0
 # Peak return ratio at xm7r's gate, 10 mA, 0.5 dB inside the row's -6 dB
 INNER_RETURN_MAX = 10 ** (-6.5 / 20)
 
@@ -81,8 +83,7 @@ def atan_bound(x):
 # ----------------------------------------------------------------------------
 # Units: um, pF, kohm, uA. i1 is the fixed part of the tail reference at tt,
 # a1 and a2 the shares of the sense current in the tail and load references,
-# and r the copy of the tail reference into the load reference and into the
-# doublet replica's own reference (xmcm and xmrc). Cr equals Cc.
+# and r the load reference's copy of the tail copy (xmcm over xmcd). Cr equals Cc.
 DESIGN_BOUNDS = {
     "w_pass": (1000.0, 3000.0), "l_pass": (0.45, 0.6),
     "w1": (2.0, 200.0), "l1": (1.0, 4.0), "w3": (1.0, 100.0), "l3": (1.0, 4.0),
@@ -149,26 +150,55 @@ def state(name, point, load=None):
 # ----------------------------------------------------------------------------
 # Branch currents
 # ----------------------------------------------------------------------------
-def branch_currents(point, load):
-    """Reference and stage currents (uA) as posynomials in i1, a1, a2 and r."""
+def stage_currents(point, load):
+    """Sense, tail and load currents (uA) as posynomials in i1, a1, a2 and r."""
     # The sense finger keeps its width, so its share follows 1 / W of the array.
     sense = ((point.divider_current + LOADS[load]) * point.sense[load] * 1e6 * point.fixed["array_w"]
              / variable("w_pass"))
     m = lambda name: point.mirrors[(name, load)]
+
+    # The driver's reference (IB_DRV) adds a fixed part to the tail and to
+    # the tail copy (xm5x, xm5y).
+    drive = k(point.bias_scale * point.fixed["drive_reference"])
     tail_reference = point.bias_scale * variable("i1") + sense * m("a1") * variable("a1")
-    load_reference = m("copy") * variable("r") * tail_reference + sense * m("a2") * variable("a2")
-    replica_reference = m("replica") * variable("r") * tail_reference
-    return {"tail_reference": tail_reference, "tail": m("tail") * tail_reference,
-            "tail_copy": m("tail") * tail_reference,
-            "load_reference": load_reference, "stage2": m("load") * load_reference,
-            "replica_reference": replica_reference, "replica": m("replica_load") * replica_reference,
+    tail = m("tail") * tail_reference + m("fixed") * drive
+    load_reference = (variable("r") * (m("copy") * tail_reference + m("copy_fixed") * drive)
+                      + sense * m("a2") * variable("a2"))
+    return {"tail_reference": tail_reference, "tail": tail, "tail_copy": tail,
+            "load_reference": load_reference, "stage2": m("load") * load_reference, "drive": drive,
             "sense": sense}
+
+
+def replica_fixed(point, load):
+    """Current of the replica's fixed source xmrf (uA), a posynomial.
+
+    xmrf is drawn for xm7's no-load current, and both follow the bias
+    scale, so the program ties it to the no-load stage 2 current at each
+    corner. With replica_tied off it is the netlist's xmrf over xmr0.
+    """
+    m = point.mirrors[("replica_fixed", load)]
+    if point.fixed.get("replica_tied", True):
+        stage2 = stage_currents(point, "idle")["stage2"]
+        return REPLICA_NO_LOAD * m / point.mirrors[("replica_fixed", "idle")] * stage2
+    return m * point.fixed["replica_fixed"] * k(point.bias_scale * point.fixed["drive_reference"])
+
+
+def branch_currents(point, load):
+    """Reference and stage currents (uA) as posynomials in i1, a1, a2 and r."""
+    out = stage_currents(point, load)
+    m = lambda name: point.mirrors[(name, load)]
+    replica_reference = out["sense"] * m("replica") * point.fixed["replica_share"]
+    source = replica_fixed(point, load)
+    out.update(replica_reference=replica_reference, replica_fixed=source,
+               replica=source + m("replica_load") * replica_reference)
+    return out
 
 
 def quiescent(point):
     """Supply current at no load (uA), a posynomial."""
     c = branch_currents(point, "idle")
     fixed = point.fixed
+    # the driver's own reference is counted in its standby current
     return (c["tail_reference"] + c["tail"] + c["tail_copy"] + c["load_reference"] + c["stage2"]
             + c["replica_reference"] + c["replica"] + c["sense"] + point.divider_current * 1e6
             + fixed["bias_core"] + fixed["driver"])
@@ -239,7 +269,7 @@ def build(points, fits, at, calibration=None):
             q1 = lambda q, i: dev(region("pair"), q, w1, l1, i, fixed["vsd1"], "M1")
             q3 = lambda q, i: dev(region("mirror"), q, w3, l3, i, fixed["vgs3"], "M3")
             q6 = lambda q, i: dev(region("amp"), q, w6, l6, i, vbat - fixed["vsg_pass"][load], "M6")
-            q6r = lambda q, i: dev(region("amp"), q, REPLICA_WIDTH * w6, l6, i, fixed["vgs3"], "M6R")
+            q6r = lambda q, i: dev(region("amp"), q, w6, l6, i, fixed["vgs3"], "M6R")
             q7 = lambda q, i: dev(region("load"), q, w7, l7, i, fixed["vsg_pass"][load], "M7")
             gm1_lo, gm1_hi = q1("gm", half_lo), q1("gm", half_hi)
             gm6_lo, gm6_hi = q6("gm", s_lo), q6("gm", s_hi)
@@ -373,14 +403,15 @@ def build(points, fits, at, calibration=None):
                         (residual * (1 + q_pass("gds") / gmp) / (denominator * impedance * 1e6) + reference)
                         / limit)
 
-            # inner loop through the doublet's return replica. The sense
-            # current's tail share reaches nr and the pull-down alike, so the
-            # loop's gain rests on M6's gm per current against the replica
-            # diode's, and the rest of the network enters as a scale measured
-            # on it at the last design point.
+            # inner loop through the doublet's return replica. xmrc copies a
+            # fixed share of the sense current into nr, and xm6r turns it
+            # into the level that Cd returns to n1, so the loop's gain rests
+            # on M6's gm against the replica diode's. The share and the rest
+            # of the network enter as a scale measured on it at the last
+            # design point.
             if load == "full":
                 add(f"inner return ratio <= -6.5 dB [{p}]",
-                    fixed["inner_scale"] * gm6_hi * r_hi / (gm_replica_lo * s_lo * INNER_RETURN_MAX))
+                    fixed["inner_scale"] * gm6_hi / (gm_replica_lo * INNER_RETURN_MAX))
 
             # local loop through the sense finger stays degenerative
             m = lambda name: point.mirrors[(name, load)]
@@ -473,7 +504,9 @@ def small_signal(values, point, lookups, load):
     reference = currents["load_reference"]
     replica = currents["replica"]
     replica_reference = currents["replica_reference"]
-    w6r = REPLICA_WIDTH * values["w6"]
+    drive = currents["drive"]
+    source = currents["replica_fixed"]
+    w6r = values["w6"]
     vgs3 = look("mirror", "vgs", values["w3"], values["l3"], half, 0.7)
     vgs6 = look("amp", "vgs", values["w6"], values["l6"], stage2, vbat - vsg_pass)
     vgs6r = look("amp", "vgs", w6r, values["l6"], replica, 0.7)
@@ -485,8 +518,12 @@ def small_signal(values, point, lookups, load):
     m6r = lambda q: look("amp", q, w6r, values["l6"], replica, vgs6r)
     m7 = lambda q: look("load", q, values["w7"], values["l7"], stage2, vsg_pass)
     m7d = lambda q: look("load", q, values["w7"], values["l7"], reference, 1.0)
-    m7r = lambda q: look("load", q, values["w7"], values["l7"], replica, vbat - vgs6r)
+    m7r = lambda q: look("load", q, values["w7"], values["l7"], replica - source, vbat - vgs6r)
     mrd = lambda q: look("load", q, values["w7"], values["l7"], replica_reference, 1.0)
+    mrf = lambda q: look("load", q, fixed["replica_source_w"], fixed["replica_source_l"], source,
+                         vbat - vgs6r)
+    m5x = lambda q: look("load", q, fixed["fixed_tail_w"], fixed["fixed_tail_l"],
+                         point.mirrors[("fixed", load)] * drive, 1.0)
     m5 = lambda q: look("load", q, fixed["tail_ref_w"], fixed["tail_ref_l"], currents["tail_reference"], 1.0)
     mc = lambda q: look("mirror", q, fixed["copy_w"], fixed["copy_l"], currents["tail_reference"], 0.7)
     scale_c = point.cap_scale
@@ -494,8 +531,8 @@ def small_signal(values, point, lookups, load):
     # output conductance of an NMOS sink one VSG below VBAT, at a nominal width
     sink = lambda role, length, current: look(role, "gds", SINK_WIDTH, length, max(current, 1e-9),
                                               vbat - SINK_VSG)
-    copy_width = fixed["copy_w"] * values["r"]
-    mrc = lambda q: look("mirror", q, copy_width, fixed["copy_l"], replica_reference, vbat - SINK_VSG)
+    mrc = lambda q: look("amp", q, fixed["replica_sink_w"], fixed["replica_sink_l"], replica_reference,
+                         vbat - SINK_VSG)
     m = lambda name: point.mirrors[(name, load)]
     sense_c = fixed["sense_node_c"][load] + fixed["sense_copy_c"] * (m("a1") * values["a1"] + m("a2") * values["a2"])
     cc = values["cc"] * 1e-12 * scale_c
@@ -503,7 +540,7 @@ def small_signal(values, point, lookups, load):
         "gm1": m1("gm"), "g1": m1("gds") + m3("gds"), "gm3": m3("gm"), "gm6": m6("gm"),
         "gds6": m6("gds"), "gds7": m7("gds"), "gm7": m7("gm"), "gm7d": m7d("gm"), "gm_replica": m6r("gm"),
         "gm7r": m7r("gm"), "gds7r": m7r("gds"), "gm_nr": mrd("gm"),
-        "g_nr": sink("mirror", fixed["copy_l"], replica_reference),
+        "g_nr": sink("amp", fixed["replica_sink_l"], replica_reference), "gds_rf": mrf("gds"),
         "gmp": mp("gm"), "gdsp": mp("gds"), "gm_sense": point.sense[load] * fixed["array_w"] / values["w_pass"] * mp("gm"),
         "gds_sense": look("pass", "gds", fixed["sense_w"], values["l_pass"], currents["sense"],
                           vbat - fixed["sense_drain"][load]),
@@ -512,6 +549,7 @@ def small_signal(values, point, lookups, load):
                 + sink("mirror", fixed["copy_l"], m("copy") * values["r"] * currents["tail_reference"]),
         "g_tail_reference": sink("amp", 1.0, m("a1") * values["a1"] * currents["sense"])
                             + sink("mirror", 2.0, currents["tail_reference"]),
+        "g_drive_reference": sink("mirror", 2.0, drive),
         "c_n1": m1("cdb") + m1("cgd") + m3("cdb") + m3("cgd") + m6("cgs") + fixed["wire_n1"],
         "cgd6": m6("cgd"), "pair_tau": fixed["pair_tau"][load],
         "c_mirror": 2 * m3("cgs") + m3("cdb") + m1("cdb") + m1("cgd"),
@@ -519,9 +557,9 @@ def small_signal(values, point, lookups, load):
         "cg_ground": m6("cdb") + fixed["gate_load_ground"][load],
         "c_ld_vbat": 2 * m7d("cgs") + m7d("cdb"), "cr": cc + fixed["wire_ld"],
         "c_nr_vbat": 2 * mrd("cgs") + mrd("cdb"), "c_nr": mrc("cdb") + mrc("cgd") + fixed["wire_nr"],
-        "c_rep": m6r("cgs") + m6r("cdb") + m7r("cdb") + m7r("cgd") + fixed["wire_nrep"],
+        "c_rep": m6r("cgs") + m6r("cdb") + m7r("cdb") + m7r("cgd") + mrf("cdb") + mrf("cgd") + fixed["wire_nrep"],
         "c_nd": fixed["wire_nd"],
-        "gds5": m5("gds"), "cgs1": (1 - PAIR_WELL_SHARE) * m1("cgs"), "gmb1": BODY * m1("gm"),
+        "gds5": m5("gds") + m5x("gds"), "cgs1": (1 - PAIR_WELL_SHARE) * m1("cgs"), "gmb1": BODY * m1("gm"),
         "c_ref_vbat": PAIR_WELL_SHARE * m1("cgs"),
         "c_vfb": m1("cgs") + m1("cgd") + fixed["wire_vfb"],
         "r_divider": BETA * (1 - BETA) * VOUT / point.divider_current,
@@ -538,13 +576,16 @@ def small_signal(values, point, lookups, load):
                       mc("gm") / ((1 + values["r"]) * mc("cgs") + fixed["copy_c"])),
         "tail_share": m("a1") * values["a1"], "load_share": m("a2") * values["a2"],
         "copy": m("copy") * values["r"], "tail_mirror": m("tail"), "load_mirror": m("load"),
-        "replica_copy": m("replica") * values["r"],
+        "replica_share": m("replica") * fixed["replica_share"],
+        "fixed_mirror": m("fixed"), "fixed_copy": m("copy_fixed") * values["r"],
+        "fixed_replica": source / drive,
         "g_divider": point.divider_current / VOUT,
         "wire_vout": fixed["wire_vout"],
         "vsg_pass": vsg_pass, "vsd1": vsd1, "vgs3": vgs3, "vgs6": vgs6, "vsg1": vsg1,
         "vdsat1": m1("vdsat"), "vdsat3": m3("vdsat"), "vdsat6": m6("vdsat"), "vdsat7": m7("vdsat"),
         "tail": currents["tail"], "stage2": stage2, "tail_reference": currents["tail_reference"],
         "load_reference": reference, "sense": currents["sense"], "replica": replica,
+        "replica_reference": replica_reference,
         "doublet_v": vgs6 - vgs6r,
         "share_ratio": (m("load") * (m("copy") * values["r"] * m("a1") * values["a1"] + m("a2") * values["a2"]))
                        / (m("a1") * m("tail") * values["a1"] * m6("gm") / (2 * m3("gm"))),
@@ -562,9 +603,10 @@ def network_matrix(e, s, cload):
 
     The sense finger feeds the tail and load references through the sense
     diode, and the tail reaches the pull-down through the stage 1 mirror
-    level. The doublet's return replica has its own reference nr, a copy of
-    the tail reference alone, so the load's share of the sense current and
-    Cr's feed-forward reach GATE through ld and never the doublet's return.
+    level. The doublet's return replica has its own reference nr, a small
+    share of the sense current, besides a fixed current straight into nrep,
+    so the load's share and Cr's feed-forward reach GATE through ld and
+    never the doublet's return.
 
     The pair's wells sit on VBAT, so the tail follows VBAT by the pair's
     body transconductance, and through its junctions and the tail source.
@@ -600,9 +642,9 @@ def network_matrix(e, s, cload):
     # nr: xmrd's diode, xmrc's output conductance, the gates of xmrd and
     # xm7r and the wiring, with no Cr
     y_nr = e["gm_nr"] + e["g_nr"] + s * (e["c_nr_vbat"] + e["c_nr"])
-    # nrep: the replica diode xm6r, xm7r's output conductance and the net's
-    # own capacitance besides Cd
-    y_rep = e["gm_replica"] + e["gds7r"] + s * e["c_rep"]
+    # nrep: the replica diode xm6r, the output conductance of xm7r and of
+    # the fixed source xmrf, and the net's own capacitance besides Cd
+    y_rep = e["gm_replica"] + e["gds7r"] + e["gds_rf"] + s * e["c_rep"]
 
     # tail and reference: the tail's common mode leaks into n1 only past the
     # mirror's pole
@@ -636,7 +678,7 @@ def sense_terms(e, s):
             "gds_sense": e["gds_sense"] * e["gm_cascode"] / follow,
             "mirror_per_sense": sense * tail * e["tail_mirror"] / (2 * e["gm3"]),
             "up_per_sense": sense * (e["load_share"] + e["copy"] * tail),
-            "replica_per_sense": sense * e["replica_copy"] * tail}
+            "replica_per_sense": sense * e["replica_share"]}
 
 
 def network(e, s, cload, supply):
@@ -670,13 +712,14 @@ def network(e, s, cload, supply):
         # nr sits one VSG below VBAT through xmrd and carries no Cr, so
         # only the sense current's supply share moves it
         source[7] = e["gm_nr"] + s * e["c_nr_vbat"] - sense_supply * terms["replica_per_sense"]
-        # the tail reference sits one VSG below VBAT, so its sinks' output
-        # conductance draws a supply current that the tail and both copies carry
+        # the tail reference and the driver's reference sit one VSG below
+        # VBAT, so their sinks' output conductance draws a supply current
+        # that the tail, the tail copy and the replica's fixed source carry
         reference = e["g_tail_reference"] / (1 + s / e["p_tail"])
-        source[0] += e["g1"] * reference * e["tail_mirror"] / (2 * e["gm3"])
-        source[3] -= reference * e["copy"]
-        source[7] -= reference * e["replica_copy"]
-        source[4] = e["gm7r"] + e["gds7r"]
+        drive = e["g_drive_reference"]
+        source[0] += e["g1"] * (reference * e["tail_mirror"] + drive * e["fixed_mirror"]) / (2 * e["gm3"])
+        source[3] -= reference * e["copy"] + drive * e["fixed_copy"]
+        source[4] = e["gm7r"] + e["gds7r"] + e["gds_rf"] + drive * e["fixed_replica"]
         source[5] = 2 * e["gmb1"] + e["gds5"] + s * e["c_tail_vbat"]
         source[6] = s * e["c_ref_vbat"]
     else:
@@ -710,9 +753,9 @@ def inner_peak(e, cload, frequencies=np.logspace(1, 7, 241)):
 
 
 def inner_scale(e):
-    """The network's inner return ratio over gm6 I(replica) / (gm(M6R) I(stage 2)), at 10 mA."""
+    """The network's inner return ratio over gm6 / gm(M6R), at 10 mA."""
     peak = 10 ** (inner_peak(e, max(CLOADS))[0] / 20)
-    return peak * e["gm_replica"] * e["stage2"] / (e["gm6"] * e["replica"])
+    return peak * e["gm_replica"] / e["gm6"]
 
 
 def loop_figures(e, cload):
@@ -784,7 +827,7 @@ def calibration(values, points, fits, lookups):
                 "M1": ("pair", values["w1"], values["l1"], half, fixed["vsd1"]),
                 "M3": ("mirror", values["w3"], values["l3"], half, fixed["vgs3"]),
                 "M6": ("amp", values["w6"], values["l6"], stage2, vbat - fixed["vsg_pass"][load]),
-                "M6R": ("amp", REPLICA_WIDTH * values["w6"], values["l6"], currents["replica"], fixed["vgs3"]),
+                "M6R": ("amp", values["w6"], values["l6"], currents["replica"], fixed["vgs3"]),
                 "M7": ("load", values["w7"], values["l7"], stage2, fixed["vsg_pass"][load]),
                 "M7D": ("load", values["w7"], values["l7"], currents["load_reference"], 1.0),
             }

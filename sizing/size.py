@@ -22,7 +22,7 @@ ROLES = {"pass": ("sg13_hv_pmos", "source"), "pair": ("sg13_hv_pmos", "pair"),
          "mirror": ("sg13_hv_nmos", "source"), "amp": ("sg13_hv_nmos", "source"),
          "load": ("sg13_hv_pmos", "source")}
 
-MIRRORS = ("a1", "a2", "tail", "copy", "load", "replica", "replica_load")
+MIRRORS = ("a1", "a2", "tail", "copy", "load", "replica", "replica_load", "fixed", "copy_fixed", "replica_fixed")
 
 INITIAL = {"w_pass": 1000.0, "l_pass": 0.5, "w1": 32.0, "l1": 4.0, "w3": 4.0, "l3": 2.0,
            "w6": 4.0, "l6": 1.0, "w7": 8.0, "l7": 1.0, "cc": 10.0, "cd": 50.0, "rd": 150.0,
@@ -74,8 +74,8 @@ def levels(point, lookups, values, core):
         out["replica_gate"][load] = vbat - look("load", "vgs", values["w7"], values["l7"],
                                                 currents["replica_reference"], 1.0)
         # Cd holds n1 (M6's VGS at the stage 2 current) less nrep (the
-        # replica diode's VGS, three times as wide, at the replica's current)
-        nrep = look("amp", "vgs", constraints.REPLICA_WIDTH * values["w6"], values["l6"], currents["replica"], 0.7)
+        # replica diode's VGS, at M6's size, at the replica's current)
+        nrep = look("amp", "vgs", values["w6"], values["l6"], currents["replica"], 0.7)
         out["replica_vsd"][load] = vbat - nrep
         if load == "idle":
             vgs3 = look("mirror", "vgs", values["w3"], values["l3"], half, 0.7)
@@ -85,12 +85,16 @@ def levels(point, lookups, values, core):
             out["vgs3"] = vgs3
             out["tail_vdsat"] = look("load", "vdsat", rw, rl, currents["tail"], 1.0)
             out["doublet_voltage"] = max(abs(vgs6 - nrep), 1e-3)
+    out["drive"] = point.bias_scale * point.fixed["drive_reference"] * 1e-6
     out["driver_current"] = circuit.DRIVER_STANDBY
     return out
 
 
-def build_points(corners, core, lookups, values):
-    """Corner points with measured ratios at the levels of a design."""
+def build_points(corners, core, lookups, values, tied=True):
+    """Corner points with measured ratios at the levels of a design.
+
+    tied off keeps the netlist's own xmrf, for the netlist's figures.
+    """
     units_tt = measure.unit_values("tt")
     points = []
     for corner in corners:
@@ -107,12 +111,13 @@ def build_points(corners, core, lookups, values):
         point = constraints.Point(corner, info["vbat"], info["temp"], resistor,
                                   units["cmim_density"] / characterise.CMIM_DENSITY, bias_scale, divider,
                                   {load: entry["ratio"] for load, entry in sense.items()},
-                                  unit_mirrors(), {"array_w": array[0]})
+                                  unit_mirrors(), {"array_w": array[0], "replica_tied": tied,
+                                                   **core.fixed_currents()})
         for _ in range(2):
             level = levels(point, lookups, values, core)
             point.mirrors = core.mirror_ratios(corner, level, values)
         point.fixed = core.fixed(corner, lookups, level, values, sense)
-        point.fixed["array_w"] = array[0]
+        point.fixed.update(array_w=array[0], replica_tied=tied)
         pair = mosfet(values["w1"], values["l1"])
         point.fixed["pair_tau"] = {
             load: measure.transit(corner, (pair["w"], pair["l"], pair["ng"]), level["tail_reference"][load] / 2,
@@ -212,24 +217,16 @@ def capacitor(farads, side_max=80.0):
     return {"w": side, "l": side, "units": units, "c": units * characterise.CMIM_DENSITY * side * side}
 
 
-def replica_diode(m6):
-    """The doublet replica's diode, M6's fingers repeated REPLICA_WIDTH times."""
-    return {"w": round(constraints.REPLICA_WIDTH * m6["w"], 3), "l": m6["l"],
-            "ng": int(round(constraints.REPLICA_WIDTH * m6["ng"]))}
-
-
 def rounded(values, core):
     """Sizes on the grid and the design point they give back."""
     diode_w, diode_l, _ = circuit.geometry(core.element(circuit.SENSE_DIODE))
     copy_w, copy_l, _ = circuit.geometry(core.element(circuit.COPY_DIODE))
-    m6 = mosfet(values["w6"], values["l6"])
     devices = {
         "MP": {"w": 10.0 * round(values["w_pass"] / 10.0), "l": snap(values["l_pass"]),
                "ng": int(round(values["w_pass"] / 10.0))},
         "M1/M2": mosfet(values["w1"], values["l1"]),
         "M3/M4": mosfet(values["w3"], values["l3"]),
-        "M6": m6,
-        "M6R": replica_diode(m6),
+        "M6": mosfet(values["w6"], values["l6"]),
         "M7": mosfet(values["w7"], values["l7"]),
         "MA1": mosfet(values["a1"] * diode_w / diode_l, 1.0),
         "MA2": mosfet(values["a2"] * diode_w / diode_l, 1.0),
@@ -257,7 +254,7 @@ def rounded(values, core):
 # ----------------------------------------------------------------------------
 OWNERS = {
     "MP": ["w_pass", "l_pass"], "M1/M2": ["w1", "l1"], "M3/M4": ["w3", "l3"],
-    "M6": ["w6", "l6"], "M6R": ["w6", "l6"], "M7": ["w7", "l7"], "MA1": ["a1"], "MA2": ["a2"], "MCM": ["r"],
+    "M6": ["w6", "l6"], "M7": ["w7", "l7"], "MA1": ["a1"], "MA2": ["a2"], "MCM": ["r"],
     "Cc": ["cc"], "Cr": ["cc"], "Cd": ["cd"], "Cf": ["cf"], "Rd": ["rd"], "I1_0": ["i1"],
 }
 
@@ -333,7 +330,7 @@ def write(path, devices, elements, values, rounded_values, constraint_set, slack
     lines += ["Each sized transistor is given with the core instances that carry it and the limits that",
               "bind it at the solved point.", ""]
     kinds = {"MP": "sg13_hv_pmos", "M1/M2": "sg13_hv_pmos", "M3/M4": "sg13_hv_nmos", "M6": "sg13_hv_nmos",
-             "M6R": "sg13_hv_nmos", "M7": "sg13_hv_pmos", "MA1": "sg13_hv_nmos", "MA2": "sg13_hv_nmos",
+             "M7": "sg13_hv_pmos", "MA1": "sg13_hv_nmos", "MA2": "sg13_hv_nmos",
              "MCM": "sg13_hv_nmos"}
     rows = [("element", "type", "W um", "L um", "ng", "instances", "binding constraint")]
     for name, size in devices.items():
@@ -368,28 +365,37 @@ def write(path, devices, elements, values, rounded_values, constraint_set, slack
     lines += table(rows)
 
     lines += section("Bias")
-    lines += ["The tail reference is I1_0 k + a1 x Isense, the load reference r x tail reference +",
-              "a2 x Isense and the doublet replica's reference r x tail reference, where k is the",
-              "corner's bias scale. Ratios are width over length ratios; the measured current ratios are",
-              "listed under Measured ratios.", ""]
+    lines += ["The tail reference is I1_0 k + a1 x Isense, the tail that reference plus the fixed I0 k",
+              "from the driver's reference IB_DRV, and the load reference r x the tail copy + a2 x Isense,",
+              "where k is the corner's bias scale. The doublet replica carries xmrf's fixed current,",
+              "xm7's no-load current, and xmrc's share of Isense, copied by xm7r. The netlist's xmrf is",
+              f"{points[0].fixed['replica_fixed']:.2f} x I0 and xmrc {points[0].fixed['replica_share']:.4f} x Isense.",
+              "Ratios are width over length ratios; the measured current ratios are listed under",
+              "Measured ratios.", ""]
     rows = [("quantity", "value", "set by", "binding constraint")]
     rows.append(("I1_0 uA", f"{rounded_values['i1']:.3f}", "wealdo_bias xmo1 over xmn1",
                  "; ".join(binding(values, constraint_set, ["i1"]))))
+    rows.append(("I0 uA", f"{points[0].fixed['drive_reference']:.3f}", "wealdo_bias xmo3 over xmn1", "not set"))
+    tt = next(point for point in points if point.name == "tt")
+    source = constraints.true_currents(rounded_values, tt, "idle")["replica_fixed"] * 1e6
+    ratio = source / (tt.bias_scale * tt.fixed["drive_reference"] * tt.mirrors[("replica_fixed", "idle")])
+    rows.append(("xmrf", f"{ratio:.3f}", "xmrf over xdrv.xmr0",
+                 f"{constraints.REPLICA_NO_LOAD:g} x xm7's no-load current, {source:.2f} uA at tt"))
     for key, label, source in (("a1", "a1", "xma1 over xmad"), ("a2", "a2", "xma2 over xmad"),
-                               ("r", "r", "xmcm,xmrc over xmcd")):
+                               ("r", "r", "xmcm over xmcd")):
         rows.append((label, f"{rounded_values[key]:.4f}", source, "; ".join(binding(values, constraint_set, [key]))))
     lines += table(rows)
 
     lines += section("Currents")
     lines += ["Branch currents follow from the rounded sizes at each corner.", ""]
     rows = [("corner", "k", "Isense 0 mA uA", "Isense 10 mA uA", "tail 0 mA uA", "tail 10 mA uA",
-             "stage 2 0 mA uA", "stage 2 10 mA uA", "replica 10 mA uA", "Cd 0 mA V", "Cd 10 mA V",
+             "stage 2 0 mA uA", "stage 2 10 mA uA", "replica 0 mA uA", "replica 10 mA uA", "Cd 0 mA V", "Cd 10 mA V",
              "load/pull-down share 10 mA", "Iq uA")]
     for point in points:
         idle, full = prediction[(point.name, "idle")]["elements"], prediction[(point.name, "full")]["elements"]
         rows.append((point.name, f"{point.bias_scale:.2f}", f"{idle['sense'] * 1e6:.2f}", f"{full['sense'] * 1e6:.1f}",
                      f"{idle['tail'] * 1e6:.2f}", f"{full['tail'] * 1e6:.2f}", f"{idle['stage2'] * 1e6:.2f}",
-                     f"{full['stage2'] * 1e6:.2f}", f"{full['replica'] * 1e6:.2f}", f"{idle['doublet_v']:.3f}",
+                     f"{full['stage2'] * 1e6:.2f}", f"{idle['replica'] * 1e6:.2f}", f"{full['replica'] * 1e6:.2f}", f"{idle['doublet_v']:.3f}",
                      f"{full['doublet_v']:.3f}", f"{full['share_ratio']:.2f}",
                      f"{constraints.quiescent(point)(rounded_values):.1f}"))
     lines += table(rows)
@@ -441,12 +447,12 @@ def write(path, devices, elements, values, rounded_values, constraint_set, slack
               f"The n1 pole is held at {constraints.N1_POLE_RATIO:g} x UGF, not 10 x, and the phase-margin"
               " rows carry its lag.",
               "The doublet start-up charge takes the no-load voltage on Cd, M6's VGS less that of the",
-              f"replica diode M6R ({constraints.REPLICA_WIDTH:g} x M6's width) at the replica's current,"
-              " the tail's share alone.",
+              "replica diode xm6r (M6's size) at the replica's current.",
               "The inner dB column is the peak return ratio at xm7r's gate with VFB and the reference held.",
-              f"The program holds it at {20 * math.log10(constraints.INNER_RETURN_MAX):g} dB at 10 mA by M6's gm per"
-              " current against M6R's, with the",
-              "rest of the network as a scale measured at the last design point, so the final figure can differ.",
+              f"The program holds it at {20 * math.log10(constraints.INNER_RETURN_MAX):g} dB at 10 mA by M6's gm"
+              " against xm6r's, with the replica's share",
+              "and the rest of the network as a scale measured at the last design point, so the final figure",
+              "can differ.",
               f"Held fixed: bias core {circuit.BIAS_CORE:g} uA and driver standby {circuit.DRIVER_STANDBY * 1e6:g} uA"
               " at tt, bias scale T / R(rppd), wiring per net from the drawn core.",
               "Limits that cannot all be met carry a slack each; the misses are listed below."]
@@ -504,8 +510,8 @@ def read_sizes(path=OUTPUT):
                                   "w": float(cells[5]), "l": float(cells[6])}
         bias = {}
         for cells in rows("Bias", "quantity")[0]:
-            key = "i1" if cells[0] == "I1_0" else cells[0]
-            bias[key] = float(cells[2] if cells[0] == "I1_0" else cells[1])
+            key = {"I1_0": "i1", "I0": "i0"}.get(cells[0], cells[0])
+            bias[key] = float(cells[2] if cells[1] == "uA" else cells[1])
         figures = {name: {} for name in ("Predicted figures", "Netlist figures")}
         for name, table_of in figures.items():
             for cells in rows(name, "corner")[0]:
@@ -542,8 +548,9 @@ def main(output=OUTPUT):
     fits = monomial.fit_all(corners)
     print(monomial.report(fits))
     start = circuit.netlist_values(core)
+    netlist_points = build_points(corners, core, lookups, start, tied=False)
+    netlist_prediction = constraints.predict(start, netlist_points, lookups)
     points = build_points(corners, core, lookups, start)
-    netlist_prediction = constraints.predict(start, points, lookups)
 
     # Solve, measure the ratios again at the answer, and solve once more.
     values = start

@@ -13,9 +13,8 @@ from sizing import characterise, circuit, size
 FOLDER = characterise.ROOT / "build" / "sizing_solved"
 BENCHES = ("loop", "psrr")
 FIGURES = ("vout_op_v", "ugf_hz", "phase_margin_deg", "rejection_1k_db", "rejection_100k_db")
-EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6", "xm6r": "M6R",
-            "xm7": "M7", "xm7d": "M7", "xmrd": "M7", "xm7r": "M7", "xma1": "MA1", "xma2": "MA2", "xmcm": "MCM",
-            "xmrc": "MCM"}
+EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6", "xm6r": "M6",
+            "xm7": "M7", "xm7d": "M7", "xmrd": "M7", "xm7r": "M7", "xma1": "MA1", "xma2": "MA2", "xmcm": "MCM"}
 
 
 def mosfet(tokens, sized):
