@@ -80,7 +80,8 @@ def main():
     print(f"tail_share = {e['tail_share']:.4g}")
     print(f"load_share = {e['load_share']:.4g}")
     print(f"copy = {e['copy']:.4g}")
-    print(f"replica_copy = {e['replica_copy']:.4g}")
+    print(f"replica_share = {e['replica_share']:.4g}")
+    print(f"fixed_replica = {e['fixed_replica']:.4g}")
     print(f"doublet_v = {levels['n1'] - levels['nrep']:.4g}")
 
     # rejection at 100 kHz against the transistors

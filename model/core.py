@@ -25,6 +25,9 @@ ROLES = {
     "M5D": ("sg13_hv_pmos", "IB_EA", {"IB_EA", "VBAT"}),
     "M5":  ("sg13_hv_pmos", "IB_EA", {"xea_tail", "VBAT"}),
     "M5C": ("sg13_hv_pmos", "IB_EA", {"xea_ncp", "VBAT"}),
+    "M5X": ("sg13_hv_pmos", "IB_DRV", {"xea_tail", "VBAT"}),
+    "M5Y": ("sg13_hv_pmos", "IB_DRV", {"xea_ncp", "VBAT"}),
+    "MR0": ("sg13_hv_pmos", "IB_DRV", {"IB_DRV", "VBAT"}),
     "MCD": ("sg13_hv_nmos", "xea_ncp", {"xea_ncp", "VSS"}),
     "MCM": ("sg13_hv_nmos", "xea_ncp", {"xea_ld", "VSS"}),
     "MAD": ("sg13_hv_nmos", "isense", {"isense", "VSS"}),
@@ -36,7 +39,8 @@ ROLES = {
     "M7D": ("sg13_hv_pmos", "xea_ld", {"xea_ld", "VBAT"}),
     "M7R": ("sg13_hv_pmos", "xea_nr", {"xea_nrep", "VBAT"}),
     "MRD": ("sg13_hv_pmos", "xea_nr", {"xea_nr", "VBAT"}),
-    "MRC": ("sg13_hv_nmos", "xea_ncp", {"xea_nr", "VSS"}),
+    "MRC": ("sg13_hv_nmos", "isense", {"xea_nr", "VSS"}),
+    "MRF": ("sg13_hv_pmos", "IB_DRV", {"xea_nrep", "VBAT"}),
 }
 
 # Capacitor banks by their two nets; the driver's Cf banks run from VOUT to

@@ -6,7 +6,7 @@ from sizing.characterise import rppd_capacitance
 
 # Nets that follow VBAT at the ripple's frequencies: a capacitor to one of
 # them couples the supply like one to VBAT itself.
-SUPPLY_NETS = {"VBAT", "xea_ld", "xea_nr", "IB_EA"}
+SUPPLY_NETS = {"VBAT", "xea_ld", "xea_nr", "IB_EA", "IB_DRV"}
 
 # The top level's wiring on VOUT and VFB, outside the core
 TOP_WIRE_VOUT = 200e-15
@@ -90,11 +90,13 @@ def measured(parts, regulator, units, pair_delay, reference_source):
         "gm6": g("M6", "gm"), "gds6": g("M6", "gds"), "gds7": g("M7", "gds"), "gm7": g("M7", "gm"),
         "gm7d": g("M7D", "gm"), "gm_replica": g("M6R", "gm"),
         "gm7r": g("M7R", "gm"), "gds7r": g("M7R", "gds"), "gm_nr": g("MRD", "gm"), "g_nr": g("MRC", "gds"),
+        "gds_rf": g("MRF", "gds"),
         "gmp": g("MP", "gm"), "gdsp": g("MP", "gds"),
         "gm_sense": g("MS", "gm"), "gds_sense": g("MS", "gds"),
         "gm_cascode": g("MC", "gm"), "gmb_cascode": g("MC", "gmb"),
         "g_ld": g("MA2", "gds") + g("MCM", "gds"),
         "g_tail_reference": g("MA1", "gds") + sum(op["gds"] for op in regulator["bias_devices"].values()),
+        "g_drive_reference": sum(op["gds"] for op in regulator["bias_devices"].values()),
         "c_n1": total(pairs, "xea_n1", exclude={"gate"}),
         "cgd6": between(pairs, "xea_n1", "gate"),
         "pair_tau": pair_delay,
@@ -116,12 +118,15 @@ def measured(parts, regulator, units, pair_delay, reference_source):
         "p_tail": min(g("M5D", "gm") / total(pairs, "IB_EA"), g("MCD", "gm") / total(pairs, "xea_ncp")),
         "tail_share": g("MA1", "gm") / g("MAD", "gm"), "load_share": g("MA2", "gm") / g("MAD", "gm"),
         "copy": g("M5C", "gm") / g("M5D", "gm") * g("MCM", "gm") / g("MCD", "gm"),
-        "replica_copy": g("M5C", "gm") / g("M5D", "gm") * g("MRC", "gm") / g("MCD", "gm"),
+        "replica_share": g("MRC", "gm") / g("MAD", "gm"),
+        "fixed_mirror": g("M5X", "gm") / g("MR0", "gm"),
+        "fixed_copy": g("M5Y", "gm") / g("MR0", "gm") * g("MCM", "gm") / g("MCD", "gm"),
+        "fixed_replica": g("MRF", "gm") / g("MR0", "gm"),
         "tail_mirror": g("M5", "gm") / g("M5D", "gm"), "load_mirror": g("M7", "gm") / g("M7D", "gm"),
         "g_divider": 1 / string("divider"),
         "r_divider": string("divider") / 4,
         "c_vfb": total(pairs, "VFB") + TOP_WIRE_VFB,
-        "gds5": g("M5", "gds"), "cgs1": cgs1, "gmb1": g("M2", "gmb"),
+        "gds5": g("M5", "gds") + g("M5X", "gds"), "cgs1": cgs1, "gmb1": g("M2", "gmb"),
         "c_ref_vbat": sum(between(pairs, "vref_ss", net) for net in SUPPLY_NETS),
         "c_tail": total(pairs, "xea_tail"),
         "c_tail_vbat": sum(between(pairs, "xea_tail", net) for net in SUPPLY_NETS),

@@ -22,7 +22,8 @@ C_OUT = 1e-10
 def open_loop_elements():
     e = {key: 0.0 for key in (
         "gm1", "g1", "gm3", "gm6", "gds6", "gds7", "gm7", "gm7d", "gm_replica", "gm7r", "gds7r", "gm_nr",
-        "g_nr", "c_nr", "c_nr_vbat", "replica_copy", "r_divider", "c_vfb", "c_rd", "gmp", "gdsp", "gm_sense",
+        "g_nr", "c_nr", "c_nr_vbat", "replica_share", "gds_rf", "g_drive_reference", "fixed_mirror", "fixed_copy",
+        "fixed_replica", "r_divider", "c_vfb", "c_rd", "gmp", "gdsp", "gm_sense",
         "gds_sense", "gm_cascode", "gmb_cascode", "g_ld", "g_tail_reference", "c_n1", "cgd6", "pair_tau",
         "c_mirror", "cg_vbat", "cg_ground", "c_ld_vbat", "cr", "c_rep", "c_nd", "cgd_pass", "cdb_pass", "cc",
         "cd", "cf", "rd", "p_sense", "p_tail", "tail_share", "load_share", "copy", "tail_mirror",
