@@ -138,6 +138,11 @@ class Circuit:
         reference = geometry(self.element(TAIL_REFERENCE))
         copy_diode = geometry(self.element(COPY_DIODE))
         ratio = lambda copy, base: (copy[0] / copy[1]) / (base[0] / base[1])
+        # The sense and copy sinks are measured at the design's own widths,
+        # because a narrow sink carries well above its width ratio.
+        design = {"xea.xma1": (values["a1"] * diode[0] / diode[1], 1.0, 1),
+                  "xea.xma2": (values["a2"] * diode[0] / diode[1], 1.0, 1),
+                  "xea.xmcm": (values["r"] * copy_diode[0] / copy_diode[1] * 4.0, 4.0, 1)}
         out = {}
         for load in ("idle", "full"):
             def measured(device, base, copy, current, drain, name):
@@ -147,15 +152,14 @@ class Circuit:
             sense = levels["sense"][load]
             for name, path, drain in (("a1", "xea.xma1", levels["tail_gate"][load]),
                                       ("a2", "xea.xma2", levels["load_gate"][load])):
-                out[(name, load)] = measured("sg13_hv_nmos", diode, geometry(self.element(path)),
-                                             sense, drain, name)
+                out[(name, load)] = measured("sg13_hv_nmos", diode, design[path], sense, drain, name)
             tail_reference = levels["tail_reference"][load]
             out[("tail", load)] = measured("sg13_hv_pmos", reference, geometry(self.element(TAIL)),
                                            tail_reference, levels["tail_vsd"][load], "tail")
             first = measured("sg13_hv_pmos", reference, geometry(self.element(TAIL_COPY)),
                              tail_reference, characterise.POINTS[corner]["vbat"] - levels["copy_gate"][load],
                              "tail copy")
-            second = measured("sg13_hv_nmos", copy_diode, geometry(self.element("xea.xmcm")),
+            second = measured("sg13_hv_nmos", copy_diode, design["xea.xmcm"],
                               tail_reference, levels["load_gate"][load], "load copy")
             out[("copy", load)] = first * second
             out[("replica", load)] = measured("sg13_hv_nmos", diode, geometry(self.element(REPLICA_SINK)),

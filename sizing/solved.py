@@ -70,6 +70,12 @@ def patch(text, sizes):
             line = capacitor(tokens, passives["Cf"])
         elif cell == "wealdo_pass" and name == "xmp":
             line = mosfet(tokens, devices["MP"])
+        elif cell == "wealdo_ea" and name == "xmrf":
+            # xmrf is tied to xm7's no-load current, so it moves with the solved sizes
+            reference = re.search(r"w=(\S+)u l=(\S+)u", next(l for l in text.splitlines() if l.startswith("xmr0 ")))
+            length = float(re.search(r"l=(\S+)u", line).group(1))
+            width = sizes["bias"]["xmrf"] * float(reference.group(1)) / float(reference.group(2)) * length
+            line = " ".join(tokens[:6]) + f" w={width:.3f}u l={length:g}u ng=1"
         elif cell == "wealdo_bias" and name == "xmo1":
             reference = re.search(r"w=(\S+)u", next(l for l in text.splitlines() if l.startswith("xmn1 ngate")))
             width = sizes["bias"]["i1"] / circuit.REFERENCE * float(reference.group(1))
