@@ -54,6 +54,11 @@ def differences(sizes=None, core=None):
     wanted = sizes["bias"]["i1"] / circuit.REFERENCE * circuit.um(bias["xmn1"], "w")
     if abs(width - wanted) > TOLERANCE:
         out.append(f"I1_0: wealdo_bias xmo1 W {width:g} against {wanted:g}")
+    source = core.element(circuit.REPLICA_SOURCE)
+    ratio = core.fixed_currents()["replica_fixed"]
+    if abs(ratio - sizes["bias"]["xmrf"]) > 0.01 * sizes["bias"]["xmrf"]:
+        wanted = circuit.um(source, "w") * sizes["bias"]["xmrf"] / ratio
+        out.append(f"xmrf: {circuit.REPLICA_SOURCE} W {circuit.um(source, 'w'):g} against {wanted:.3f}")
     return out
 
 

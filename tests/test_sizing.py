@@ -365,7 +365,7 @@ def test_check_flags_a_passive_unit_group():
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the netlists do not carry the solved sizes yet; sizing.check lists 21 differing core elements,"
+    "the netlists do not carry the solved sizes yet; sizing.check lists 22 differing core elements,"
     " for example MP at W 1000 L 0.5 against W 3000 L 0.45 and M1/M2 at W 16 L 4 against W 22.215 L 1.725"))
 def test_netlist_carries_solved_sizes():
     found = check.differences()
