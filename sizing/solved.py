@@ -13,9 +13,8 @@ from sizing import characterise, circuit, size
 FOLDER = characterise.ROOT / "build" / "sizing_solved"
 BENCHES = ("loop", "psrr")
 FIGURES = ("vout_op_v", "ugf_hz", "phase_margin_deg", "rejection_1k_db", "rejection_100k_db")
-EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6", "xm6r": "M6R",
-            "xm7": "M7", "xm7d": "M7", "xmrd": "M7", "xm7r": "M7", "xma1": "MA1", "xma2": "MA2", "xmcm": "MCM",
-            "xmrc": "MCM"}
+EA_ROLES = {"xm1": "M1/M2", "xm2": "M1/M2", "xm3": "M3/M4", "xm4": "M3/M4", "xm6": "M6", "xm6r": "M6",
+            "xm7": "M7", "xm7d": "M7", "xmrd": "M7", "xm7r": "M7", "xma1": "MA1", "xma2": "MA2", "xmcm": "MCM"}
 
 
 def mosfet(tokens, sized):
@@ -71,6 +70,12 @@ def patch(text, sizes):
             line = capacitor(tokens, passives["Cf"])
         elif cell == "wealdo_pass" and name == "xmp":
             line = mosfet(tokens, devices["MP"])
+        elif cell == "wealdo_ea" and name == "xmrf":
+            # xmrf is tied to xm7's no-load current, so it moves with the solved sizes
+            reference = re.search(r"w=(\S+)u l=(\S+)u", next(l for l in text.splitlines() if l.startswith("xmr0 ")))
+            length = float(re.search(r"l=(\S+)u", line).group(1))
+            width = sizes["bias"]["xmrf"] * float(reference.group(1)) / float(reference.group(2)) * length
+            line = " ".join(tokens[:6]) + f" w={width:.3f}u l={length:g}u ng=1"
         elif cell == "wealdo_bias" and name == "xmo1":
             reference = re.search(r"w=(\S+)u", next(l for l in text.splitlines() if l.startswith("xmn1 ngate")))
             width = sizes["bias"]["i1"] / circuit.REFERENCE * float(reference.group(1))
