@@ -294,34 +294,29 @@ cascode's follow of VBAT and the supply current of the NMOS sinks one VSG
 below VBAT, Rd as an RC line ahead of Cd and the divider's pole at VFB, and
 the tail's share of the sense current reaches n1 through the mirror level
 and the stage 1 output conductance (design notes, on the model's rejection
-against the transistors). Cr is credited in the rejection bounds, less the
-load mirror's error and the pole at ld, together with the ripple that the
-pair's wells couple into the soft-started reference. The replica diode is
-a fixed three times M6's width, and the inner loop's return ratio at
-xm7r's gate is held at -6.5 dB at 10 mA. The network takes the wiring of
-each core net from the extraction of the present drawing
-(sizing/circuit.py).
+against the transistors). The tail and its copy carry a fixed current from
+the driver's reference, and the replica carries a fixed part tied to the
+stage 2 load's no-load current and its own share of the sense current into
+a diode of M6's size. Cr is credited in the rejection bounds, less the load
+mirror's error and the pole at ld, together with the ripple that the pair's
+wells couple into the soft-started reference. The inner loop's return
+ratio at xm7r's gate is held at -6.5 dB at 10 mA. The network takes the
+wiring of each core net from the extraction of the present drawing
+(sizing/circuit.py), and with it the program meets every one of its
+budgets (`make size`, about 3 minutes: no missed constraint). The netlists
+do not carry the solved sizes yet: `.venv/bin/python -m sizing.check` lists
+22 core elements apart from sizes.txt (signoff/pending, sizing_netlist).
 
-With the replica of the present circuit the program no longer meets every
-budget (`make size`, 95 s): the doublet's start-up charge misses its 20 mV
-by 144.5%, the UGF at 10 mA its 1.6 MHz floor by 26.1% and the phase-margin
-bound at 200 pF by 8.0%. The replica diode at three times M6's width leaves
-Cd about n·Ut·ln 3 at no load (0.024 to 0.058 V in the network, 0.045 V
-measured at tt), and a larger Rd·gm1, which would cover that charge, runs
-into the n1 pole's bound and the UGF floor. The transistors show the same
-charge, in startup_settled at slow_hot (design notes, on the doublet's
-return replica without the load's share). The netlists do not carry the
-solved sizes yet: `.venv/bin/python -m sizing.check` lists 22 core
-elements apart from sizes.txt (signoff/pending, sizing_netlist).
-
-At the netlist's own sizes, at tt and 3.6 V, the network gives a UGF of 234
-and 228 kHz at no load (50 and 200 pF) against 271 and 263 kHz of the
-extracted core, 2.69 MHz at 10 mA against 2.81 MHz, a phase margin of 79.3
-and 70.9 degrees at no load against 79.0 and 69.6, and 74.3 and 69.6
-degrees at 10 mA against 72.4 and 67.6, and a rejection at 100 kHz and 10
-mA of 37.4 dB against 35.9 dB (sizes.txt, Netlist figures, against
-`signoff sim signoff/wealdo.toml loop` and psrr at tt and 3.6 V). Each is
-within the bounds of tests/test_sizing.py (20% in UGF, 5 degrees, 3 dB).
+At the netlist's own sizes, at tt and 3.6 V, the network gives a UGF of 530
+and 481 kHz at no load (50 and 200 pF) against 622 and 556 kHz of the
+extracted core, 3.17 and 3.16 MHz at 10 mA against 3.31 and 3.30 MHz, a
+phase margin of 73.6 and 57.6 degrees at no load against 72.6 and 54.9,
+and 70.0 and 64.6 degrees at 10 mA against 67.3 and 61.7, and a rejection
+at 100 kHz and 10 mA of 37.5 dB against 34.9 dB (sizes.txt, Netlist
+figures, against `signoff sim signoff/wealdo.toml loop` and psrr at tt and
+3.6 V, as tests/test_sizing.py runs them). Each is within the bounds of
+tests/test_sizing.py (20% in UGF, 5 degrees, 3 dB), the rejection by 0.4
+dB.
 
 ## 6 Model
 
@@ -353,10 +348,10 @@ corners, and typical process at -40 and 105 C), which also draws
 doc/figures/model_rejection.png and doc/figures/noise.png. The run of this
 revision before the driver and layout changes of this one gave the
 rejection at 10 mA and 200 pF below, model against transistors (dB); it was
-not rerun on the present replica, with which the model row
-(model_rejection_100k) holds the model 0.14 dB pessimistic to 1.24 dB
-optimistic at 100 kHz over the five corners (`signoff sim
-signoff/wealdo.toml model`, five corners).
+not rerun on the present amplifier, with which the model row
+(model_rejection_100k) holds the model 1.2 to 2.1 dB optimistic at 100 kHz
+over the five corners (`signoff sim signoff/wealdo.toml model`, five
+corners); the cause of that lean is not traced.
 
 | Corner | 10 Hz | 1 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|
