@@ -947,3 +947,24 @@ degrees lower than with the 3x replica, because the fixed tail doubles the
 UGF at no load; that is the price of the wider rows above. The two
 adaptive-bias mirrors have the same width, so the planted fault that swaps
 them changes nothing and stays a listed miss.
+
+42 The sizing's replica and the narrow sense sinks
+==================================================
+
+The sizing's network was brought to the replica of note 41 in two steps.
+With the 3x replica diode, `make size` missed the doublet's start-up charge
+by 144.5%, the UGF floor at 10 mA by 26.1% and the phase-margin bound by
+8.0%, because Cd held about n·Ut·ln 3 at no load; with the final replica
+the first run missed four budgets, and its inner return ratio at no load
+came out at +18.5 dB. xm7r's transconductance had been taken at the whole
+replica current (2.2 uA, most of it xmrf's) in place of its own few nA.
+Taken at its own current, the second run still missed the no-load UGF by
+12.3%, and the solved sizes' schematic run gave 2.15 MHz at 10 mA against
+2.60 MHz predicted. The solved deck's operating point showed a tail of 6.42
+uA against 7.54 uA in the network: the sense sinks' measured ratios (the
+1.6 um xma1 carries about 1.27 times its width ratio) had been measured at
+the netlist's widths and applied to the solved 4.8 um sink. The sinks are
+now measured at the design's widths, xmrf is tied to the stage 2 load's
+no-load current, and `make size` meets every budget; the network agrees
+with the extracted core within the bounds of tests/test_sizing.py at tt
+and 3.6 V.
