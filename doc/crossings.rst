@@ -12,14 +12,13 @@ crossing, with the command in the last column and the core extracted.
 The crossings are slow process with bcs passives (slow_bcs), fast with wcs
 (fast_wcs), fast and hot at 2.2 V (fast_hot_low), slow and cold at 3.6 V
 (slow_cold_high), and typical process at -40 and 105 C (typical_cold,
-typical_hot); crossings/crossings.toml defines them. The runs below were made on earlier revisions and were not rerun on this
-one: the load_step, startup and slow_ramp runs on the revision before the
-driver's exclusive halves and pull-up stop and before the stage 1 output
-was drawn short, the psrr and loop runs on the one before the driver's
-start-up hold, and the bias, testload and window runs on an earlier one
-still, which has neither the present core's layout nor its driver. The
-benches added on this revision (inner_loop, line_step) have not been run at
-the crossings.
+typical_hot); crossings/crossings.toml defines them. The loop, inner_loop,
+load_step, startup and system runs are of the amplifier with the replica
+of the design notes (on the doublet's return replica without the load's
+share), before the supply-edge driver. The psrr and slow_ramp runs are of
+earlier revisions, before the driver's exclusive halves and the short
+stage 1 output, and the bias, testload and window runs of an earlier one
+still; they were not rerun. line_step has not been run at the crossings.
 
 The table below gives each run, its worst point and its result.
 
@@ -59,75 +58,154 @@ The table below gives each run, its worst point and its result.
      - ``signoff sim crossings/crossings.toml psrr --corner slow_cold_high``
    * - loop
      - slow_bcs
-     - phase margin 49.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop
-       gain sign +1 at all 8 points
+     - phase margin 56.8 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
      - met
      - ``signoff sim crossings/crossings.toml loop --corner slow_bcs``
    * - loop
      - fast_wcs
-     - phase margin 59.2 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop
-       gain sign +1 at all 8 points
+     - phase margin 53.1 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
      - met
      - ``signoff sim crossings/crossings.toml loop --corner fast_wcs``
    * - loop
      - fast_hot_low
-     - phase margin 61.7 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop
-       gain sign +1 at all 8 points
+     - phase margin 53.5 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
      - met
      - ``signoff sim crossings/crossings.toml loop --corner fast_hot_low``
    * - loop
      - slow_cold_high
-     - phase margin 45.5 degrees (cload 2e-10 iload 0.01 vdd 3.6), DC loop
-       gain sign +1 at all 8 points
+     - phase margin 54.7 degrees (cload 2e-10 iload 0.01 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
      - met
      - ``signoff sim crossings/crossings.toml loop --corner slow_cold_high``
+   * - loop
+     - typical_cold
+     - phase margin 54.6 degrees (cload 2e-10 iload 0.01 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
+     - met
+     - ``signoff sim crossings/crossings.toml loop --corner typical_cold``
+   * - loop
+     - typical_hot
+     - phase margin 53.6 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
+     - met
+     - ``signoff sim crossings/crossings.toml loop --corner typical_hot``
+   * - inner_loop
+     - slow_bcs
+     - return ratio -8.7 dB at 1.4 kHz (cload 2e-10 iload 0.01 vdd 2.2), Cd 0.094 to 0.099 V at 10 mA
+     - met
+     - ``signoff sim crossings/crossings.toml inner_loop --corner slow_bcs``
+   * - inner_loop
+     - fast_wcs
+     - return ratio -9.9 dB at 1.1 kHz (cload 2e-10 iload 0.01 vdd 2.2), Cd 0.114 to 0.119 V at 10 mA
+     - met
+     - ``signoff sim crossings/crossings.toml inner_loop --corner fast_wcs``
+   * - inner_loop
+     - fast_hot_low
+     - return ratio -10.4 dB at 1.5 kHz (cload 2e-10 iload 0.01 vdd 2.2), Cd 0.108 to 0.113 V at 10 mA
+     - met
+     - ``signoff sim crossings/crossings.toml inner_loop --corner fast_hot_low``
+   * - inner_loop
+     - slow_cold_high
+     - return ratio -8.4 dB at 1.1 kHz (cload 2e-10 iload 0.01 vdd 2.2), Cd 0.098 to 0.102 V at 10 mA
+     - met
+     - ``signoff sim crossings/crossings.toml inner_loop --corner slow_cold_high``
+   * - inner_loop
+     - typical_cold
+     - return ratio -8.4 dB at 1.3 kHz (cload 2e-10 iload 0.01 vdd 2.2), Cd 0.093 to 0.099 V at 10 mA
+     - met
+     - ``signoff sim crossings/crossings.toml inner_loop --corner typical_cold``
+   * - inner_loop
+     - typical_hot
+     - return ratio -10.2 dB at 1.3 kHz (cload 2e-10 iload 0.01 vdd 2.2), Cd 0.114 to 0.118 V at 10 mA
+     - met
+     - ``signoff sim crossings/crossings.toml inner_loop --corner typical_hot``
    * - load_step
      - slow_bcs
-     - undershoot 131.6 mV (vdd 2.2), overshoot 116.5 mV (vdd 2.2)
+     - undershoot 125.4 mV (vdd 2.2), overshoot 137.7 mV (vdd 2.2), counter-swing at most 0.4 mV
      - met
      - ``signoff sim crossings/crossings.toml load_step --corner slow_bcs``
    * - load_step
      - fast_wcs
-     - undershoot 172.1 mV (vdd 2.2), overshoot 165.5 mV (vdd 2.2)
+     - undershoot 165.5 mV (vdd 2.2), overshoot 167.3 mV (vdd 2.2), counter-swing at most 1.9 mV
      - met
      - ``signoff sim crossings/crossings.toml load_step --corner fast_wcs``
    * - load_step
      - fast_hot_low
-     - undershoot 161.5 mV (vdd 2.2), overshoot 173.8 mV (vdd 2.2)
+     - undershoot 153.6 mV (vdd 2.2), overshoot 172.4 mV (vdd 2.2), counter-swing at most 0.6 mV
      - met
-     - ``signoff sim crossings/crossings.toml load_step --corner
-       fast_hot_low``
+     - ``signoff sim crossings/crossings.toml load_step --corner fast_hot_low``
    * - load_step
      - slow_cold_high
-     - undershoot 139.2 mV (vdd 2.2), overshoot 102.3 mV (vdd 2.2)
+     - undershoot 134.2 mV (vdd 2.2), overshoot 123.0 mV (vdd 2.2), counter-swing at most 1.5 mV
      - met
-     - ``signoff sim crossings/crossings.toml load_step --corner
-       slow_cold_high``
+     - ``signoff sim crossings/crossings.toml load_step --corner slow_cold_high``
+   * - load_step
+     - typical_cold
+     - undershoot 124.6 mV (vdd 2.2), overshoot 124.0 mV (vdd 2.2), counter-swing at most 0.9 mV
+     - met
+     - ``signoff sim crossings/crossings.toml load_step --corner typical_cold``
+   * - load_step
+     - typical_hot
+     - undershoot 166.2 mV (vdd 2.2), overshoot 173.3 mV (vdd 2.2), counter-swing at most 1.2 mV
+     - met
+     - ``signoff sim crossings/crossings.toml load_step --corner typical_hot``
    * - startup
      - slow_bcs
-     - settled 1.1957 V (cload 5e-11 vdd 3.6), peak 1.2042 V, soft-start 1.88
-       to 1.94 us
-     - softstart_tau missed (1.88 to 1.94 us); the rest met
+     - output at 20 us 1.2012 V (cload 5e-11 vdd 2.2), peak 1.2051 V, soft-start 1.88 to 1.93 us
+     - soft-start time constant missed, the rest met
      - ``signoff sim crossings/crossings.toml startup --corner slow_bcs``
    * - startup
      - fast_wcs
-     - settled 1.1838 V (cload 2e-10 vdd 3.6), peak 1.2031 V, soft-start 2.83
-       to 2.92 us
+     - output at 20 us 1.1950 V (cload 5e-11 vdd 2.2), peak 1.2035 V, soft-start 2.83 to 2.91 us
      - met
      - ``signoff sim crossings/crossings.toml startup --corner fast_wcs``
    * - startup
      - fast_hot_low
-     - settled 1.1914 V (cload 2e-10 vdd 3.6), peak 1.2351 V, soft-start 1.94
-       to 1.97 us
-     - softstart_tau missed (1.94 to 1.97 us); the rest met
+     - output at 20 us 1.2034 V (cload 2e-10 vdd 3.6), peak 1.2047 V, soft-start 1.94 to 1.97 us
+     - soft-start time constant missed, the rest met
      - ``signoff sim crossings/crossings.toml startup --corner fast_hot_low``
    * - startup
      - slow_cold_high
-     - settled 1.1853 V (cload 5e-11 vdd 2.2), peak 1.2044 V, soft-start 2.76
-       to 2.86 us
+     - output at 20 us 1.1863 V (cload 5e-11 vdd 2.2), peak 1.2036 V, soft-start 2.75 to 2.85 us
      - met
-     - ``signoff sim crossings/crossings.toml startup --corner
-       slow_cold_high``
+     - ``signoff sim crossings/crossings.toml startup --corner slow_cold_high``
+   * - startup
+     - typical_cold
+     - output at 20 us 1.1987 V (cload 2e-10 vdd 2.2), peak 1.2044 V, soft-start 2.30 to 2.36 us
+     - met
+     - ``signoff sim crossings/crossings.toml startup --corner typical_cold``
+   * - startup
+     - typical_hot
+     - output at 20 us 1.1993 V (cload 5e-11 vdd 2.2), peak 1.2030 V, soft-start 2.36 to 2.43 us
+     - met
+     - ``signoff sim crossings/crossings.toml startup --corner typical_hot``
+   * - system
+     - slow_bcs
+     - self-test passes, output 1.1626 to 1.2816 V, test load 11.27 mA
+     - met
+     - ``signoff sim crossings/crossings.toml system --corner slow_bcs``
+   * - system
+     - fast_wcs
+     - self-test passes, output 1.1538 to 1.2598 V, test load 8.96 mA
+     - met
+     - ``signoff sim crossings/crossings.toml system --corner fast_wcs``
+   * - system
+     - fast_hot_low
+     - self-test passes, output 1.1454 to 1.2750 V, test load 10.92 mA
+     - met
+     - ``signoff sim crossings/crossings.toml system --corner fast_hot_low``
+   * - system
+     - slow_cold_high
+     - self-test passes, output 1.1688 to 1.2621 V, test load 9.24 mA
+     - met
+     - ``signoff sim crossings/crossings.toml system --corner slow_cold_high``
+   * - system
+     - typical_cold
+     - self-test passes, output 1.1675 to 1.2652 V, test load 10.21 mA
+     - met
+     - ``signoff sim crossings/crossings.toml system --corner typical_cold``
+   * - system
+     - typical_hot
+     - self-test passes, output 1.1493 to 1.2748 V, test load 9.84 mA
+     - met
+     - ``signoff sim crossings/crossings.toml system --corner typical_hot``
    * - slow_ramp
      - slow_bcs
      - peak 1.2119 V (vdd 2.2), output before BIAS_OK 0.037 V (vdd 3.6)
