@@ -20,7 +20,7 @@
 * this netlist does not carry yet (python -m sizing.check lists the
 * differences); the other devices are not set by the sizing.
 
-.subckt wealdo_driver VBAT VSS VOUT IB_DRV BIAS_OK ISENSE GATE
+.subckt wealdo_driver VBAT VSS VOUT IB_DRV BIAS_OK ISENSE GATE RISE FALL
 
 * reference
 xmr0  IB_DRV IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1 uA from the bias
@@ -51,6 +51,50 @@ xmk3  stop   ISENSE VSS  VSS  sg13_hv_nmos w=80u l=1u ng=8    ; two sense diodes
 xmt3  d3     IB_DRV VBAT VBAT sg13_hv_pmos w=4u l=8u ng=1     ; 1 uA threshold, holds xmo2 off at idle
 xmd4  d3     d3     VBAT VBAT sg13_hv_pmos w=4u l=0.5u ng=1    ; output diode, short so that d3 lets go fast
 xmo2  GATE   d3     VBAT VBAT sg13_hv_pmos w=96u l=0.5u ng=12  ; x24, idles off as xmo1
+
+* rising VBAT, pull-up
+* Cs feeds a common-gate input of its own, which the VOUT inputs' Cf cannot
+* shunt. The input idles at 2 uA and is mirrored twice over against a 5 uA
+* threshold, so it crosses within a few ns of a 1 V/us edge. Each threshold
+* source is cascoded, so that its long gate does not load the diode node,
+* and the diode node idles about 0.2 V below VBAT in place of at VBAT.
+* RISE, a second diode, drives a copy in the amplifier that charges Cr.
+xcs5  x5     VBAT   cap_cmim w=40.8u l=40.8u                  ; Cs 2.5 pF, 2.5 uA at 1 V/us against 0.08 uA of ripple, x5 on the top plate
+xms5  x5     IB_DRV VBAT VBAT sg13_hv_pmos w=8u l=8u ng=1     ; 2 uA source
+xmp5  b5     vbp    x5   VBAT sg13_hv_pmos w=16u l=1u ng=2    ; common gate, as xmp1
+xmd5  b5     b5     VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1     ; input diode, 16 um2 as xmd3
+xmm5  d5     b5     VSS  VSS  sg13_hv_nmos w=16u l=2u ng=2    ; x2, turned round, twice the current to slew d5
+xmt5  m5     IB_DRV VBAT VBAT sg13_hv_pmos w=20u l=8u ng=2    ; 5 uA threshold, holds xmo5 off at idle
+xmc5  d5     IB_DRV m5   VBAT sg13_hv_pmos w=4u l=0.5u ng=1   ; cascode
+xmd7  d5     d5     VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1   ; output diode
+xmo5  GATE   d5     VBAT VBAT sg13_hv_pmos w=8u l=0.5u ng=1   ; x4, about 10 uA at 1 V/us
+xmm7  RISE   b5     VSS  VSS  sg13_hv_nmos w=16u l=2u ng=2    ; x2, as xmm5 for the copy in the amplifier
+xmt7  m7     IB_DRV VBAT VBAT sg13_hv_pmos w=20u l=8u ng=2    ; 5 uA threshold, as xmt5
+xmc7  RISE   IB_DRV m7   VBAT sg13_hv_pmos w=4u l=0.5u ng=1   ; cascode, as xmc5
+xmd9  RISE   RISE   VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1   ; diode of the copy, kept off d5 for its long wiring
+xmsw5 d5     en     VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1   ; start-up hold, as xmsw
+xmsw7 RISE   en     VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1   ; start-up hold, as xmsw
+
+* falling VBAT, pull-down
+* As the rising side, with FALL driving the copy that discharges Cr. While
+* the pull-down runs, xmx4 raises the VOUT pull-up's threshold, so ringing
+* on VOUT does not fire the pull-up against it. The pull-down has no stop,
+* so its size is a balance: at no load GATE's other currents are about
+* 1 uA, and 1 uA too little or too much moves VOUT by about 50 mV over
+* the edge. At x3 VOUT still falls below 1.08 V at slow, at x3.1 it rises
+* above 1.32 V at slow_hot from 3.6 V.
+xcs4  x4     VBAT   cap_cmim w=51.6u l=51.6u                  ; Cs 4 pF, 4 uA at 1 V/us against 0.13 uA of ripple
+xms4  x4     nref   VSS  VSS  sg13_hv_nmos w=8u l=8u ng=1     ; 2 uA sink
+xmn4  a4     vbn    x4   VSS  sg13_hv_nmos w=32u l=1u ng=4    ; common gate, four xmn1 for four times the current
+xmd6  a4     a4     VBAT VBAT sg13_hv_pmos w=8u l=2u ng=1     ; input diode, 16 um2
+xmm6  d4     a4     VBAT VBAT sg13_hv_pmos w=8u l=2u ng=1     ; 1:1, turned round
+xmt4  d4     nref   VSS  VSS  sg13_hv_nmos w=10u l=8u ng=1    ; 2.5 uA threshold, holds xmo4 off at idle
+xmd8  d4     d4     VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1   ; output diode, short wiring as xmd7
+xmo4  GATE   d4     VSS  VSS  sg13_hv_nmos w=6u l=0.5u ng=1   ; x3, about 10 uA at 1 V/us, see above
+xmx4  b2     d4     VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1   ; 1:1 of xmd8, holds the pull-up input off
+xmm8  FALL   a4     VBAT VBAT sg13_hv_pmos w=8u l=2u ng=1     ; 1:1, as xmm6 for the copy in the amplifier
+xmt8  FALL   nref   VSS  VSS  sg13_hv_nmos w=10u l=8u ng=1    ; 2.5 uA threshold, as xmt4
+xmd10 FALL   FALL   VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1   ; diode of the copy, as xmd9
 
 * exclusion
 xmx1  a1     d3     VBAT VBAT sg13_hv_pmos w=4u l=0.5u ng=1    ; 1:1 of xmd4, holds the pull-down input off

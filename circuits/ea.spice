@@ -14,7 +14,7 @@
 * which this netlist does not carry yet (python -m sizing.check lists the
 * differences); the other devices are not set by the sizing.
 
-.subckt wealdo_ea VBAT VSS VINP VFB IB_EA ISENSE GATE
+.subckt wealdo_ea VBAT VSS VINP VFB IB_EA ISENSE GATE RISE FALL
 
 * adaptive bias
 xmad  ISENSE ISENSE VSS  VSS sg13_hv_nmos w=40u l=1u ng=4     ; sense diode, 0.66 to 100 uA
@@ -67,5 +67,13 @@ xmcm  ld     ncp    VSS  VSS  sg13_hv_nmos w=4.4u l=4u ng=1   ; x1.1, 10% above 
 * credits Cr with no rejection.
 xcr1  ld     VSS    cap_cmim w=57.7u l=57.7u                  ; Cr 10 pF in 2 units, equal to Cc
 xcr2  ld     VSS    cap_cmim w=57.7u l=57.7u                  ; unit, as xcr1
+
+* Cr on supply edges
+* On a fast edge the driver's supply outputs charge or discharge Cr, so ld
+* follows VBAT and the load stays near its bias. Without them Cr's current
+* reaches GATE a few hundred ns late on a rise, and on a fall holds ld above
+* VBAT with the load off for microseconds.
+xmce  ld     RISE   VBAT VBAT sg13_hv_pmos w=6u l=0.5u ng=1   ; x3 of the driver's RISE diode, most of Cr dVBAT/dt
+xmcf  ld     FALL   VSS  VSS  sg13_hv_nmos w=6u l=0.5u ng=1   ; x3 of the driver's FALL diode, most of Cr dVBAT/dt
 
 .ends wealdo_ea
