@@ -55,22 +55,22 @@ xmo2  GATE   d3     VBAT VBAT sg13_hv_pmos w=96u l=0.5u ng=12  ; x24, idles off 
 * rising VBAT, pull-up
 * Cs feeds a common-gate input of its own, which the VOUT inputs' Cf cannot
 * shunt. The input idles at 2 uA and is mirrored twice over against a 5 uA
-* threshold, so it crosses within a few ns of a 1 V/us edge. Each threshold
-* source is cascoded, so that its long gate does not load the diode node,
-* and the diode node idles about 0.2 V below VBAT in place of at VBAT.
-* RISE, a second diode, drives a copy in the amplifier that charges Cr.
+* threshold, so it crosses within a few ns of a 1 V/us edge. The diode nodes
+* idle near VBAT, and the output turns on within 60 to 100 ns, where the x24
+* output takes hundreds. Cascoding the threshold sources let d5 idle 0.45 V
+* below VBAT at slow_hot, where the outputs leaked 0.1 uA and cost 11 dB of
+* rejection at 1 kHz. RISE, a second diode, drives a copy in the amplifier
+* that charges Cr.
 xcs5  x5     VBAT   cap_cmim w=40.8u l=40.8u                  ; Cs 2.5 pF, 2.5 uA at 1 V/us against 0.08 uA of ripple, x5 on the top plate
 xms5  x5     IB_DRV VBAT VBAT sg13_hv_pmos w=8u l=8u ng=1     ; 2 uA source
 xmp5  b5     vbp    x5   VBAT sg13_hv_pmos w=16u l=1u ng=2    ; common gate, as xmp1
 xmd5  b5     b5     VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1     ; input diode, 16 um2 as xmd3
 xmm5  d5     b5     VSS  VSS  sg13_hv_nmos w=16u l=2u ng=2    ; x2, turned round, twice the current to slew d5
-xmt5  m5     IB_DRV VBAT VBAT sg13_hv_pmos w=20u l=8u ng=2    ; 5 uA threshold, holds xmo5 off at idle
-xmc5  d5     IB_DRV m5   VBAT sg13_hv_pmos w=4u l=0.5u ng=1   ; cascode
+xmt5  d5     IB_DRV VBAT VBAT sg13_hv_pmos w=20u l=8u ng=2    ; 5 uA threshold, holds xmo5 off at idle
 xmd7  d5     d5     VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1   ; output diode
 xmo5  GATE   d5     VBAT VBAT sg13_hv_pmos w=8u l=0.5u ng=1   ; x4, about 10 uA at 1 V/us
 xmm7  RISE   b5     VSS  VSS  sg13_hv_nmos w=16u l=2u ng=2    ; x2, as xmm5 for the copy in the amplifier
-xmt7  m7     IB_DRV VBAT VBAT sg13_hv_pmos w=20u l=8u ng=2    ; 5 uA threshold, as xmt5
-xmc7  RISE   IB_DRV m7   VBAT sg13_hv_pmos w=4u l=0.5u ng=1   ; cascode, as xmc5
+xmt7  RISE   IB_DRV VBAT VBAT sg13_hv_pmos w=20u l=8u ng=2    ; 5 uA threshold, as xmt5
 xmd9  RISE   RISE   VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1   ; diode of the copy, kept off d5 for its long wiring
 xmsw5 d5     en     VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1   ; start-up hold, as xmsw
 xmsw7 RISE   en     VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1   ; start-up hold, as xmsw
