@@ -102,10 +102,9 @@ slow_hot   ss       2.2     105    wcs
 fast_cold  ff       3.6     -40    bcs
 =========  =======  ======  =====  ========
 
-The rows not met stand on the open-item list of section 9: the soft-start
-time constant at the bcs corners and the output on a 1 V supply step in
-1 us. The stretch row of rejection at 100 kHz gates
-nothing.
+The one row not met, the soft-start time constant at the bcs corners,
+stands on the open-item list of section 9. The stretch row of rejection at
+100 kHz gates nothing.
 
 5 Self-test
 ===========
@@ -282,12 +281,12 @@ while the soft-start lifts VOUT.
 ----------------
 
 A step of VBAT by 1 V in 1 us, up and back, at either end of the battery
-range takes VOUT outside 1.08 to 1.32 V: at no load the lowest output is 0.90 V and the highest 1.54 V at
-slow_hot and 2.2 V, and at 10 mA the lowest is 1.00 to 1.08 V (``signoff sim
-signoff/wealdo.toml line_step``, extracted core, 50 pF). The gate lags VBAT
-for the first few hundred nanoseconds of the rise, and the Miller
-capacitor moves about 10 pC into or out of VOUT, which the pass device at
-no load cannot shed.
+range keeps VOUT within 1.08 to 1.32 V: the lowest output is 1.132 V
+(slow_hot, 2.2 V, 10 mA) and the highest 1.286 V (slow_hot, 2.2 V, no
+load) (``signoff sim signoff/wealdo.toml line_step``, extracted core, 50
+pF). The driver's supply-edge sides move GATE and the stage 2 load's
+reference with VBAT on such an edge and stay off for 100 mV of ripple at
+100 kHz.
 
 8.3 Corner crossings
 --------------------
@@ -312,8 +311,6 @@ Item                State
 softstart_tau       1.88 us at fast_cold against 2 to 3 us; the passive corners
                     alone span the whole window; out of reach after three
                     recorded attempts (design notes)
-line_step_low,      the 1 V supply step in 1 us takes VOUT outside 1.08 to 1.32 V
-line_step_high      (section 8.2)
 sizing_netlist      the geometric program now meets its budgets, but the netlists
                     keep their simulated sizes
 kit_deck_holes      two holes in the kit's DRC deck, checked by the project's own

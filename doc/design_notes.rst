@@ -787,8 +787,8 @@ has another cause: the pass device's VSD falls by 1 V, and its output
 conductance loses current faster than the loop raises VSG by the 7.6 mV
 that the lower supply needs. These runs are ``signoff sim
 signoff/wealdo.toml line_step``, psrr, loop, load_step and quiescent at
-the corners named, on a copy of the project with the change. The rows
-line_step_low and line_step_high stand on the pending list.
+the corners named, on a copy of the project with the change. Note 43
+settles it.
 
 37 The stage 1 output's wiring
 ==============================
@@ -968,3 +968,52 @@ now measured at the design's widths, xmrf is tied to the stage 2 load's
 no-load current, and `make size` meets every budget; the network agrees
 with the extracted core within the bounds of tests/test_sizing.py at tt
 and 3.6 V.
+
+43 A supply-edge driver
+=======================
+
+The waveforms of note 36's up-step at tt and slow_hot, 2.2 V, no load, with
+0 V sources spliced into the extracted netlist to read currents, showed
+the pass device's VSG jump by 26 to 35 mV within 60 to 100 ns, taking its
+current from 68 to 114 uA for about 0.2 us, most of VOUT's rise. Cr's
+current through xm7 rose from 1.3 to 11.7 uA only over about 0.4 us, and by
+then VOUT was high and xm6 fought it. On the down-step Cr held ld above
+VBAT with xm7 off for microseconds. The driver's bias node IB_DRV also
+moves with VBAT (its VSG rises 45 mV on the up-step and falls about 60 mV
+on the down-step, from the bias block), which shifts every threshold fed
+from it during an edge.
+
+The driver now has a side for each supply edge, built like its VOUT sides.
+On a rising edge Cs (2.5 pF, from VBAT) feeds a PMOS common-gate input of
+its own, which the VOUT inputs' Cf cannot shunt, idling at 2 uA and
+mirrored twice against a 5 uA threshold into an x4 output onto GATE; on a
+falling edge Cs (4 pF) feeds an NMOS common-gate input mirrored against a
+2.5 uA threshold into an x3 output from GATE, which also holds the VOUT
+pull-up's input off. Each side drives a second diode (RISE, FALL), whose
+x3 copies in the amplifier charge and discharge Cr with VBAT. Both supply
+sides are held off by the start-up timer. Ripple of 100 mV at 100 kHz
+gives Cs about 0.1 uA, far below the thresholds.
+
+Attempts (lowest and highest VOUT at no load, line_step on the extracted
+core unless named a probe): Cs into the existing VOUT sides' diodes, 1.093
+and 1.602 V at tt, the pull-down overdriving GATE so that VOUT stayed at
+1.5 V; outputs of their own with a stop at twice the sense current, 1.090
+and 1.434 V, the stop capping the input near 1.4 uA; 3 pF from VBAT to
+GATE alone, no effect; a probe with 2 uA inputs, 2.5 uA thresholds and x4
+outputs, 1.153 and 1.287 V at slow_hot but 1.048 V at 10 mA, where the VOUT
+pull-up fired on 7 MHz ringing against the sink, which the exclusion fixed
+(1.160 V); the Cr copies (1.157 and 1.396 V, then 1.124 to 1.312 V with
+Cs 2.5 pF and x8 on the input); cascoded threshold sources, which let d5
+idle 0.45 V below VBAT at slow_hot, leaked 0.1 uA from the outputs and
+cost 11 dB of rejection at 1 kHz (46.4 dB), so they were removed. The
+pull-down has no stop, so its size is a balance: at no load GATE's other
+currents are about 1 uA, and 1 uA of error moves VOUT by about 50 mV over
+the edge; x3 left 1.070 V at slow, 2.2 V on the amplifier of note 34, x3.1
+1.361 V at slow_hot, 2.6 V. With the amplifier of note 41 (its fixed tail
+and replica) the same driver holds every point: lowest 1.1324 V (slow_hot,
+2.2 V, 10 mA) and highest 1.2863 V (slow_hot, 2.2 V, no load) (``signoff
+sim signoff/wealdo.toml line_step``, five corners, vlow 2.2 and 2.6 V). The
+supply sides cost about 19 uA of quiescent current, most of it the inputs'
+2 uA bias and the thresholds, and about 30 devices, which took the core
+from 0.150 to 0.186 mm2.
+

@@ -366,12 +366,14 @@ that now cover them are listed below.
        out of VOUT, which the pass device at its no-load current cannot
        shed.
      - Core domain browns out on a supply edge
-     - Not fixed. Supply capacitors into the driver's inputs, a sink of
-       Cx dVBAT/dt from VOUT and a feed-forward into GATE were tried and
-       not kept (design notes, on the supply step).
+     - A supply-edge side for each direction in the driver (Cs from VBAT
+       into a common-gate input of its own, an output onto GATE above a
+       threshold), with copies that move Cr with VBAT (design notes, on a
+       supply-edge driver).
      - line_step at five corners, vlow 2.2 and 2.6 V, no load and 10 mA:
-       lowest 0.899 V, highest 1.541 V (slow_hot, 2.2 V, no load). Rows
-       line_step_low and line_step_high stand on the pending list.
+       lowest 1.1324 V (slow_hot, 2.2 V, 10 mA), highest 1.2863 V
+       (slow_hot, 2.2 V, no load); rows line_step_low and line_step_high
+       met.
    * - E3
      - load_step release at tt, 3.6 V: VOUT peaked at 1.3326 V and dipped to
        1.1099 V 220 ns later, because the x24 pull-up drove GATE 232 mV past

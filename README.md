@@ -49,7 +49,11 @@ pull-up can carry at most twice the sense current, so it lets go as the
 pass device nears its no-load current and a load release ends without a
 counter-swing (design notes, on the driver's pull-up). The pull-up is held
 off for 15 to 55 us after the bias runs, so that it does not fight the loop
-during the soft-start. Until the bias runs and VBAT can hold the input pair
+during the soft-start. Two more sides take their input from VBAT through
+small cmim capacitors of their own, so that a fast supply edge moves GATE
+with VBAT and its copies in the amplifier move Cr with it; they too idle
+off below a threshold that 100 mV of ripple at 100 kHz does not reach
+(design notes, on a supply-edge driver). Until the bias runs and VBAT can hold the input pair
 in conduction (a replica of the pair in the bias block, near VBAT = 1.6 V),
 GATE is held at VBAT and the reference soft-start capacitor is held at VSS
 and cut off from VREF.
