@@ -225,7 +225,7 @@ transient.
 ---------------
 
 The drawn core (soft-start, amplifier, driver, pass array, Miller
-capacitor, divider) is 334 by 448 um (``make figures``). It passes the kit's
+capacitor, divider) is 339 by 547 um (``make figures``). It passes the kit's
 DRC and LVS in ``signoff run signoff/core.toml``.
 
 .. image:: figures/core_layout.png

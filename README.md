@@ -107,7 +107,7 @@ The pins of the top cell are given below.
 wealdo_open is the same circuit with VSENSE brought out, so that the loop
 bench breaks the loop at VSENSE with every next stage in place.
 
-The core layout below is 334 by 448 um (0.150 mm2), drawn by `make layout` and
+The core layout below is 339 by 547 um (0.186 mm2), drawn by `make layout` and
 pictured by `make figures`. The stage 1 output n1 runs in one row of tiles
 beside VSS with no spine, and the amplifier's reference beside VSS with
 GATE's spacing in every channel (design notes, on the stage 1 output's
