@@ -52,7 +52,8 @@ REPLICA_SINK = "xea.xmrc"
 CASCODE = "xpass.xmc"
 DIVIDER = ["xdiv.xrt", "xdiv.xrb"]
 
-# Wiring per net (F), from the extraction of the drawn core at this revision;
+# Wiring per net (F), from the extraction of the drawn core before the
+# driver's supply-edge sides were added (not measured again since);
 # VOUT and VFB add the top level's 200 and 20 fF
 WIRE = {"gate": 214e-15, "xea.n1": 21e-15, "VOUT": 479e-15, "VFB": 81e-15, "xea.nrep": 502e-15,
         "xea.nd": 213e-15, "xea.ld": 164e-15, "xea.nr": 86e-15, "vref_ss": 115e-15}

@@ -305,22 +305,22 @@ a diode of M6's size. Cr is credited in the rejection bounds, less the load
 mirror's error and the pole at ld, together with the ripple that the pair's
 wells couple into the soft-started reference. The inner loop's return
 ratio at xm7r's gate is held at -6.5 dB at 10 mA. The network takes the
-wiring of each core net from the extraction of the present drawing
+wiring of each core net from the extraction of the drawing before the
+driver's supply-edge sides were added, which has not been measured again
 (sizing/circuit.py), and with it the program meets every one of its
 budgets (`make size`, about 3 minutes: no missed constraint). The netlists
 do not carry the solved sizes yet: `.venv/bin/python -m sizing.check` lists
 22 core elements apart from sizes.txt (signoff/pending, sizing_netlist).
 
-At the netlist's own sizes, at tt and 3.6 V, the network gives a UGF of 530
-and 481 kHz at no load (50 and 200 pF) against 622 and 556 kHz of the
-extracted core, 3.17 and 3.16 MHz at 10 mA against 3.31 and 3.30 MHz, a
-phase margin of 73.6 and 57.6 degrees at no load against 72.6 and 54.9,
-and 70.0 and 64.6 degrees at 10 mA against 67.3 and 61.7, and a rejection
+At the netlist's own sizes, at tt and 3.6 V, the network gives a UGF of 522
+and 475 kHz at no load (50 and 200 pF) against 618 and 553 kHz of the
+extracted core, 3.08 and 3.07 MHz at 10 mA against 3.32 and 3.31 MHz, a
+phase margin of 73.7 and 57.9 degrees at no load against 72.5 and 54.8,
+and 70.4 and 65.1 degrees at 10 mA against 67.4 and 61.8, and a rejection
 at 100 kHz and 10 mA of 37.5 dB against 34.9 dB (sizes.txt, Netlist
 figures, against `signoff sim signoff/wealdo.toml loop` and psrr at tt and
-3.6 V, as tests/test_sizing.py runs them). Each is within the bounds of
-tests/test_sizing.py (20% in UGF, 5 degrees, 3 dB), the rejection by 0.4
-dB.
+3.6 V). Each is within the bounds of tests/test_sizing.py (20% in UGF, 5
+degrees, 3 dB), the rejection by 0.4 dB and the no-load UGF by 4.5%.
 
 ## 6 Model
 
