@@ -71,9 +71,7 @@ plots: build
 	signoff sim signoff/wealdo.toml startup --corner tt
 	signoff sim signoff/wealdo.toml load_step --corner tt
 	signoff sim signoff/wealdo.toml psrr --corner tt --at vdd=3.6
-	# The loop run exits non-zero while loop_crossings misses at 10 mA
-	# (signoff/pending); doc/plots.py still fails on any run it cannot read.
-	-signoff sim signoff/wealdo.toml loop --corner tt --at vdd=3.6
+	signoff sim signoff/wealdo.toml loop --corner tt --at vdd=3.6
 	$(PYTHON) doc/plots.py
 
 check:
