@@ -1017,3 +1017,12 @@ supply sides cost about 19 uA of quiescent current, most of it the inputs'
 2 uA bias and the thresholds, and about 30 devices, which took the core
 from 0.150 to 0.186 mm2.
 
+
+44 A counter-swing too small to read
+====================================
+
+`make plots` stopped on its load_step run at tt: both points gave a
+counter-swing near 1 mV, and the sign-off command, which guards against a
+figure printed in the wrong unit, reported the row as not measured. The
+bench prints the figure in mV, so the load_step bench now declares it as
+printed (as_printed in signoff/wealdo.toml), and the row reads 1.0 mV.
