@@ -214,13 +214,13 @@ the pending list with the attempts made (design notes, on the supply step).
 
 The planted faults are patches that the sign-off command applies to a copy
 of the project. Each is caught by the row or check named below, except the
-swapped adaptive-bias mirrors, which the present drawing's phase margin
-absorbs.
+swapped adaptive-bias mirrors, which now have the same width, so that the
+swap changes nothing.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/no_gate_pullup.patch | the GATE pull-up of the soft-start left out | startup_dark |
-| tests/faults/adaptive_bias_swapped.patch | the widths of the adaptive-bias mirrors xma1 and xma2 swapped | not caught: phase_margin falls only to 47.0 deg on the present drawing; a listed miss on signoff/pending |
+| tests/faults/adaptive_bias_swapped.patch | the drains of the adaptive-bias mirrors xma1 and xma2 swapped | not caught: both mirrors are 0.04 of the sense current, so no current changes; a listed miss on signoff/pending |
 | tests/faults/miller_unit_missing.patch | one of the Miller capacitor's two units left out | phase_margin (29.1 deg at slow and fast_cold, 3.6 V, 10 mA, 200 pF) |
 | tests/faults/no_substrate_tie.patch | no substrate ties in the core's NMOS rows | the kit's DRC (signoff/core.toml) |
 | tests/faults/window_one_flop.patch | the window flags read from the first synchroniser flop | sequencer_bench |
