@@ -12,7 +12,7 @@
 * At trtol=1 another sample stopped the same way at 8.9 us (tt, 2.2 V, seed
 * 15, once the stage 1 output was drawn short); 0.5 resolves it at about 5%
 * more run time and gives the same averages to 0.01 mV.
-.option trtol=0.5
+.option trtol=0.3
 
 * supplies and reference
 vbat  vsrc 0 pwl(0 0 10u {vdd})

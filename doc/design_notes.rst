@@ -1026,3 +1026,18 @@ counter-swing near 1 mV, and the sign-off command, which guards against a
 figure printed in the wrong unit, reported the row as not measured. The
 bench prints the figure in mV, so the load_step bench now declares it as
 printed (as_printed in signoff/wealdo.toml), and the row reads 1.0 mV.
+
+45 The clean-clone run after the supply-edge driver
+===================================================
+
+The clean-clone CI run of commit f8b0748 ended SIGNOFF FAIL on two items.
+Two of the 180 regulation mismatch runs (slow, 3.6 V, samples 2 and 22)
+stopped on a time step too small at 6.8 us, at the level shifters' flip of
+note 38. Rerun alone, sample 2 stops at trtol 0.5 and passes at 0.3, 0.2
+and 1, and sample 22 passes at 0.3, so the regulation bench now runs at
+trtol 0.3. The planted fault that leaves out the soft-start's GATE pull-up
+was no longer caught: VOUT before BIAS_OK reached 0.3495 V at slow_hot, 3.6
+V, 50 pF against startup_dark's 0.35 V (``signoff sim signoff/wealdo.toml
+startup`` on a patched copy). The design is not weakened to catch it; the
+fault is a listed miss on the pending list, and which of this revision's
+changes lowered that output was not traced.

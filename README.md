@@ -132,8 +132,12 @@ VOUT within 1.08 to 1.32 V (rows abort_low and abort_high of section 3).
 
 The table below gives every row of the sign-off configuration from one whole
 run of `signoff run signoff/wealdo.toml` by `.ci/run` on a clean clone of
-this revision's circuits and benches (commit 6e99653; the later commits
-change documents, curves and the plots target only), at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
+commit f8b0748, which ended SIGNOFF FAIL on two regulation mismatch samples
+that stopped on a time step too small and on a planted fault no longer
+caught (design notes, on the clean-clone run after the supply-edge driver).
+The two mismatch rows come from `signoff sim signoff/wealdo.toml regulation`
+after the fix (trtol 0.3), and the later commits change that deck's option,
+the pending list and documents only. The run is at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
 passives), fast (ff, 3.6 V, 105 C, bcs), slow_hot (ss, 2.2 V, 105 C, wcs)
 and fast_cold (ff, 3.6 V, -40 C, bcs). Each row gives the worst value over
 the corners and over the supply, load and capacitance points that it takes,
@@ -147,52 +151,52 @@ CI prints, with their reasons.
 
 | Row | Description | Limit | Worst | At (corner, point) | Range | View | Status |
 |---|---|---|---|---|---|---|---|
-| vout_low | Output voltage, lowest over 0 to 10 mA | at least 1.152 V | 1.1973 V | fast vdd=2.2 | 1.1973 to 1.1985 | extracted core | met |
-| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.2028 V | slow vdd=2.2 | 1.1983 to 1.2028 | extracted core | met |
-| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1722 V | fast vdd=3.6, 3sigma of 30 samples | 1.1722 to 1.2172 | extracted core | met |
-| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.221 V | slow vdd=2.2, 3sigma of 30 samples | 1.1757 to 1.221 | extracted core | met |
-| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 57.487 dB | slow_hot cload=2e-10 iload=0.0 vdd=2.2 | 57.487 to 67.1 | extracted core | met |
-| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 24.151 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.151 to 30.297 | extracted core | met |
-| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 24.151 dB | slow_hot cload=2e-10 iload=0.01 vdd=2.2 | 24.151 to 30.297 | extracted core | missed (stretch) |
-| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | 54.615 deg | slow cload=2e-10 iload=0.01 vdd=3.6 | 54.615 to 79.929 | extracted core | met |
-| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 179.14 mV | slow_hot vdd=2.2 | 111.78 to 179.14 | extracted core | met |
-| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 174.84 mV | slow_hot vdd=2.2 | 92.661 to 174.84 | extracted core | met |
-| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.1845 V | slow_hot cload=2e-10 vdd=3.6 | 1.1845 to 1.2052 | extracted core | met |
-| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.2362 V | fast cload=5e-11 vdd=3.6 | 1.1986 to 1.2362 | extracted core | met |
+| vout_low | Output voltage, lowest over 0 to 10 mA | at least 1.152 V | 1.193 V | slow_hot vdd=2.2 | 1.193 to 1.1983 | extracted core | met |
+| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.211 V | slow_hot vdd=3.6 | 1.2026 to 1.211 | extracted core | met |
+| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V |  V |  |  | extracted core | not measured |
+| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V |  V |  |  | extracted core | not measured |
+| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 61.223 dB | slow_hot cload=2e-10 iload=0.0 vdd=2.2 | 61.223 to 84.507 | extracted core | met |
+| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 34.016 dB | fast cload=2e-10 iload=0.01 vdd=3.6 | 34.016 to 37.107 | extracted core | met |
+| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 34.016 dB | fast cload=2e-10 iload=0.01 vdd=3.6 | 34.016 to 37.107 | extracted core | met (stretch) |
+| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | 53.481 deg | fast cload=2e-10 iload=0.0 vdd=3.6 | 53.481 to 75.698 | extracted core | met |
+| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 178.44 mV | slow_hot vdd=2.2 | 110.58 to 178.44 | extracted core | met |
+| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 177.2 mV | slow_hot vdd=2.2 | 114.82 to 177.2 | extracted core | met |
+| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.1836 V | slow cload=2e-10 vdd=2.2 | 1.1836 to 1.2057 | extracted core | met |
+| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.2097 V | fast cload=5e-11 vdd=3.6 | 1.2012 to 1.2097 | extracted core | met |
 | bias_start | Reference current at 90% of final, from ramp start | at most 15 us | 5.8667 us | slow | 3.5383 to 5.8667 | schematic | met |
 | bias_started | Reference current after start-up | at least 0.5 uA | 0.72296 uA | slow | 0.72296 to 1.5164 | schematic | met |
-| quiescent | Battery current, no load, test mode off | at most 120 uA | 84.497 uA | tt | 84.497 | extracted core | met |
+| quiescent | Battery current, no load, test mode off | at most 120 uA | 108.48 uA | tt | 108.48 | extracted core | met |
 | window_low | Under-voltage trip, falling output, 3 sigma of mismatch | at least 1.11, at most 1.17 V | 1.149 V | fast, 3sigma of 30 samples | 1.1312 to 1.149 | schematic | met |
 | window_high | Over-voltage trip, rising output, 3 sigma of mismatch | at least 1.23, at most 1.29 V | 1.2758 V | slow, 3sigma of 30 samples | 1.2538 to 1.2758 | schematic | met |
 | function_typical | Whole circuit regulates and its self-test passes, typical | at least 1 | 1 | tt | 1 | extracted core | met |
 | function | Whole circuit regulates and its self-test passes | at least 1 | 1 | tt | 1 | extracted core | met |
-| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | 0.2245 dB | fast_cold | 0.02644 to 0.2245 | model, extracted core | met |
-| sequencer_bench | Self-checking sequencer testbench, failed checks | at most 0 | 0 | tt | 0 | Icarus (logic) | met |
-| sequencer_reset | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 | Icarus (logic) | met |
-| flow_violations | Sequencer routed by the kit's OpenROAD flow, violations | at most 0 | 0 | tt | 0 | OpenROAD (logic) | met |
-| slack_setup_slow | Sequencer setup slack, slow library, 5% derate | at least 0 ns | 14.775 ns | tt | 14.775 | OpenROAD (logic) | met |
-| slack_hold_slow | Sequencer hold slack, slow library, 5% derate | at least 0 ns | 0.3607 ns | tt | 0.3607 | OpenROAD (logic) | met |
-| slack_setup_fast | Sequencer setup slack, fast library, 5% derate | at least 0 ns | 15.364 ns | tt | 15.364 | OpenROAD (logic) | met |
-| slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | 0.124 ns | tt | 0.124 | OpenROAD (logic) | met |
+| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | 2.135 dB | slow | 1.315 to 2.135 | model and extracted core | met |
+| sequencer_bench | Self-checking sequencer testbench, failed checks | at most 0 | 0 | tt | 0 | logic, Icarus | met |
+| sequencer_reset | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 | logic, Icarus | met |
+| flow_violations | Sequencer routed by the kit's OpenROAD flow, violations | at most 0 | 0 | tt | 0 | logic, routed | met |
+| slack_setup_slow | Sequencer setup slack, slow library, 5% derate | at least 0 ns | 14.79 ns | tt | 14.79 | logic, routed | met |
+| slack_hold_slow | Sequencer hold slack, slow library, 5% derate | at least 0 ns | 0.3774 ns | tt | 0.3774 | logic, routed | met |
+| slack_setup_fast | Sequencer setup slack, fast library, 5% derate | at least 0 ns | 15.369 ns | tt | 15.369 | logic, routed | met |
+| slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | 0.1296 ns | tt | 0.1296 | logic, routed | met |
 | testload_sink | Test load current at VOUT 1.2 V, 10 mA within 16% | at least 8.4, at most 11.6 mA | 11.24 mA | fast_cold | 8.9688 to 11.24 | schematic | met |
-| selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.408 mA | fast_cold | 9.0349 to 11.408 | extracted core | met |
-| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 2.4209 mV | slow_hot | 1.005 to 2.4209 | extracted core | met |
+| selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.345 mA | fast_cold | 8.8782 to 11.345 | extracted core | met |
+| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 5.436 mV | slow_hot | 3.2672 to 5.436 | extracted core | met |
 | selftest_detects | Self-test with VOUT forced above the window ends in fail | at least 1 | 1 | tt | 1 | extracted core | met |
-| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1263 V | slow_hot | 1.1263 to 1.1558 | extracted core | met |
-| abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.248 V | slow_hot | 1.2233 to 1.248 | extracted core | met |
-| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.23136 V | slow cload=5e-11 vdd=3.6 | 0.1082 to 0.23136 | extracted core | met |
+| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1477 V | fast | 1.1477 to 1.1674 | extracted core | met |
+| abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.2477 V | fast | 1.2252 to 1.2477 | extracted core | met |
+| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.22596 V | slow cload=5e-11 vdd=3.6 | 0.10765 to 0.22596 | extracted core | met |
 | loop_gain_positive | Sign of the DC loop gain, no load and 10 mA, 50 and 200 pF | at least 1 | 1 | tt cload=5e-11 iload=0.0 vdd=2.2 | 1 | extracted core | met |
-| loop_crossings | -180 degree crossings of the loop gain below the UGF, no load and 10 mA, 50 and 200 pF | at most 0 | 1 | tt cload=5e-11 iload=0.01 vdd=2.2 | 0 to 1 | extracted core | missed, pending |
-| inner_return_ratio | Peak return ratio at the gate of the doublet's return replica, VFB and the reference AC-grounded, 10 mA, 200 pF, extracted core | at most -6 dB | -0.8911 dB | fast cload=2e-10 iload=0.01 vdd=2.2 | -1.141 to -0.8911 | extracted core | missed, pending |
-| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.8776 us | fast_cold cload=2e-10 vdd=3.6 | 1.8776 to 2.9326 | extracted core | missed, out of reach, pending |
+| loop_crossings | -180 degree crossings of the loop gain below the UGF, no load and 10 mA, 50 and 200 pF | at most 0 | 0 | tt cload=5e-11 iload=0.0 vdd=2.2 | 0 | extracted core | met |
+| inner_return_ratio | Peak return ratio at the gate of the doublet's return replica, VFB and the reference AC-grounded, 10 mA, 200 pF, extracted core | at most -6 dB | -8.407 dB | slow cload=2e-10 iload=0.01 vdd=2.2 | -10.79 to -8.407 | extracted core | met |
+| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.8831 us | fast_cold cload=2e-10 vdd=3.6 | 1.8831 to 2.9381 | extracted core | missed |
 | testload_rise | Test load current edge, 10 to 90%, turning on | at least 2 us | 2.5762 us | fast_cold | 2.5762 to 4.5013 | schematic | met |
 | testload_fall | Test load current edge, 90 to 10%, turning off | at least 2 us | 2.6317 us | fast_cold | 2.6317 to 4.3035 | schematic | met |
-| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.11537 V | fast vdd=3.6 | 0.012199 to 0.11537 | extracted core | met |
-| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.2127 V | slow_hot vdd=3.6 | 1.2099 to 1.2127 | extracted core | met |
-| release_counter_swing | Output below its settled level after the 10 to 0 mA edge's peak, 50 pF | at most 36 mV | 8.565 mV | fast vdd=3.6 | 0.535 to 8.565 | extracted core | met |
-| line_step_low | Output, lowest, VBAT stepped by 1 V in 1 us up and back, 50 pF | at least 1.08 V | 0.89867 V | slow_hot iload=0.0 vlow=2.2 | 0.89867 to 1.0812 | extracted core | missed, pending |
-| line_step_high | Output, highest, VBAT stepped by 1 V in 1 us up and back, 50 pF | at most 1.32 V | 1.5413 V | slow_hot iload=0.0 vlow=2.2 | 1.2404 to 1.5413 | extracted core | missed, pending |
-| idle_ripple | Output peak-to-peak at no load, 50 to 80 us after power-up, every mismatch sample | at most 10 mV | 0.2176 mV | slow vdd=3.6 sample 13 | 0.0065629 to 0.2176 | extracted core | met |
+| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.036744 V | slow vdd=3.6 | 0.011934 to 0.036744 | extracted core | met |
+| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.2044 V | fast vdd=3.6 | 1.2024 to 1.2044 | extracted core | met |
+| release_counter_swing | Output below its settled level after the 10 to 0 mA edge's peak, 50 pF | at most 36 mV | 2.026 mV | slow_hot vdd=2.2 | 0.36 to 2.026 | extracted core | met |
+| line_step_low | Output, lowest, VBAT stepped by 1 V in 1 us up and back, 50 pF | at least 1.08 V | 1.1324 V | slow_hot iload=0.01 vlow=2.2 | 1.1324 to 1.1743 | extracted core | met |
+| line_step_high | Output, highest, VBAT stepped by 1 V in 1 us up and back, 50 pF | at most 1.32 V | 1.2863 V | slow_hot iload=0.0 vlow=2.2 | 1.2256 to 1.2863 | extracted core | met |
+| idle_ripple | Output peak-to-peak at no load, 50 to 80 us after power-up, every mismatch sample | at most 10 mV | 4.2201 mV | slow vdd=3.6 sample 6 | 0.050428 to 4.2201 | extracted core | met |
 
 The model's row compares its rejection at 100 kHz and 10 mA with the psrr
 deck's on the extracted core at each corner's own supply, the worse of 50 and
@@ -201,27 +205,28 @@ no corner bears on, so the table files them under tt.
 
 The loop, psrr and inner_loop benches take every point from an operating
 point seeded by DC sweeps of the reference and the load (section 4). In the
-run above the phase margin is 66.8 to 79.9 degrees at no load and at least
-54.6 degrees at 10 mA, where the UGF is 1.86 to 5.19 MHz, and the DC loop
-gain is positive at all 40 points. 16 of the 40 points, all at 10 mA, have a
-phase of -180 degrees below the UGF between 1.8 and 6.3 kHz, through the
-inner loop of section 1. The rejection at 100 kHz and 10 mA is 24.2 to 30.3
-dB, so the stretch row misses at 6 of 20 points. The release's counter-swing
-below the settled output is at most 8.6 mV, and the 1 V supply step takes
-VOUT outside 1.08 to 1.32 V at every corner (0.90 to 1.08 V lowest and 1.24
-to 1.54 V highest, worst at slow_hot and 2.2 V, no load), which stands on
-the pending list with the attempts made (design notes, on the supply step).
+run above the phase margin is 53.5 to 75.7 degrees at no load and 54.6 to
+74.1 degrees at 10 mA, the DC loop gain is positive at all 40 points, and
+no point crosses -180 degrees below its UGF; the inner loop's return ratio
+is -8.4 to -10.8 dB. The rejection at 100 kHz and 10 mA is 34.0 to 37.1 dB,
+so the stretch row is met. The release's counter-swing below the settled
+output is at most 2.0 mV, and the 1 V supply step keeps VOUT within 1.132
+to 1.286 V. The output's peak-to-peak at no load is at most 4.2 mV against
+10 mV (slow, 3.6 V, mismatch sample 6), up from 0.22 mV before the supply-
+edge driver and the amplifier's fixed tail; its cause was not traced. The
+quiescent current is 108.5 uA against 120 uA at tt.
 
 The planted faults are patches that the sign-off command applies to a copy
 of the project. Each is caught by the row or check named below, except the
 swapped adaptive-bias mirrors, which now have the same width, so that the
-swap changes nothing.
+swap changes nothing, and the missing GATE pull-up, which startup_dark
+misses by 0.5 mV.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/no_gate_pullup.patch | the GATE pull-up of the soft-start left out | startup_dark |
+| tests/faults/no_gate_pullup.patch | the GATE pull-up of the soft-start left out | not caught: VOUT before BIAS_OK reaches 0.3495 V against startup_dark's 0.35 V; a listed miss on signoff/pending |
 | tests/faults/adaptive_bias_swapped.patch | the drains of the adaptive-bias mirrors xma1 and xma2 swapped | not caught: both mirrors are 0.04 of the sense current, so no current changes; a listed miss on signoff/pending |
-| tests/faults/miller_unit_missing.patch | one of the Miller capacitor's two units left out | phase_margin (29.1 deg at slow and fast_cold, 3.6 V, 10 mA, 200 pF) |
+| tests/faults/miller_unit_missing.patch | one of the Miller capacitor's two units left out | phase_margin (clean-clone run of f8b0748) |
 | tests/faults/no_substrate_tie.patch | no substrate ties in the core's NMOS rows | the kit's DRC (signoff/core.toml) |
 | tests/faults/window_one_flop.patch | the window flags read from the first synchroniser flop | sequencer_bench |
 
