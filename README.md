@@ -153,8 +153,8 @@ CI prints, with their reasons.
 |---|---|---|---|---|---|---|---|
 | vout_low | Output voltage, lowest over 0 to 10 mA | at least 1.152 V | 1.193 V | slow_hot vdd=2.2 | 1.193 to 1.1983 | extracted core | met |
 | vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.211 V | slow_hot vdd=3.6 | 1.2026 to 1.211 | extracted core | met |
-| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V |  V |  |  | extracted core | not measured |
-| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V |  V |  |  | extracted core | not measured |
+| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1688 V | slow vdd=3.6, 3sigma of 30 samples | 1.1688 to 1.219 | extracted core | met (regulation bench after the fix) |
+| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.2289 V | slow vdd=3.6, 3sigma of 30 samples | 1.1777 to 1.2289 | extracted core | met (regulation bench after the fix) |
 | rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 61.223 dB | slow_hot cload=2e-10 iload=0.0 vdd=2.2 | 61.223 to 84.507 | extracted core | met |
 | rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 34.016 dB | fast cload=2e-10 iload=0.01 vdd=3.6 | 34.016 to 37.107 | extracted core | met |
 | rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 34.016 dB | fast cload=2e-10 iload=0.01 vdd=3.6 | 34.016 to 37.107 | extracted core | met (stretch) |
