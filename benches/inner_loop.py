@@ -5,8 +5,8 @@
 
 A signoff command bench. In a copy of $SIGNOFF_NETLIST the gates of the
 doublet's return replica (the sg13_hv_pmos devices whose drain is the replica
-net nrep, apart from its fixed source on IB_DRV) move to a break node, VFB and the soft-started reference get 1 kF
-to VSS, and the return ratio is taken at the break by Middlebrook's two
+net nrep, apart from its fixed source on IB_DRV) move to a break node, VFB
+and the soft-started reference get 1 kF to VSS, and the return ratio is taken at the break by Middlebrook's two
 injections from the seeded operating point of benches/seeded_op.py. The
 voltage that Cd holds (n1 less nrep) is printed at that point and, after the
 sweeps, at no load. Any missing net or device, an operating point off

@@ -81,8 +81,9 @@ xmsw7 RISE   en     VBAT VBAT sg13_hv_pmos w=2u l=0.5u ng=1   ; start-up hold, a
 * on VOUT does not fire the pull-up against it. The pull-down has no stop,
 * so its size is a balance: at no load GATE's other currents are about
 * 1 uA, and 1 uA too little or too much moves VOUT by about 50 mV over
-* the edge. At x3 VOUT still falls below 1.08 V at slow, at x3.1 it rises
-* above 1.32 V at slow_hot from 3.6 V.
+* the edge. x3 holds VOUT within 1.13 to 1.29 V at every corner; x3.1 took
+* it above 1.32 V at slow_hot from 3.6 V with the amplifier before its fixed
+* tail.
 xcs4  x4     VBAT   cap_cmim w=51.6u l=51.6u                  ; Cs 4 pF, 4 uA at 1 V/us against 0.13 uA of ripple
 xms4  x4     nref   VSS  VSS  sg13_hv_nmos w=8u l=8u ng=1     ; 2 uA sink
 xmn4  a4     vbn    x4   VSS  sg13_hv_nmos w=32u l=1u ng=4    ; common gate, four xmn1 for four times the current

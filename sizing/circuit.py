@@ -141,9 +141,11 @@ class Circuit:
         ratio = lambda copy, base: (copy[0] / copy[1]) / (base[0] / base[1])
         # The sense and copy sinks are measured at the design's own widths,
         # because a narrow sink carries well above its width ratio.
-        design = {"xea.xma1": (values["a1"] * diode[0] / diode[1], 1.0, 1),
-                  "xea.xma2": (values["a2"] * diode[0] / diode[1], 1.0, 1),
-                  "xea.xmcm": (values["r"] * copy_diode[0] / copy_diode[1] * 4.0, 4.0, 1)}
+        at_length = lambda path, width_ratio: (width_ratio * um(self.element(path), "l"),
+                                               um(self.element(path), "l"), 1)
+        design = {"xea.xma1": at_length("xea.xma1", values["a1"] * diode[0] / diode[1]),
+                  "xea.xma2": at_length("xea.xma2", values["a2"] * diode[0] / diode[1]),
+                  "xea.xmcm": at_length("xea.xmcm", values["r"] * copy_diode[0] / copy_diode[1])}
         out = {}
         for load in ("idle", "full"):
             def measured(device, base, copy, current, drain, name):
