@@ -1,7 +1,8 @@
 * startup.sp    Battery ramp, 0 to vdd in 10 us
 * ----------------------------------------------------------------------------
 * VREF is a settled DC source before the ramp starts, so the soft-start
-* capacitor must be held by the core itself.
+* capacitor must be held by the core itself. The load is a resistor that
+* draws iload at 1.20 V, so it never drives the unpowered rail below VSS.
 
 .include circuits/wealdo.spice
 
@@ -11,7 +12,7 @@ rbat  vsrc vbat 0.5
 vref  vrsrc 0 0.6
 rref  vrsrc vref 10k
 
-* regulator, test mode off, no load
+* regulator, test mode off
 xdut  vbat 0 vref vout test ten len wen uv ov wealdo
 rten  ten 0 1k
 rlen  len 0 1k
@@ -22,6 +23,10 @@ ctest test 0 20p
 .param cload = 200e-12
 .param cside = {sqrt(cload/1.5e-3)}
 xcl   vout 0 cap_cmim w={cside} l={cside}
+
+.param iload = 0
+.param rload = {iload > 0 ? 1.2/iload : 1e12}
+rload vout 0 {rload}
 
 .control
 save v(vout) v(vbat) v(xdut.xreg.xcore.gate) v(xdut.xreg.bias_ok) v(xdut.xreg.xcore.vref_ss)
