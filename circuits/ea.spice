@@ -37,16 +37,13 @@ xm4   n1     mir    VSS  VSS  sg13_hv_nmos w=4u l=2u ng=1     ; matched to xm3
 * to be slewed to 0.6 V by stage 1. The replica meets n1 at no load and
 * follows a small share of the load, so Cd holds near 0 V at no load and
 * about 0.1 V at 10 mA.
-xrd1  n1     rd1    VSS  rppd w=0.5u l=72u                    ; Rd 150 kohm in 4 units, zero near 21 kHz, n1 pole above 30 MHz
+xrd1  n1     rd1    VSS  rppd w=0.5u l=72u                    ; Rd 150 kohm in 4 units, zero near 42 kHz, n1 pole above 30 MHz
 xrd2  rd1    rd2    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
 xrd3  rd2    rd3    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
 xrd4  rd3    nd     VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
-xcd1  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; Cd 50 pF in 6 units under the kit's largest MIM
+xcd1  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; Cd 25 pF in 3 units under the kit's largest MIM
 xcd2  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 xcd3  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
-xcd4  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
-xcd5  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
-xcd6  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 
 * doublet return, a replica of the stage 2 gate level
 * The replica carries xm7's no-load current from the fixed reference and
@@ -54,7 +51,7 @@ xcd6  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 * returned n1's load-driven level through Cd at almost unity gain, an inner
 * loop that put a -180 degree crossing into the main loop at 10 mA; now the
 * return ratio at xm7r's gate stays below -8 dB, at the cost of Cd's share
-* of the load swing, which settles over about 10 us after a load change.
+* of the load swing, which settles with Rd Cd, about 5 us, after a load change.
 xmrf  nrep   IB_DRV VBAT VBAT sg13_hv_pmos w=8.8u l=8u ng=1   ; 2.2 uA fixed, xm7's no-load current
 xmrc  nr     ISENSE VSS  VSS  sg13_hv_nmos w=0.6u l=1u ng=1   ; 0.015 x sense
 xmrd  nr     nr     VBAT VBAT sg13_hv_pmos w=8u l=1u ng=1     ; replica reference, as xm7d

@@ -12,10 +12,12 @@ crossing, with the command in the last column and the core extracted.
 The crossings are slow process with bcs passives (slow_bcs), fast with wcs
 (fast_wcs), fast and hot at 2.2 V (fast_hot_low), slow and cold at 3.6 V
 (slow_cold_high), and typical process at -40 and 105 C (typical_cold,
-typical_hot); crossings/crossings.toml defines them. The loop, inner_loop,
-load_step, startup and system runs are of the amplifier with the replica
-of the design notes (on the doublet's return replica without the load's
-share), before the supply-edge driver. The psrr and slow_ramp runs are of
+typical_hot); crossings/crossings.toml defines them. The loop and startup
+runs are of this revision, with Cd at 25 pF (design notes, on start-up
+under load), startup at no load and 10 mA. The inner_loop, load_step and
+system runs are of the amplifier with the replica of the design notes (on
+the doublet's return replica without the load's share), before the
+supply-edge driver and the smaller Cd. The psrr and slow_ramp runs are of
 earlier revisions, before the driver's exclusive halves and the short
 stage 1 output, and the bias, testload and window runs of an earlier one
 still; they were not rerun. line_step has not been run at the crossings.
@@ -58,17 +60,17 @@ The table below gives each run, its worst point and its result.
      - ``signoff sim crossings/crossings.toml psrr --corner slow_cold_high``
    * - loop
      - slow_bcs
-     - phase margin 56.8 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
+     - phase margin 55.2 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
      - met
      - ``signoff sim crossings/crossings.toml loop --corner slow_bcs``
    * - loop
      - fast_wcs
-     - phase margin 53.1 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
+     - phase margin 51.3 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
      - met
      - ``signoff sim crossings/crossings.toml loop --corner fast_wcs``
    * - loop
      - fast_hot_low
-     - phase margin 53.5 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
+     - phase margin 51.6 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
      - met
      - ``signoff sim crossings/crossings.toml loop --corner fast_hot_low``
    * - loop
@@ -78,12 +80,12 @@ The table below gives each run, its worst point and its result.
      - ``signoff sim crossings/crossings.toml loop --corner slow_cold_high``
    * - loop
      - typical_cold
-     - phase margin 54.6 degrees (cload 2e-10 iload 0.01 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
+     - phase margin 54.6 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
      - met
      - ``signoff sim crossings/crossings.toml loop --corner typical_cold``
    * - loop
      - typical_hot
-     - phase margin 53.6 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
+     - phase margin 51.6 degrees (cload 2e-10 iload 0.0 vdd 3.6), no -180 degree crossing below the UGF, DC loop gain sign +1 at all 8 points
      - met
      - ``signoff sim crossings/crossings.toml loop --corner typical_hot``
    * - inner_loop
@@ -148,32 +150,32 @@ The table below gives each run, its worst point and its result.
      - ``signoff sim crossings/crossings.toml load_step --corner typical_hot``
    * - startup
      - slow_bcs
-     - output at 20 us 1.2012 V (cload 5e-11 vdd 2.2), peak 1.2051 V, soft-start 1.88 to 1.93 us
+     - lowest output at 20 us 1.1951 V (cload 5e-11 iload 0.01 vdd 2.2), peak 1.2041 V, soft-start 1.88 to 1.94 us
      - soft-start time constant missed, the rest met
      - ``signoff sim crossings/crossings.toml startup --corner slow_bcs``
    * - startup
      - fast_wcs
-     - output at 20 us 1.1950 V (cload 5e-11 vdd 2.2), peak 1.2035 V, soft-start 2.83 to 2.91 us
+     - lowest output at 20 us 1.1810 V (cload 5e-11 iload 0.01 vdd 2.2), peak 1.2052 V, soft-start 2.82 to 2.91 us
      - met
      - ``signoff sim crossings/crossings.toml startup --corner fast_wcs``
    * - startup
      - fast_hot_low
-     - output at 20 us 1.2034 V (cload 2e-10 vdd 3.6), peak 1.2047 V, soft-start 1.94 to 1.97 us
+     - lowest output at 20 us 1.1954 V (cload 5e-11 iload 0.01 vdd 2.2), peak 1.2061 V, soft-start 1.93 to 1.97 us
      - soft-start time constant missed, the rest met
      - ``signoff sim crossings/crossings.toml startup --corner fast_hot_low``
    * - startup
      - slow_cold_high
-     - output at 20 us 1.1863 V (cload 5e-11 vdd 2.2), peak 1.2036 V, soft-start 2.75 to 2.85 us
+     - lowest output at 20 us 1.1768 V (cload 5e-11 iload 0.01 vdd 2.2), peak 1.2007 V, soft-start 2.75 to 2.86 us
      - met
      - ``signoff sim crossings/crossings.toml startup --corner slow_cold_high``
    * - startup
      - typical_cold
-     - output at 20 us 1.1987 V (cload 2e-10 vdd 2.2), peak 1.2044 V, soft-start 2.30 to 2.36 us
+     - lowest output at 20 us 1.1903 V (cload 5e-11 iload 0.01 vdd 2.2), peak 1.2038 V, soft-start 2.30 to 2.37 us
      - met
      - ``signoff sim crossings/crossings.toml startup --corner typical_cold``
    * - startup
      - typical_hot
-     - output at 20 us 1.1993 V (cload 5e-11 vdd 2.2), peak 1.2030 V, soft-start 2.36 to 2.43 us
+     - lowest output at 20 us 1.1888 V (cload 5e-11 iload 0.01 vdd 2.2), peak 1.2054 V, soft-start 2.36 to 2.43 us
      - met
      - ``signoff sim crossings/crossings.toml startup --corner typical_hot``
    * - system

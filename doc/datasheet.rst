@@ -130,8 +130,8 @@ through two-flop synchronisers. The load phase is 20 us because the test
 load's current edge takes 2.6 to 4.5 us, and TEST, behind 200 kohm and the
 tester's 20 pF, must settle before the sample. The release phase is 20 us
 because the regulator settles the doublet's load share slowly after the
-test load's release. At slow_hot VOUT peaks at 1.277 V 8.9 us after load_en
-falls, is back under 1.26 V after 11 us and at 1.223 V at the sample (the
+test load's release. At slow_hot VOUT peaks at 1.267 V 8.4 us after load_en
+falls, is back under 1.26 V after 9.6 us and at 1.205 V at the sample (the
 system bench's deck at slow_hot, VOUT saved).
 Dropping test_en returns
 every output low at once; the test load's gate RC still ramps the 10 mA off,
@@ -171,8 +171,9 @@ routed block is shown below (``make sequencer-figure``).
 6.1 Start-up
 ------------
 
-The start-up on a 10 us supply ramp is shown below (extracted core, ``make
-plots``, which runs ``signoff sim signoff/wealdo.toml startup --corner tt``).
+The start-up on a 10 us supply ramp, at no load and with 10 mA drawn by 120
+ohm, is shown below (extracted core, 200 pF, ``make plots``, which runs
+``signoff sim signoff/wealdo.toml startup --corner tt``).
 
 .. image:: figures/startup.png
 
@@ -225,7 +226,7 @@ transient.
 ---------------
 
 The drawn core (soft-start, amplifier, driver, pass array, Miller
-capacitor, divider) is 339 by 547 um (``make figures``). It passes the kit's
+capacitor, divider) is 339 by 462 um (``make figures``). It passes the kit's
 DRC and LVS in ``signoff run signoff/core.toml``.
 
 .. image:: figures/core_layout.png
@@ -273,7 +274,12 @@ DC loop gain, within 5 dB.
 Until the bias runs, the gate is held at VBAT and the soft-start capacitor
 at VSS, so VOUT stays below 0.35 V before BIAS_OK on a 10 us ramp and on a 1
 ms ramp (rows startup_dark and ramp_dark), and the output peak stays below
-1.32 V on both (rows startup_peak and ramp_peak). The driver's pull-up is
+1.32 V on both (rows startup_peak and ramp_peak). 20 us after the start of
+a 10 us ramp to 2.2 or 3.6 V, VOUT is 1.1856 to 1.2016 V at no load and
+1.1748 to 1.1986 V at 10 mA (slow_hot, 2.2 V, the lowest), and it peaks
+at 1.2061 V at no load and 1.2009 V at 10 mA (rows startup_settled and
+startup_peak, ``signoff run signoff/wealdo.toml``, extracted core, 50 and
+200 pF). The driver's pull-up is
 held off for 15 to 55 us after BIAS_OK, so that it does not fight the loop
 while the soft-start lifts VOUT.
 

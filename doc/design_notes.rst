@@ -1041,3 +1041,66 @@ V, 50 pF against startup_dark's 0.35 V (``signoff sim signoff/wealdo.toml
 startup`` on a patched copy). The design is not weakened to catch it; the
 fault is a listed miss on the pending list, and which of this revision's
 changes lowered that output was not traced.
+
+46 Start-up under load
+======================
+
+The start-up rows were run at no load only. With 10 mA drawn as 120 ohm
+from VOUT, VOUT 20 us after the 10 us ramp to 2.2 V was 1.1601 V at
+slow_hot against 1.164 V (no load 1.1873 V; ``signoff sim
+signoff/wealdo.toml startup --corner slow_hot``, extracted core, 50 and
+200 pF alike). The startup deck rerun with n1, nd, nrep and VFB saved
+showed two lags. BIAS_OK lets the soft-start go for good at 7.45 us
+(VBAT 1.64 V), and the soft-start RC of 2.94 us leaves VREF_SS at 0.5916 V
+at 20 us, 17 mV at VOUT; that is the whole lag at no load. At 10 mA n1
+rises to its load level at about 9 us, while Cd, returned to nrep, must
+take up its share of that level, 0.12 V at 10 mA, through Rd. Rd carried
+0.1 V at 9 us and still 35 mV at 20 us, which stage 1 drives only with VFB
+11.5 mV below VREF_SS; the voltage on Rd fell with a time constant of
+about 10 us, Rd Cd with slow_hot's passives.
+
+Cd was cut from 50 to 25 pF, three units in place of six, with Rd kept,
+so that the doublet's zero moves from 21 to 42 kHz and the stage 1 gain
+above it stays gm1 Rd. Attempts at slow_hot, 2.2 V, 10 mA (extracted
+core): four units (33 pF), 1.1694 V; three units, 1.1748 V, Rd's voltage
+at 20 us 11 mV and VFB 4.2 mV below VREF_SS, with a time constant of about 5
+us. The phase margin's worst point stayed at fast, 3.6 V, no load, 200 pF:
+53.5 degrees with six units, 52.5 with four, 51.6 with three (``signoff
+sim signoff/wealdo.toml loop``, five corners). The soft-start's lag is
+left as it is, because its time constant already spans the soft-start
+row's window (signoff/pending, softstart_tau). The whole sign-off
+configuration run on this circuit (``signoff run signoff/wealdo.toml``,
+five corners) meets every row that it met before: startup_settled is at
+least 1.1748 V, and the faster doublet also settles the regulation bench's
+no-load reading after the load's release (vout_low 1.1979 V against
+1.193 V, vout_high 1.2008 V against 1.211 V) and lowers the self-test's
+highest output from 1.277 to 1.267 V (slow_hot).
+
+The sizing had no start-up budget at 10 mA. It now holds the output short
+of 1.20 V at the sample, Cd's load voltage over beta gm1 Rd times exp(-T
+/ Rd Cd) with T from BIAS_OK's release, plus the soft-start's lag, to 24
+mV at 10 mA. At the netlist's sizes it gives 34.1 mV at slow_hot with six
+units (transistors 39.9 mV) and 20.3 mV with three (transistors 25.2 mV),
+so it reads 5 to 6 mV optimistic. The first solve missed the budget by
+10.6%, because the bound doublet zero <= 0.1 UGF held Rd Cd up; the zero's
+lag is in the phase-margin bounds, and on the transistors the zero at 0.12
+of the lowest no-load UGF (0.36 MHz) in place of 0.06 cost 1.9 degrees at
+the worst point, so that bound is now 0.15 x UGF, and `make size`
+meets every budget (Rd 97 kohm, Cd at its 50 pF ceiling, 22.9 mV at
+slow_hot).
+
+47 The sizing's solved runs and the committed sizes table
+=========================================================
+
+`make size` on the unchanged sources of commit ad964b8 wrote another
+sizes table than the committed one (M1 and M2 1.92 against 2.93 um long,
+M7 3.235/0.5 against 14.37/1.35 um, Cf 3.4 against 6.5 pF), twice alike,
+with numpy 2.4.6 and scipy 1.17.1; the versions that wrote the committed
+table were not recorded. CI fails when `make size` changes the table, so
+requirements.txt now pins numpy and scipy. Once the netlist had three Cd
+units, tests/test_sizing.py's solved runs read 63.6 degrees of phase
+margin at tt, 3.6 V, no load, 200 pF against the network's 69.8: the
+solved netlist wrote the solved unit size into each of the netlist's
+units, three of them, where the sizes table has six. sizing/solved.py now
+writes every solved Cd unit, as it does Rd's, and the run reads 68.6
+degrees.

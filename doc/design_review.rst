@@ -355,10 +355,10 @@ that now cover them are listed below.
        share to settle (design notes, on the doublet's return replica
        without the load's share).
      - loop at five corners: no -180 degree crossing below the UGF at any
-       of the 40 points, phase margin at least 53.5 degrees (fast, 3.6 V,
-       no load, 200 pF); inner_loop at 10 mA, 200 pF: -8.4 to -10.8 dB (row
+       of the 40 points, phase margin at least 51.6 degrees (fast, 3.6 V,
+       no load, 200 pF); inner_loop at 10 mA, 200 pF: -9.2 to -12.0 dB (row
        inner_return_ratio, at most -6 dB); system passes at every corner,
-       its highest output 1.277 V (slow_hot).
+       its highest output 1.267 V (slow_hot).
    * - E2
      - A supply step of 1.4 V in 1 us took VOUT to 1.498 V and 0.716 V at
        no load. GATE lags VBAT for the first 0.2 to 0.3 us while the stage 2
@@ -410,7 +410,13 @@ that now cover them are listed below.
      - n1 drawn in one row of tiles with no spine, its track beside VSS
        with GATE's spacing (design notes, on the stage 1 output's wiring).
      - loop at five corners: phase margin at least 54.6 degrees (slow,
-       3.6 V, 10 mA, 200 pF) on that drawing, 53.5 degrees (fast, 3.6 V, no
-       load, 200 pF) after E1's fixed stage 1 tail, met at all 40 points;
+       3.6 V, 10 mA, 200 pF) on that drawing, 51.6 degrees (fast, 3.6 V, no
+       load, 200 pF) with E1's fixed tail and E7's Cd, met at all 40 points;
        n1 extracts to 24 fF;
        ``signoff run signoff/core.toml`` passes.
+   * - E7
+     - startup at 10 mA: 1.1601 V at slow_hot, 2.2 V; Cd took up its load
+       share through Rd too slowly.
+     - Row missed
+     - Cd 25 pF (design notes, on start-up under load).
+     - startup, five corners, both loads: at least 1.1748 V.

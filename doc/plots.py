@@ -82,9 +82,13 @@ def save(fig, name):
 def startup():
     fig, axis = figure("Start-up, 10 us ramp, 200 pF, tt 27 C", "time (us)", "VOUT (V)")
     for vdd in ("2.2", "3.6"):
-        data = rerun(run_folder("startup", f"tt_cload_2e-10_vdd_{vdd}"), "tran 10n 40u", "v(vout)")
-        axis.plot(data["time"] * 1e6, data["v(vout)"], label=f"VBAT {vdd} V")
+        for iload, load in (("0.0", "no load"), ("0.01", "10 mA")):
+            data = rerun(run_folder("startup", f"tt_cload_2e-10_iload_{iload}_vdd_{vdd}"), "tran 10n 40u",
+                         "v(vout)")
+            axis.plot(data["time"] * 1e6, data["v(vout)"], label=f"VBAT {vdd} V, {load}")
     axis.axhline(1.32, color="grey", linestyle=":")
+    axis.axhline(1.164, color="grey", linestyle=":")
+    axis.axvline(20, color="grey", linestyle=":")
     axis.legend(fontsize=8)
     save(fig, "startup.png")
 

@@ -276,5 +276,6 @@ class Circuit:
                    tail_ref_w=rw, tail_ref_l=rl, copy_w=cw, copy_l=cl,
                    tail_ref_c=2 * pmos("cdb", tail_reference, rw, rl, 1.0),
                    copy_c=pmos("cdb", tail_reference, rw, rl, 1.0) + nmos("cdb", tail_reference, cw, cl, 1.0),
-                   doublet_voltage=levels["doublet_voltage"])
+                   doublet_voltage=levels["doublet_voltage"],
+                   doublet_voltage_full=levels["doublet_voltage_full"])
         return out

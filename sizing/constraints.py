@@ -39,7 +39,12 @@ POLE_RATIO = 10.0
 # over C(n1) would need to exceed 100 times the UGF spread, about 2500), so
 # it is held at 3 x UGF and the phase-margin rows carry its lag.
 N1_POLE_RATIO = 3.0
-ZERO_RATIO = 0.1
+# The doublet zero's lag is in the phase-margin rows. Its bound was 0.1 x
+# UGF; Rd Cd must now also fall fast enough for the start-up row at 10 mA,
+# and on the transistors the zero at 0.12 of the lowest no-load UGF (Cd 25
+# pF) costs 1.9 degrees of margin against 0.06 (design notes, on start-up
+# under load).
+ZERO_RATIO = 0.15
 PHASE_TARGET = 55.0
 GAIN_RATIO = 100.0
 REJECTION_1K = 10 ** (-41 / 20)
@@ -48,6 +53,18 @@ QUIESCENT_MAX = 120e-6
 SATURATION_MARGIN = 0.15
 GATE_LOW = 0.3
 START_CHARGE_MAX = 20e-3
+# Start-up under load. BIAS_OK lets the soft-start go when VBAT reaches
+# RELEASE_VBAT on the 10 us ramp (1.64 V at slow_hot, 2.2 V, in the startup
+# bench), and the row reads the output 20 us after the ramp starts. At 10 mA
+# Cd must take up its load voltage through Rd, which stage 1 drives with an
+# input error of that voltage over gm1 Rd, falling with Rd Cd, and the
+# soft-started reference still lags VREF. Their sum at the output is held to
+# START_ERROR_MAX, two thirds of the row's 36 mV, the rest kept for offset
+# and layout.
+START_SAMPLE = 20e-6
+RAMP_TIME = 10e-6
+RELEASE_VBAT = 1.64
+START_ERROR_MAX = 24e-3
 CD_MAX = 50.0
 DRIVE_ERROR = 0.16
 SHARE_LOW = 1.1
@@ -68,6 +85,24 @@ AVT = {"sg13_hv_nmos": 7.0e-3, "sg13_hv_pmos": 4.5e-3}
 ATAN_COEFFICIENT = 0.8055
 ATAN_EXPONENT = 0.7886
 ATAN_GUARD = 1.006
+
+
+def settling_time(vbat):
+    """Time from the soft-start's release to the start-up row's sample (s)."""
+    return START_SAMPLE - RAMP_TIME * RELEASE_VBAT / vbat
+
+
+def softstart_lag(settle, resistance, capacitance):
+    """Output short of 1.20 V from the soft-started reference at the sample (V)."""
+    return VREF / BETA * math.exp(-settle / (resistance * capacitance))
+
+
+def start_error(e, vbat):
+    """Output short of 1.20 V at the start-up row's sample (V): Cd's charge
+    through Rd, driven by stage 1 and falling with Rd Cd, and the soft-start's lag."""
+    settle = settling_time(vbat)
+    doublet = e["doublet_v"] / (BETA * e["gm1"] * e["rd"]) * math.exp(-settle / (e["rd"] * e["cd"]))
+    return max(doublet, 0.0) + softstart_lag(settle, 1 / e["g_ref"], e["c_ref"])
 
 
 def atan_monomial(x):
@@ -365,11 +400,22 @@ def build(points, fits, at, calibration=None):
                 / qc("gm", tail_reference_lo))
 
             # doublet
-            add(f"doublet zero <= 0.1 UGF [{tag}]",
+            add(f"doublet zero <= {ZERO_RATIO:g} UGF [{tag}]",
                 (1 / (TWO_PI * rd_ohm * cd_f)) * ugf_lo_inverse / ZERO_RATIO)
             if load == "idle":
                 add(f"doublet start-up charge <= 20 mV [{p}]",
                     2 * fixed["doublet_voltage"] / (rd_ohm * gm1_lo * START_CHARGE_MAX))
+            else:
+                # exp(-T / tau) is log-concave in tau, so its tangent monomial
+                # about the point at lies above it
+                settle = settling_time(vbat)
+                tau = at["rd"] * 1e3 * point.rd_scale * at["cd"] * 1e-12 * scale_c
+                decay = math.exp(-settle / tau) * (rd_ohm * cd_f / tau) ** (settle / tau)
+                lag = softstart_lag(settle, fixed["reference_r"] * point.rd_scale + REFERENCE_SOURCE,
+                                    fixed["reference_c"] * scale_c + fixed["wire_ref"])
+                add(f"start-up output error at 10 mA <= {START_ERROR_MAX * 1e3:g} mV [{p}]",
+                    (2 * fixed["doublet_voltage_full"] / (rd_ohm * gm1_lo) * decay + k(lag))
+                    / START_ERROR_MAX)
 
             # rejection and gain
             # Cr's feed-forward stands in for the Miller current, short of it
@@ -800,6 +846,7 @@ def predict(values, points, lookups):
                 cm = e["cc"] + e["cgd_pass"]
                 entry[f"p2_{tag}"] = e["gmp"] * cm / (c_out * (cm + cg) + cm * cg) / TWO_PI
                 entry[f"inner_{tag}"] = inner_peak(e, cload)[0]
+            entry["start"] = start_error(e, point.vbat)
             out[(point.name, load)] = entry
     return out
 

@@ -77,6 +77,9 @@ def levels(point, lookups, values, core):
         # replica diode's VGS, at M6's size, at the replica's current)
         nrep = look("amp", "vgs", values["w6"], values["l6"], currents["replica"], 0.7)
         out["replica_vsd"][load] = vbat - nrep
+        if load == "full":
+            vgs6 = look("amp", "vgs", values["w6"], values["l6"], currents["stage2"], vbat - vsg_pass)
+            out["doublet_voltage_full"] = max(vgs6 - nrep, 1e-3)
         if load == "idle":
             vgs3 = look("mirror", "vgs", values["w3"], values["l3"], half, 0.7)
             stage2 = currents["stage2"]
@@ -304,7 +307,7 @@ def section(title):
 
 
 FIGURE_COLUMNS = ["corner", "load", "cload pF", "UGF kHz", "PM deg", "DC gain dB", "rej 1k dB",
-                  "rej 100k dB", "p2 MHz", "inner dB"]
+                  "rej 100k dB", "p2 MHz", "inner dB", "start mV"]
 
 
 def figure_rows(prediction, corners):
@@ -317,7 +320,7 @@ def figure_rows(prediction, corners):
                 rows.append((corner, load, str(tag), f"{entry[f'ugf_{tag}'] / 1e3:.1f}", f"{entry[f'pm_{tag}']:.1f}",
                              f"{entry[f'dc_gain_{tag}']:.1f}", f"{entry[f'rejection_1k_{tag}']:.1f}",
                              f"{entry[f'rejection_100k_{tag}']:.1f}", f"{entry[f'p2_{tag}'] / 1e6:.2f}",
-                             f"{entry[f'inner_{tag}']:.1f}"))
+                             f"{entry[f'inner_{tag}']:.1f}", f"{entry['start'] * 1e3:.1f}"))
     return rows
 
 
@@ -448,6 +451,12 @@ def write(path, devices, elements, values, rounded_values, constraint_set, slack
               " rows carry its lag.",
               "The doublet start-up charge takes the no-load voltage on Cd, M6's VGS less that of the",
               "replica diode xm6r (M6's size) at the replica's current.",
+              "The start mV column is the output short of 1.20 V at the start-up row's sample, 20 us after"
+              " the ramp starts:",
+              f"Cd's load voltage over beta gm1 Rd, falling with Rd Cd from the soft-start's release at"
+              f" VBAT = {constraints.RELEASE_VBAT:g} V,",
+              "plus the soft-started reference's lag. The program holds it at"
+              f" {constraints.START_ERROR_MAX * 1e3:g} mV at 10 mA, against the row's 36 mV.",
               "The inner dB column is the peak return ratio at xm7r's gate with VFB and the reference held.",
               f"The program holds it at {20 * math.log10(constraints.INNER_RETURN_MAX):g} dB at 10 mA by M6's gm"
               " against xm6r's, with the replica's share",
@@ -520,7 +529,7 @@ def read_sizes(path=OUTPUT):
                 table_of[(cells[0], cells[1], int(cells[2]))] = {
                     "ugf": float(cells[3]) * 1e3, "pm": float(cells[4]), "dc_gain": float(cells[5]),
                     "rejection_1k": float(cells[6]), "rejection_100k": float(cells[7]),
-                    "p2": float(cells[8]) * 1e6, "inner": float(cells[9])}
+                    "p2": float(cells[8]) * 1e6, "inner": float(cells[9]), "start": float(cells[10]) * 1e-3}
     except (IndexError, KeyError) as error:
         raise ValueError(f"garbled sizes file {path}: {error!r}") from error
     for name in ("MP", "M1/M2", "M3/M4", "M6", "M7"):

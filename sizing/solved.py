@@ -61,7 +61,13 @@ def patch(text, sizes):
                 out.append(f"xrd{index} {start} {end} VSS rppd w={rd['w']:g}u l={rd['l']:g}u")
             continue
         elif cell == "wealdo_ea" and re.fullmatch(r"xcd\d+", name):
-            line = capacitor(tokens, passives["Cd"])
+            # likewise every unit of Cd in place of the first, since the
+            # solved capacitor can have more units than the netlist's
+            if name != "xcd1":
+                continue
+            for index in range(1, passives["Cd"]["units"] + 1):
+                out.append(capacitor([f"xcd{index}"] + tokens[1:], passives["Cd"]))
+            continue
         elif cell == "wealdo_ea" and re.fullmatch(r"xcr\d+", name):
             line = capacitor(tokens, passives["Cr"])
         elif cell == "wealdo_miller" and re.fullmatch(r"xc\d+", name):

@@ -14,7 +14,7 @@ with a 10 pF Miller capacitor from GATE to VOUT. The loop compares VOUT/2
 from an rppd divider with a 0.6 V reference (VREF) that the tester drives.
 A sense finger of the pass array (1:100, its drain held near VOUT's level
 by a cascode) raises the stage 1 tail and the stage 2 load with load
-current, so the unity-gain frequency rises from 0.36 to 0.86 MHz at no load
+current, so the unity-gain frequency rises from 0.36 to 0.85 MHz at no load
 to 1.8 to 5.0 MHz at 10 mA (`signoff sim signoff/wealdo.toml loop`, five
 corners). The stage 2 load copies the tail 1.1 times and takes its own
 share of the sense current, so it always gains more than the pull-down and
@@ -32,9 +32,10 @@ the size of xm6, so nrep meets n1 at no load. Fed from the stage 2 load's
 reference, as it was, the replica followed n1's load-driven level at almost
 unity gain and returned it through Cd, an inner loop that put a -180
 degree crossing below the UGF at 10 mA. Now the inner loop's return ratio
-is -8.4 to -10.8 dB, and no loop point crosses -180 degrees below its UGF.
-Cd holds part of n1's load swing (about 0.1 V at 10 mA), which settles over
-about 10 us after a slow load release, so stage 1 has a fixed 1 uA of tail
+is -9.2 to -12.0 dB, and no loop point crosses -180 degrees below its UGF.
+Cd holds part of n1's load swing (about 0.1 V at 10 mA), which settles with
+Rd Cd (about 5 us at slow_hot) after a slow load release and after start-up
+under load, so stage 1 has a fixed 1 uA of tail
 beside its adaptive part and the self-test waits 20 us after the test
 load's release (design notes, on the doublet's return replica without the
 load's share).
@@ -107,7 +108,7 @@ The pins of the top cell are given below.
 wealdo_open is the same circuit with VSENSE brought out, so that the loop
 bench breaks the loop at VSENSE with every next stage in place.
 
-The core layout below is 339 by 547 um (0.186 mm2), drawn by `make layout` and
+The core layout below is 339 by 462 um (0.157 mm2), drawn by `make layout` and
 pictured by `make figures`. The stage 1 output n1 runs in one row of tiles
 beside VSS with no spine, and the amplifier's reference beside VSS with
 GATE's spacing in every channel (design notes, on the stage 1 output's
@@ -131,13 +132,9 @@ VOUT within 1.08 to 1.32 V (rows abort_low and abort_high of section 3).
 ## 3 Results
 
 The table below gives every row of the sign-off configuration from one whole
-run of `signoff run signoff/wealdo.toml` by `.ci/run` on a clean clone of
-commit f8b0748, which ended SIGNOFF FAIL on two regulation mismatch samples
-that stopped on a time step too small and on a planted fault no longer
-caught (design notes, on the clean-clone run after the supply-edge driver).
-The two mismatch rows come from `signoff sim signoff/wealdo.toml regulation`
-after the fix (trtol 0.3), and the later commits change that deck's option,
-the pending list and documents only. The run is at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
+run of `signoff run signoff/wealdo.toml` on a worktree of this revision's
+circuits, benches and limits, which ended SIGNOFF OPEN with the open items
+of signoff/pending. The run is at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
 passives), fast (ff, 3.6 V, 105 C, bcs), slow_hot (ss, 2.2 V, 105 C, wcs)
 and fast_cold (ff, 3.6 V, -40 C, bcs). Each row gives the worst value over
 the corners and over the supply, load and capacitance points that it takes,
@@ -151,52 +148,52 @@ CI prints, with their reasons.
 
 | Row | Description | Limit | Worst | At (corner, point) | Range | View | Status |
 |---|---|---|---|---|---|---|---|
-| vout_low | Output voltage, lowest over 0 to 10 mA | at least 1.152 V | 1.193 V | slow_hot vdd=2.2 | 1.193 to 1.1983 | extracted core | met |
-| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.211 V | slow_hot vdd=3.6 | 1.2026 to 1.211 | extracted core | met |
-| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1688 V | slow vdd=3.6, 3sigma of 30 samples | 1.1688 to 1.219 | extracted core | met (regulation bench after the fix) |
-| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.2289 V | slow vdd=3.6, 3sigma of 30 samples | 1.1777 to 1.2289 | extracted core | met (regulation bench after the fix) |
-| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 61.223 dB | slow_hot cload=2e-10 iload=0.0 vdd=2.2 | 61.223 to 84.507 | extracted core | met |
-| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 34.016 dB | fast cload=2e-10 iload=0.01 vdd=3.6 | 34.016 to 37.107 | extracted core | met |
-| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 34.016 dB | fast cload=2e-10 iload=0.01 vdd=3.6 | 34.016 to 37.107 | extracted core | met (stretch) |
-| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | 53.481 deg | fast cload=2e-10 iload=0.0 vdd=3.6 | 53.481 to 75.698 | extracted core | met |
-| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 178.44 mV | slow_hot vdd=2.2 | 110.58 to 178.44 | extracted core | met |
-| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 177.2 mV | slow_hot vdd=2.2 | 114.82 to 177.2 | extracted core | met |
-| startup_settled | Output 20 us after a 10 us supply ramp starts | at least 1.164, at most 1.236 V | 1.1836 V | slow cload=2e-10 vdd=2.2 | 1.1836 to 1.2057 | extracted core | met |
-| startup_peak | Output peak during and after the supply ramp | at most 1.32 V | 1.2097 V | fast cload=5e-11 vdd=3.6 | 1.2012 to 1.2097 | extracted core | met |
+| vout_low | Output voltage, lowest over 0 to 10 mA | at least 1.152 V | 1.1979 V | slow_hot vdd=2.2 | 1.1979 to 1.1992 | extracted core | met |
+| vout_high | Output voltage, highest over 0 to 10 mA | at most 1.248 V | 1.2008 V | slow vdd=3.6 | 1.1997 to 1.2008 | extracted core | met |
+| vout_low_mismatch | Output voltage, lowest, mean less 3 sigma of mismatch | at least 1.152 V | 1.1684 V | tt vdd=3.6, 3sigma of 30 samples | 1.1684 to 1.2267 | extracted core | met |
+| vout_high_mismatch | Output voltage, highest, mean plus 3 sigma of mismatch | at most 1.248 V | 1.2273 V | slow vdd=3.6, 3sigma of 30 samples | 1.171 to 1.2273 | extracted core | met |
+| rejection_1k | Supply rejection at 1 kHz (PSRR -40 dB) | at least 40 dB | 64.167 dB | slow_hot cload=2e-10 iload=0.0 vdd=2.2 | 64.167 to 83.792 | extracted core | met |
+| rejection_100k | Supply rejection at 100 kHz, 10 mA (PSRR -22 dB) | at least 22 dB | 34.329 dB | fast cload=2e-10 iload=0.01 vdd=3.6 | 34.329 to 38.005 | extracted core | met |
+| rejection_100k_stretch | Supply rejection at 100 kHz, 10 mA, stretch (PSRR -26 dB) | at least 26 dB | 34.329 dB | fast cload=2e-10 iload=0.01 vdd=3.6 | 34.329 to 38.005 | extracted core | met (stretch) |
+| phase_margin | Loop phase margin, no load and 10 mA, 50 and 200 pF | at least 45 deg | 51.558 deg | fast cload=2e-10 iload=0.0 vdd=3.6 | 51.558 to 74.091 | extracted core | met |
+| undershoot | Undershoot, 0 to 10 mA in 1 us, 50 pF | at most 200 mV | 178.19 mV | slow_hot vdd=2.2 | 110.44 to 178.19 | extracted core | met |
+| overshoot | Overshoot, 10 to 0 mA in 1 us, 50 pF | at most 200 mV | 175.94 mV | slow_hot vdd=2.2 | 117.76 to 175.94 | extracted core | met |
+| startup_settled | Output 20 us after a 10 us supply ramp starts, no load and 10 mA | at least 1.164, at most 1.236 V | 1.1748 V | slow_hot cload=5e-11 iload=0.01 vdd=2.2 | 1.1748 to 1.2016 | extracted core | met |
+| startup_peak | Output peak during and after the supply ramp, no load and 10 mA | at most 1.32 V | 1.2061 V | fast cload=2e-10 iload=0.0 vdd=3.6 | 1.1989 to 1.2061 | extracted core | met |
 | bias_start | Reference current at 90% of final, from ramp start | at most 15 us | 5.8667 us | slow | 3.5383 to 5.8667 | schematic | met |
 | bias_started | Reference current after start-up | at least 0.5 uA | 0.72296 uA | slow | 0.72296 to 1.5164 | schematic | met |
-| quiescent | Battery current, no load, test mode off | at most 120 uA | 108.48 uA | tt | 108.48 | extracted core | met |
+| quiescent | Battery current, no load, test mode off | at most 120 uA | 108.48 uA | tt | 108.48 to 108.48 | extracted core | met |
 | window_low | Under-voltage trip, falling output, 3 sigma of mismatch | at least 1.11, at most 1.17 V | 1.149 V | fast, 3sigma of 30 samples | 1.1312 to 1.149 | schematic | met |
 | window_high | Over-voltage trip, rising output, 3 sigma of mismatch | at least 1.23, at most 1.29 V | 1.2758 V | slow, 3sigma of 30 samples | 1.2538 to 1.2758 | schematic | met |
-| function_typical | Whole circuit regulates and its self-test passes, typical | at least 1 | 1 | tt | 1 | extracted core | met |
-| function | Whole circuit regulates and its self-test passes | at least 1 | 1 | tt | 1 | extracted core | met |
-| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | 2.135 dB | slow | 1.315 to 2.135 | model and extracted core | met |
-| sequencer_bench | Self-checking sequencer testbench, failed checks | at most 0 | 0 | tt | 0 | logic, Icarus | met |
-| sequencer_reset | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 | logic, Icarus | met |
-| flow_violations | Sequencer routed by the kit's OpenROAD flow, violations | at most 0 | 0 | tt | 0 | logic, routed | met |
-| slack_setup_slow | Sequencer setup slack, slow library, 5% derate | at least 0 ns | 14.79 ns | tt | 14.79 | logic, routed | met |
-| slack_hold_slow | Sequencer hold slack, slow library, 5% derate | at least 0 ns | 0.3774 ns | tt | 0.3774 | logic, routed | met |
-| slack_setup_fast | Sequencer setup slack, fast library, 5% derate | at least 0 ns | 15.369 ns | tt | 15.369 | logic, routed | met |
-| slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | 0.1296 ns | tt | 0.1296 | logic, routed | met |
+| function_typical | Whole circuit regulates and its self-test passes, typical | at least 1 | 1 | tt | 1 to 1 | extracted core | met |
+| function | Whole circuit regulates and its self-test passes | at least 1 | 1 | tt | 1 to 1 | extracted core | met |
+| model_rejection_100k | Model against transistors, rejection at 100 kHz, 10 mA | at most 3 dB | 2.195 dB | slow | 1.184 to 2.195 | model and extracted core | met |
+| sequencer_bench | Self-checking sequencer testbench, failed checks | at most 0 | 0 | tt | 0 to 0 | logic, Icarus | met |
+| sequencer_reset | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 to 0 | logic, Icarus | met |
+| flow_violations | Sequencer routed by the kit's OpenROAD flow, violations | at most 0 | 0 | tt | 0 to 0 | logic, routed | met |
+| slack_setup_slow | Sequencer setup slack, slow library, 5% derate | at least 0 ns | 14.79 ns | tt | 14.79 to 14.79 | logic, routed | met |
+| slack_hold_slow | Sequencer hold slack, slow library, 5% derate | at least 0 ns | 0.3774 ns | tt | 0.3774 to 0.3774 | logic, routed | met |
+| slack_setup_fast | Sequencer setup slack, fast library, 5% derate | at least 0 ns | 15.369 ns | tt | 15.369 to 15.369 | logic, routed | met |
+| slack_hold_fast | Sequencer hold slack, fast library, 5% derate | at least 0 ns | 0.1296 ns | tt | 0.1296 to 0.1296 | logic, routed | met |
 | testload_sink | Test load current at VOUT 1.2 V, 10 mA within 16% | at least 8.4, at most 11.6 mA | 11.24 mA | fast_cold | 8.9688 to 11.24 | schematic | met |
-| selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.345 mA | fast_cold | 8.8782 to 11.345 | extracted core | met |
-| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 5.436 mV | slow_hot | 3.2672 to 5.436 | extracted core | met |
-| selftest_detects | Self-test with VOUT forced above the window ends in fail | at least 1 | 1 | tt | 1 | extracted core | met |
-| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1477 V | fast | 1.1477 to 1.1674 | extracted core | met |
-| abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.2477 V | fast | 1.2252 to 1.2477 | extracted core | met |
-| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.22596 V | slow cload=5e-11 vdd=3.6 | 0.10765 to 0.22596 | extracted core | met |
-| loop_gain_positive | Sign of the DC loop gain, no load and 10 mA, 50 and 200 pF | at least 1 | 1 | tt cload=5e-11 iload=0.0 vdd=2.2 | 1 | extracted core | met |
-| loop_crossings | -180 degree crossings of the loop gain below the UGF, no load and 10 mA, 50 and 200 pF | at most 0 | 0 | tt cload=5e-11 iload=0.0 vdd=2.2 | 0 | extracted core | met |
-| inner_return_ratio | Peak return ratio at the gate of the doublet's return replica, VFB and the reference AC-grounded, 10 mA, 200 pF, extracted core | at most -6 dB | -8.407 dB | slow cload=2e-10 iload=0.01 vdd=2.2 | -10.79 to -8.407 | extracted core | met |
-| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.8831 us | fast_cold cload=2e-10 vdd=3.6 | 1.8831 to 2.9381 | extracted core | missed |
+| selftest_sink | Battery current added by the test load during the self-test | at least 8.4, at most 11.6 mA | 11.382 mA | fast_cold | 8.9743 to 11.382 | extracted core | met |
+| selftest_test_pin | TEST pin against VFB with the mux on, 20 pF and 100 Mohm on TEST | at most 10 mV | 5.5634 mV | slow_hot | 2.2882 to 5.5634 | extracted core | met |
+| selftest_detects | Self-test with VOUT forced above the window ends in fail | at least 1 | 1 | tt | 1 to 1 | extracted core | met |
+| abort_low | Output, lowest, with the self-test aborted during the load phase | at least 1.08 V | 1.1564 V | slow_hot | 1.1564 to 1.1723 | extracted core | met |
+| abort_high | Output, highest, with the self-test aborted during the load phase | at most 1.32 V | 1.2464 V | fast | 1.2273 to 1.2464 | extracted core | met |
+| startup_dark | Output before BIAS_OK, with GATE held at VBAT | at most 0.35 V | 0.22574 V | slow cload=5e-11 vdd=3.6 | 0.10755 to 0.22574 | extracted core | met |
+| loop_gain_positive | Sign of the DC loop gain, no load and 10 mA, 50 and 200 pF | at least 1 | 1 | tt cload=5e-11 iload=0.0 vdd=2.2 | 1 to 1 | extracted core | met |
+| loop_crossings | -180 degree crossings of the loop gain below the UGF, no load and 10 mA, 50 and 200 pF | at most 0 | 0 | tt cload=5e-11 iload=0.0 vdd=2.2 | 0 to 0 | extracted core | met |
+| inner_return_ratio | Peak return ratio at the gate of the doublet's return replica, VFB and the reference AC-grounded, 10 mA, 200 pF, extracted core | at most -6 dB | -9.161 dB | slow cload=2e-10 iload=0.01 vdd=2.2 | -12.03 to -9.161 | extracted core | met |
+| softstart_tau | Soft-start time constant, from the 20% and 80% crossings of the reference | at least 2, at most 3 us | 1.8818 us | fast_cold cload=2e-10 vdd=3.6 | 1.8818 to 2.9361 | extracted core | missed |
 | testload_rise | Test load current edge, 10 to 90%, turning on | at least 2 us | 2.5762 us | fast_cold | 2.5762 to 4.5013 | schematic | met |
 | testload_fall | Test load current edge, 90 to 10%, turning off | at least 2 us | 2.6317 us | fast_cold | 2.6317 to 4.3035 | schematic | met |
-| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.036744 V | slow vdd=3.6 | 0.011934 to 0.036744 | extracted core | met |
-| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.2044 V | fast vdd=3.6 | 1.2024 to 1.2044 | extracted core | met |
-| release_counter_swing | Output below its settled level after the 10 to 0 mA edge's peak, 50 pF | at most 36 mV | 2.026 mV | slow_hot vdd=2.2 | 0.36 to 2.026 | extracted core | met |
-| line_step_low | Output, lowest, VBAT stepped by 1 V in 1 us up and back, 50 pF | at least 1.08 V | 1.1324 V | slow_hot iload=0.01 vlow=2.2 | 1.1324 to 1.1743 | extracted core | met |
-| line_step_high | Output, highest, VBAT stepped by 1 V in 1 us up and back, 50 pF | at most 1.32 V | 1.2863 V | slow_hot iload=0.0 vlow=2.2 | 1.2256 to 1.2863 | extracted core | met |
-| idle_ripple | Output peak-to-peak at no load, 50 to 80 us after power-up, every mismatch sample | at most 10 mV | 4.2201 mV | slow vdd=3.6 sample 6 | 0.050428 to 4.2201 | extracted core | met |
+| ramp_dark | Output before BIAS_OK on a 1 ms supply ramp | at most 0.35 V | 0.036592 V | slow vdd=3.6 | 0.011932 to 0.036592 | extracted core | met |
+| ramp_peak | Output peak on a 1 ms supply ramp | at most 1.32 V | 1.2033 V | fast vdd=3.6 | 1.2023 to 1.2033 | extracted core | met |
+| release_counter_swing | Output below its settled level after the 10 to 0 mA edge's peak, 50 pF | at most 36 mV | 0.128 mV | slow_hot vdd=2.2 | 0.003 to 0.128 | extracted core | met |
+| line_step_low | Output, lowest, VBAT stepped by 1 V in 1 us up and back, 50 pF | at least 1.08 V | 1.1325 V | slow_hot iload=0.0 vlow=2.2 | 1.1325 to 1.1749 | extracted core | met |
+| line_step_high | Output, highest, VBAT stepped by 1 V in 1 us up and back, 50 pF | at most 1.32 V | 1.2859 V | slow_hot iload=0.0 vlow=2.2 | 1.2256 to 1.2859 | extracted core | met |
+| idle_ripple | Output peak-to-peak at no load, 50 to 80 us after power-up, every mismatch sample | at most 10 mV | 4.3709 mV | slow vdd=3.6 sample 21 | 0.11627 to 4.3709 | extracted core | met |
 
 The model's row compares its rejection at 100 kHz and 10 mA with the psrr
 deck's on the extracted core at each corner's own supply, the worse of 50 and
@@ -205,15 +202,18 @@ no corner bears on, so the table files them under tt.
 
 The loop, psrr and inner_loop benches take every point from an operating
 point seeded by DC sweeps of the reference and the load (section 4). In the
-run above the phase margin is 53.5 to 75.7 degrees at no load and 54.6 to
-74.1 degrees at 10 mA, the DC loop gain is positive at all 40 points, and
+run above the phase margin is 51.6 to 74.1 degrees at no load and 54.5 to
+73.9 degrees at 10 mA, the DC loop gain is positive at all 40 points, and
 no point crosses -180 degrees below its UGF; the inner loop's return ratio
-is -8.4 to -10.8 dB. The rejection at 100 kHz and 10 mA is 34.0 to 37.1 dB,
-so the stretch row is met. The release's counter-swing below the settled
-output is at most 2.0 mV, and the 1 V supply step keeps VOUT within 1.132
-to 1.286 V. The output's peak-to-peak at no load is at most 4.2 mV against
-10 mV (slow, 3.6 V, mismatch sample 6), up from 0.22 mV before the supply-
-edge driver and the amplifier's fixed tail; its cause was not traced. The
+is -9.2 to -12.0 dB. The rejection at 100 kHz and 10 mA is 34.3 to 38.0 dB,
+so the stretch row is met. 20 us after the start of the supply ramp VOUT
+is 1.1856 to 1.2016 V at no load and 1.1748 to 1.1986 V at 10 mA, the
+lowest at slow_hot, 2.2 V, and it peaks at 1.2061 V at no load and 1.2009
+V at 10 mA. The release's counter-swing below the settled output is at
+most 0.13 mV, and the 1 V supply step keeps VOUT within 1.133 to 1.286 V.
+The output's peak-to-peak at no load is at most 4.4 mV against 10 mV
+(slow, 3.6 V, mismatch sample 21), up from 0.22 mV before the supply-edge
+driver and the amplifier's fixed tail; its cause was not traced. The
 quiescent current is 108.5 uA against 120 uA at tt.
 
 The planted faults are patches that the sign-off command applies to a copy
@@ -226,7 +226,7 @@ misses by 0.5 mV.
 |---|---|---|
 | tests/faults/no_gate_pullup.patch | the GATE pull-up of the soft-start left out | not caught: VOUT before BIAS_OK reaches 0.3495 V against startup_dark's 0.35 V; a listed miss on signoff/pending |
 | tests/faults/adaptive_bias_swapped.patch | the drains of the adaptive-bias mirrors xma1 and xma2 swapped | not caught: both mirrors are 0.04 of the sense current, so no current changes; a listed miss on signoff/pending |
-| tests/faults/miller_unit_missing.patch | one of the Miller capacitor's two units left out | phase_margin (clean-clone run of f8b0748) |
+| tests/faults/miller_unit_missing.patch | one of the Miller capacitor's two units left out | phase_margin (the run of section 3) |
 | tests/faults/no_substrate_tie.patch | no substrate ties in the core's NMOS rows | the kit's DRC (signoff/core.toml) |
 | tests/faults/window_one_flop.patch | the window flags read from the first synchroniser flop | sequencer_bench |
 
@@ -309,7 +309,10 @@ stage 2 load's no-load current and its own share of the sense current into
 a diode of M6's size. Cr is credited in the rejection bounds, less the load
 mirror's error and the pole at ld, together with the ripple that the pair's
 wells couple into the soft-started reference. The inner loop's return
-ratio at xm7r's gate is held at -6.5 dB at 10 mA. The network takes the
+ratio at xm7r's gate is held at -6.5 dB at 10 mA, and the output's
+shortfall 20 us after the start of the supply ramp at 10 mA, Cd's load
+voltage taken up through Rd with Rd Cd plus the soft-start's lag, at 24 mV
+(design notes, on start-up under load). The network takes the
 wiring of each core net from the extraction of the drawing before the
 driver's supply-edge sides were added, which has not been measured again
 (sizing/circuit.py), and with it the program meets every one of its
@@ -317,15 +320,17 @@ budgets (`make size`, about 3 minutes: no missed constraint). The netlists
 do not carry the solved sizes yet: `.venv/bin/python -m sizing.check` lists
 22 core elements apart from sizes.txt (signoff/pending, sizing_netlist).
 
-At the netlist's own sizes, at tt and 3.6 V, the network gives a UGF of 522
-and 475 kHz at no load (50 and 200 pF) against 618 and 553 kHz of the
-extracted core, 3.08 and 3.07 MHz at 10 mA against 3.32 and 3.31 MHz, a
-phase margin of 73.7 and 57.9 degrees at no load against 72.5 and 54.8,
-and 70.4 and 65.1 degrees at 10 mA against 67.4 and 61.8, and a rejection
-at 100 kHz and 10 mA of 37.5 dB against 34.9 dB (sizes.txt, Netlist
-figures, against `signoff sim signoff/wealdo.toml loop` and psrr at tt and
-3.6 V). Each is within the bounds of tests/test_sizing.py (20% in UGF, 5
-degrees, 3 dB), the rejection by 0.4 dB and the no-load UGF by 4.5%.
+At the netlist's own sizes, at tt and 3.6 V, the network gives a UGF of 530
+and 481 kHz at no load (50 and 200 pF) against 618 and 553 kHz of the
+extracted core, 3.17 and 3.15 MHz at 10 mA against 3.33 and 3.32 MHz, a
+phase margin of 71.7 and 55.6 degrees at no load against 71.1 and 53.2,
+and 69.8 and 64.3 degrees at 10 mA against 67.4 and 61.8, and a rejection
+at 100 kHz and 10 mA of 37.7 dB against 35.1 dB (sizes.txt, Netlist
+figures, row tt_3v6, against the loop and psrr benches at tt and 3.6 V in
+`signoff run signoff/wealdo.toml`). Each is within the bounds of
+tests/test_sizing.py (20% in UGF, 5 degrees, 3 dB), the rejection by 0.45
+dB and the no-load UGF by 5.6%. Its start-up shortfall at 10 mA is 20.3 mV
+at slow_hot against the transistors' 25.2 mV.
 
 ## 6 Model
 
