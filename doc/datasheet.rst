@@ -21,8 +21,8 @@ of 100 fingers of 10 um, with a 10 pF Miller capacitor from the gate to
 VOUT. VOUT/2 from an rppd divider is compared with a 0.6 V reference that
 the tester drives through a soft-start RC. A sense finger of the pass array
 raises the amplifier's tail and its stage 2 load with load current, so the
-unity-gain frequency rises from about 0.2 MHz at no load to 2 to 5 MHz at
-10 mA. A transient gate driver fed by capacitors from VOUT slews the gate on
+unity-gain frequency rises from 0.36 to 0.85 MHz at no load to 1.8 to 5.0
+MHz at 10 mA. A transient gate driver fed by capacitors from VOUT slews the gate on
 fast load edges and idles otherwise; one side at a time drives the gate, and
 the pull-up lets go near the no-load pass current. A beta-multiplier reference with a
 start-up branch biases the amplifier and holds the gate at VBAT until it
@@ -197,7 +197,8 @@ vdd=3.6`` through ``make plots``).
 .. image:: figures/rejection.png
 
 The model's rejection against the transistors' at every corner, at 10 mA
-and 200 pF, is shown below (``make model-records``, extracted core).
+and 200 pF, is shown below (``make model-records``, extracted core, of the
+revision before the driver and layout changes, not rerun since).
 
 .. image:: figures/model_rejection.png
 
@@ -216,7 +217,8 @@ The phase stays above -180 degrees below the UGF at both loads.
 
 The output noise density at 10 mA and 50 pF is shown below, the model
 against ngspice's .noise of the whole regulator, at every corner (``make
-model-records``, extracted core). Both are estimates from .noise, because
+model-records``, extracted core, of the revision before the driver and
+layout changes, not rerun since). Both are estimates from .noise, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
@@ -239,31 +241,27 @@ The model evaluates the sizing's small-signal network with parameters from
 block runs at the corner on the extracted core: the regulator's operating
 point (every device's gm, gmb, gds and capacitances), the passive units, the
 input pair's delay, 30 mismatch copies of the input stage and divider, and
-the input stage's .noise. Its records from ``make model-records`` are given
-below, model against transistors, at 10 mA (rejection at 200 pF, noise at
-50 pF). They are of the revision before the driver and layout changes of
-this one and were not rerun on it; on this revision the row
-model_rejection_100k holds the model within 0.23 dB of the transistors at
-100 kHz at every corner.
+the input stage's .noise. Its noise records from ``make model-records`` are
+given below, model against transistors, at 10 mA and 50 pF. They are of the
+revision before the driver and layout changes of this one and were not
+rerun on it; on this revision the row model_rejection_100k holds the
+model's rejection within 2.2 dB (1.2 to 2.2 dB, optimistic) of the
+transistors at 100 kHz and 10 mA.
 
-=========  ==================  ====================  ================  ======================
-Corner     Rejection at 1 kHz  Rejection at 100 kHz  Noise at 100 kHz  Noise, 10 Hz to 10 MHz
-           dB                  dB                    nV/rtHz           uV RMS
-=========  ==================  ====================  ================  ======================
-tt         65.1 / 64.8         28.0 / 27.9           155 / 160         277 / 293
-slow       63.5 / 62.9         28.7 / 28.5           130 / 134         248 / 262
-fast       65.4 / 65.3         26.5 / 26.4           181 / 189         294 / 313
-slow_hot   60.9 / 60.5         24.1 / 24.1           187 / 195         274 / 290
-fast_cold  67.3 / 67.0         30.4 / 30.1           131 / 134         266 / 284
-=========  ==================  ====================  ================  ======================
+=========  ================  ======================
+Corner     Noise at 100 kHz  Noise, 10 Hz to 10 MHz
+           nV/rtHz           uV RMS
+=========  ================  ======================
+tt         155 / 160         277 / 293
+slow       130 / 134         248 / 262
+fast       181 / 189         294 / 313
+slow_hot   187 / 195         274 / 290
+fast_cold  131 / 134         266 / 284
+=========  ================  ======================
 
-The output accuracy at 10 mA from the model is 1.1968 to 1.1980 V
-systematic and 24.0 to 25.3 mV at three sigma of the input stage's and
-divider's mismatch, at typical process from -40 to 105 C. The model's
-rejection at 100 kHz is held within 3 dB of the transistors at every corner
-by the row model_rejection_100k; from 1 kHz to 10 MHz it lies within 0.6 dB
-of them at every corner, and below 100 Hz, where the rejection rests on the
-DC loop gain, within 5 dB.
+In the same records the output at 10 mA from the model is 1.1968 to 1.1980
+V systematic and 24.0 to 25.3 mV at three sigma of the input stage's and
+divider's mismatch, at typical process from -40 to 105 C.
 
 8 Special cases
 ===============

@@ -120,7 +120,7 @@ wiring).
 
 The sequencer runs on the tester clock. After test_en it enables the window
 and the mux, waits 20 us, samples UV and OV, turns the 10 mA load on, waits
-20 us, samples, turns the load off, waits 10 us, samples and raises done,
+20 us, samples, turns the load off, waits 20 us, samples and raises done,
 with pass set when all three samples were inside the window, whose trip
 points the rows window_low and window_high of section 3 give. The load
 phase is 20 us because the test load's current edge takes 2.6 to 4.5 us
@@ -359,25 +359,12 @@ corner, the worse of 50 and 200 pF.
 
 Its records, too long for CI, come from `make model-records` (the five
 corners, and typical process at -40 and 105 C), which also draws
-doc/figures/model_rejection.png and doc/figures/noise.png. The run of this
-revision before the driver and layout changes of this one gave the
-rejection at 10 mA and 200 pF below, model against transistors (dB); it was
-not rerun on the present amplifier, with which the model row
-(model_rejection_100k) holds the model 1.2 to 2.1 dB optimistic at 100 kHz
-over the five corners (`signoff sim signoff/wealdo.toml model`, five
-corners); the cause of that lean is not traced.
-
-| Corner | 10 Hz | 1 kHz | 100 kHz | 1 MHz |
-|---|---|---|---|---|
-| tt | 81.4 / 85.0 | 65.1 / 64.8 | 28.0 / 27.9 | 10.8 / 11.0 |
-| slow | 80.3 / 76.9 | 63.5 / 62.9 | 28.7 / 28.5 | 11.9 / 12.3 |
-| fast | 81.8 / 85.8 | 65.4 / 65.3 | 26.5 / 26.4 | 9.0 / 9.1 |
-| slow_hot | 72.1 / 71.2 | 60.9 / 60.5 | 24.1 / 24.1 | 6.2 / 6.3 |
-| fast_cold | 79.9 / 84.9 | 67.3 / 67.0 | 30.4 / 30.1 | 14.7 / 15.0 |
-
-From 1 kHz to 10 MHz the model lies within 0.6 dB of the transistors at
-every corner; below 100 Hz, where the rejection rests on the DC loop gain,
-it is 0.9 to 5.0 dB apart. The output noise at 10 mA and 50 pF is 130 to
+doc/figures/model_rejection.png and doc/figures/noise.png. The records and
+figures that the documents give are of the revision before the driver and
+layout changes and were not rerun since. On this revision the model row
+(model_rejection_100k) holds the model 1.2 to 2.2 dB optimistic at 100 kHz
+and 10 mA over the five corners (section 3); the cause of that lean is not
+traced. In those earlier records the output noise at 10 mA and 50 pF is 130 to
 187 nV/rtHz at 100 kHz against 134 to 195 of the transistors, and 248 to
 294 uV RMS from 10 Hz to 10 MHz against 262 to 313. The transistors' noise
 is ngspice's .noise of the whole regulator in the same run. The output at 10 mA is 1.1968 to 1.1980 V
