@@ -41,7 +41,7 @@ xrd1  n1     rd1    VSS  rppd w=0.5u l=72u                    ; Rd 150 kohm in 4
 xrd2  rd1    rd2    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
 xrd3  rd2    rd3    VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
 xrd4  rd3    nd     VSS  rppd w=0.5u l=72u                    ; unit, as xrd1
-xcd1  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; Cd 25 pF in 3 units under the kit's largest MIM
+xcd1  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; Cd 25 pF in 3 units under the kit's largest MIM, Rd Cd short enough for the start-up at 10 mA
 xcd2  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 xcd3  nd     nrep   cap_cmim w=74.5u l=74.5u                  ; unit, as xcd1
 

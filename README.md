@@ -132,9 +132,9 @@ VOUT within 1.08 to 1.32 V (rows abort_low and abort_high of section 3).
 ## 3 Results
 
 The table below gives every row of the sign-off configuration from one whole
-run of `signoff run signoff/wealdo.toml` on a worktree of this revision's
-circuits, benches and limits, which ended SIGNOFF OPEN with the open items
-of signoff/pending. The run is at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
+run of `signoff run signoff/wealdo.toml` by `.ci/run` on a clean clone of
+commit 6e2306f, which ended SIGNOFF OPEN with the open items of
+signoff/pending. The run is at the corners tt (3.0 V, 27 C), slow (ss, 2.2 V, -40 C, wcs
 passives), fast (ff, 3.6 V, 105 C, bcs), slow_hot (ss, 2.2 V, 105 C, wcs)
 and fast_cold (ff, 3.6 V, -40 C, bcs). Each row gives the worst value over
 the corners and over the supply, load and capacitance points that it takes,
@@ -388,8 +388,9 @@ The documents of the design are listed below.
 | doc/crossings.rst | the corner crossings run outside CI, with their results |
 | doc/records/ | the recorded attempts of a row out of reach |
 
-The clean-clone CI run of these circuits, benches and scripts (`.ci/run`
-with an empty HOME) took 1632 s of wall time on 8 cores and ended SIGNOFF
-PASS for the core configuration and SIGNOFF OPEN for the whole
-configuration, with the open items of signoff/pending; of its four planted
-faults three were caught, and the fourth stands on the pending list.
+The clean-clone CI run of commit 6e2306f (`.ci/run` with an empty HOME,
+beside a copy of the shared folder) took 3221 s of wall time on 8 cores,
+over the 30-minute aim, and ended SIGNOFF PASS for the core configuration
+and SIGNOFF OPEN for the whole configuration, with the open items of
+signoff/pending; of the whole configuration's four planted faults two were
+caught, and the other two stand on the pending list.
