@@ -276,8 +276,8 @@ ms ramp (rows startup_dark and ramp_dark), and the output peak stays below
 a 10 us ramp to 2.2 or 3.6 V, VOUT is 1.1856 to 1.2016 V at no load and
 1.1748 to 1.1986 V at 10 mA (slow_hot, 2.2 V, the lowest), and it peaks
 at 1.2061 V at no load and 1.2009 V at 10 mA (rows startup_settled and
-startup_peak, ``signoff run signoff/wealdo.toml``, extracted core, 50 and
-200 pF). The driver's pull-up is
+startup_peak, ``signoff run signoff/wealdo.toml`` in the clean-clone CI run
+of commit 6e2306f, extracted core, 50 and 200 pF). The driver's pull-up is
 held off for 15 to 55 us after BIAS_OK, so that it does not fight the loop
 while the soft-start lifts VOUT.
 

@@ -77,13 +77,11 @@ def levels(point, lookups, values, core):
         # replica diode's VGS, at M6's size, at the replica's current)
         nrep = look("amp", "vgs", values["w6"], values["l6"], currents["replica"], 0.7)
         out["replica_vsd"][load] = vbat - nrep
+        vgs6 = look("amp", "vgs", values["w6"], values["l6"], currents["stage2"], vbat - vsg_pass)
         if load == "full":
-            vgs6 = look("amp", "vgs", values["w6"], values["l6"], currents["stage2"], vbat - vsg_pass)
             out["doublet_voltage_full"] = max(vgs6 - nrep, 1e-3)
         if load == "idle":
             vgs3 = look("mirror", "vgs", values["w3"], values["l3"], half, 0.7)
-            stage2 = currents["stage2"]
-            vgs6 = look("amp", "vgs", values["w6"], values["l6"], stage2, vbat - vsg_pass)
             out["vsd1"] = constraints.VREF + vsg1 - max(vgs3, vgs6)
             out["vgs3"] = vgs3
             out["tail_vdsat"] = look("load", "vdsat", rw, rl, currents["tail"], 1.0)
